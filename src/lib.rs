@@ -1,0 +1,7 @@
+//! dubiq library
+
+pub mod design;
+pub mod netlist;
+pub mod rules;
+pub mod states;
+pub mod tile;

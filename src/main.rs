@@ -1,0 +1,77 @@
+//! dubiq command line
+
+use std::path::PathBuf;
+
+use clap::{Parser, Subcommand};
+
+use dubiq::design::Design;
+
+#[derive(Parser)]
+#[command(name = "dubiq", about = "Sizes and compiles the programmable current-mirror amplifier of an IDDQ sensor")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// List every state with its gain
+    States {
+        design: PathBuf,
+    },
+    /// Write the SPICE views and the generated benches
+    Netlist {
+        design: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Write the GDS and LEF views
+    Tile {
+        design: PathBuf,
+        #[arg(long, default_value = "rules/sg13g2.toml")]
+        rules: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+    /// Write every view of a design in order
+    Compile {
+        design: PathBuf,
+        #[arg(long, default_value = "rules/sg13g2.toml")]
+        rules: PathBuf,
+        #[arg(long, default_value = "build")]
+        out: PathBuf,
+    },
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(error) = run(cli) {
+        eprintln!("dubiq: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> anyhow::Result<()> {
+    match cli.command {
+        Command::States { design } => {
+            let design = Design::load(&design)?;
+            print!("{}", dubiq::states::report(&design));
+        }
+        Command::Netlist { design, out } => {
+            let design = Design::load(&design)?;
+            dubiq::netlist::write(&design, &out)?;
+        }
+        Command::Tile { design, rules, out } => {
+            let design = Design::load(&design)?;
+            let rules = dubiq::rules::Rules::load(&rules)?;
+            dubiq::tile::write(&design, &rules, &out)?;
+        }
+        Command::Compile { design, rules, out } => {
+            let design = Design::load(&design)?;
+            let rules = dubiq::rules::Rules::load(&rules)?;
+            dubiq::netlist::write(&design, &out)?;
+            dubiq::tile::write(&design, &rules, &out)?;
+        }
+    }
+    Ok(())
+}
