@@ -1,0 +1,44 @@
+# dubiq build and runs
+
+DESIGN ?= designs/demonstrator.toml
+RULES ?= rules/sg13g2.toml
+BUILD ?= build
+DUBIQ = target/release/dubiq
+
+export PDK_ROOT ?= /opt/pdk
+export PDK = ihp-sg13g2
+
+.PHONY: all tool views commit-views test signoff signoff-core crossings clean
+
+all: views
+
+# Build the tool
+tool:
+	cargo build --release --locked
+
+# Write every view of the design
+views: tool
+	$(DUBIQ) compile $(DESIGN) --rules $(RULES) --out $(BUILD)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/benches/.spiceinit
+
+# Refresh the committed views after a design change
+commit-views: views
+	cp $(BUILD)/pcma/pcma.spice views/pcma.spice
+	cp $(BUILD)/pcma/pcma.lef views/pcma.lef
+
+# Run the tool's own tests
+test:
+	cargo test --release --locked
+
+# Sign off the core cells
+signoff: signoff-core
+
+signoff-core: views
+	signoff run signoff/core.toml
+
+# Run the shortest bench at the crossing corners
+crossings: views
+	bash benches/crossings.sh $(BUILD)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,42 @@
+# dubiq
+
+dubiq sizes and compiles the programmable current-mirror amplifier (PCMA) of a built-in IDDQ sensor on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. The sensor follows A Built-In I_DDQ Testing Circuit, section 2. This release draws the PCMA from a design file into SPICE, GDS and LEF, writes its gain bench, and signs it off.
+
+## Fresh machine
+
+You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off command on the PATH. It is not part of this repository.
+
+| Command | What it does |
+| --- | --- |
+| `make views` | builds dubiq and writes every view of the demonstrator (`designs/demonstrator.toml`) into `build/` |
+| `make test` | runs the tool's own tests |
+
+`bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
+
+## Sign-off
+
+`signoff run signoff/core.toml` judges the PCMA with DRC, LVS, extraction, LEF and the gain rows at nine corners and 40 mismatch samples. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its figure. The limits files `signoff/core.limits.toml` and `signoff/sensor.limits.toml` are copies of the locked specification and are never edited here.
+
+## The tool
+
+| Command | Reads | Writes |
+| --- | --- | --- |
+| `dubiq states DESIGN` | design file | every state with its gain, used states marked |
+| `dubiq netlist DESIGN --out build` | design file | `build/pcma/pcma.spice`, `build/benches/gain.sp` |
+| `dubiq tile DESIGN --rules rules/sg13g2.toml --out build` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
+| `dubiq compile DESIGN` | both | all of the above |
+
+A design file that is missing a field, has an unknown or garbled field, or a value out of range is refused with the field's name and line, and nothing is written.
+
+## Layout of the repository
+
+| Path | Contents |
+| --- | --- |
+| `src/` | the dubiq crate |
+| `tests/` | cargo tests, `tests/cases/` for inputs written here |
+| `designs/demonstrator.toml` | the demonstrator design |
+| `rules/sg13g2.toml` | layout rules used by the tiler, each cited by its section of the SG13G2 layout rules |
+| `benches/` | hand-written ngspice decks and scripts |
+| `views/` | committed SPICE and LEF views, checked against a fresh build by signoff |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | user guide and design review table |
