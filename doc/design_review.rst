@@ -1,0 +1,99 @@
+Design review
+=============
+
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12) and of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17). For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 9 33 28
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - A three-transistor Wilson gives Q1 one V_GS of Q3 more drain voltage than Q2, so the gain is 14 % to 19 % low at tt from 200 nA to 5 uA and 20 % low at ss_cold. Matched series switches cannot cancel this, because their drop grows with the current.
+     - blocks the design
+     - Fixed in the netlister, which draws the four-transistor Wilson with a diode Q4 above each input finger.
+     - The gain bench ``build/benches/gain.sp`` on the extracted netlist, rows ``gain_error`` at nine corners and ``gain_error_mc`` with 40 samples.
+   * - 2
+     - No single finger covers both 200 nA at ff_hot and 5 uA at ss_cold. A long finger keeps the floor low at ff_hot but lifts INJCT above VDD at ss_cold.
+     - blocks the design
+     - Open. A finger study at all nine corners comes before the sizer, and two finger ranges selected by the activation word are used if one finger cannot cover the range. The demonstrator's finger of 2 um by 5 um is provisional until then.
+     - The finger study is not built yet (``unbuilt:study:finger``). Row ``gain_error`` at ff_hot and ss_cold covers the present finger.
+   * - 3
+     - One activation word per vector cannot serve both tested halves, because the two halves of one vector can need windows that do not overlap. Any single word then gives a false flag or a miss in one phase.
+     - breaks a row
+     - The picker gives one word per vector and tested half, and the scan register is reloaded between the two phases.
+     - Not built yet. Tracked by ``unbuilt:tool:pick``, ``unbuilt:cell:isr`` and ``unbuilt:bench:evaluate_all``.
+   * - 4
+     - The circuit under test draws 10 nA to 55 nA per half at tt, while a mirror state with nothing injected already sinks about 34 nA. A defect current below that floor never lifts the tested ground to VREF.
+     - breaks a row
+     - A mirror table from zero injection to 5 uA, floor included, serves the picker below 200 nA, and a vector whose defect current lies under the floor is marked untestable. Long fingers lower the floor, and the circuit under test is sized from a measured cost table.
+     - Not built yet. Tracked by ``unbuilt:bench:mirror``, ``unbuilt:tool:pick``, ``unbuilt:cell:cut`` and ``unbuilt:bench:evaluate_all``.
+   * - 5
+     - The input voltage V_INJ rises with the current per active input finger and cuts the injecting half's current. A pick from a per-corner table alone sank 0.73 times the tested current and gave a false flag.
+     - breaks a row
+     - The input voltage is tabulated per finger current, and the picker solves the fixed point for every candidate state.
+     - Not built yet (``unbuilt:tool:pick``).
+   * - 6
+     - A raised virtual ground gives negative currents, such as gate current into inputs held at 0 V. A reader that refuses negative values stops on the output of the project's own bench.
+     - blocks the design
+     - The currents reader takes signed currents and refuses only missing, non-finite or duplicate values. A vector and half whose injection or defect current is not above zero is untestable.
+     - The currents reader is not built yet (``unbuilt:bench:currents``, ``unbuilt:tool:pick``).
+   * - 7
+     - The off ground switch of the tested half leaks about 0.23 uA at ff_hot, which a currents bench with the circuit under test alone does not see. A state picked inside the window then sank exactly the defective current and missed it.
+     - breaks a row
+     - The currents bench simulates each half with everything on its virtual ground in test mode. That is the off ground switch, the steering switches, the idle bridge cell and the comparator input.
+     - Not built yet. Tracked by ``unbuilt:bench:currents`` and by row ``detection`` at ff_hot under ``sensor:*``.
+   * - 8
+     - With one bridging-fault cell on one rail, testing the other half adds the bridge current to the injection. The mirror pulls the tested ground down and the bridge is missed.
+     - breaks a row
+     - One bridge cell sits on each rail with its own enable. The bridge of the tested half must flag and the bridge of the injecting half must not.
+     - Not built yet. Tracked by ``unbuilt:cell:bridge`` and by row ``bridge_detection`` under ``sensor:*``.
+   * - 9
+     - Sizing every published state on one finger with Q3 as large as Q2 for the mismatch bound needs a box of about 4,800 um2, over the goal of 4,000 um2 for the core.
+     - breaks a row
+     - The sizer covers only the gains the vectors need, gives Q3 and Q4 fewer fingers, and reports gate area and an estimated box before layout. The sizer is not built yet, and the demonstrator still gives Q3 and Q4 as many fingers as Q1 and Q2.
+     - Sign-off reports the pcma bounding box as the lvs figure ``pcma.area_um2``. The goal ``core_area_um2`` stays pending until the comparator exists (``unbuilt:cell:comparator``), and the sizer's area report is tracked by ``unbuilt:tool:size``.
+   * - 10
+     - With 1 % systematic error and 1.5 % sigma, a fixed-seed run of 40 samples over ten states fails about one time in four. Any change of the netlist draws the samples anew.
+     - breaks a row
+     - Each used state is sized for a gain sigma of 1.2 % at most, so that a fresh draw of 40 samples passes with a chance of 95 % or more.
+     - Row ``gain_error_mc`` keeps every one of its 40 samples. The sizer's sigma bound is not built yet (``unbuilt:tool:size``).
+   * - 11
+     - The plan took 1.5 nA per um of off-state conduction at ff_hot, but the review measured about 50 nA per um at L = 1 um and 11 nA per um at L = 10 um. Unselected fingers and off switches therefore set the floor.
+     - costs margin
+     - The figures are corrected, and the floor is measured for every state and corner.
+     - Not built yet. The mirror bench is tracked by ``unbuilt:bench:mirror``.
+   * - 12
+     - VREF at VDD/2 was not derived. At ss_cold the net current of a half can be negative at 0.54 V and positive at 0.3 V, and the comparator's input pair depends on VREF.
+     - costs margin
+     - VREF is 0.6 V in the demonstrator design file, chosen from a BIAS sweep of the largest-gain state at 5 uA. The comparator's input pair type is to follow it.
+     - The BIAS sweep ``benches/vref_sweep.sp``. The offset bench and the comparator are not built yet (``unbuilt:cell:comparator``).
+   * - 13
+     - The settle bench times only the defective case, but the defect-free case is about seven times slower because the injecting ground must rise about 0.25 V before the mirror conducts. Until then FAIL is high on a good half, and the bench takes that early rise in step 6 as valid.
+     - breaks a row
+     - The case holds for the plan. The settle bench is to run steps 4 and 6 for both tested halves, including the highest used gain, and to report the latest time after which FAIL stays correct.
+     - Not built yet. Tracked by ``sensor:*`` and ``unbuilt:cell:sensor``, row ``settle``.
+   * - 14
+     - The fallback word of an untestable vector can raise a false flag. With a largest gain of 15 and 200 nA from the injecting half, the fallback state sinks 3 uA while the good tested half draws 4 uA at VREF.
+     - breaks a row
+     - The case holds. The fallback word must also meet the first window inequality at every corner, and the sizer provides such a state for every vector and half or stops with an error.
+     - Not built yet. Tracked by ``unbuilt:tool:pick`` and ``unbuilt:tool:size``, row ``no_false_flag``.
+   * - 15
+     - Outside 200 nA to 5 uA the picker keeps no margin for mirror mismatch, because the mirror table has no mismatch samples. A state picked at 1.01 times the window edge sinks only 0.986 times that edge at -2 sigma.
+     - costs margin
+     - The case holds. The mirror table is also run with mismatch samples over the whole current range the picker uses, and the margin e is taken from their spread, never below 0.05.
+     - Not built yet (``unbuilt:bench:mirror``).
+   * - 16
+     - The sizer can drop a vector by making it untestable, and the core rows then judge fewer states. For vectors that need gains 1, 3 and 6 with branches giving 1/3 to 3, the gain-6 vector becomes untestable and leaves the constraints.
+     - breaks a row
+     - The case holds. Testability is decided before sizing, from whether some finger ratio fits the window at every corner, and the sizer covers all such vectors or stops. Untestable vectors among all 256 count as missed defects.
+     - Not built yet. Tracked by ``unbuilt:tool:size`` and ``unbuilt:bench:evaluate_all``, row ``detection``.
+   * - 17
+     - The serial order of the activation word was undefined, and no row ties the picker's words to the scan load. Loaded in the opposite order, 110100 lands as 001011, which in the demonstrator is gain 3 instead of 1.
+     - breaks a row
+     - The case holds in part. The design file and ``dubiq states`` now define the word as SEL1 first, with SEL1 to SEL3 the input branches and SEL4 to SEL6 the output branches. The stage next to SCAN_IN holds the last bit shifted, and the scan bench must load the picker's words, asymmetric ones among them, and compare every branch enable.
+     - The scan register is not built yet (``unbuilt:cell:isr``), row ``scan_load``.
