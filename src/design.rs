@@ -1,6 +1,10 @@
 //! Design file
 
+use std::ops::Range;
 use std::path::Path;
+
+use serde::Deserialize;
+use toml::Spanned;
 
 /// Kit whose devices and rules dubiq knows
 pub const KIT: &str = "ihp-sg13g2";
@@ -10,6 +14,9 @@ pub const MIN_LENGTH_UM: f64 = 0.13;
 
 /// Narrowest drawn channel of sg13_lv_nmos and sg13_lv_pmos, in um
 pub const MIN_WIDTH_UM: f64 = 0.15;
+
+/// Slack on the kit minimums, so that a minimum written in decimal passes
+const SLACK_UM: f64 = 1e-9;
 
 /// Width and length of one device finger, in um
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -65,10 +72,429 @@ pub struct Design {
     pub used: Vec<State>,
 }
 
+/// Refusal of a design file, naming the field and its line
+#[derive(Debug, Clone, PartialEq, thiserror::Error)]
+#[error("{file} line {line}: {field}: {message}")]
+pub struct DesignError {
+    pub file: String,
+    pub line: usize,
+    pub field: String,
+    pub message: String,
+}
+
 impl Design {
     /// Read and check a design file
     pub fn load(path: &Path) -> anyhow::Result<Design> {
-        let _ = path;
-        anyhow::bail!("design reader is not written yet")
+        let text = std::fs::read_to_string(path).map_err(|error| {
+            anyhow::anyhow!("cannot read design file {}: {error}", path.display())
+        })?;
+        let name = path
+            .file_stem()
+            .map(|stem| stem.to_string_lossy().into_owned())
+            .unwrap_or_default();
+        Ok(Design::parse(&name, &path.display().to_string(), &text)?)
     }
+
+    /// Check the text of a design file, naming the design and the file in refusals
+    pub fn parse(name: &str, file: &str, text: &str) -> Result<Design, DesignError> {
+        let reader = Reader { file, text };
+        let raw: DesignFile = toml::from_str(text).map_err(|error| reader.toml_refusal(&error))?;
+        reader.check(name, raw)
+    }
+}
+
+/// Design file as written, with the place of every value
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct DesignFile {
+    kit: Spanned<String>,
+    vdd: Spanned<f64>,
+    vref: Spanned<f64>,
+    finger: FingerFile,
+    switch: FingerFile,
+    steering: SteeringFile,
+    input: Spanned<Vec<InputFile>>,
+    output: Spanned<Vec<OutputFile>>,
+    states: StatesFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct FingerFile {
+    width: Spanned<f64>,
+    length: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SteeringFile {
+    length: Spanned<f64>,
+    gate_nmos_width: Spanned<f64>,
+    gate_pmos_width: Spanned<f64>,
+    pulldown_width: Spanned<f64>,
+    inverter_nmos_width: Spanned<f64>,
+    inverter_pmos_width: Spanned<f64>,
+}
+
+// Finger counts are read as signed integers so that a negative count is
+// refused by the range check below with its line, not by serde.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct InputFile {
+    q1: Spanned<i64>,
+    q4: Spanned<i64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct OutputFile {
+    q2: Spanned<i64>,
+    q3: Spanned<i64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct StatesFile {
+    used: Spanned<Vec<Spanned<String>>>,
+}
+
+/// Checks of one design file against its text
+struct Reader<'a> {
+    file: &'a str,
+    text: &'a str,
+}
+
+impl Reader<'_> {
+    /// Check every value and build the design
+    fn check(&self, name: &str, raw: DesignFile) -> Result<Design, DesignError> {
+        // Check kit and supplies
+        if raw.kit.get_ref() != KIT {
+            return Err(self.refuse(
+                raw.kit.span(),
+                "kit",
+                format!(
+                    "unknown kit `{}`, dubiq knows only {KIT}",
+                    raw.kit.get_ref()
+                ),
+            ));
+        }
+        let vdd = self.finite(&raw.vdd, "vdd")?;
+        if vdd <= 0.0 {
+            return Err(self.refuse(
+                raw.vdd.span(),
+                "vdd",
+                format!("supply {vdd} V must be above 0 V"),
+            ));
+        }
+        let vref = self.finite(&raw.vref, "vref")?;
+        if vref <= 0.0 || vref >= vdd {
+            return Err(self.refuse(
+                raw.vref.span(),
+                "vref",
+                format!("reference {vref} V must lie between 0 V and vdd ({vdd} V)"),
+            ));
+        }
+
+        // Check device sizes
+        let finger = self.finger(&raw.finger, "finger")?;
+        let switch = self.finger(&raw.switch, "switch")?;
+        let steering = Steering {
+            length: self.length(&raw.steering.length, "steering.length")?,
+            gate_nmos_width: self
+                .width(&raw.steering.gate_nmos_width, "steering.gate_nmos_width")?,
+            gate_pmos_width: self
+                .width(&raw.steering.gate_pmos_width, "steering.gate_pmos_width")?,
+            pulldown_width: self.width(&raw.steering.pulldown_width, "steering.pulldown_width")?,
+            inverter_nmos_width: self.width(
+                &raw.steering.inverter_nmos_width,
+                "steering.inverter_nmos_width",
+            )?,
+            inverter_pmos_width: self.width(
+                &raw.steering.inverter_pmos_width,
+                "steering.inverter_pmos_width",
+            )?,
+        };
+
+        // Check branches
+        if raw.input.get_ref().is_empty() {
+            return Err(self.refuse(
+                raw.input.span(),
+                "input",
+                "the design has no input branch".into(),
+            ));
+        }
+        if raw.output.get_ref().is_empty() {
+            return Err(self.refuse(
+                raw.output.span(),
+                "output",
+                "the design has no output branch".into(),
+            ));
+        }
+        let mut inputs = Vec::new();
+        for (index, branch) in raw.input.get_ref().iter().enumerate() {
+            let field = format!("input[{}]", index + 1);
+            inputs.push(InputBranch {
+                q1: self.count(&branch.q1, &format!("{field}.q1"))?,
+                q4: self.count(&branch.q4, &format!("{field}.q4"))?,
+            });
+        }
+        let mut outputs = Vec::new();
+        for (index, branch) in raw.output.get_ref().iter().enumerate() {
+            let field = format!("output[{}]", index + 1);
+            outputs.push(OutputBranch {
+                q2: self.count(&branch.q2, &format!("{field}.q2"))?,
+                q3: self.count(&branch.q3, &format!("{field}.q3"))?,
+            });
+        }
+
+        // Check used states
+        let words = raw.states.used.get_ref();
+        if words.is_empty() {
+            return Err(self.refuse(
+                raw.states.used.span(),
+                "states.used",
+                "the design has no used state".into(),
+            ));
+        }
+        let mut used: Vec<State> = Vec::new();
+        let mut lines: Vec<usize> = Vec::new();
+        for word in words {
+            let line = self.line(word.span().start);
+            let state = State::parse(word.get_ref(), inputs.len(), outputs.len())
+                .map_err(|message| self.refuse(word.span(), "states.used", message))?;
+            if let Some(first) = used.iter().position(|other| *other == state) {
+                return Err(self.refuse(
+                    word.span(),
+                    "states.used",
+                    format!(
+                        "word `{}` is already used on line {}",
+                        word.get_ref(),
+                        lines[first]
+                    ),
+                ));
+            }
+            used.push(state);
+            lines.push(line);
+        }
+
+        Ok(Design {
+            name: name.to_string(),
+            kit: raw.kit.into_inner(),
+            vdd,
+            vref,
+            finger,
+            switch,
+            steering,
+            inputs,
+            outputs,
+            used,
+        })
+    }
+
+    /// Check the width and length of a finger table
+    fn finger(&self, raw: &FingerFile, table: &str) -> Result<Finger, DesignError> {
+        Ok(Finger {
+            width: self.width(&raw.width, &format!("{table}.width"))?,
+            length: self.length(&raw.length, &format!("{table}.length"))?,
+        })
+    }
+
+    /// Refuse a nan or infinite number
+    fn finite(&self, value: &Spanned<f64>, field: &str) -> Result<f64, DesignError> {
+        let number = *value.get_ref();
+        if number.is_finite() {
+            Ok(number)
+        } else {
+            Err(self.refuse(
+                value.span(),
+                field,
+                format!("{number} is not a finite number"),
+            ))
+        }
+    }
+
+    /// Check a channel width against the kit minimum
+    fn width(&self, value: &Spanned<f64>, field: &str) -> Result<f64, DesignError> {
+        let width = self.finite(value, field)?;
+        if width < MIN_WIDTH_UM - SLACK_UM {
+            return Err(self.refuse(
+                value.span(),
+                field,
+                format!("width {width} um is under the kit minimum of {MIN_WIDTH_UM} um"),
+            ));
+        }
+        Ok(width)
+    }
+
+    /// Check a gate length against the kit minimum
+    fn length(&self, value: &Spanned<f64>, field: &str) -> Result<f64, DesignError> {
+        let length = self.finite(value, field)?;
+        if length < MIN_LENGTH_UM - SLACK_UM {
+            return Err(self.refuse(
+                value.span(),
+                field,
+                format!("length {length} um is under the kit minimum of {MIN_LENGTH_UM} um"),
+            ));
+        }
+        Ok(length)
+    }
+
+    /// Check a finger count
+    fn count(&self, value: &Spanned<i64>, field: &str) -> Result<u32, DesignError> {
+        let count = *value.get_ref();
+        if count < 1 {
+            return Err(self.refuse(
+                value.span(),
+                field,
+                format!("finger count {count} must be at least 1"),
+            ));
+        }
+        u32::try_from(count).map_err(|_| {
+            self.refuse(
+                value.span(),
+                field,
+                format!("finger count {count} is too large"),
+            )
+        })
+    }
+
+    /// Build a refusal at a place in the text
+    fn refuse(&self, span: Range<usize>, field: &str, message: String) -> DesignError {
+        DesignError {
+            file: self.file.to_string(),
+            line: self.line(span.start),
+            field: field.to_string(),
+            message,
+        }
+    }
+
+    /// Line number of a byte offset, counted from 1
+    fn line(&self, offset: usize) -> usize {
+        let end = offset.min(self.text.len());
+        self.text.as_bytes()[..end]
+            .iter()
+            .filter(|byte| **byte == b'\n')
+            .count()
+            + 1
+    }
+
+    /// Turn a syntax, type or field error of toml into a refusal
+    fn toml_refusal(&self, error: &toml::de::Error) -> DesignError {
+        let line = error.span().map(|span| self.line(span.start)).unwrap_or(1);
+        let message = error
+            .message()
+            .trim()
+            .replace("expected i64", "expected a whole number")
+            .replace("expected f64", "expected a number");
+        let lines: Vec<&str> = self.text.lines().collect();
+        let index = line - 1;
+
+        // Name the field from the message, else from the key on the line
+        let named = message
+            .split_once("field `")
+            .and_then(|(_, rest)| rest.split_once('`'))
+            .map(|(name, _)| name.to_string());
+        let field = match named {
+            // A missing field is reported at the header of its table
+            Some(name) if message.starts_with("missing") => join(&table_at(&lines, index), &name),
+            // An unknown table is reported at its own header, which names it
+            Some(_) if is_header(&lines, index) => table_at(&lines, index),
+            Some(name) => join(&table_at(&lines, index), &name),
+            None => join(&table_at(&lines, index), &key_at(&lines, index)),
+        };
+        DesignError {
+            file: self.file.to_string(),
+            line,
+            field: if field.is_empty() {
+                "file".to_string()
+            } else {
+                field
+            },
+            message,
+        }
+    }
+}
+
+/// Join a table path and a key with a dot
+fn join(table: &str, key: &str) -> String {
+    match (table.is_empty(), key.is_empty()) {
+        (true, _) => key.to_string(),
+        (_, true) => table.to_string(),
+        _ => format!("{table}.{key}"),
+    }
+}
+
+/// Strip a comment from a line of TOML
+fn code(line: &str) -> &str {
+    line.split('#').next().unwrap_or("").trim()
+}
+
+/// Whether a line is a table header
+fn is_header(lines: &[&str], index: usize) -> bool {
+    lines
+        .get(index)
+        .is_some_and(|line| code(line).starts_with('['))
+}
+
+/// Table that holds a line, such as `finger` or `input[2]`, empty at the top
+fn table_at(lines: &[&str], index: usize) -> String {
+    let mut table = String::new();
+    let mut counts: Vec<(String, usize)> = Vec::new();
+    for line in lines.iter().take(index + 1) {
+        let line = code(line);
+        if let Some(inner) = line
+            .strip_prefix("[[")
+            .and_then(|rest| rest.split("]]").next())
+        {
+            let name = inner.trim().to_string();
+            let count = match counts.iter_mut().find(|(other, _)| *other == name) {
+                Some((_, count)) => {
+                    *count += 1;
+                    *count
+                }
+                None => {
+                    counts.push((name.clone(), 1));
+                    1
+                }
+            };
+            table = format!("{name}[{count}]");
+        } else if let Some(inner) = line
+            .strip_prefix('[')
+            .and_then(|rest| rest.split(']').next())
+        {
+            table = inner.trim().to_string();
+        }
+    }
+    table
+}
+
+/// Key that a line belongs to, also inside an array that spans lines
+fn key_at(lines: &[&str], index: usize) -> String {
+    let mut open: Option<String> = None;
+    for (number, line) in lines.iter().enumerate().take(index + 1) {
+        let line = code(line);
+        if let Some(key) = &open {
+            if number == index {
+                return key.clone();
+            }
+            if line.contains(']') {
+                open = None;
+            }
+            continue;
+        }
+        if line.starts_with('[') {
+            continue;
+        }
+        let (key, value) = match line.split_once('=') {
+            Some((key, value)) => (key.trim(), value),
+            None => (line.split_whitespace().next().unwrap_or(""), ""),
+        };
+        if number == index {
+            return key.to_string();
+        }
+        if value.matches('[').count() > value.matches(']').count() {
+            open = Some(key.to_string());
+        }
+    }
+    String::new()
 }

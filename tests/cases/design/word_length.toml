@@ -1,0 +1,42 @@
+# Case: refused, a used word of five bits for four branches
+kit = "ihp-sg13g2"
+vdd = 1.2
+vref = 0.6
+
+[finger]
+width = 2.0
+length = 5.0
+
+[switch]
+width = 2.0
+length = 0.13
+
+[steering]
+length = 0.13
+gate_nmos_width = 1.0
+gate_pmos_width = 1.0
+pulldown_width = 1.0
+inverter_nmos_width = 0.5
+inverter_pmos_width = 1.0
+
+[[input]]
+q1 = 2
+q4 = 2
+
+[[input]]
+q1 = 3
+q4 = 3
+
+[[output]]
+q2 = 5
+q3 = 5
+
+[[output]]
+q2 = 10
+q3 = 10
+
+[states]
+used = [
+    "1001",
+    "01110",
+]

@@ -1,0 +1,125 @@
+//! Design reader tests
+
+use std::path::{Path, PathBuf};
+
+use dubiq::design::{Design, DesignError, MIN_LENGTH_UM};
+
+/// Path of a file in the crate
+fn crate_path(relative: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(relative)
+}
+
+/// Load a case and return its refusal
+fn refusal(case: &str) -> DesignError {
+    let path = crate_path(&format!("tests/cases/design/{case}.toml"));
+    let error = Design::load(&path).expect_err(&format!("{case} must be refused"));
+    error
+        .downcast::<DesignError>()
+        .unwrap_or_else(|error| panic!("{case} refused without a line: {error:#}"))
+}
+
+#[test]
+fn demonstrator_loads() {
+    println!("check: designs/demonstrator.toml loads with 3 inputs, 3 outputs and 10 used states");
+    let design =
+        Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
+    assert_eq!(design.name, "demonstrator");
+    assert_eq!(design.kit, "ihp-sg13g2");
+    assert_eq!(design.vdd, 1.2);
+    assert_eq!(design.vref, 0.6);
+    assert_eq!(design.finger.width, 2.0);
+    assert_eq!(design.finger.length, 5.0);
+    let q1: Vec<u32> = design.inputs.iter().map(|branch| branch.q1).collect();
+    let q2: Vec<u32> = design.outputs.iter().map(|branch| branch.q2).collect();
+    assert_eq!(q1, [2, 3, 10]);
+    assert_eq!(q2, [5, 10, 20]);
+    assert_eq!(design.used.len(), 10);
+    assert_eq!(design.used[0].word(), "100001");
+    assert_eq!(design.used[9].word(), "001011");
+}
+
+#[test]
+fn length_at_minimum_is_accepted() {
+    println!("check: lengths of exactly {MIN_LENGTH_UM} um are accepted");
+    let design =
+        Design::load(&crate_path("tests/cases/design/length_at_minimum.toml")).expect("case loads");
+    assert_eq!(design.finger.length, 0.13);
+    assert_eq!(design.switch.length, 0.13);
+    assert_eq!(design.steering.length, 0.13);
+}
+
+#[test]
+fn refusals_name_field_and_line() {
+    // Case, field, line and a piece of the reason
+    let cases = [
+        ("count_zero", "input[2].q1", 27, "at least 1"),
+        ("count_negative", "output[1].q3", 32, "-1"),
+        ("count_fraction", "input[1].q4", 24, "2.5"),
+        (
+            "length_under_minimum",
+            "switch.length",
+            12,
+            "0.12 um is under the kit minimum",
+        ),
+        (
+            "width_under_minimum",
+            "steering.inverter_nmos_width",
+            19,
+            "0.14 um is under the kit minimum",
+        ),
+        ("width_nan", "switch.width", 11, "not a finite number"),
+        ("width_infinite", "finger.width", 7, "not a finite number"),
+        ("missing_field", "finger.length", 6, "missing field"),
+        ("unknown_field", "steering.gate_width", 21, "unknown field"),
+        ("garbled_line", "finger.width", 7, "expected"),
+        ("kit_nokit", "kit", 2, "unknown kit `nokit`"),
+        ("vref_above_vdd", "vref", 4, "between 0 V and vdd"),
+        ("vdd_zero", "vdd", 3, "above 0 V"),
+        ("word_bad", "states.used", 40, "holds `a`"),
+        ("word_length", "states.used", 41, "5 bits"),
+        (
+            "word_duplicate",
+            "states.used",
+            42,
+            "already used on line 40",
+        ),
+        ("word_no_output", "states.used", 41, "no output branch"),
+        ("no_output_branch", "output", 5, "no output branch"),
+    ];
+    for (case, field, line, reason) in cases {
+        println!("check: {case} is refused at {field}, line {line}");
+        let error = refusal(case);
+        println!("  dubiq: {error}");
+        assert_eq!(error.field, field, "{case}: field");
+        assert_eq!(error.line, line, "{case}: line");
+        assert!(
+            error.message.contains(reason),
+            "{case}: message `{}` lacks `{reason}`",
+            error.message
+        );
+        let text = error.to_string();
+        assert!(
+            text.contains(&format!("line {line}")) && text.contains(field),
+            "{case}: `{text}`"
+        );
+    }
+}
+
+#[test]
+fn refused_design_writes_nothing() {
+    println!("check: dubiq netlist on a refused design exits non-zero and writes no folder");
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("refused_design_writes_nothing");
+    let _ = std::fs::remove_dir_all(&out);
+    let status = std::process::Command::new(env!("CARGO_BIN_EXE_dubiq"))
+        .arg("netlist")
+        .arg(crate_path("tests/cases/design/count_negative.toml"))
+        .arg("--out")
+        .arg(&out)
+        .output()
+        .expect("dubiq runs");
+    let message = String::from_utf8_lossy(&status.stderr);
+    println!("  {}", message.trim());
+    assert!(!status.status.success());
+    assert!(message.contains("output[1].q3") && message.contains("line 32"));
+    assert!(!out.exists(), "{} was written", out.display());
+}
