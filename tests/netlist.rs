@@ -1,0 +1,250 @@
+//! Netlister tests
+
+use std::path::{Path, PathBuf};
+
+use dubiq::design::Design;
+
+/// One device line of the written cell
+#[derive(Debug)]
+struct Instance {
+    name: String,
+    drain: String,
+    gate: String,
+    source: String,
+    bulk: String,
+    model: String,
+    width: f64,
+    line: String,
+}
+
+/// Load the demonstrator and write its views into a folder of this test
+fn write_demonstrator(test: &str) -> (Design, PathBuf) {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("designs/demonstrator.toml");
+    let design = Design::load(&path).expect("demonstrator loads");
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join(test);
+    let _ = std::fs::remove_dir_all(&out);
+    dubiq::netlist::write(&design, &out).expect("netlist writes");
+    (design, out)
+}
+
+/// Read a SPICE number in um, such as 2u or 0.13u
+fn micron(text: &str) -> f64 {
+    text.strip_suffix('u')
+        .and_then(|number| number.parse().ok())
+        .unwrap_or_else(|| panic!("`{text}` is not in um"))
+}
+
+/// Instance lines of the pcma subcircuit
+fn instances(text: &str) -> Vec<Instance> {
+    let body = text.split_once(".subckt pcma").expect(".subckt pcma").1;
+    let body = body.split_once(".ends").expect(".ends").0;
+    body.lines()
+        .filter(|line| line.starts_with('X'))
+        .map(|line| {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            let width = fields
+                .iter()
+                .find_map(|field| field.strip_prefix("w="))
+                .expect("w=");
+            Instance {
+                name: fields[0].to_string(),
+                drain: fields[1].to_string(),
+                gate: fields[2].to_string(),
+                source: fields[3].to_string(),
+                bulk: fields[4].to_string(),
+                model: fields[5].to_string(),
+                width: micron(width),
+                line: line.to_string(),
+            }
+        })
+        .collect()
+}
+
+/// Node that the transmission gate of a select ties to GATE
+fn gated_node(devices: &[Instance], select: &str) -> String {
+    let gate = devices
+        .iter()
+        .find(|device| {
+            device.model == "sg13_lv_nmos" && device.gate == select && device.source == "GATE"
+        })
+        .unwrap_or_else(|| panic!("no transmission gate on {select}"));
+    gate.drain.clone()
+}
+
+#[test]
+fn active_fingers_of_one_state() {
+    let (_, out) = write_demonstrator("active_fingers_of_one_state");
+    let text = std::fs::read_to_string(out.join("pcma/pcma.spice")).expect("pcma.spice");
+    let devices = instances(&text);
+
+    // State 100001 selects input 1 (2 fingers of 2 um) and output 3 (20 fingers of 2 um)
+    println!("check: state 100001 has 2 active Q1 fingers of 4 um in all");
+    let input_gate = gated_node(&devices, "SEL1");
+    let q1: Vec<&Instance> = devices
+        .iter()
+        .filter(|device| {
+            device.gate == input_gate && device.source == "VSS" && device.drain != input_gate
+        })
+        .collect();
+    assert_eq!(q1.len(), 2);
+    assert!((q1.iter().map(|device| device.width).sum::<f64>() - 4.0).abs() < 1e-9);
+
+    println!("check: state 100001 has 20 active Q2 diode fingers of 40 um in all");
+    let output_gate = gated_node(&devices, "SEL6");
+    let q2: Vec<&Instance> = devices
+        .iter()
+        .filter(|device| {
+            device.gate == output_gate && device.drain == output_gate && device.source == "VSS"
+        })
+        .collect();
+    assert_eq!(q2.len(), 20);
+    assert!((q2.iter().map(|device| device.width).sum::<f64>() - 40.0).abs() < 1e-9);
+
+    println!("check: the active Q1 drain reaches INJCT through SEL1 switches and Q4 diodes");
+    let drain = &q1[0].drain;
+    let switches: Vec<&Instance> = devices
+        .iter()
+        .filter(|device| device.gate == "SEL1" && &device.source == drain)
+        .collect();
+    assert_eq!(switches.len(), 2);
+    let diodes = devices
+        .iter()
+        .filter(|device| {
+            device.drain == "INJCT" && device.gate == "INJCT" && device.source == switches[0].drain
+        })
+        .count();
+    assert_eq!(diodes, 2);
+}
+
+#[test]
+fn cell_devices() {
+    let (design, out) = write_demonstrator("cell_devices");
+    let text = std::fs::read_to_string(out.join("pcma/pcma.spice")).expect("pcma.spice");
+    let devices = instances(&text);
+
+    println!("check: the first line says that dubiq wrote the netlist");
+    assert!(text.starts_with("* dubiq wrote this netlist: "));
+
+    println!("check: ports are INJCT BIAS SEL1..SEL6 VDD VSS");
+    assert!(text.contains("\n.subckt pcma INJCT BIAS SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 VDD VSS\n"));
+
+    // Q1 15 + Q4 15 + switches 15 + 35 + Q2 35 + Q3 35 + steering 6 x 5
+    println!("check: 180 devices, counted by hand from the demonstrator");
+    assert_eq!(15 + 15 + 50 + 35 + 35 + 30, 180);
+    assert_eq!(devices.len(), 180);
+    assert_eq!(dubiq::netlist::device_count(&design), 180);
+
+    println!("check: only kit devices, one finger each, nMOS bulk VSS, pMOS bulk VDD");
+    for device in &devices {
+        match device.model.as_str() {
+            "sg13_lv_nmos" => assert_eq!(device.bulk, "VSS", "{}", device.line),
+            "sg13_lv_pmos" => assert_eq!(device.bulk, "VDD", "{}", device.line),
+            other => panic!("{} uses {other}", device.name),
+        }
+        assert!(device.line.ends_with(" ng=1"), "{}", device.line);
+    }
+    assert_eq!(
+        devices
+            .iter()
+            .filter(|device| device.model == "sg13_lv_pmos")
+            .count(),
+        12
+    );
+
+    println!("check: instance names are unique and the cell is flat");
+    let mut names: Vec<&str> = devices.iter().map(|device| device.name.as_str()).collect();
+    names.sort();
+    names.dedup();
+    assert_eq!(names.len(), devices.len());
+    assert_eq!(text.matches(".subckt").count(), 1);
+
+    println!("check: sizes come out as written, such as w=2u l=5u and l=0.13u");
+    assert!(text.contains(" w=2u l=5u ng=1"));
+    assert!(text.contains(" w=0.5u l=0.13u ng=1"));
+}
+
+#[test]
+fn no_multiplier_on_own_cells() {
+    let (_, out) = write_demonstrator("no_multiplier_on_own_cells");
+    for file in ["pcma/pcma.spice", "benches/gain.sp"] {
+        println!("check: no instance line in {file} carries m=");
+        let text = std::fs::read_to_string(out.join(file)).expect(file);
+        for line in text
+            .lines()
+            .filter(|line| line.to_lowercase().starts_with('x'))
+        {
+            assert!(
+                !line
+                    .to_lowercase()
+                    .split_whitespace()
+                    .any(|field| field.starts_with("m=")),
+                "{line}"
+            );
+        }
+    }
+}
+
+#[test]
+fn gain_bench() {
+    let (design, out) = write_demonstrator("gain_bench");
+    let text = std::fs::read_to_string(out.join("benches/gain.sp")).expect("gain.sp");
+
+    println!("check: the title line says that dubiq wrote the bench");
+    assert_eq!(
+        text.lines().next(),
+        Some("* dubiq wrote this bench: gain error of pcma against predicted gain, BIAS at VREF")
+    );
+
+    println!("check: supply, BIAS and the cell instance");
+    for line in [
+        ".param vdd=1.2",
+        ".param vref=0.6",
+        "vdd vdd 0 {vdd}",
+        "vbias bias 0 {vref}",
+        "iinj vdd injct 200n",
+        "vsel6 sel6 0 {sel6*vdd}",
+        "xdut injct bias sel1 sel2 sel3 sel4 sel5 sel6 vdd 0 pcma",
+        ".include ../pcma/pcma.spice",
+    ] {
+        assert!(text.lines().any(|other| other == line), "missing `{line}`");
+    }
+
+    println!("check: one block for each used state in design-file order, at 200n, 1u and 5u");
+    let words: Vec<&str> = text
+        .lines()
+        .filter_map(|line| line.strip_prefix("    echo \"state "))
+        .map(|rest| rest.split(' ').next().unwrap_or(""))
+        .collect();
+    let used: Vec<String> = design.used.iter().map(|state| state.word()).collect();
+    assert_eq!(words, used);
+    assert_eq!(text.matches("foreach current 200n 1u 5u\n").count(), 10);
+    assert_eq!(
+        text.matches("    echo \"error_pct = $&error_pct\"\n")
+            .count(),
+        10
+    );
+    assert_eq!(text.matches("\nreset\n").count(), 10);
+
+    println!("check: state 100011 sets its selects and divides by 30/2");
+    let block = text
+        .split("* State 100011")
+        .nth(1)
+        .expect("block of 100011");
+    let block = block.split("\nend\n").next().unwrap_or("");
+    for (select, bit) in (1..=6).zip("100011".chars()) {
+        assert!(
+            block.contains(&format!("alterparam sel{select}={bit}\n")),
+            "sel{select}"
+        );
+    }
+    assert!(block.contains("(-i(vbias) / (30 / 2 * $current) - 1)"));
+    assert!(block.contains("echo \"state 100011 gain 15 at $current\""));
+
+    println!("check: label lines hold no '=' so that only error_pct is read as a figure");
+    for line in text
+        .lines()
+        .filter(|line| line.trim_start().starts_with("echo \"state"))
+    {
+        assert!(!line.contains('='), "{line}");
+    }
+}
