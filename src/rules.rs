@@ -2,13 +2,433 @@
 
 use std::path::Path;
 
-/// Layout rules of the kit, read from rules/sg13g2.toml
+use anyhow::Context;
+use serde::Deserialize;
+
+/// GDS layer and datatype
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Deserialize)]
+pub struct LayerNumber(pub i16, pub i16);
+
+/// Layer numbers of the kit
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Layers {
+    pub activ: LayerNumber,
+    pub gatpoly: LayerNumber,
+    pub cont: LayerNumber,
+    pub psd: LayerNumber,
+    pub nwell: LayerNumber,
+    pub metal1: LayerNumber,
+    pub metal1_pin: LayerNumber,
+    pub metal1_text: LayerNumber,
+    pub via1: LayerNumber,
+    pub metal2: LayerNumber,
+    pub metal2_pin: LayerNumber,
+    pub metal2_text: LayerNumber,
+    pub via2: LayerNumber,
+    pub metal3: LayerNumber,
+    pub metal3_pin: LayerNumber,
+    pub metal3_text: LayerNumber,
+}
+
+/// Activ rules, in nm and nm2
 #[derive(Debug, Clone)]
-pub struct Rules {}
+pub struct Activ {
+    pub width: i64,
+    pub space: i64,
+    pub area: i64,
+}
+
+/// GatPoly rules, in nm and nm2
+#[derive(Debug, Clone)]
+pub struct GatPoly {
+    pub width: i64,
+    pub space: i64,
+    pub endcap: i64,
+    pub activ_space: i64,
+    pub area: i64,
+}
+
+/// Cont rules, in nm
+#[derive(Debug, Clone)]
+pub struct Cont {
+    pub size: i64,
+    pub space: i64,
+    pub activ_enclosure: i64,
+    pub gatpoly_enclosure: i64,
+    pub gatpoly_activ_space: i64,
+    pub activ_gatpoly_space: i64,
+    pub psd_overlap: i64,
+    pub psd_space: i64,
+}
+
+/// pSD rules, in nm and nm2
+#[derive(Debug, Clone)]
+pub struct Psd {
+    pub width: i64,
+    pub space: i64,
+    pub nwell_activ_enclosure: i64,
+    pub pwell_activ_enclosure: i64,
+    pub nactiv_space: i64,
+    pub nwell_nactiv_space: i64,
+    pub pfet_gate_enclosure: i64,
+    pub nfet_gate_space: i64,
+    pub area: i64,
+}
+
+/// NWell rules, in nm
+#[derive(Debug, Clone)]
+pub struct Nwell {
+    pub width: i64,
+    pub pactiv_enclosure: i64,
+    pub nactiv_space: i64,
+    pub tie_enclosure: i64,
+    pub substrate_tie_space: i64,
+}
+
+/// Metal1 rules, in nm and nm2
+#[derive(Debug, Clone)]
+pub struct Metal1 {
+    pub width: i64,
+    pub space: i64,
+    pub cont_endcap: i64,
+    pub area: i64,
+    pub wide_space: i64,
+    pub wide_width: i64,
+}
+
+/// Metal2 and Metal3 rules, in nm and nm2
+#[derive(Debug, Clone)]
+pub struct Metal {
+    pub width: i64,
+    pub space: i64,
+    pub via_enclosure: i64,
+    pub via_endcap: i64,
+    pub area: i64,
+    pub wide_space: i64,
+}
+
+/// Via1 rules, in nm
+#[derive(Debug, Clone)]
+pub struct Via1 {
+    pub size: i64,
+    pub space: i64,
+    pub metal1_enclosure: i64,
+    pub metal1_endcap: i64,
+}
+
+/// Via2 rules, in nm
+#[derive(Debug, Clone)]
+pub struct Via2 {
+    pub size: i64,
+    pub space: i64,
+    pub metal_enclosure: i64,
+    pub metal_endcap: i64,
+}
+
+/// Latch-up rules, in nm
+#[derive(Debug, Clone)]
+pub struct Latchup {
+    pub tie_reach: i64,
+    pub substrate_tie_reach: i64,
+    pub tie_extension: i64,
+}
+
+/// Layout rules of the kit, read from rules/sg13g2.toml, lengths in nm
+#[derive(Debug, Clone)]
+pub struct Rules {
+    pub grid: i64,
+    pub layers: Layers,
+    pub activ: Activ,
+    pub gatpoly: GatPoly,
+    pub cont: Cont,
+    pub psd: Psd,
+    pub nwell: Nwell,
+    pub metal1: Metal1,
+    pub metal: Metal,
+    pub via1: Via1,
+    pub via2: Via2,
+    pub latchup: Latchup,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RulesFile {
+    grid: f64,
+    layers: Layers,
+    activ: ActivFile,
+    gatpoly: GatPolyFile,
+    cont: ContFile,
+    psd: PsdFile,
+    nwell: NwellFile,
+    metal1: Metal1File,
+    metal: MetalFile,
+    via1: Via1File,
+    via2: Via2File,
+    latchup: LatchupFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ActivFile {
+    width: f64,
+    space: f64,
+    area: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct GatPolyFile {
+    width: f64,
+    space: f64,
+    endcap: f64,
+    activ_space: f64,
+    area: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ContFile {
+    size: f64,
+    space: f64,
+    activ_enclosure: f64,
+    gatpoly_enclosure: f64,
+    gatpoly_activ_space: f64,
+    activ_gatpoly_space: f64,
+    psd_overlap: f64,
+    psd_space: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PsdFile {
+    width: f64,
+    space: f64,
+    nwell_activ_enclosure: f64,
+    pwell_activ_enclosure: f64,
+    nactiv_space: f64,
+    nwell_nactiv_space: f64,
+    pfet_gate_enclosure: f64,
+    nfet_gate_space: f64,
+    area: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct NwellFile {
+    width: f64,
+    pactiv_enclosure: f64,
+    nactiv_space: f64,
+    tie_enclosure: f64,
+    substrate_tie_space: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Metal1File {
+    width: f64,
+    space: f64,
+    cont_endcap: f64,
+    area: f64,
+    wide_space: f64,
+    wide_width: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MetalFile {
+    width: f64,
+    space: f64,
+    via_enclosure: f64,
+    via_endcap: f64,
+    area: f64,
+    wide_space: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Via1File {
+    size: f64,
+    space: f64,
+    metal1_enclosure: f64,
+    metal1_endcap: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Via2File {
+    size: f64,
+    space: f64,
+    metal_enclosure: f64,
+    metal_endcap: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct LatchupFile {
+    tie_reach: f64,
+    substrate_tie_reach: f64,
+    tie_extension: f64,
+}
+
+/// Converter from um to nm that records the first bad value
+struct Nanometres {
+    grid: i64,
+    error: Option<String>,
+}
+
+impl Nanometres {
+    /// Convert a length in um, which must lie on the grid
+    fn length(&mut self, name: &str, um: f64) -> i64 {
+        let nm = (um * 1000.0).round();
+        if !um.is_finite() || um < 0.0 || (nm - um * 1000.0).abs() > 1e-6 {
+            self.fail(format!("{name} = {um} is not a whole number of nm"));
+            return 0;
+        }
+        let nm = nm as i64;
+        if self.grid > 0 && nm % self.grid != 0 {
+            self.fail(format!("{name} = {um} is off the {} nm grid", self.grid));
+        }
+        nm
+    }
+
+    /// Convert an area in um2
+    fn area(&mut self, name: &str, um2: f64) -> i64 {
+        if !um2.is_finite() || um2 <= 0.0 {
+            self.fail(format!("{name} = {um2} is no area"));
+            return 0;
+        }
+        (um2 * 1.0e6).round() as i64
+    }
+
+    fn fail(&mut self, message: String) {
+        if self.error.is_none() {
+            self.error = Some(message);
+        }
+    }
+}
 
 impl Rules {
+    /// Read and check a rules file
     pub fn load(path: &Path) -> anyhow::Result<Rules> {
-        let _ = path;
-        anyhow::bail!("rules reader is not written yet")
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("cannot read rules file {}", path.display()))?;
+        Rules::parse(&text).with_context(|| format!("bad rules file {}", path.display()))
+    }
+
+    /// Parse the text of a rules file
+    pub fn parse(text: &str) -> anyhow::Result<Rules> {
+        let file: RulesFile = toml::from_str(text)?;
+
+        // Read the grid first, since every length must lie on it
+        let mut nm = Nanometres { grid: 0, error: None };
+        let grid = nm.length("grid", file.grid);
+        if grid <= 0 {
+            anyhow::bail!("grid = {} must be positive", file.grid);
+        }
+        nm.grid = grid;
+
+        let rules = Rules {
+            grid,
+            layers: file.layers,
+            activ: Activ {
+                width: nm.length("activ.width", file.activ.width),
+                space: nm.length("activ.space", file.activ.space),
+                area: nm.area("activ.area", file.activ.area),
+            },
+            gatpoly: GatPoly {
+                width: nm.length("gatpoly.width", file.gatpoly.width),
+                space: nm.length("gatpoly.space", file.gatpoly.space),
+                endcap: nm.length("gatpoly.endcap", file.gatpoly.endcap),
+                activ_space: nm.length("gatpoly.activ_space", file.gatpoly.activ_space),
+                area: nm.area("gatpoly.area", file.gatpoly.area),
+            },
+            cont: Cont {
+                size: nm.length("cont.size", file.cont.size),
+                space: nm.length("cont.space", file.cont.space),
+                activ_enclosure: nm.length("cont.activ_enclosure", file.cont.activ_enclosure),
+                gatpoly_enclosure: nm.length("cont.gatpoly_enclosure", file.cont.gatpoly_enclosure),
+                gatpoly_activ_space: nm
+                    .length("cont.gatpoly_activ_space", file.cont.gatpoly_activ_space),
+                activ_gatpoly_space: nm
+                    .length("cont.activ_gatpoly_space", file.cont.activ_gatpoly_space),
+                psd_overlap: nm.length("cont.psd_overlap", file.cont.psd_overlap),
+                psd_space: nm.length("cont.psd_space", file.cont.psd_space),
+            },
+            psd: Psd {
+                width: nm.length("psd.width", file.psd.width),
+                space: nm.length("psd.space", file.psd.space),
+                nwell_activ_enclosure: nm
+                    .length("psd.nwell_activ_enclosure", file.psd.nwell_activ_enclosure),
+                pwell_activ_enclosure: nm
+                    .length("psd.pwell_activ_enclosure", file.psd.pwell_activ_enclosure),
+                nactiv_space: nm.length("psd.nactiv_space", file.psd.nactiv_space),
+                nwell_nactiv_space: nm.length("psd.nwell_nactiv_space", file.psd.nwell_nactiv_space),
+                pfet_gate_enclosure: nm
+                    .length("psd.pfet_gate_enclosure", file.psd.pfet_gate_enclosure),
+                nfet_gate_space: nm.length("psd.nfet_gate_space", file.psd.nfet_gate_space),
+                area: nm.area("psd.area", file.psd.area),
+            },
+            nwell: Nwell {
+                width: nm.length("nwell.width", file.nwell.width),
+                pactiv_enclosure: nm.length("nwell.pactiv_enclosure", file.nwell.pactiv_enclosure),
+                nactiv_space: nm.length("nwell.nactiv_space", file.nwell.nactiv_space),
+                tie_enclosure: nm.length("nwell.tie_enclosure", file.nwell.tie_enclosure),
+                substrate_tie_space: nm
+                    .length("nwell.substrate_tie_space", file.nwell.substrate_tie_space),
+            },
+            metal1: Metal1 {
+                width: nm.length("metal1.width", file.metal1.width),
+                space: nm.length("metal1.space", file.metal1.space),
+                cont_endcap: nm.length("metal1.cont_endcap", file.metal1.cont_endcap),
+                area: nm.area("metal1.area", file.metal1.area),
+                wide_space: nm.length("metal1.wide_space", file.metal1.wide_space),
+                wide_width: nm.length("metal1.wide_width", file.metal1.wide_width),
+            },
+            metal: Metal {
+                width: nm.length("metal.width", file.metal.width),
+                space: nm.length("metal.space", file.metal.space),
+                via_enclosure: nm.length("metal.via_enclosure", file.metal.via_enclosure),
+                via_endcap: nm.length("metal.via_endcap", file.metal.via_endcap),
+                area: nm.area("metal.area", file.metal.area),
+                wide_space: nm.length("metal.wide_space", file.metal.wide_space),
+            },
+            via1: Via1 {
+                size: nm.length("via1.size", file.via1.size),
+                space: nm.length("via1.space", file.via1.space),
+                metal1_enclosure: nm.length("via1.metal1_enclosure", file.via1.metal1_enclosure),
+                metal1_endcap: nm.length("via1.metal1_endcap", file.via1.metal1_endcap),
+            },
+            via2: Via2 {
+                size: nm.length("via2.size", file.via2.size),
+                space: nm.length("via2.space", file.via2.space),
+                metal_enclosure: nm.length("via2.metal_enclosure", file.via2.metal_enclosure),
+                metal_endcap: nm.length("via2.metal_endcap", file.via2.metal_endcap),
+            },
+            latchup: Latchup {
+                tie_reach: nm.length("latchup.tie_reach", file.latchup.tie_reach),
+                substrate_tie_reach: nm.length("latchup.substrate_tie_reach", file.latchup.substrate_tie_reach),
+                tie_extension: nm.length("latchup.tie_extension", file.latchup.tie_extension),
+            },
+        };
+        if let Some(error) = nm.error {
+            anyhow::bail!(error);
+        }
+
+        // Refuse zero sizes, which would draw nothing
+        let sizes = [
+            ("activ.width", rules.activ.width),
+            ("cont.size", rules.cont.size),
+            ("metal1.width", rules.metal1.width),
+            ("metal.width", rules.metal.width),
+            ("via1.size", rules.via1.size),
+            ("via2.size", rules.via2.size),
+        ];
+        for (name, value) in sizes {
+            if value <= 0 {
+                anyhow::bail!("{name} must be positive");
+            }
+        }
+        Ok(rules)
     }
 }

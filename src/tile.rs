@@ -2,11 +2,24 @@
 
 use std::path::Path;
 
+use anyhow::Context;
+
 use crate::design::Design;
 use crate::rules::Rules;
 
+pub mod centroid;
+pub mod device;
+pub mod gds;
+pub mod geometry;
+pub mod lef;
+pub mod plan;
+
 /// Write the GDS and LEF views of a design under out
 pub fn write(design: &Design, rules: &Rules, out: &Path) -> anyhow::Result<()> {
-    let _ = (design, rules, out);
-    anyhow::bail!("tiler is not written yet")
+    let folder = out.join(plan::CELL);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    let library = plan::draw(design, rules)?;
+    gds::write(&library, rules, &folder.join(format!("{}.gds", plan::CELL)))?;
+    lef::write(&library, &plan::ports(design), &folder.join(format!("{}.lef", plan::CELL)))?;
+    Ok(())
 }
