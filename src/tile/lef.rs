@@ -3,6 +3,8 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
+use anyhow::Context;
+
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
     LefPinUse, LefPoint, LefPort, LefShape,
@@ -105,5 +107,15 @@ pub fn to_lef(library: &Library, ports: &[String]) -> anyhow::Result<LefLibrary>
 /// Write the LEF view of a cell
 pub fn write(library: &Library, ports: &[String], path: &Path) -> anyhow::Result<()> {
     let lef = to_lef(library, ports)?;
-    lef.save(path).map_err(|e| anyhow::anyhow!("cannot write {}: {e:?}", path.display()))
+    let text = lef.to_string().map_err(|e| anyhow::anyhow!("cannot write LEF: {e:?}"))?;
+
+    // Drop the semicolon that lef21 0.2 puts after a MACRO name, which LEF readers refuse
+    let text: Vec<String> = text
+        .lines()
+        .map(|line| match line.trim_end().strip_prefix("MACRO ") {
+            Some(rest) => format!("MACRO {}", rest.trim_end_matches(';').trim_end()),
+            None => line.trim_end().to_string(),
+        })
+        .collect();
+    std::fs::write(path, text.join("\n") + "\n").with_context(|| format!("cannot write {}", path.display()))
 }
