@@ -1,0 +1,91 @@
+Programmable current-mirror amplifier
+=====================================
+
+The programmable current-mirror amplifier (PCMA) sinks a programmable multiple of the
+injection current at INJCT from BIAS. It is a four-transistor Wilson mirror whose input
+and output sides are split into branches of identical unit fingers. An activation word
+selects a non-empty set of input branches and a non-empty set of output branches, and the
+gain of that state is the number of selected Q2 fingers over the number of selected Q1
+fingers. The circuit follows A Built-In I_DDQ Testing Circuit, section 2, with the improved
+Wilson form and the switch placement described below.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - INJCT
+     - input
+     - injection current from the injecting half, into the drains of the Q4 diodes
+   * - BIAS
+     - output
+     - sink current, the drains of Q3, held near VREF by the tested half
+   * - SEL1 to SEL3
+     - input
+     - select input branches 1 to 3, high selects
+   * - SEL4 to SEL6
+     - input
+     - select output branches 1 to 3, high selects
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal, and ground with the substrate
+
+Circuit
+-------
+
+Each input branch is a stack of Q4 diode fingers from INJCT, series nMOS switch fingers
+driven by its select, and Q1 fingers to VSS. Each output branch is a stack of Q3 fingers
+from BIAS with their gates on INJCT, series switch fingers, and Q2 diode fingers to VSS.
+A transmission gate ties the gate of each branch's Q1 or Q2 fingers to the common gate
+line GATE when the branch is selected, and a pull-down holds it at VSS when it is not.
+Each branch has its own select inverter.
+
+Q4 and Q3 run at one current density, and the switch of every branch has one finger for
+each Q3 or Q4 finger, so the drain of Q1 and the drain of Q2 sit at the same voltage
+whatever the state. The transmission gates carry no DC current. An unselected output
+branch has its Q2 diode pulled to VSS and its switch off, so only the leakage of an off
+stack reaches BIAS.
+
+Design file
+-----------
+
+You describe a PCMA in a TOML design file such as ``designs/demonstrator.toml``.
+All sizes are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+   * - ``kit``
+     - process kit, ``ihp-sg13g2``
+   * - ``vdd``, ``vref``
+     - nominal supply, and the comparator reference at which BIAS is held in the gain bench
+   * - ``[finger]`` ``width``, ``length``
+     - unit finger of Q1, Q2, Q3 and Q4
+   * - ``[switch]`` ``width``, ``length``
+     - one series switch finger
+   * - ``[steering]``
+     - length and widths of the transmission gate, pull-down and select inverter
+   * - ``[[input]]`` ``q1``, ``q4``
+     - finger counts of one input branch, in the order SEL1, SEL2, SEL3
+   * - ``[[output]]`` ``q2``, ``q3``
+     - finger counts of one output branch, in the order SEL4, SEL5, SEL6
+   * - ``[states]`` ``used``
+     - activation words of the used states
+
+An activation word is written SEL1 first. The word ``100011`` selects input branch 1
+and output branches 2 and 3.
+
+Running
+-------
+
+``make views`` writes ``build/pcma/pcma.spice``, ``build/pcma/pcma.gds``,
+``build/pcma/pcma.lef`` and the gain bench ``build/benches/gain.sp``.
+``dubiq states designs/demonstrator.toml`` lists all 49 states with their gains.
+``signoff run signoff/core.toml`` runs DRC, LVS, extraction, the LEF check and the
+gain rows on the extracted netlist.
