@@ -49,17 +49,16 @@ struct Device {
 enum GroupKind {
     /// Q3 and Q4 array, holds BIAS
     OutputArray,
+    /// Switches and gate steering with NWell islands
     Switches,
     /// Q1 and Q2 array
     InputArray,
-    Steering,
 }
 
 /// Rows that share one frame
 #[derive(Debug, Clone)]
 struct Group {
     kind: GroupKind,
-    polarity: Polarity,
     activ_top: i64,
     frame: Option<Frame>,
 }
@@ -71,6 +70,24 @@ struct Item {
     x: i64,
     device: Option<Device>,
     tap_net: Option<String>,
+    tap_height: i64,
+}
+
+impl Item {
+    fn is_nwell(&self) -> bool {
+        self.tap_net.is_some() || self.device.as_ref().is_some_and(|d| d.spec.polarity == Polarity::P)
+    }
+
+    fn is_pmos(&self) -> bool {
+        self.device.as_ref().is_some_and(|d| d.spec.polarity == Polarity::P)
+    }
+
+    fn width(&self, rules: &Rules) -> i64 {
+        match &self.device {
+            Some(d) => finger_ports(rules, &d.spec).width,
+            None => tap_width(rules),
+        }
+    }
 }
 
 /// Row of fingers on one baseline
@@ -242,17 +259,22 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     // Build the output array of Q3 and Q4 fingers
     let mut groups = Vec::new();
     let mut rows: Vec<Row> = Vec::new();
-    let add_rows = |groups: &mut Vec<Group>, rows: &mut Vec<Row>, kind, polarity, devices: Vec<Vec<Device>>| {
-        let activ_top = devices.iter().flatten().map(|d| d.spec.width).max().unwrap_or(0);
-        groups.push(Group { kind, polarity, activ_top, frame: None });
+    let item = |d: Device| Item { structure: d.structure.clone(), x: 0, device: Some(d), tap_net: None, tap_height: 0 };
+    let add_rows = |groups: &mut Vec<Group>, rows: &mut Vec<Row>, kind, items: Vec<Vec<Item>>| {
+        let activ_top = items
+            .iter()
+            .flatten()
+            .map(|i| i.device.as_ref().map_or(i.tap_height, |d| d.spec.width))
+            .max()
+            .unwrap_or(0);
+        groups.push(Group { kind, activ_top, frame: None });
         let group = groups.len() - 1;
-        for row in devices {
-            let items = row
-                .into_iter()
-                .map(|d| Item { structure: d.structure.clone(), x: 0, device: Some(d), tap_net: None })
-                .collect();
-            rows.push(Row { group, items, base: 0 });
+        for row in items {
+            rows.push(Row { group, items: row, base: 0 });
         }
+    };
+    let items = |devices: Vec<Vec<Device>>| -> Vec<Vec<Item>> {
+        devices.into_iter().map(|row| row.into_iter().map(item).collect()).collect()
     };
     let q34: Vec<(String, usize)> = design
         .inputs
@@ -273,14 +295,14 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         }
     };
     let devices = array_rows(&q34, unit, &dummy_q34, &make_q34, columns)?;
-    add_rows(&mut groups, &mut rows, GroupKind::OutputArray, Polarity::N, devices);
+    add_rows(&mut groups, &mut rows, GroupKind::OutputArray, items(devices));
 
-    // Build the switch rows, grouped by branch
-    let mut switches = Vec::new();
+    // Build the switches of each branch
+    let mut switches: Vec<Vec<Device>> = vec![Vec::new(); design.inputs.len() + design.outputs.len()];
     for (i, b) in design.inputs.iter().enumerate() {
         let k = i + 1;
         for _ in 0..b.q4 {
-            switches.push(dev(
+            switches[i].push(dev(
                 format!("pcma_sw_b{k}"),
                 nmos(switch_width, switch_length, Join::None),
                 &format!("C{k}"),
@@ -292,7 +314,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     for (j, b) in design.outputs.iter().enumerate() {
         let k = n + j + 1;
         for _ in 0..b.q3 {
-            switches.push(dev(
+            switches[n + j].push(dev(
                 format!("pcma_sw_b{k}"),
                 nmos(switch_width, switch_length, Join::None),
                 &format!("X{k}"),
@@ -322,18 +344,25 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     };
     let q12_rows = array_rows(&q12, unit, &dummy_q12, &make_q12, columns)?;
 
-    // Build the steering rows, one column of devices per branch
-    let mut steer_n = Vec::new();
-    let mut steer_p = Vec::new();
+    // Build the gate steering of each branch, its pMOS in an NWell island with a tap
+    let tap_height = inverter_pmos.max(gate_pmos);
+    let mut units: Vec<Vec<Item>> = Vec::new();
     for k in 1..=design.inputs.len() + design.outputs.len() {
         let sel = format!("SEL{k}");
         let selb = format!("SELB{k}");
         let target = if k <= n { format!("G{k}") } else { format!("X{k}") };
-        steer_n.push(dev(format!("pcma_inv_n_b{k}"), nmos(inverter_nmos, steer_length, Join::None), &selb, &sel, VSS));
-        steer_n.push(dev(format!("pcma_tg_n_b{k}"), nmos(gate_nmos, steer_length, Join::None), &target, &sel, GATE));
-        steer_n.push(dev(format!("pcma_pd_b{k}"), nmos(pulldown, steer_length, Join::None), &target, &selb, VSS));
-        steer_p.push(dev(format!("pcma_inv_p_b{k}"), pmos(inverter_pmos, steer_length), &selb, &sel, VDD));
-        steer_p.push(dev(format!("pcma_tg_p_b{k}"), pmos(gate_pmos, steer_length), &target, &selb, GATE));
+        let steering = vec![
+            item(dev(format!("pcma_inv_n_b{k}"), nmos(inverter_nmos, steer_length, Join::None), &selb, &sel, VSS)),
+            item(dev(format!("pcma_pd_b{k}"), nmos(pulldown, steer_length, Join::None), &target, &selb, VSS)),
+            item(dev(format!("pcma_tg_n_b{k}"), nmos(gate_nmos, steer_length, Join::None), &target, &sel, GATE)),
+            item(dev(format!("pcma_tg_p_b{k}"), pmos(gate_pmos, steer_length), &target, &selb, GATE)),
+            item(dev(format!("pcma_inv_p_b{k}"), pmos(inverter_pmos, steer_length), &selb, &sel, VDD)),
+            Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height },
+        ];
+        units.push(steering);
+        for d in switches[k - 1].drain(..) {
+            units.push(vec![item(d)]);
+        }
     }
 
     // Place devices along x
@@ -346,13 +375,14 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let x0 = x0 - x0.rem_euclid(rules.grid);
     let lay_row = |row: &mut Row| {
         let mut x = x0;
+        let mut previous: Option<&Item> = None;
         for item in row.items.iter_mut() {
+            if let Some(p) = previous {
+                x += item_gap(rules, p, item);
+            }
             item.x = x;
-            let w = match &item.device {
-                Some(d) => finger_ports(rules, &d.spec).width,
-                None => tap_width(rules),
-            };
-            x += w + rules.activ.space;
+            x += item.width(rules);
+            previous = Some(item);
         }
     };
     for row in rows.iter_mut() {
@@ -360,35 +390,24 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     }
     let array_right = rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(x0);
 
-    // Wrap switches into rows no wider than the array
-    let switch_pitch = finger_ports(rules, &nmos(switch_width, switch_length, Join::None)).width + rules.activ.space;
-    let per_row = (((array_right - x0 + rules.activ.space) / switch_pitch) as usize).max(1);
-    let switch_rows: Vec<Vec<Device>> = switches.chunks(per_row).map(|c| c.to_vec()).collect();
-    add_rows(&mut groups, &mut rows, GroupKind::Switches, Polarity::N, switch_rows);
-    add_rows(&mut groups, &mut rows, GroupKind::InputArray, Polarity::N, q12_rows);
-    add_rows(&mut groups, &mut rows, GroupKind::Steering, Polarity::N, vec![steer_n]);
-    add_rows(&mut groups, &mut rows, GroupKind::Steering, Polarity::P, vec![steer_p]);
-    let tap_row = rows.len() - 1;
+    // Wrap switches and steering into rows no wider than the array
+    let mut mixed: Vec<Vec<Item>> = vec![Vec::new()];
+    for unit in units {
+        let mut trial = Row { group: 0, items: mixed.last().cloned().unwrap_or_default(), base: 0 };
+        trial.items.extend(unit.iter().cloned());
+        lay_row(&mut trial);
+        let current = mixed.last_mut().expect("row");
+        if row_right(rules, &trial) > array_right && !current.is_empty() {
+            mixed.push(unit);
+        } else {
+            current.extend(unit);
+        }
+    }
+    add_rows(&mut groups, &mut rows, GroupKind::Switches, mixed);
+    add_rows(&mut groups, &mut rows, GroupKind::InputArray, items(q12_rows));
     for row in rows.iter_mut() {
         lay_row(row);
     }
-
-    // Add the NWell tap after the last pMOS
-    let tap_gap = rules
-        .activ
-        .space
-        .max(rules.psd.nwell_activ_enclosure + rules.psd.nwell_nactiv_space)
-        .max(rules.psd.nwell_activ_enclosure + rules.cont.psd_space - rules.cont.activ_enclosure);
-    let p_right = row_right(rules, &rows[tap_row]);
-    if p_right - x0 > rules.latchup.tie_reach {
-        bail!("the pMOS row is longer than the reach of one NWell tie");
-    }
-    rows[tap_row].items.push(Item {
-        structure: "pcma_ntap".into(),
-        x: p_right + tap_gap,
-        device: None,
-        tap_net: Some(VDD.into()),
-    });
 
     // Collect terminals of every row
     let terminals: Vec<Vec<Terminal>> = rows.iter().map(|row| row_terminals(rules, row)).collect();
@@ -457,11 +476,18 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let device_right = rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(x0);
     let slot_right = (channel + (channel_count - 1).max(0) * pitch).max(device_right - width);
     let slot_left = left_shield;
+    // Prefer the x that adds the least track length over all segments of a net
     let median = |net: &str| -> i64 {
-        let mut xs: Vec<i64> =
-            nets[net].iter().flat_map(|&k| segments[k].vias.iter().copied()).collect();
-        xs.sort();
-        xs.get(xs.len() / 2).copied().unwrap_or(channel)
+        let spans: Vec<(i64, i64)> = nets[net]
+            .iter()
+            .filter_map(|&k| Some((*segments[k].vias.first()?, *segments[k].vias.last()?)))
+            .collect();
+        let cost = |x: i64| -> i64 { spans.iter().map(|&(a, b)| (a - x).max(0) + (x - b).max(0)).sum() };
+        spans
+            .iter()
+            .flat_map(|&(a, b)| [a, b])
+            .min_by_key(|&x| (cost(x), x))
+            .unwrap_or(channel)
     };
     let mut order: Vec<usize> = (0..buses.len()).collect();
     order.sort_by_key(|&b| (!touches_output(&buses[b]), buses[b].first_row, buses[b].net.clone()));
@@ -508,8 +534,8 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let clearances = ring_clearances(rules);
     let mut inner_left = slot_left - width / 2;
     let mut inner_right = bus_x.values().map(|x| x + width / 2).max().unwrap_or(0).max(slot_right + width / 2);
-    for (r, row) in rows.iter().enumerate() {
-        let (left, right) = row_extent_x(rules, row, &groups[row.group], r == tap_row, &clearances);
+    for row in rows.iter() {
+        let (left, right) = row_extent_x(rules, row, &clearances);
         inner_left = inner_left.min(left);
         inner_right = inner_right.max(right);
     }
@@ -621,7 +647,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let mut base = 0;
     for r in 0..rows.len() {
         if r > 0 {
-            base += row_step(rules, &groups[rows[r - 1].group], &groups[rows[r].group]);
+            base += row_step(rules, &groups[rows[r - 1].group], &groups[rows[r].group], &rows[r - 1], &rows[r]);
         }
         rows[r].base = base;
     }
@@ -637,7 +663,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     // Find the inner edge of the guard ring in y
     let mut inner_bottom = i64::MAX;
     let mut inner_top = i64::MIN;
-    for (r, row) in rows.iter().enumerate() {
+    for row in rows.iter() {
         let group = &groups[row.group];
         let frame = group.frame.as_ref().expect("frame");
         let mut bottom = row.base - rules.gatpoly.endcap - clearances.gatpoly;
@@ -645,9 +671,9 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         let mut top = row.base + frame.poly_top(rules) + clearances.gatpoly;
         top = top.max(row.base + frame.metal1_top(rules) + clearances.metal1);
         top = top.max(row.base + frame.activ_top + clearances.activ);
-        if group.polarity == Polarity::P || r == tap_row {
+        if row.items.iter().any(|i| i.is_nwell()) {
             bottom = bottom.min(row.base - rules.nwell.pactiv_enclosure - clearances.nwell);
-            top = top.max(row.base + frame.activ_top + rules.nwell.pactiv_enclosure + clearances.nwell);
+            top = top.max(row.base + nwell_top(rules, row) + clearances.nwell);
         }
         inner_bottom = inner_bottom.min(bottom);
         inner_top = inner_top.max(top);
@@ -673,7 +699,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             }
             let structure = match &item.device {
                 Some(d) => device::finger(rules, &d.structure, &d.spec, frame),
-                None => device::tap(rules, &item.structure, frame.activ_top, frame),
+                None => device::tap(rules, &item.structure, item.tap_height, frame),
             };
             library.structures.push(structure);
         }
@@ -687,36 +713,28 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         }
     }
 
-    // Draw NWell and pSD over the pMOS row
-    for (r, row) in rows.iter().enumerate() {
-        let group = &groups[row.group];
-        if group.polarity != Polarity::P {
-            continue;
+    // Draw NWell and pSD over each island of pMOS and taps
+    for row in &rows {
+        for island in islands(row) {
+            let members = &row.items[island.0..island.1];
+            let first = &members[0];
+            let last = &members[members.len() - 1];
+            let enclosure = |i: &Item| if i.is_pmos() { rules.nwell.pactiv_enclosure } else { rules.nwell.tie_enclosure };
+            let well = Rect::new(
+                first.x - enclosure(first),
+                row.base - rules.nwell.pactiv_enclosure,
+                last.x + last.width(rules) + enclosure(last),
+                row.base + nwell_top(rules, row),
+            );
+            top.rect(Layer::Nwell, well);
+            let pmos: Vec<&Item> = members.iter().filter(|i| i.is_pmos()).collect();
+            if let (Some(a), Some(b)) = (pmos.first(), pmos.last()) {
+                let side = rules.psd.nwell_activ_enclosure;
+                let end = rules.psd.pfet_gate_enclosure;
+                let height = pmos.iter().filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max().unwrap_or(0);
+                top.rect(Layer::Psd, Rect::new(a.x - side, row.base - end, b.x + b.width(rules) + side, row.base + height + end));
+            }
         }
-        let frame = group.frame.as_ref().expect("frame");
-        let pmos_left = row.items.iter().filter(|i| i.device.is_some()).map(|i| i.x).min().unwrap_or(x0);
-        let pmos_right = row
-            .items
-            .iter()
-            .filter_map(|i| i.device.as_ref().map(|d| i.x + finger_ports(rules, &d.spec).width))
-            .max()
-            .unwrap_or(x0);
-        let mut well_right = pmos_right + rules.nwell.pactiv_enclosure;
-        if r == tap_row {
-            let tap = row.items.last().expect("tap");
-            well_right = well_right.max(tap.x + tap_width(rules) + rules.nwell.tie_enclosure);
-        }
-        let enclosure = rules.nwell.pactiv_enclosure;
-        top.rect(
-            Layer::Nwell,
-            Rect::new(pmos_left - enclosure, row.base - enclosure, well_right, row.base + frame.activ_top + enclosure),
-        );
-        let side = rules.psd.nwell_activ_enclosure;
-        let end = rules.psd.pfet_gate_enclosure;
-        top.rect(
-            Layer::Psd,
-            Rect::new(pmos_left - side, row.base - end, pmos_right + side, row.base + frame.activ_top + end),
-        );
     }
 
     // Draw tracks, vias and gate columns
@@ -842,17 +860,55 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
 
 /// Right edge of the Activ of a row
 fn row_right(rules: &Rules, row: &Row) -> i64 {
-    row.items
+    row.items.iter().map(|item| item.x + item.width(rules)).max().unwrap_or(0)
+}
+
+/// Space between the Activ of two neighbouring items
+fn item_gap(rules: &Rules, left: &Item, right: &Item) -> i64 {
+    let activ = rules.activ.space;
+    let tap_gap = activ
+        .max(rules.psd.nwell_activ_enclosure + rules.psd.nwell_nactiv_space)
+        .max(rules.psd.nwell_activ_enclosure + rules.cont.psd_space - rules.cont.activ_enclosure);
+    let well = |i: &Item| if i.is_pmos() { rules.nwell.pactiv_enclosure } else { rules.nwell.tie_enclosure };
+    match (left.is_nwell(), right.is_nwell()) {
+        (false, false) => activ,
+        (true, true) if left.is_pmos() != right.is_pmos() => tap_gap,
+        (true, true) => activ,
+        (false, true) => activ.max(rules.nwell.nactiv_space + well(right)),
+        (true, false) => activ.max(rules.nwell.nactiv_space + well(left)),
+    }
+}
+
+/// Runs of neighbouring pMOS and taps in a row, as index ranges
+fn islands(row: &Row) -> Vec<(usize, usize)> {
+    let mut runs = Vec::new();
+    let mut start = None;
+    for (k, item) in row.items.iter().enumerate() {
+        match (item.is_nwell(), start) {
+            (true, None) => start = Some(k),
+            (false, Some(s)) => {
+                runs.push((s, k));
+                start = None;
+            }
+            _ => {}
+        }
+    }
+    if let Some(s) = start {
+        runs.push((s, row.items.len()));
+    }
+    runs
+}
+
+/// Top of the NWell islands of a row above its baseline
+fn nwell_top(rules: &Rules, row: &Row) -> i64 {
+    let highest = row
+        .items
         .iter()
-        .map(|item| {
-            item.x
-                + match &item.device {
-                    Some(d) => finger_ports(rules, &d.spec).width,
-                    None => tap_width(rules),
-                }
-        })
+        .filter(|i| i.is_nwell())
+        .map(|i| if i.is_pmos() { i.device.as_ref().map_or(0, |d| d.spec.width) + rules.nwell.pactiv_enclosure } else { i.tap_height + rules.nwell.tie_enclosure })
         .max()
-        .unwrap_or(0)
+        .unwrap_or(0);
+    highest.max(rules.nwell.width - rules.nwell.pactiv_enclosure)
 }
 
 /// Terminals of the fingers and taps of a row
@@ -911,21 +967,27 @@ fn ring_width(rules: &Rules) -> i64 {
 }
 
 /// Inner ring edges in x that a row asks for
-fn row_extent_x(rules: &Rules, row: &Row, group: &Group, has_tap: bool, c: &Clearances) -> (i64, i64) {
+fn row_extent_x(rules: &Rules, row: &Row, c: &Clearances) -> (i64, i64) {
     let left = row.items.iter().map(|i| i.x).min().unwrap_or(0);
     let right = row_right(rules, row);
     let strip_overhang = (strip_width(rules) / 2 - rules.cont.size / 2 - rules.cont.activ_enclosure).max(0);
     let mut low = (left - c.activ).min(left - strip_overhang - c.metal1);
     let mut high = (right + c.activ).max(right + strip_overhang + c.metal1);
-    if group.polarity == Polarity::P || has_tap {
-        low = low.min(left - rules.nwell.pactiv_enclosure - c.nwell);
-        high = high.max(right + rules.nwell.tie_enclosure.max(rules.nwell.pactiv_enclosure) + c.nwell);
+    let well = rules.nwell.tie_enclosure.max(rules.nwell.pactiv_enclosure) + c.nwell;
+    if row.items.first().is_some_and(|i| i.is_nwell()) {
+        low = low.min(left - well);
+    }
+    if row.items.last().is_some_and(|i| i.is_nwell()) {
+        high = high.max(right + well);
     }
     (low, high)
 }
 
 /// Distance between the baselines of two stacked rows
-fn row_step(rules: &Rules, below: &Group, above: &Group) -> i64 {
+fn row_step(rules: &Rules, below: &Group, above: &Group, below_row: &Row, above_row: &Row) -> i64 {
+    let above_wells = above_row.items.iter().any(|i| i.is_nwell());
+    let below_wells = below_row.items.iter().any(|i| i.is_nwell());
+    let below_well_top = nwell_top(rules, below_row);
     let a = below.frame.as_ref().expect("frame");
     let b = above.frame.as_ref().expect("frame");
     let width = track_width(rules);
@@ -934,13 +996,14 @@ fn row_step(rules: &Rules, below: &Group, above: &Group) -> i64 {
     step = step.max(a.metal1_top(rules) + rules.metal1.space - b.strip_bottom);
     step = step.max(a.top_track() + width / 2 + rules.metal.space + width / 2 - b.sd_tracks[0]);
     step = step.max(a.activ_top + rules.activ.space);
-    if below.polarity == Polarity::N && above.polarity == Polarity::P {
-        step = step.max(a.activ_top + rules.nwell.nactiv_space + rules.nwell.pactiv_enclosure);
-        step = step.max(a.activ_top + rules.psd.nfet_gate_space + rules.psd.pfet_gate_enclosure);
+    // Keep NWell islands and their pSD clear of the nMOS of the other row
+    let well_margin = (rules.nwell.nactiv_space + rules.nwell.pactiv_enclosure)
+        .max(rules.psd.nfet_gate_space + rules.psd.pfet_gate_enclosure);
+    if above_wells {
+        step = step.max(a.activ_top + well_margin);
     }
-    if below.polarity == Polarity::P && above.polarity == Polarity::N {
-        step = step.max(a.activ_top + rules.nwell.pactiv_enclosure + rules.nwell.nactiv_space);
-        step = step.max(a.activ_top + rules.psd.pfet_gate_enclosure + rules.psd.nfet_gate_space);
+    if below_wells {
+        step = step.max(below_well_top + rules.nwell.nactiv_space);
     }
     step + (rules.grid - step.rem_euclid(rules.grid)) % rules.grid
 }
