@@ -186,7 +186,6 @@ pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Library> {
 /// Build the devices of one mirror array on a grid
 fn array_rows(
     branches: &[(String, usize)],
-    spec: FingerSpec,
     dummy: &Device,
     make: &dyn Fn(usize) -> Device,
     columns: usize,
@@ -197,7 +196,6 @@ fn array_rows(
     let grid = centroid::place(&counts, rows, columns)
         .or_else(|| centroid::place(&counts, rows + 1, columns))
         .context("common-centroid placement failed")?;
-    let _ = spec;
     Ok(grid
         .iter()
         .map(|slots| {
@@ -294,7 +292,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             dev(format!("pcma_q3_b{k}"), unit, BIAS, INJCT, &format!("B{k}"))
         }
     };
-    let devices = array_rows(&q34, unit, &dummy_q34, &make_q34, columns)?;
+    let devices = array_rows(&q34, &dummy_q34, &make_q34, columns)?;
     add_rows(&mut groups, &mut rows, GroupKind::OutputArray, items(devices));
 
     // Build the switches of each branch
@@ -342,7 +340,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             dev(format!("pcma_q2_b{k}"), nmos(finger_width, finger_length, Join::Drain), &x, &x, VSS)
         }
     };
-    let q12_rows = array_rows(&q12, unit, &dummy_q12, &make_q12, columns)?;
+    let q12_rows = array_rows(&q12, &dummy_q12, &make_q12, columns)?;
 
     // Build the gate steering of each branch, its pMOS in an NWell island with a tap
     let tap_height = inverter_pmos.max(gate_pmos);
@@ -854,7 +852,6 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         pin.rect = pin.rect.shifted(dx, dy);
     }
     library.structures.push(top);
-    let _ = strip_width;
     Ok(library)
 }
 
