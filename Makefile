@@ -28,7 +28,7 @@ commit-views: views
 
 # Run the tool's own tests
 test:
-	cargo test --release --locked
+	cargo test --release --locked --tests
 
 # Sign off the core cells
 signoff: signoff-core

@@ -15,6 +15,7 @@ netlist=build/extracted/pcma.spice
 [ -s "$netlist" ] || { echo "crossings: no extracted netlist at $netlist"; exit 1; }
 
 # Run each crossing
+mkdir -p "$build/runs/crossings"
 for corner in "ss_cold_low ss -40 1.08" "ff_hot_low ff 125 1.08" "sf_room sf 27 1.2" "fs_room fs 27 1.2"; do
     set -- $corner
     folder="$build/runs/crossings/$1"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12) and of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17). For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), and of the runs of the first PCMA (rows 18 to 20). For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table holds the findings of the review of the plan made before any design w
      - A three-transistor Wilson gives Q1 one V_GS of Q3 more drain voltage than Q2, so the gain is 14 % to 19 % low at tt from 200 nA to 5 uA and 20 % low at ss_cold. Matched series switches cannot cancel this, because their drop grows with the current.
      - blocks the design
      - Fixed in the netlister, which draws the four-transistor Wilson with a diode Q4 above each input finger.
-     - The gain bench ``build/benches/gain.sp`` on the extracted netlist, rows ``gain_error`` at nine corners and ``gain_error_mc`` with 40 samples.
+     - The gain bench ``build/benches/gain.sp`` on the extracted netlist, rows ``gain_error`` at nine corners and ``gain_error_mc`` with 40 samples. At tt the first PCMA errs by -0.17 % to +1.24 % (``signoff run signoff/core.toml``).
    * - 2
      - No single finger covers both 200 nA at ff_hot and 5 uA at ss_cold. A long finger keeps the floor low at ff_hot but lifts INJCT above VDD at ss_cold.
      - blocks the design
@@ -71,7 +71,7 @@ This table holds the findings of the review of the plan made before any design w
      - VREF at VDD/2 was not derived. At ss_cold the net current of a half can be negative at 0.54 V and positive at 0.3 V, and the comparator's input pair depends on VREF.
      - costs margin
      - VREF is 0.6 V in the demonstrator design file, chosen from a BIAS sweep of the largest-gain state at 5 uA. The comparator's input pair type is to follow it.
-     - The BIAS sweep ``benches/vref_sweep.sp``. The offset bench and the comparator are not built yet (``unbuilt:cell:comparator``).
+     - The BIAS sweep ``bash benches/vref_sweep.sh build`` (``benches/vref_sweep.sp``), whose table is in the PCMA guide, section Choice of VREF. The offset bench and the comparator are not built yet (``unbuilt:cell:comparator``).
    * - 13
      - The settle bench times only the defective case, but the defect-free case is about seven times slower because the injecting ground must rise about 0.25 V before the mirror conducts. Until then FAIL is high on a good half, and the bench takes that early rise in step 6 as valid.
      - breaks a row
@@ -97,3 +97,18 @@ This table holds the findings of the review of the plan made before any design w
      - breaks a row
      - The case holds in part. The design file and ``dubiq states`` now define the word as SEL1 first, with SEL1 to SEL3 the input branches and SEL4 to SEL6 the output branches. The stage next to SCAN_IN holds the last bit shifted, and the scan bench must load the picker's words, asymmetric ones among them, and compare every branch enable.
      - The scan register is not built yet (``unbuilt:cell:isr``), row ``scan_load``.
+   * - 18
+     - At the hot corners the unselected branches leak about as much as the selected fingers conduct at 200 nA. Unselected Q3 fingers with their gates on INJCT feed BIAS through the off switch, and unselected Q4 fingers take injection current. State ``001100`` at 200 nA sinks 167 % too much at ff_hot, and ``100011`` 18 % too little. A narrower or longer switch moves the error between states but fails ss_cold at 5 uA or the hot corners.
+     - breaks a row
+     - None yet. The provisional finger runs a ten-finger input group at 20 nA per finger at 200 nA, where the selected gate voltage at ff_hot is a few tens of mV. The finger study and the sizer settle it with two finger ranges or fewer fingers per state.
+     - Row ``gain_error`` at tt_hot, ss_hot and ff_hot, pending as ``core:spec:gain_error``. The study is ``unbuilt:study:finger``.
+   * - 19
+     - The common-centroid placement fills mirrored slot pairs row by row, largest branch first. A branch with an odd finger count shares one mirrored pair with another odd branch, so its centroid sits off by about half a pair, and branches are not interdigitated.
+     - costs margin
+     - None yet. Gradient error adds to the random error of the small branches.
+     - Row ``gain_error_mc`` samples random mismatch only. No bench models a gradient yet.
+   * - 20
+     - The kit's latch-up rule LU.b needs every n+ active area within 20 um of a substrate tie. The guard ring is the block's only tie, so the short side of the block can be at most about 40 um, and the tiler picks a flat block of 116.6 um by 27.5 um.
+     - costs margin
+     - The tiler searches every array width and keeps the smallest box that meets LU.b. A squarer block would need ties inside the ring, which the architecture does not allow.
+     - ``drc`` in ``signoff/core.toml``. The area figure ``pcma.area_um2`` is 3204 um2.

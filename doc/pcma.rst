@@ -89,3 +89,97 @@ Running
 ``dubiq states designs/demonstrator.toml`` lists all 49 states with their gains.
 ``signoff run signoff/core.toml`` runs DRC, LVS, extraction, the LEF check and the
 gain rows on the extracted netlist.
+
+Choice of VREF
+--------------
+
+VREF is the lowest BIAS at which the mirror's largest output current stays in saturation
+at ss, -40 C and 1.08 V, with some margin. ``bash benches/vref_sweep.sh build`` sweeps BIAS
+for state ``100011`` (gain 15) at 5 uA, which sinks 75 uA, on the schematic netlist. The
+table gives the sunk current over the predicted one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - BIAS
+     - ss_cold
+     - ss_room
+     - tt
+     - ff_hot
+   * - 0.45 V
+     - 0.810
+     - 0.902
+     - 0.971
+     - 0.968
+   * - 0.50 V
+     - 0.990
+     - 0.984
+     - 0.991
+     - 0.977
+   * - 0.55 V
+     - 0.995
+     - 0.993
+     - 0.997
+     - 0.981
+   * - 0.60 V
+     - 0.998
+     - 0.997
+     - 0.998
+     - 0.983
+
+The demonstrator sets VREF to 0.6 V, 0.1 V above the knee at ss_cold. The loss at ff_hot
+comes from the floor, not from headroom, since it barely changes with BIAS.
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/core.toml`` on the demonstrator, with the
+gain bench on the netlist that Magic extracted from the layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - pcma bounding box
+     - 116.6 um by 27.5 um, 3204 um2
+     - 3,300 um2 budget
+   * - gain error at tt
+     - -0.17 % to +1.24 %
+     - -5 % to 5 %
+   * - gain error, worst corner
+     - +167.3 % at ff_hot, state ``001100`` at 200 nA
+     - -5 % to 5 %
+   * - gain error at tt_hot and ss_hot
+     - up to +49.3 % and +9.3 %
+     - -5 % to 5 %
+   * - gain error at the other six corners
+     - -0.47 % to +4.90 %
+     - -5 % to 5 %
+   * - gain error, 40 mismatch samples at tt
+     - -6.62 % to +5.33 %, 4 of 1200 values outside
+     - -5 % to 5 %
+
+At the hot corners the unselected Q3 and Q4 fingers of the provisional 2 um by 5 um finger
+leak nearly as much as the selected fingers conduct at 200 nA, so a state with few selected
+output fingers sinks too much and a state with few selected input fingers sinks too little.
+The mismatch misses are in the states whose input branch has two fingers, at 200 nA. Both
+wait for the finger study and the sizer.
+
+``bash benches/crossings.sh build`` runs the gain bench once on the extracted netlist at the
+crossings, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain error
+   * - ss, -40 C, 1.08 V
+     - -0.19 % to +0.15 %
+   * - ff, 125 C, 1.08 V
+     - -17.9 % to +167.4 %, missed
+   * - sf, 27 C, 1.2 V
+     - -0.21 % to +0.64 %
+   * - fs, 27 C, 1.2 V
+     - -0.16 % to +2.35 %
