@@ -130,6 +130,11 @@ table gives the sunk current over the predicted one.
 The demonstrator sets VREF to 0.6 V, 0.1 V above the knee at ss_cold. The loss at ff_hot
 comes from the floor, not from headroom, since it barely changes with BIAS.
 
+The sweep and the gain bench measure the same current in two ways. At tt and 0.6 V the
+sweep gives 0.99824, an error of -0.18 %, and the gain bench run alone on the same schematic
+netlist (``benches/run_corner.sh build/benches/gain.sp build/pcma/pcma.spice ...`` at tt)
+gives -0.17 % for state ``100011`` at 5 uA.
+
 Results
 -------
 
