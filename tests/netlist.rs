@@ -129,7 +129,7 @@ fn cell_devices() {
     assert!(text.contains("\n.subckt pcma INJCT BIAS SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 VDD VSS\n"));
 
     // Q1 15 + Q4 15 + switches 15 + 35 + Q2 35 + Q3 35 + steering 6 x 5
-    println!("check: 180 devices, counted by hand from the demonstrator");
+    println!("check: 180 devices, the count worked out from the demonstrator's finger counts");
     assert_eq!(15 + 15 + 50 + 35 + 35 + 30, 180);
     assert_eq!(devices.len(), 180);
     assert_eq!(dubiq::netlist::device_count(&design), 180);

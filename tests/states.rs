@@ -20,7 +20,7 @@ fn state(word: &str) -> State {
 fn gain_against_hand_calculation() {
     let design = demonstrator();
 
-    // Q1 fingers 2, 3, 10 and Q2 fingers 5, 10, 20, worked by hand
+    // Q1 fingers 2, 3, 10 and Q2 fingers 5, 10, 20, from the design file
     println!("check: 100011 selects Q1 2 and Q2 10 + 20, gain 30/2 = 15");
     let gain = state("100011").gain(&design);
     assert!((gain - 15.0).abs() < 1e-12, "gain {gain}");
@@ -51,7 +51,7 @@ fn gain_against_hand_calculation() {
 fn used_gains_against_hand_calculation() {
     let design = demonstrator();
 
-    // Active Q2 over active Q1 fingers of every used state, worked by hand
+    // Active Q2 over active Q1 fingers of every used state, worked out here
     let expected = [
         ("100001", 20.0 / 2.0),
         ("100011", 30.0 / 2.0),
