@@ -34,9 +34,7 @@ pub struct Layers {
 /// Activ rules, in nm and nm2
 #[derive(Debug, Clone)]
 pub struct Activ {
-    pub width: i64,
     pub space: i64,
-    pub area: i64,
 }
 
 /// GatPoly rules, in nm and nm2
@@ -46,7 +44,6 @@ pub struct GatPoly {
     pub space: i64,
     pub endcap: i64,
     pub activ_space: i64,
-    pub area: i64,
 }
 
 /// Cont rules, in nm
@@ -58,22 +55,18 @@ pub struct Cont {
     pub gatpoly_enclosure: i64,
     pub gatpoly_activ_space: i64,
     pub activ_gatpoly_space: i64,
-    pub psd_overlap: i64,
     pub psd_space: i64,
 }
 
 /// pSD rules, in nm and nm2
 #[derive(Debug, Clone)]
 pub struct Psd {
-    pub width: i64,
-    pub space: i64,
     pub nwell_activ_enclosure: i64,
     pub pwell_activ_enclosure: i64,
     pub nactiv_space: i64,
     pub nwell_nactiv_space: i64,
     pub pfet_gate_enclosure: i64,
     pub nfet_gate_space: i64,
-    pub area: i64,
 }
 
 /// NWell rules, in nm
@@ -94,7 +87,6 @@ pub struct Metal1 {
     pub cont_endcap: i64,
     pub area: i64,
     pub wide_space: i64,
-    pub wide_width: i64,
 }
 
 /// Metal2 and Metal3 rules, in nm and nm2
@@ -112,7 +104,6 @@ pub struct Metal {
 #[derive(Debug, Clone)]
 pub struct Via1 {
     pub size: i64,
-    pub space: i64,
     pub metal1_enclosure: i64,
     pub metal1_endcap: i64,
 }
@@ -121,7 +112,6 @@ pub struct Via1 {
 #[derive(Debug, Clone)]
 pub struct Via2 {
     pub size: i64,
-    pub space: i64,
     pub metal_enclosure: i64,
     pub metal_endcap: i64,
 }
@@ -129,9 +119,7 @@ pub struct Via2 {
 /// Latch-up rules, in nm
 #[derive(Debug, Clone)]
 pub struct Latchup {
-    pub tie_reach: i64,
     pub substrate_tie_reach: i64,
-    pub tie_extension: i64,
 }
 
 /// Layout rules of the kit, read from rules/sg13g2.toml, lengths in nm
@@ -171,9 +159,7 @@ struct RulesFile {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct ActivFile {
-    width: f64,
     space: f64,
-    area: f64,
 }
 
 #[derive(Deserialize)]
@@ -183,7 +169,6 @@ struct GatPolyFile {
     space: f64,
     endcap: f64,
     activ_space: f64,
-    area: f64,
 }
 
 #[derive(Deserialize)]
@@ -195,22 +180,18 @@ struct ContFile {
     gatpoly_enclosure: f64,
     gatpoly_activ_space: f64,
     activ_gatpoly_space: f64,
-    psd_overlap: f64,
     psd_space: f64,
 }
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct PsdFile {
-    width: f64,
-    space: f64,
     nwell_activ_enclosure: f64,
     pwell_activ_enclosure: f64,
     nactiv_space: f64,
     nwell_nactiv_space: f64,
     pfet_gate_enclosure: f64,
     nfet_gate_space: f64,
-    area: f64,
 }
 
 #[derive(Deserialize)]
@@ -231,7 +212,6 @@ struct Metal1File {
     cont_endcap: f64,
     area: f64,
     wide_space: f64,
-    wide_width: f64,
 }
 
 #[derive(Deserialize)]
@@ -249,7 +229,6 @@ struct MetalFile {
 #[serde(deny_unknown_fields)]
 struct Via1File {
     size: f64,
-    space: f64,
     metal1_enclosure: f64,
     metal1_endcap: f64,
 }
@@ -258,7 +237,6 @@ struct Via1File {
 #[serde(deny_unknown_fields)]
 struct Via2File {
     size: f64,
-    space: f64,
     metal_enclosure: f64,
     metal_endcap: f64,
 }
@@ -266,9 +244,7 @@ struct Via2File {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct LatchupFile {
-    tie_reach: f64,
     substrate_tie_reach: f64,
-    tie_extension: f64,
 }
 
 /// Converter from um to nm that records the first bad value
@@ -280,16 +256,13 @@ struct Nanometres {
 impl Nanometres {
     /// Convert a length in um, which must lie on the grid
     fn length(&mut self, name: &str, um: f64) -> i64 {
-        let nm = (um * 1000.0).round();
-        if !um.is_finite() || um < 0.0 || (nm - um * 1000.0).abs() > 1e-6 {
-            self.fail(format!("{name} = {um} is not a whole number of nm"));
-            return 0;
+        match grid_nanometres(name, um, self.grid) {
+            Ok(nm) => nm,
+            Err(message) => {
+                self.fail(message);
+                0
+            }
         }
-        let nm = nm as i64;
-        if self.grid > 0 && nm % self.grid != 0 {
-            self.fail(format!("{name} = {um} is off the {} nm grid", self.grid));
-        }
-        nm
     }
 
     /// Convert an area in um2
@@ -308,7 +281,29 @@ impl Nanometres {
     }
 }
 
+/// Convert a length in um to whole nm on the grid, a grid of 0 taking any nm
+fn grid_nanometres(name: &str, um: f64, grid: i64) -> Result<i64, String> {
+    let nm = (um * 1000.0).round();
+    if !um.is_finite() || um < 0.0 || (nm - um * 1000.0).abs() > 1e-6 {
+        return Err(format!("{name} = {um} is not a whole number of nm"));
+    }
+    let nm = nm as i64;
+    if grid > 0 && nm % grid != 0 {
+        return Err(format!("{name} = {um} is off the {grid} nm grid"));
+    }
+    Ok(nm)
+}
+
 impl Rules {
+    /// Convert a design size in um to nm, refusing zero and sizes off the grid
+    pub fn nanometres(&self, name: &str, um: f64) -> anyhow::Result<i64> {
+        let nm = grid_nanometres(name, um, self.grid).map_err(anyhow::Error::msg)?;
+        if nm <= 0 {
+            anyhow::bail!("{name} = {um} must be positive");
+        }
+        Ok(nm)
+    }
+
     /// Read and check a rules file
     pub fn load(path: &Path) -> anyhow::Result<Rules> {
         let text = std::fs::read_to_string(path)
@@ -332,16 +327,13 @@ impl Rules {
             grid,
             layers: file.layers,
             activ: Activ {
-                width: nm.length("activ.width", file.activ.width),
                 space: nm.length("activ.space", file.activ.space),
-                area: nm.area("activ.area", file.activ.area),
             },
             gatpoly: GatPoly {
                 width: nm.length("gatpoly.width", file.gatpoly.width),
                 space: nm.length("gatpoly.space", file.gatpoly.space),
                 endcap: nm.length("gatpoly.endcap", file.gatpoly.endcap),
                 activ_space: nm.length("gatpoly.activ_space", file.gatpoly.activ_space),
-                area: nm.area("gatpoly.area", file.gatpoly.area),
             },
             cont: Cont {
                 size: nm.length("cont.size", file.cont.size),
@@ -352,12 +344,9 @@ impl Rules {
                     .length("cont.gatpoly_activ_space", file.cont.gatpoly_activ_space),
                 activ_gatpoly_space: nm
                     .length("cont.activ_gatpoly_space", file.cont.activ_gatpoly_space),
-                psd_overlap: nm.length("cont.psd_overlap", file.cont.psd_overlap),
                 psd_space: nm.length("cont.psd_space", file.cont.psd_space),
             },
             psd: Psd {
-                width: nm.length("psd.width", file.psd.width),
-                space: nm.length("psd.space", file.psd.space),
                 nwell_activ_enclosure: nm
                     .length("psd.nwell_activ_enclosure", file.psd.nwell_activ_enclosure),
                 pwell_activ_enclosure: nm
@@ -367,7 +356,6 @@ impl Rules {
                 pfet_gate_enclosure: nm
                     .length("psd.pfet_gate_enclosure", file.psd.pfet_gate_enclosure),
                 nfet_gate_space: nm.length("psd.nfet_gate_space", file.psd.nfet_gate_space),
-                area: nm.area("psd.area", file.psd.area),
             },
             nwell: Nwell {
                 width: nm.length("nwell.width", file.nwell.width),
@@ -383,7 +371,6 @@ impl Rules {
                 cont_endcap: nm.length("metal1.cont_endcap", file.metal1.cont_endcap),
                 area: nm.area("metal1.area", file.metal1.area),
                 wide_space: nm.length("metal1.wide_space", file.metal1.wide_space),
-                wide_width: nm.length("metal1.wide_width", file.metal1.wide_width),
             },
             metal: Metal {
                 width: nm.length("metal.width", file.metal.width),
@@ -395,20 +382,16 @@ impl Rules {
             },
             via1: Via1 {
                 size: nm.length("via1.size", file.via1.size),
-                space: nm.length("via1.space", file.via1.space),
                 metal1_enclosure: nm.length("via1.metal1_enclosure", file.via1.metal1_enclosure),
                 metal1_endcap: nm.length("via1.metal1_endcap", file.via1.metal1_endcap),
             },
             via2: Via2 {
                 size: nm.length("via2.size", file.via2.size),
-                space: nm.length("via2.space", file.via2.space),
                 metal_enclosure: nm.length("via2.metal_enclosure", file.via2.metal_enclosure),
                 metal_endcap: nm.length("via2.metal_endcap", file.via2.metal_endcap),
             },
             latchup: Latchup {
-                tie_reach: nm.length("latchup.tie_reach", file.latchup.tie_reach),
                 substrate_tie_reach: nm.length("latchup.substrate_tie_reach", file.latchup.substrate_tie_reach),
-                tie_extension: nm.length("latchup.tie_extension", file.latchup.tie_extension),
             },
         };
         if let Some(error) = nm.error {
@@ -417,7 +400,6 @@ impl Rules {
 
         // Refuse zero sizes, which would draw nothing
         let sizes = [
-            ("activ.width", rules.activ.width),
             ("cont.size", rules.cont.size),
             ("metal1.width", rules.metal1.width),
             ("metal.width", rules.metal.width),

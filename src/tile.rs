@@ -5,6 +5,7 @@ use std::path::Path;
 use anyhow::Context;
 
 use crate::design::Design;
+use crate::netlist::{ports, CELL};
 use crate::rules::Rules;
 
 pub mod centroid;
@@ -16,10 +17,10 @@ pub mod plan;
 
 /// Write the GDS and LEF views of a design under out
 pub fn write(design: &Design, rules: &Rules, out: &Path) -> anyhow::Result<()> {
-    let folder = out.join(plan::CELL);
+    let folder = out.join(CELL);
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
     let library = plan::draw(design, rules)?;
-    gds::write(&library, rules, &folder.join(format!("{}.gds", plan::CELL)))?;
-    lef::write(&library, &plan::ports(design), &folder.join(format!("{}.lef", plan::CELL)))?;
+    gds::write(&library, rules, &folder.join(format!("{CELL}.gds")))?;
+    lef::write(&library, &ports(design), &folder.join(format!("{CELL}.lef")))?;
     Ok(())
 }

@@ -5,6 +5,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use anyhow::{bail, Context};
 
 use crate::design::Design;
+use crate::netlist::{ports, CELL};
 use crate::rules::Rules;
 
 use super::centroid;
@@ -14,25 +15,11 @@ use super::device::{
 };
 use super::geometry::{ceil_div, Instance, Layer, Library, Pin, Rect, Structure};
 
-/// Name of the cell
-pub const CELL: &str = "pcma";
-
 const VSS: &str = "VSS";
 const VDD: &str = "VDD";
 const BIAS: &str = "BIAS";
 const INJCT: &str = "INJCT";
 const GATE: &str = "GATE";
-
-/// Ports of the cell in their fixed order
-pub fn ports(design: &Design) -> Vec<String> {
-    let mut ports = vec![INJCT.to_string(), BIAS.to_string()];
-    for k in 1..=design.inputs.len() + design.outputs.len() {
-        ports.push(format!("SEL{k}"));
-    }
-    ports.push(VDD.to_string());
-    ports.push(VSS.to_string());
-    ports
-}
 
 /// One transistor finger and its nets
 #[derive(Debug, Clone)]
@@ -146,15 +133,6 @@ struct Bus {
     to_bottom: bool,
 }
 
-/// Convert a design length in um to nm on the grid
-fn nanometres(rules: &Rules, what: &str, um: f64) -> anyhow::Result<i64> {
-    let nm = (um * 1000.0).round() as i64;
-    if !um.is_finite() || um <= 0.0 || nm % rules.grid != 0 || ((nm as f64) - um * 1000.0).abs() > 1e-6 {
-        bail!("{what} = {um} um is not on the {} nm grid", rules.grid);
-    }
-    Ok(nm)
-}
-
 /// Draw the pcma cell, trying array widths and keeping the smallest box
 pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Library> {
     if design.inputs.is_empty() || design.outputs.is_empty() {
@@ -176,7 +154,7 @@ pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Library> {
         if bbox.width().min(bbox.height()) > reach {
             continue;
         }
-        if best.as_ref().map_or(true, |(a, _)| bbox.area() < *a) {
+        if best.as_ref().is_none_or(|(a, _)| bbox.area() < *a) {
             best = Some((bbox.area(), library));
         }
     }
@@ -213,17 +191,17 @@ fn array_rows(
 /// Place and route the cell with a given number of array columns
 pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<Library> {
     let n = design.inputs.len();
-    let finger_width = nanometres(rules, "finger.width", design.finger.width)?;
-    let finger_length = nanometres(rules, "finger.length", design.finger.length)?;
-    let switch_width = nanometres(rules, "switch.width", design.switch.width)?;
-    let switch_length = nanometres(rules, "switch.length", design.switch.length)?;
+    let finger_width = rules.nanometres("finger.width", design.finger.width)?;
+    let finger_length = rules.nanometres("finger.length", design.finger.length)?;
+    let switch_width = rules.nanometres("switch.width", design.switch.width)?;
+    let switch_length = rules.nanometres("switch.length", design.switch.length)?;
     let s = &design.steering;
-    let steer_length = nanometres(rules, "steering.length", s.length)?;
-    let gate_nmos = nanometres(rules, "steering.gate_nmos_width", s.gate_nmos_width)?;
-    let gate_pmos = nanometres(rules, "steering.gate_pmos_width", s.gate_pmos_width)?;
-    let pulldown = nanometres(rules, "steering.pulldown_width", s.pulldown_width)?;
-    let inverter_nmos = nanometres(rules, "steering.inverter_nmos_width", s.inverter_nmos_width)?;
-    let inverter_pmos = nanometres(rules, "steering.inverter_pmos_width", s.inverter_pmos_width)?;
+    let steer_length = rules.nanometres("steering.length", s.length)?;
+    let gate_nmos = rules.nanometres("steering.gate_nmos_width", s.gate_nmos_width)?;
+    let gate_pmos = rules.nanometres("steering.gate_pmos_width", s.gate_pmos_width)?;
+    let pulldown = rules.nanometres("steering.pulldown_width", s.pulldown_width)?;
+    let inverter_nmos = rules.nanometres("steering.inverter_nmos_width", s.inverter_nmos_width)?;
+    let inverter_pmos = rules.nanometres("steering.inverter_pmos_width", s.inverter_pmos_width)?;
     let one_contact = 2 * rules.cont.activ_enclosure + rules.cont.size;
     for (what, w) in [
         ("finger.width", finger_width),
@@ -513,7 +491,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
                 }
                 let free = taken
                     .get(&slot)
-                    .map_or(true, |spans| spans.iter().all(|&(l, h)| high + 2 <= l || h + 2 <= low));
+                    .is_none_or(|spans| spans.iter().all(|&(l, h)| high + 2 <= l || h + 2 <= low));
                 if free {
                     chosen = Some(slot);
                 }
@@ -765,7 +743,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let bus_reach = via2 / 2 + rules.via2.metal_endcap;
     let mut pins: Vec<Pin> = Vec::new();
     for bus in &buses {
-        let ys: Vec<i64> = segments.iter().filter(|s| s.net == bus.net).map(|s| track_y(s)).collect();
+        let ys: Vec<i64> = segments.iter().filter(|s| s.net == bus.net).map(&track_y).collect();
         let mut low = ys.iter().min().copied().unwrap_or(0) - bus_reach;
         let mut high = ys.iter().max().copied().unwrap_or(0) + bus_reach;
         if bus.to_top {
