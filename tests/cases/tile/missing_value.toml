@@ -28,16 +28,13 @@ metal3_pin = [30, 2]
 metal3_text = [30, 25]
 
 [activ]
-width = 0.15                 # SG13G2 Layout Rules, section 5.5, rule Act.a
 space = 0.21                 # SG13G2 Layout Rules, section 5.5, rule Act.b
-area = 0.122                 # SG13G2 Layout Rules, section 5.5, rule Act.d
 
 [gatpoly]
 width = 0.13                 # SG13G2 Layout Rules, section 5.8, rule Gat.a
 space = 0.18                 # SG13G2 Layout Rules, section 5.8, rule Gat.b
 endcap = 0.18                # SG13G2 Layout Rules, section 5.8, rule Gat.c
 activ_space = 0.07           # SG13G2 Layout Rules, section 5.8, rule Gat.d
-area = 0.09                  # SG13G2 Layout Rules, section 5.8, rule Gat.e
 
 [cont]
 size = 0.16                  # SG13G2 Layout Rules, section 5.14, rule Cnt.a
@@ -46,19 +43,15 @@ activ_enclosure = 0.07       # SG13G2 Layout Rules, section 5.14, rule Cnt.c
 gatpoly_enclosure = 0.07     # SG13G2 Layout Rules, section 5.14, rule Cnt.d
 gatpoly_activ_space = 0.14   # SG13G2 Layout Rules, section 5.14, rule Cnt.e
 activ_gatpoly_space = 0.11   # SG13G2 Layout Rules, section 5.14, rule Cnt.f
-psd_overlap = 0.09           # SG13G2 Layout Rules, section 5.14, rule Cnt.g2
 psd_space = 0.09             # SG13G2 Layout Rules, section 5.14, rule Cnt.g1
 
 [psd]
-width = 0.31                 # SG13G2 Layout Rules, section 5.10, rule pSD.a
-space = 0.31                 # SG13G2 Layout Rules, section 5.10, rule pSD.b
 nwell_activ_enclosure = 0.18 # SG13G2 Layout Rules, section 5.10, rule pSD.c
 pwell_activ_enclosure = 0.03 # SG13G2 Layout Rules, section 5.10, rule pSD.c1
 nactiv_space = 0.18          # SG13G2 Layout Rules, section 5.10, rule pSD.d
 nwell_nactiv_space = 0.03    # SG13G2 Layout Rules, section 5.10, rule pSD.d1
 pfet_gate_enclosure = 0.30   # SG13G2 Layout Rules, section 5.10, rule pSD.i
 nfet_gate_space = 0.30       # SG13G2 Layout Rules, section 5.10, rule pSD.j
-area = 0.25                  # SG13G2 Layout Rules, section 5.10, rule pSD.k
 
 [nwell]
 width = 0.62                 # SG13G2 Layout Rules, section 5.1, rule NW.a
@@ -72,7 +65,6 @@ width = 0.16                 # SG13G2 Layout Rules, section 5.16, rule M1.a
 cont_endcap = 0.05           # SG13G2 Layout Rules, section 5.16, rule M1.c1
 area = 0.09                  # SG13G2 Layout Rules, section 5.16, rule M1.d
 wide_space = 0.22            # SG13G2 Layout Rules, section 5.16, rule M1.e
-wide_width = 0.30            # SG13G2 Layout Rules, section 5.16, rule M1.e, width above which M1.e applies
 
 [metal]
 # Metal2 and Metal3
@@ -85,17 +77,13 @@ wide_space = 0.24            # SG13G2 Layout Rules, section 5.17, rule Mn.e
 
 [via1]
 size = 0.19                  # SG13G2 Layout Rules, section 5.19, rule V1.a
-space = 0.22                 # SG13G2 Layout Rules, section 5.19, rule V1.b
 metal1_enclosure = 0.01      # SG13G2 Layout Rules, section 5.19, rule V1.c
 metal1_endcap = 0.05         # SG13G2 Layout Rules, section 5.19, rule V1.c1
 
 [via2]
 size = 0.19                  # SG13G2 Layout Rules, section 5.20, rule Vn.a
-space = 0.22                 # SG13G2 Layout Rules, section 5.20, rule Vn.b
 metal_enclosure = 0.005      # SG13G2 Layout Rules, section 5.20, rule Vn.c
 metal_endcap = 0.05          # SG13G2 Layout Rules, section 5.20, rule Vn.c1
 
 [latchup]
-tie_reach = 20.0             # SG13G2 Layout Rules, section 7.2.2, rule LU.a
 substrate_tie_reach = 20.0   # SG13G2 Layout Rules, section 7.2.2, rule LU.b
-tie_extension = 6.0          # SG13G2 Layout Rules, section 7.2.2, rule LU.d1
