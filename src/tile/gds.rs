@@ -95,6 +95,8 @@ pub fn to_gds(library: &Library, rules: &Rules) -> anyhow::Result<GdsLibrary> {
 
 /// Fixed time stamps, so that the same design gives the same file
 fn fixed_dates() -> anyhow::Result<gds21::GdsDateTimes> {
+    // Build the stamps through serde, because gds21 takes chrono values and
+    // chrono is not a dependency of dubiq.
     let text = "modified = \"2000-01-01T00:00:00\"\naccessed = \"2000-01-01T00:00:00\"\n";
     Ok(toml::from_str(text)?)
 }
