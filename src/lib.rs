@@ -1,6 +1,7 @@
 //! dubiq library
 
 pub mod design;
+pub mod finger;
 pub mod netlist;
 pub mod rules;
 pub mod states;

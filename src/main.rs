@@ -5,6 +5,7 @@ use std::path::PathBuf;
 use clap::{Parser, Subcommand};
 
 use dubiq::design::Design;
+use dubiq::finger::{Samples, Study};
 
 #[derive(Parser)]
 #[command(name = "dubiq", about = "Sizes and compiles the programmable current-mirror amplifier of an IDDQ sensor")]
@@ -41,6 +42,18 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Find the current range of every candidate of the finger study
+    Finger {
+        points: PathBuf,
+        #[arg(long, default_value = "build/finger")]
+        out: PathBuf,
+        /// Also write the per-finger table of this candidate
+        #[arg(long)]
+        chosen: Option<String>,
+        /// Also write the mismatch spread of this samples file
+        #[arg(long)]
+        samples: Option<PathBuf>,
+    },
 }
 
 fn main() {
@@ -71,6 +84,43 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             let rules = dubiq::rules::Rules::load(&rules)?;
             dubiq::netlist::write(&design, &out)?;
             dubiq::tile::write(&design, &rules, &out)?;
+        }
+        Command::Finger {
+            points,
+            out,
+            chosen,
+            samples,
+        } => {
+            let study = Study::load(&points)?;
+            if let Some(name) = &chosen {
+                study.candidate(name)?;
+            }
+            let samples = samples
+                .map(|path| Samples::load(&path, &study))
+                .transpose()?;
+            println!(
+                "finger: read {}, rows {}, candidates {}, corners {}",
+                study.file,
+                study.rows,
+                study.candidates.len(),
+                study.corners.len()
+            );
+            if let Some(samples) = &samples {
+                println!(
+                    "finger: read {}, rows {}, candidates {}",
+                    samples.file,
+                    samples.rows,
+                    samples.candidates.len()
+                );
+            }
+            print!("{}", dubiq::finger::report(&study));
+            if let Some(samples) = &samples {
+                println!();
+                print!("{}", dubiq::finger::mismatch_report(samples));
+            }
+            for path in dubiq::finger::write(&study, &out, chosen.as_deref(), samples.as_ref())? {
+                println!("finger: wrote {}", path.display());
+            }
         }
     }
     Ok(())
