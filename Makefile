@@ -8,7 +8,7 @@ DUBIQ = target/release/dubiq
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all tool views commit-views test signoff signoff-core crossings clean
+.PHONY: all tool views commit-views test signoff signoff-core crossings finger-study commit-finger clean
 
 all: views
 
@@ -39,6 +39,18 @@ signoff-core: views
 # Run the shortest bench at the crossing corners
 crossings: views
 	bash benches/crossings.sh $(BUILD)
+
+# Run the finger study and the leakage runs outside CI
+finger-study: tool
+	bash benches/finger/study.sh benches/finger/candidates $(BUILD)
+	bash benches/finger/leak.sh $(BUILD)
+
+# Refresh the committed study results after a study run
+commit-finger:
+	mkdir -p designs/finger
+	cp $(BUILD)/finger/ranges.csv $(BUILD)/finger/floors.csv $(BUILD)/finger/mismatch.csv designs/finger/
+	chosen=$$(awk '$$1 == "chosen" { print $$2 }' benches/finger/candidates); \
+	    cp $(BUILD)/finger/$$chosen.csv designs/finger/$$chosen.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,107 @@
+#!/usr/bin/env bash
+# Finger study runner
+#
+# usage: benches/finger/study.sh [CANDIDATES] [BUILD]
+# Runs benches/finger/finger.sp for every candidate of CANDIDATES (default
+# benches/finger/candidates) at the nine corners of the core specification,
+# one ngspice thread a run, the runs shared over the cores (JOBS, default all).
+# Writes BUILD/finger/points.csv with every floor and sweep point, then the
+# ranges, the floors and the per-finger table of the candidate that the line
+# `chosen NAME` of CANDIDATES names, with dubiq finger. The run is outside CI.
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+candidates=${1:-benches/finger/candidates}
+build=${2:-build}/finger
+jobs=${JOBS:-$(nproc)}
+: "${PDK_ROOT:=/opt/pdk}"
+export PDK_ROOT PDK=ihp-sg13g2
+[ -s "$candidates" ] || { echo "finger: no candidates in $candidates"; exit 1; }
+command -v ngspice >/dev/null || { echo "finger: ngspice is missing"; exit 1; }
+
+# Read the helpers and the corners
+. benches/finger/common.sh
+corners=$(finger_corners)
+
+# Write one deck for every candidate and corner
+rm -rf "$build/runs"
+mkdir -p "$build/runs"
+queue=$build/runs/queue
+: > "$queue"
+chosen=""
+chosen_line=""
+while read -r name variant width length ratio rest; do
+    case "$name" in ''|'#'*) continue ;; esac
+    if [ "$name" = chosen ]; then
+        [ -n "$variant" ] && [ -z "$width" ] || { echo "finger: bad chosen line: chosen $variant $width"; exit 1; }
+        chosen=$variant
+        continue
+    fi
+    [ -n "$ratio" ] && [ -z "$rest" ] || { echo "finger: bad candidate line: $name $variant $width $length $ratio $rest"; exit 1; }
+    netlist=benches/finger/variants/$variant.sp
+    [ -s "$netlist" ] || { echo "finger: candidate $name names a missing variant $netlist"; exit 1; }
+    while read -r corner process temp vdd; do
+        folder=$build/runs/$name/$corner
+        write_deck benches/finger/finger.sp "$folder" "$netlist" "mos_$process" "$temp" "$vdd" "$width" "$length" "$ratio" 1
+        echo "$folder $name $variant $width $length $ratio $corner $vdd corner 1" >> "$queue"
+    done <<< "$corners"
+    [ "$name" = "$chosen" ] && chosen_line="$name $variant $width $length $ratio"
+done < "$candidates"
+
+# Write the mismatch samples of the chosen candidate at tt
+samples=40
+if [ -n "$chosen" ]; then
+    [ -z "$chosen_line" ] && chosen_line=$(awk -v name="$chosen" '$1 == name' "$candidates" | head -n 1)
+    [ -n "$chosen_line" ] || { echo "finger: chosen candidate $chosen is not in $candidates"; exit 1; }
+    read -r name variant width length ratio <<< "$chosen_line"
+    read -r corner process temp vdd <<< "$(echo "$corners" | awk '$1 == "tt"')"
+    for seed in $(seq 1 "$samples"); do
+        folder=$build/runs/$name/tt_sample_$seed
+        write_deck benches/finger/finger.sp "$folder" "benches/finger/variants/$variant.sp" mos_tt_mismatch "$temp" "$vdd" "$width" "$length" "$ratio" "$seed"
+        echo "$folder $name $variant $width $length $ratio tt $vdd sample $seed" >> "$queue"
+    done
+fi
+# Run the decks, one ngspice thread each
+run_queue "$queue" "$jobs"
+
+# Check every run and gather the points
+points=$build/points.csv
+sample_points=$build/samples.csv
+{
+    echo "# benches/finger/study.sh wrote this file from $candidates"
+    echo "candidate,variant,width_um,length_um,ratio,corner,vdd_v,record,state,current_a,sink_a,injct_v,drain_in_v,drain_out_v"
+} > "$points"
+{
+    echo "# benches/finger/study.sh wrote this file from $candidates, mos_tt_mismatch at tt, state A/A"
+    echo "candidate,seed,current_a,sink_a"
+} > "$sample_points"
+failed=0
+while read -r folder name variant width length ratio corner vdd kind seed; do
+    log=$folder/run.log
+    check_run "$folder" || { failed=1; continue; }
+    count=$(grep -c '^point,' "$log" || true)
+    floors=$(grep -c '^floor,' "$log" || true)
+    if [ "$count" -ne 98 ] || [ "$floors" -ne 3 ]; then
+        echo "finger: $log has $count points and $floors floors, expected 98 and 3"
+        failed=1
+        continue
+    fi
+    if [ "$kind" = sample ]; then
+        grep -i -E '^point,A/A,' "$log" | awk -F, -v prefix="$name,$seed" '{ print prefix "," $3 "," $4 }' >> "$sample_points"
+        continue
+    fi
+    grep -E '^(point|floor),' "$log" | awk -F, -v prefix="$name,$variant,$width,$length,$ratio,$corner,$vdd" '
+        $1 == "floor" { print prefix ",floor," $2 ",0," $3 "," $4 "," $5 "," $6 }
+        $1 == "point" { print prefix ",point," toupper($2) "," $3 "," $4 "," $5 "," $6 "," $7 }
+    ' >> "$points"
+done < "$queue"
+[ "$failed" -eq 0 ] || { echo "finger: some runs failed"; exit 1; }
+echo "finger: wrote $points and $sample_points"
+
+# Find the ranges and write the per-finger table
+dubiq=target/release/dubiq
+[ -x "$dubiq" ] || { echo "finger: $dubiq is missing, run make tool first"; exit 1; }
+if [ -n "$chosen" ]; then
+    "$dubiq" finger "$points" --out "$build" --chosen "$chosen" --samples "$sample_points"
+else
+    "$dubiq" finger "$points" --out "$build"
+fi

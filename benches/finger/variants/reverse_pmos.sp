@@ -1,0 +1,42 @@
+* Finger study variant: output pMOS switch next to BIAS
+*
+* The series switch of an output branch becomes one pMOS finger of the unit
+* width for each Q3 finger, moved up between BIAS and the Q3 drain, with its
+* gate driven by the select inverter. When the branch is unselected its gate
+* is at VDD while both its terminals are at or below BIAS, so it is
+* reverse-biased by VDD - VREF and needs no pull-up. Q3 then drains the inner
+* node through the pulled-down Q2 diodes. The p+ drain on BIAS sits in an
+* n-well at VDD and leaks into BIAS in every state. Input branches are those
+* of switched.sp.
+.subckt finger injct bias sel_in_a sel_in_b sel_out_a sel_out_b vdd vss width=2u length=5u ratio=1
+xin_a injct gate sel_in_a vdd vss input_branch width={width} length={length} fingers=4 cascodes={4*ratio}
+xin_b injct gate sel_in_b vdd vss input_branch width={width} length={length} fingers=8 cascodes={8*ratio}
+xout_a injct bias gate sel_out_a vdd vss output_branch width={width} length={length} fingers=4 cascodes={4*ratio}
+xout_b injct bias gate sel_out_b vdd vss output_branch width={width} length={length} fingers=8 cascodes={8*ratio}
+vdrain_in xin_a.drain drain_in 0
+vdrain_out xout_a.diode drain_out 0
+.ends finger
+
+* Input branch: Q4 diodes, series switch, Q1 with steered gate
+.subckt input_branch injct gate sel vdd vss width=2u length=5u fingers=1 cascodes=1
+xinvp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtgn gate_q1 sel gate vss sg13_lv_nmos w=1u l=0.13u
+xtgp gate_q1 selb gate vdd sg13_lv_pmos w=1u l=0.13u
+xpd gate_q1 selb vss vss sg13_lv_nmos w=1u l=0.13u
+xq4 injct injct source vss sg13_lv_nmos w={width} l={length} m={cascodes}
+xsw source sel drain vss sg13_lv_nmos w={width} l=0.13u m={cascodes}
+xq1 drain gate_q1 vss vss sg13_lv_nmos w={width} l={length} m={fingers}
+.ends input_branch
+
+* Output branch: pMOS switch from BIAS, Q3, Q2 diodes steered to the gate line
+.subckt output_branch injct bias gate sel vdd vss width=2u length=5u fingers=1 cascodes=1
+xinvp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtgn diode sel gate vss sg13_lv_nmos w=1u l=0.13u
+xtgp diode selb gate vdd sg13_lv_pmos w=1u l=0.13u
+xpd diode selb vss vss sg13_lv_nmos w=1u l=0.13u
+xsw inner selb bias vdd sg13_lv_pmos w={width} l=0.13u m={cascodes}
+xq3 inner injct diode vss sg13_lv_nmos w={width} l={length} m={cascodes}
+xq2 diode diode vss vss sg13_lv_nmos w={width} l={length} m={fingers}
+.ends output_branch

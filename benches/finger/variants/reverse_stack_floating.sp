@@ -1,0 +1,42 @@
+* Finger study variant: stacked switches with a floating middle node
+*
+* Each branch has two series switches, each one minimum-length finger of the
+* unit width for each Q3 or Q4 finger, and nothing on the node between them.
+* In an unselected branch the middle node settles a little above VSS, which
+* reverse-biases the upper switch by that much and lowers the drain voltage
+* of the lower one. This is the stack effect alone, without a pull-up, for
+* comparison with the variants that pull the middle node to VDD.
+.subckt finger injct bias sel_in_a sel_in_b sel_out_a sel_out_b vdd vss width=2u length=5u ratio=1
+xin_a injct gate sel_in_a vdd vss input_branch width={width} length={length} fingers=4 cascodes={4*ratio}
+xin_b injct gate sel_in_b vdd vss input_branch width={width} length={length} fingers=8 cascodes={8*ratio}
+xout_a injct bias gate sel_out_a vdd vss output_branch width={width} length={length} fingers=4 cascodes={4*ratio}
+xout_b injct bias gate sel_out_b vdd vss output_branch width={width} length={length} fingers=8 cascodes={8*ratio}
+vdrain_in xin_a.drain drain_in 0
+vdrain_out xout_a.diode drain_out 0
+.ends finger
+
+* Input branch: Q4 diodes, two switches, Q1 with steered gate
+.subckt input_branch injct gate sel vdd vss width=2u length=5u fingers=1 cascodes=1
+xinvp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtgn gate_q1 sel gate vss sg13_lv_nmos w=1u l=0.13u
+xtgp gate_q1 selb gate vdd sg13_lv_pmos w=1u l=0.13u
+xpd gate_q1 selb vss vss sg13_lv_nmos w=1u l=0.13u
+xq4 injct injct source vss sg13_lv_nmos w={width} l={length} m={cascodes}
+xsw_upper source sel middle vss sg13_lv_nmos w={width} l=0.13u m={cascodes}
+xsw_lower middle sel drain vss sg13_lv_nmos w={width} l=0.13u m={cascodes}
+xq1 drain gate_q1 vss vss sg13_lv_nmos w={width} l={length} m={fingers}
+.ends input_branch
+
+* Output branch: Q3 from BIAS, two switches, Q2 diodes steered to the gate line
+.subckt output_branch injct bias gate sel vdd vss width=2u length=5u fingers=1 cascodes=1
+xinvp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinvn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtgn diode sel gate vss sg13_lv_nmos w=1u l=0.13u
+xtgp diode selb gate vdd sg13_lv_pmos w=1u l=0.13u
+xpd diode selb vss vss sg13_lv_nmos w=1u l=0.13u
+xq3 bias injct source vss sg13_lv_nmos w={width} l={length} m={cascodes}
+xsw_upper source sel middle vss sg13_lv_nmos w={width} l=0.13u m={cascodes}
+xsw_lower middle sel diode vss sg13_lv_nmos w={width} l=0.13u m={cascodes}
+xq2 diode diode vss vss sg13_lv_nmos w={width} l={length} m={fingers}
+.ends output_branch

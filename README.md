@@ -13,6 +13,8 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
 
+`make finger-study` runs the finger study outside CI, in about 7 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, and the leakage of unselected branches into `build/finger/leak.csv`. The PCMA guide, section Finger study, holds its results.
+
 ## Sign-off
 
 `signoff run signoff/core.toml` judges the PCMA with DRC, LVS, extraction, LEF and the gain rows at nine corners and 40 mismatch samples. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its figure. The limits files `signoff/core.limits.toml` and `signoff/sensor.limits.toml` are copies of the locked specification and are never edited here.
@@ -25,6 +27,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | `dubiq netlist DESIGN --out build` | design file | `build/pcma/pcma.spice`, `build/benches/gain.sp` |
 | `dubiq tile DESIGN --rules rules/sg13g2.toml --out build` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq compile DESIGN` | both | all of the above |
+| `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
 
 A design file that is missing a field, has an unknown or garbled field, or a value out of range is refused with the field's name and line, and nothing is written.
 
@@ -36,7 +39,8 @@ A design file that is missing a field, has an unknown or garbled field, or a val
 | `tests/` | cargo tests, `tests/cases/` for inputs written here |
 | `designs/demonstrator.toml` | the demonstrator design |
 | `rules/sg13g2.toml` | layout rules used by the tiler, each cited by its section of the SG13G2 layout rules |
-| `benches/` | hand-written ngspice decks and scripts |
+| `benches/` | hand-written ngspice decks and scripts, the finger study in `benches/finger/` |
 | `views/` | committed SPICE and LEF views, checked against a fresh build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | user guide and design review table |
+| `designs/finger/` | the per-finger table and mismatch spread of the chosen finger, written by `make finger-study` |
