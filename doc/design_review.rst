@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), and of the runs of the first PCMA (rows 18 to 20). For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), and of the finger study (rows 23 to 27). For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,39 @@ This table holds the findings of the review of the plan made before any design w
      - costs margin
      - The tiler searches every array width and keeps the smallest box that meets LU.b. A squarer block would need ties inside the ring, which the architecture does not allow.
      - ``drc`` in ``signoff/core.toml``. The area figure ``pcma.area_um2`` is 3204 um2.
+   * - 21
+     - Finding 15 of the review of the changed plan. The finger range fixes the current density of a finger and the mismatch bound fixes its gate area, and no listed finger meets both. A 2 um by 5 um finger allows only two selected input fingers, 20 um2 of input gate, where the bound needs about 122 um2.
+     - blocks the design
+     - The finger study maps the range over width, length and the ratio of Q3 to Q2 together, with the branch circuit in place, and reports for every candidate which selected input counts a state from 200 nA to 5 uA may use and the largest input gate area that gives. No finger of the plain Wilson meets both. A 2 um by 10 um finger with the regulated drain of attempt 6 at ratio 1 does, with 4 to 11 selected inputs and up to 220 um2 within 5 %, and 4 to 8 inputs and 160 um2 within 3.5 %.
+     - ``make finger-study`` (``benches/finger/study.sh``), columns ``inputs`` of its range table, with the figures in the PCMA guide, section Finger study. The sizer's stop when no finger fits is not built yet (``unbuilt:tool:size``).
+   * - 22
+     - Finding 17 of the review of the changed plan. Giving Q3 and Q4 fewer fingers than Q2 and Q1 saves area but raises INJCT, from 0.952 V to 1.030 V at ss_cold and 5 uA on two 2 um by 5 um fingers when both are halved, and halving Q3 alone costs -6.2 % of gain at ff_hot.
+     - breaks a row
+     - The ratio of Q3 to Q2 and of Q4 to Q1 is one design variable shared by every branch. The finger study measures every finger at ratios from 0.25 to 2 with INJCT held 0.1 V under VDD, so the range of each ratio includes its headroom.
+     - ``make finger-study``, one candidate for each ratio, with the headroom at the upper edge in the range table. Row ``injct_headroom`` waits for the gain bench to print it (``core:spec:injct_headroom``), and the design reader's refusal of unequal ratios is not built yet.
+   * - 23
+     - A range measured on one state can rest on cancellation. The floor of the mirror makes the error positive at ff_hot and low current, and the switches of unselected input branches make it negative. Candidate ``regulated_reverse_4x10_r0.25`` passes from 27.4 nA to 1.54 uA in state A/A alone, with 8 unselected fingers on either side, but with every branch selected it errs by +5.27 % at 115 nA, so its range over both states is 133 nA to 649 nA.
+     - breaks a row
+     - The finger bench sweeps two states, A/A with 8 unselected fingers on each side and AB/AB with none, and a point passes only when both states hold the limit at every corner.
+     - ``every_state_must_pass`` in ``tests/finger.rs``, and every range of the finger study.
+   * - 24
+     - Unselected input branches cannot be reverse-biased. A switch next to INJCT or next to the common drain node can only be biased by that node, which sits at 26 mV to 76 mV at ff_hot from 10 nA to 31.6 nA per finger, and a pull-up to VDD there pushes 2 nA to 8.5 nA per finger into INJCT, more than the plain switch takes out.
+     - costs margin
+     - None found. The study keeps input branches only switched off, and one 1 um switch finger for each input branch halves the leakage at the cost of its drop at ss_cold.
+     - ``benches/finger/leak.sh`` at the nine corners, and the low edge of state A/A in the finger study, both in the PCMA guide, section Finger study.
+   * - 25
+     - An unselected output finger of the first PCMA passes 4.7 nA to 9.5 nA into BIAS at ff_hot over INJCT from 0.1 V to 0.8 V, because Q3 stays on and the switch below it is off with its source at VSS. Pulling only the Q3 source to VDD makes Q3 conduct from VDD into BIAS once INJCT nears BIAS, -161 nA per finger at ff_hot and 0.8 V.
+     - breaks a row
+     - Steer the gates of an unselected Q3 to VSS and pull its source to VDD, so that BIAS reverse-biases it by 0.6 V whatever INJCT is. That leaves 2.8 pA per finger at ff_hot. The netlister and the tiler take it over with the next design step.
+     - ``benches/finger/leak.sh`` and candidate ``reverse_gate_output_2x5_r1`` of the finger study. The drawn pcma does not have it yet (``core:spec:gain_error``).
+   * - 26
+     - The drain amplifier that holds Q1's drain at Q2's has a systematic offset, because its output sits at Q4's gate and its load diode lower. At ff_hot Q1 and Q2 run at 30 mV to 50 mV of drain voltage, so an offset of a few mV is worth several percent. With a 0.5 um pair and 2 um loads it is 2.9 mV to 5 mV at the low edge, and the best regulated range with the branch circuit is 36.5 to 1. A 4 um pair and 10 um loads bring it to 5.5 mV at 15.4 nA on the chosen finger and widen the range to 75 to 1, so the offset still sets the low end.
+     - costs margin
+     - None yet. The next attempt is a regulation that only raises C beside a Q4 diode, since Q1's drain always sits under Q2's in the plain Wilson and the amplifier is needed only at low current. The longer amplifier has not been stepped in a transient.
+     - Candidates ``regulated_*`` of the finger study, the low edges in ``designs/finger/ranges.csv``, and ``unbuilt:study:finger``.
+   * - 27
+     - ngspice writes its convergence notes to standard error. With both streams in one log they landed in the middle of printed sweep points and turned their numbers into text, and a line count alone passed such a log.
+     - costs margin
+     - The finger runner keeps standard error in a file of its own and scans both for errors, and ``dubiq finger`` refuses any field that is not a finite number, naming its line.
+     - ``number_garbled`` and the other refusal cases in ``tests/finger.rs``.
+

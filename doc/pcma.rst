@@ -188,3 +188,253 @@ crossings, outside CI.
      - -0.21 % to +0.64 %
    * - fs, 27 C, 1.2 V
      - -0.16 % to +2.35 %
+
+Finger study
+------------
+
+The finger study measures how far one Wilson mirror of unit fingers reaches over the
+nine corners with its branch circuit in place, tries the remedies for the hot corners,
+and writes the per-finger table that the sizer and the picker read. It runs outside CI.
+You start it with ``make finger-study``, which takes about 7 minutes on 8 cores, and
+copy its results into ``designs/finger/`` with ``make commit-finger``.
+
+The bench
+~~~~~~~~~
+
+The bench ``benches/finger/finger.sp`` instantiates one circuit variant from
+``benches/finger/variants/``. Every variant is a cell ``finger`` with input branches A
+of 4 and B of 8 unit fingers and output branches A of 4 and B of 8, so that selecting
+the A branches gives gain 1 with 8 unselected fingers on either side. The bench prints
+the floor, which is the current sunk with nothing injected, for three states. It then
+sweeps the injection from 10 nA to 10 uA per input finger at 16 points a decade, first
+in state A/A and then in state AB/AB with every branch selected, with BIAS at VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - error
+     - current sunk per output finger over current injected per input finger, minus 1
+   * - headroom
+     - VDD minus INJCT, which the specification holds to 100 mV at least
+   * - range
+     - the longest run of sweep points at which both states keep the error within the
+       limit and the headroom at every corner, for the specification's 5 % and for
+       3.5 %, which leaves margin
+   * - inputs
+     - the selected input finger counts k for which a state from 200 nA to 5 uA keeps
+       200 nA / k to 5 uA / k per finger inside the range, and the largest input gate
+       area that such a state has
+   * - edge
+     - at the sweep point just outside the range, the corner and state with the worst
+       error, or with the least headroom where no error breaks the limit, and the
+       drain of Q1 minus the drain of Q2 there
+
+A point counts only when both states pass. The floor of the mirror pushes the error up
+at ff_hot and low current while the switches of unselected input branches pull it
+down, so a single state with unselected fingers can look good where the mirror alone
+is not (design review, row 23).
+
+``benches/finger/candidates`` lists every candidate as a variant, a unit finger width
+and length in um, and the ratio of Q3 to Q2 and of Q4 to Q1 fingers. The runner
+``benches/finger/study.sh`` writes ``build/finger/points.csv``. ``dubiq finger`` reads
+it and writes ``ranges.csv``, ``floors.csv`` and the per-finger table of the candidate
+that the line ``chosen`` names. The runner also simulates the chosen candidate with 40
+mismatch samples at tt (``mos_tt_mismatch``, seeds 1 to 40) in state A/A, and
+``dubiq finger`` writes their spread to ``mismatch.csv``. ``benches/finger/leak.sh``
+runs ``benches/finger/leak.sp``, which sweeps INJCT from 0 V to VDD - 0.1 V with every
+branch unselected, on 2 um by 5 um fingers at ratio 1, into ``build/finger/leak.csv``.
+
+Attempts
+~~~~~~~~
+
+Each row below is one circuit variant, with the best of its candidates. The figures
+come from ``make finger-study`` on ``benches/finger/candidates``, and every candidate
+is in ``designs/finger/ranges.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change
+     - Best finger
+     - Range within 5 %
+     - Within 3.5 %
+     - What limits it
+   * - ``plain``
+     - four-transistor Wilson, branches B behind ideal switches
+     - 2 um by 5 um, ratio 1
+     - 100 nA to 2.74 uA, 27 to 1
+     - 20.5 to 1
+     - ff_hot AB/AB +5.35 % at 86.6 nA, with Q1's drain 11.3 mV under Q2's, and 43 mV
+       of headroom at ss_hot at 3.16 uA
+   * - ``switched``
+     - branch circuit of the first PCMA
+     - 2 um by 5 um, ratio 1
+     - 178 nA to 2.37 uA, 13.3 to 1
+     - 8.7 to 1
+     - ff_hot A/A +5.57 % at 154 nA, with 4.2 nA to 9.5 nA into BIAS from each
+       unselected output finger
+   * - ``reverse_*``, attempt 1
+     - nine ways of reverse-biasing unselected branches
+     - ``reverse_stack_output``, 2 um by 5 um, ratio 1
+     - 86.6 nA to 2.37 uA, 27.4 to 1
+     - 23.7 to 1
+     - ff_hot AB/AB +5.19 %, the mirror's own drain error
+   * - ``shifted``, attempt 2
+     - Q3 and Q4 gates one difference of two gate voltages under INJCT, ideal bias
+     - 2 um by 5 um, ratio 1
+     - 86.6 nA to 2.05 uA, 23.7 to 1
+     - 20.5 to 1
+     - at ff_hot the shifting devices run at a few tens of mV of gate voltage, so the
+       diode of the shift is itself under saturation and the shift collapses
+   * - ``regulated_plain``, attempt 3
+     - Q1's drain held at Q2's by an amplifier on one common Q4, ideal branch switches
+     - 4 um by 2 um, ratio 1
+     - 100 nA to 10 uA, 100 to 1 (the sweep ends at 10 uA)
+     - 48.7 to 1
+     - the amplifier's systematic offset, 2.9 mV at ff_hot AB/AB
+   * - ``regulated_plain_gain``
+     - attempt 3 with the longer amplifier of attempt 6
+     - 2 um by 5 um, ratio 1
+     - 23.7 nA to 2.74 uA, 115 to 1
+     - 56.2 to 1
+     - ff_hot AB/AB +7.51 % at 20.5 nA, and A/A -3.52 % at 42.2 nA within 3.5 %
+   * - ``regulated_reverse``, attempt 4
+     - attempt 3 with the first PCMA's inputs and reverse-biased outputs
+     - 2 um by 2 um, ratio 0.5
+     - 75 nA to 2.74 uA, 36.5 to 1
+     - 23.7 to 1
+     - amplifier offset in AB/AB, input switch leakage in A/A
+   * - ``regulated_short``, attempt 5
+     - attempts 3 and 4 with minimum-length Q3 and Q4
+     - ``regulated_short_reverse``, 4 um by 10 um, ratio 1
+     - 86.6 nA to 2.37 uA, 27.4 to 1
+     - 17.8 to 1
+     - worse than the long cascodes at both ends
+   * - ``regulated_gain``, attempt 6
+     - attempt 4 with a 4 um long amplifier pair, 10 um long loads and one 1 um input
+       switch finger for each input branch
+     - 2 um by 10 um, ratio 2
+     - 20.5 nA to 1.78 uA, 86.6 to 1, 3 to 9 inputs, 180 um2
+     - 75 to 1, 3 to 8 inputs, 160 um2
+     - amplifier offset at ff_hot AB/AB, headroom at ss_hot
+
+On the plain Wilson no width, length or ratio from 0.25 to 2 gets past 31.6 to 1 (plain,
+2 um by 5 um, ratio 2), and only three of its 32 candidates allow any selected input
+count at all. At ff_hot an lv nMOS at zero gate voltage already conducts 8 nA to 18 nA
+per um, so at low current per finger Q1 and Q2 run at 30 mV to 50 mV of drain voltage,
+where 3 mV of drain offset is worth 8 % of gain. A Q3 and Q4 of higher density does not
+help, because Q1 and Q2 stay there. Only holding the two drains equal does, which is
+what the regulated variants do.
+
+The regulated variants drop the per-branch Q4 diodes. One Q4 group runs from INJCT to a
+common node C on which every input branch's switch sits, and a single-stage amplifier
+drives its gate so that C equals the gate line, which is the drain of every selected
+Q2. The amplifier is a pMOS pair with an nMOS mirror load, and its tail is a replica of
+one Q1 finger mirrored from VDD, so it follows the injection and is off with nothing
+injected. A transient of the first regulated plain variant, 4 um by 2 um at ratio 0.5,
+stepped from 0.4 uA to 4 uA and back and settled to its ``.op`` values at tt, ff_hot
+and ss_cold. The longer amplifier of attempt 6 has not been stepped.
+
+Unselected branches
+~~~~~~~~~~~~~~~~~~~
+
+``make finger-study`` writes the leakage per unselected finger into
+``build/finger/leak.csv``. The table gives it at ff_hot, the worst corner, in nA. A
+positive current flows from the INJCT or BIAS source into the mirror.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Out of INJCT at 0.05 V
+     - at 0.2 V
+     - at 0.8 V
+     - Into BIAS at 0.05 V to 0.8 V
+   * - ``switched``
+     - 2.31
+     - 3.98
+     - 6.70
+     - 4.22 to 9.54
+   * - ``reverse_gate_output``
+     - 2.43
+     - 4.16
+     - 6.98
+     - 0.0028
+   * - ``regulated_gain``
+     - 0.34
+     - 0.53
+     - 0.66
+     - 0.0028
+
+Output branches can be reverse-biased. An unselected Q3 with its gates steered to VSS
+and its source pulled to VDD is reverse-biased by BIAS whatever INJCT is, and passes
+2.8 pA per finger at ff_hot. Pulling only the Q3 source up lets Q3 conduct from VDD
+into BIAS once INJCT nears BIAS. Input branches cannot be reverse-biased, because
+INJCT and C sit at a few tens of mV at ff_hot and low current, and any pull-up on an
+input branch pushes more into INJCT than the plain switch takes out (design review,
+rows 24 and 25). The regulated variants take less, because their input switch is one
+1 um finger for each branch.
+
+Chosen finger
+~~~~~~~~~~~~~
+
+The chosen finger is ``regulated_gain_2x10_r1``, 2 um by 10 um at ratio 1. Ratio 2 spans
+more but doubles the Q3 gate area. Its per-finger table
+``designs/finger/regulated_gain_2x10_r1.csv`` gives, for every corner and both states,
+the current sunk per output finger and INJCT against the current per input finger
+from 10 nA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - range within 5 %
+     - 17.8 nA to 1.33 uA per finger, 75 to 1, 4 to 11 selected inputs, up to 220 um2
+   * - range within 3.5 %
+     - 23.7 nA to 1.33 uA per finger, 56 to 1, 4 to 8 selected inputs, up to 160 um2
+   * - low edge
+     - ff_hot AB/AB, +5.83 % at 15.4 nA, Q1's drain 5.5 mV under Q2's
+   * - high edge
+     - ss_hot AB/AB, 84 mV of headroom at 1.54 uA
+   * - floor, state A/A (4 output fingers)
+     - 0.40 nA at tt, 28.8 nA at ff_hot
+   * - gain sigma of the 40 samples at tt, state A/A
+     - 2.02 % at 10 nA, 1.50 % at 100 nA, 0.75 % at 1 uA per finger
+   * - c = sigma^2 / (1 / A_in + 1 / A_out)
+     - 164 %2 um2 at 10 nA, 90 at 100 nA, 23 at 1 uA, with A_in = A_out = 80 um2
+   * - range at the crossings (``FINGER_CORNERS=benches/finger/crossings``)
+     - 31.6 nA to 1.54 uA, 48.7 to 1, low edge ff at 125 C and 1.08 V
+
+This finger meets both the range of a state and the gate area that the mismatch bound
+asks for, about 122 um2 of input at gain 1.33, which no finger of the plain Wilson does.
+The intersection with the crossings, 31.6 nA to 1.33 uA, still allows 4 to 6 selected
+inputs. The measured c, 164 %2 um2 at 10 nA, is above the plan's 100, because it holds
+the amplifier's own mismatch as well. The sizer must take c from this table at each
+state's current per finger.
+
+The aim of 125 to 1, which would let the published widths of the demonstrator pass, is
+not reached. The best figure with the branch circuit in place is 86.6 to 1
+(``regulated_gain_2x10_r2``). The amplifier's systematic offset still sets the low end
+at ff_hot, and the next attempt is a regulation that only raises C beside a Q4 diode
+(design review, row 26). The demonstrator therefore stays the reference, as the plan
+foresees.
+
+Checks of the study
+~~~~~~~~~~~~~~~~~~~
+
+``benches/finger/second.sp`` is a second simulation of one point, a plain Wilson of
+four 2 um by 5 um fingers a side written with kit devices alone. Run with
+``benches/run_corner.sh benches/finger/second.sp /dev/null build/runs/second ff 125 1.32``,
+it gives +21.821 % at 31.623 nA per finger and a floor of 48.171 nA, where the study
+gives +21.815 % and 48.172 nA for ``plain_2x5_r1`` at ff_hot in state A/A. At tt the two
+give +0.442 % and +0.395 %. The study reproduces the earlier plain Wilson figures of
+2 um by 5 um, 100 nA to 2.7 uA within 5 % and 133 nA to 2.7 uA within 3.5 %.
+
+In deep weak inversion the current of each side varies by the kit's threshold sigma of
+3.9 mV um over n kT/q, 1.3 times 25.8 mV at 27 C, which is 11.6 % for 1 um2. The gain
+of two sides then has c = 11.6^2 = 136 %2 um2. The samples give 164 %2 um2 at 10 nA,
+with the amplifier's mismatch on top.
