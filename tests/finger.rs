@@ -33,6 +33,26 @@ fn refusal(case: &str) -> PointsError {
         .unwrap_or_else(|error| panic!("{case} refused without a line: {error:#}"))
 }
 
+/// Check that every case is refused at its line with its reason
+fn assert_refusals(cases: &[(&str, usize, &str)], refuse: fn(&str) -> PointsError) {
+    for &(case, line, reason) in cases {
+        println!("check: {case} is refused at line {line}");
+        let error = refuse(case);
+        println!("  dubiq: {error}");
+        assert_eq!(error.line, line, "{case}: line");
+        assert!(
+            error.message.contains(reason),
+            "{case}: message `{}` lacks `{reason}`",
+            error.message
+        );
+        let text = error.to_string();
+        assert!(
+            text.contains(&format!("{case}.csv line {line}: ")),
+            "{case}: `{text}`"
+        );
+    }
+}
+
 /// Range of the only candidate of a case at a limit
 fn range_of(case: &str, limit: f64) -> Option<CurrentRange> {
     load(case).candidates[0].range(limit)
@@ -369,22 +389,7 @@ fn refusals_name_the_line() {
             "floor current_a `1e-12` must be 0",
         ),
     ];
-    for (case, line, reason) in cases {
-        println!("check: {case} is refused at line {line}");
-        let error = refusal(case);
-        println!("  dubiq: {error}");
-        assert_eq!(error.line, line, "{case}: line");
-        assert!(
-            error.message.contains(reason),
-            "{case}: message `{}` lacks `{reason}`",
-            error.message
-        );
-        let text = error.to_string();
-        assert!(
-            text.contains(&format!("{case}.csv line {line}: ")),
-            "{case}: `{text}`"
-        );
-    }
+    assert_refusals(&cases, refusal);
 }
 
 #[test]
@@ -740,22 +745,7 @@ fn samples_refusals_name_the_line() {
         ),
         ("samples_one_seed", 7, "candidate beta has 1 seed"),
     ];
-    for (case, line, reason) in cases {
-        println!("check: {case} is refused at line {line}");
-        let error = samples_refusal(case);
-        println!("  dubiq: {error}");
-        assert_eq!(error.line, line, "{case}: line");
-        assert!(
-            error.message.contains(reason),
-            "{case}: message `{}` lacks `{reason}`",
-            error.message
-        );
-        let text = error.to_string();
-        assert!(
-            text.contains(&format!("{case}.csv line {line}: ")),
-            "{case}: `{text}`"
-        );
-    }
+    assert_refusals(&cases, samples_refusal);
 }
 
 #[test]
