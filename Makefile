@@ -51,6 +51,8 @@ commit-finger:
 	cp $(BUILD)/finger/ranges.csv $(BUILD)/finger/floors.csv $(BUILD)/finger/mismatch.csv designs/finger/
 	chosen=$$(awk '$$1 == "chosen" { print $$2 }' benches/finger/candidates); \
 	    cp $(BUILD)/finger/$$chosen.csv designs/finger/$$chosen.csv
+	{ echo "# make commit-finger wrote this file from $(BUILD)/finger/leak.csv, INJCT at 0.05, 0.2 and 0.8 V"; \
+	    awk -F, 'NR == 2 || ($$7 == "0.05" || $$7 == "0.2" || $$7 == "0.8")' $(BUILD)/finger/leak.csv; } > designs/finger/leak.csv
 
 clean:
 	rm -rf $(BUILD)

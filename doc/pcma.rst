@@ -369,6 +369,80 @@ positive current flows from the INJCT or BIAS source into the mirror.
      - 0.66
      - 0.0028
 
+``designs/finger/leak.csv`` holds the nine corners at INJCT of 0.05 V, 0.2 V and
+0.8 V. At 0.2 V, in nA per unselected finger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``switched`` out of INJCT
+     - into BIAS
+     - ``reverse_gate_output`` into BIAS
+     - ``regulated_gain`` out of INJCT
+     - into BIAS
+   * - tt
+     - 0.0181
+     - 0.0218
+     - 0.000181
+     - 0.00147
+     - 0.000181
+   * - tt_cold
+     - 0.00028
+     - 0.000388
+     - 8.67e-05
+     - -0.679
+     - 8.67e-05
+   * - tt_hot
+     - 1.1
+     - 1.43
+     - 0.00119
+     - 0.11
+     - 0.00119
+   * - ss_cold
+     - 4.45e-07
+     - 1.59e-05
+     - 2.01e-05
+     - -0.114
+     - 2.01e-05
+   * - ss_room
+     - 0.00101
+     - 0.00125
+     - 4.28e-05
+     - -0.159
+     - 4.28e-05
+   * - ss_hot
+     - 0.159
+     - 0.195
+     - 0.00081
+     - -0.00948
+     - 0.00081
+   * - ff_cold
+     - 0.00285
+     - 0.00374
+     - 0.000373
+     - -3.13
+     - 0.000373
+   * - ff_room
+     - 0.106
+     - 0.135
+     - 0.000775
+     - 0.0112
+     - 0.000775
+   * - ff_hot
+     - 3.98
+     - 5.61
+     - 0.00277
+     - 0.526
+     - 0.00277
+
+With every branch unselected, no Q2 holds the gate line, and the drain amplifier of the
+regulated variants works outside its range, so their current at INJCT is not the
+branch leakage alone. ``regulated_gain`` gives a negative current out of INJCT at the
+cold corners, down to -3.13 nA at ff_cold, and this run does not separate its
+sources. No state of the mirror has every branch unselected, so for the regulated
+variants the sweeps of ``finger.sp`` are the figures that count.
+
 Output branches can be reverse-biased. An unselected Q3 with its gates steered to VSS
 and its source pulled to VDD is reverse-biased by BIAS whatever INJCT is, and passes
 2.8 pA per finger at ff_hot. Pulling only the Q3 source up lets Q3 conduct from VDD
