@@ -40,15 +40,16 @@ signoff-core: views
 crossings: views
 	bash benches/crossings.sh $(BUILD)
 
-# Run the finger study and the leakage runs outside CI
+# Run the finger study, the leakage runs and the steps outside CI
 finger-study: tool
 	bash benches/finger/study.sh benches/finger/candidates $(BUILD)
 	bash benches/finger/leak.sh $(BUILD)
+	bash benches/finger/step.sh $(BUILD)
 
 # Refresh the committed study results after a study run
 commit-finger:
 	mkdir -p designs/finger
-	cp $(BUILD)/finger/ranges.csv $(BUILD)/finger/floors.csv $(BUILD)/finger/mismatch.csv designs/finger/
+	cp $(BUILD)/finger/ranges.csv $(BUILD)/finger/floors.csv $(BUILD)/finger/mismatch.csv $(BUILD)/finger/step.csv designs/finger/
 	chosen=$$(awk '$$1 == "chosen" { print $$2 }' benches/finger/candidates); \
 	    cp $(BUILD)/finger/$$chosen.csv designs/finger/$$chosen.csv
 	{ echo "# make commit-finger wrote this file from $(BUILD)/finger/leak.csv, INJCT at 0.05, 0.2 and 0.8 V"; \

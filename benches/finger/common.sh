@@ -33,6 +33,7 @@ write_deck() {
     {
         head -n 1 "$deck"
         echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib $library"
+        echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"
         echo ".temp $temp"
         echo ".option seed=$seed"
         echo ".include $(realpath "$netlist")"

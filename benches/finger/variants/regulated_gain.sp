@@ -10,6 +10,10 @@
 * because it carries at most the injection and its leakage at ff_hot comes
 * out of C. The drain amplifier is that of regulated_plain_gain.sp, with a
 * 4 um long pMOS pair and 10 um long loads, for a lower systematic offset.
+* A MIM capacitor of about 0.5 pF from the amplifier output to INJCT splits
+* the poles of the two loops. Without it the loop oscillates when INJCT is fed
+* by an ideal source, and with 0.1 pF it still does at ss, -40 C and 1 uA
+* per finger (design review, row 28). It is open at DC.
 .subckt finger injct bias sel_in_a sel_in_b sel_out_a sel_out_b vdd vss width=2u length=5u ratio=1
 xq4 injct regulate common vss sg13_lv_nmos w={width} l={length} m={12*ratio}
 xin_a common gate sel_in_a vdd vss input_branch width={width} length={length} fingers=4 switches=1
@@ -17,6 +21,7 @@ xin_b common gate sel_in_b vdd vss input_branch width={width} length={length} fi
 xout_a injct bias gate sel_out_a vdd vss output_branch width={width} length={length} fingers=4 cascodes={4*ratio}
 xout_b injct bias gate sel_out_b vdd vss output_branch width={width} length={length} fingers=8 cascodes={8*ratio}
 xamp common gate regulate vdd vss drain_amplifier width={width} length={length}
+xmiller regulate injct cap_cmim w=18.3u l=18.3u
 vdrain_in xin_a.drain drain_in 0
 vdrain_out xout_a.diode drain_out 0
 .ends finger

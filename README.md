@@ -13,7 +13,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
 
-`make finger-study` runs the finger study outside CI, in about 7 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, and the leakage of unselected branches into `build/finger/leak.csv`. The PCMA guide, section Finger study, holds its results.
+`make finger-study` runs the finger study outside CI, in about 7 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
 ## Sign-off
 
@@ -43,4 +43,4 @@ A design file that is missing a field, has an unknown or garbled field, or a val
 | `views/` | committed SPICE and LEF views, checked against a fresh build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | user guide and design review table |
-| `designs/finger/` | the per-finger table and mismatch spread of the chosen finger, written by `make finger-study` |
+| `designs/finger/` | the finger study's ranges, floors, leakage and steps, and the per-finger table and mismatch spread of the chosen finger, copied from `make finger-study` by `make commit-finger` |
