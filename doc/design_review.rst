@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), and of the finger study (rows 23 to 27). For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37). That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,63 @@ This table holds the findings of the review of the plan made before any design w
      - Steer the gates of an unselected Q3 to VSS and pull its source to VDD, so that BIAS reverse-biases it by 0.6 V whatever INJCT is. That leaves 2.8 pA per finger at ff_hot. The netlister and the tiler take it over with the next design step.
      - ``benches/finger/leak.sh`` and candidate ``reverse_gate_output_2x5_r1`` of the finger study. The drawn pcma does not have it yet (``core:spec:gain_error``).
    * - 26
-     - The drain amplifier that holds Q1's drain at Q2's has a systematic offset, because its output sits at Q4's gate and its load diode lower. At ff_hot Q1 and Q2 run at 30 mV to 50 mV of drain voltage, so an offset of a few mV is worth several percent. With a 0.5 um pair and 2 um loads it is 2.9 mV to 5 mV at the low edge, and the best regulated range with the branch circuit is 36.5 to 1. A 4 um pair and 10 um loads bring it to 5.5 mV at 15.4 nA on the chosen finger and widen the range to 75 to 1, so the offset still sets the low end.
+     - The regulated variants print a drain offset of a few mV at the low edge at ff_hot, where Q1 and Q2 run at 30 mV to 50 mV of drain voltage, so a few mV are worth several percent. The study first read this as the amplifier's systematic offset. The review (row 29) shows that there Q4 has left saturation and the loop gain is under 1, so a lower-offset amplifier alone does not move the low end.
      - costs margin
-     - None yet. The next attempt is a regulation that only raises C beside a Q4 diode, since Q1's drain always sits under Q2's in the plain Wilson and the amplifier is needed only at low current. The longer amplifier has not been stepped in a transient.
+     - None yet. The next attempts keep INJCT minus C above about 4 kT/q at ff_hot, or regulate only by raising C beside a Q4 diode, since Q1's drain always sits under Q2's in the plain Wilson.
      - Candidates ``regulated_*`` of the finger study, the low edges in ``designs/finger/ranges.csv``, and ``unbuilt:study:finger``.
    * - 27
      - ngspice writes its convergence notes to standard error. With both streams in one log they landed in the middle of printed sweep points and turned their numbers into text, and a line count alone passed such a log.
      - costs margin
      - The finger runner keeps standard error in a file of its own and scans both for errors, and ``dubiq finger`` refuses any field that is not a finite number, naming its line.
      - ``number_garbled`` and the other refusal cases in ``tests/finger.rs``.
+   * - 28
+     - The regulated loop of attempt 6 oscillates when INJCT is fed by an ideal source, as in the gain and finger benches. In state 4/4 a 10 % step starts a limit cycle at tt (sink 0.32 uA to 1.89 uA at 1 uA), at ss_cold and at ff_hot, and the phase margin at 5 uA is 16.9 degrees at tt, -21.7 at ss_cold and 28.6 at ff_hot. Every bench of the study was DC, so none of them showed it.
+     - blocks the design
+     - A MIM capacitor of 0.505 pF from the amplifier output to INJCT splits the poles. With it every 10 % step of ``benches/finger/step.sh`` settles to within 0.1 % at the nine corners, in both states, at 50 nA, 200 nA and 1 uA per finger. 0.1 pF still swung at ss_cold and 1 uA. The capacitor is open at DC, and the ranges of the rerun study are unchanged.
+     - ``benches/finger/step.sh`` (``designs/finger/step.csv``), candidate ``regulated_gain_2x10_r1``.
+   * - 29
+     - At ff_hot and 200 nA in state 11/11, INJCT minus C is 29.9 mV, under 4 kT/q, so Q4 is out of saturation, the amplifier's loop gain is -3.7 dB, and C sits 4.57 mV under the gate line with +4.13 % of error. A 1 mV input offset moves C by only 0.68 mV, so the low end is lost loop gain and not the amplifier's offset.
+     - costs margin
+     - None yet. Keep INJCT minus C above about 4 kT/q at ff_hot, for example by a denser Q3 within the headroom at ss_cold, and state that the amplifier helps only while Q4 is saturated.
+     - Not covered by a study run. The finger bench prints the Q1 drain, not C or the loop gain (``unbuilt:study:finger``).
+   * - 30
+     - States with a small output current err at ff_hot because the gate line leaks. At 200 nA, state 4/1 errs by +14.60 % and state 11/4 by +8.47 %, and at tt_hot by +3.36 % and +3.42 %. In state 4/1 the selected output diode feeds 7.32 nA into the gate line, about 1.26 nA for each selected input pull-down and 1.61 nA for each unselected branch's transmission gate. The study bench has only gain-1 states on two plus two branches.
+     - breaks a row
+     - None yet. The finger range must also hold a least output current per state, the gate-line leakage must fall, or the sizer must drop such states.
+     - Not covered yet. A finger bench with three plus three branches and states 4/1 and 11/4 is needed (``unbuilt:study:finger``).
+   * - 31
+     - The amplifier's own mismatch is harmless at tt but not at ff_hot. Its offset sigma is 0.96 mV to 1.11 mV at tt, worth 0.02 % to 0.07 % of gain there, while at ff_hot state 11/11 at 200 nA moves by about 1 % per mV, and +1 mV already gives 5.14 %. Row ``gain_error_mc`` samples only tt, so it cannot see this.
+     - breaks a row
+     - None yet. The mismatch budget must add the amplifier's offset sigma times the drain sensitivity at ff_hot. The kit has a ``mos_ff_mismatch`` section for such a run.
+     - Not covered yet. No mismatch run at ff_hot exists in the project.
+   * - 32
+     - With four selected input fingers of 2 um by 10 um (80 um2 a side), 40 samples at tt and 200 nA give a gain sigma of 1.315 % in state 4/4 and 1.320 % in state 4/12, over the 1.2 % that the budget allows for each state. State 11/11 gives 1.052 %.
+     - breaks a row
+     - The sizer takes the selected input count from both the finger range and the mismatch bound, with c from ``designs/finger/mismatch.csv``. Scaled from these samples that is at least 5 fingers a side.
+     - ``designs/finger/mismatch.csv`` (c of the chosen finger), and the sizer's bound, not built yet (``unbuilt:tool:size``).
+   * - 33
+     - The drain amplifier has 220 um2 of gate, about 370 um2 of box at 60 % fill, more than the 250 um2 of margin in the area budget, and with fingers of 20 um2 and at least four of them each unit of gain costs about 160 um2 of Q2 and Q3 gate.
+     - breaks a row
+     - None yet. The amplifier and the 0.505 pF MIM capacitor go into the area budget and the sizer's area report. The capacitor lies on the upper metals and may share the box with devices.
+     - Goal ``core_area_um2`` and the sizer's area report (``unbuilt:tool:size``).
+   * - 34
+     - Leakage that remains at ff_hot and 200 nA: the Q3 gate steering takes about 1.0 nA per output branch out of INJCT, unselected input switches take 1.07 nA to 1.70 nA out of C, and with BIAS at 50 mV, where a passing half sits, the unselected Q3s of state 4/1 push 44 nA into BIAS. An unselected Q3 is reverse-biased only while BIAS is near VREF.
+     - costs margin
+     - These paths count in the floor and the mirror table, and the guide says that the reverse bias of an unselected Q3 holds near VREF.
+     - ``benches/finger/leak.sh`` for the currents at BIAS = VREF, and the mirror bench, not built yet (``unbuilt:bench:mirror``).
+   * - 35
+     - Settling in the six-step evaluation. From zero to 200 nA, state 12/12 at ff_hot stays outside a 1 % band until 30.2 us, and the reviewer's own sensor model settled FAIL within 9.1 us at tt, 1.8 us at ss_cold and 5.6 us at ff_hot. In the study's step runs with the 0.505 pF capacitor, a start from zero injection leaves up to 1.57 % of swing 15 us to 20 us later (ss_cold, AB/AB, 1 uA per finger), and after the injection stops the sink swings by up to 197 nA around zero (ss_room, AB/AB), with the amplifier's tail off. These runs do not tell slow settling from a limit cycle.
+     - costs margin
+     - FAIL is read only after a stated delay, and the settle bench uses the slowest used state and the real capacitance on the virtual grounds. The start from zero is open in ``unbuilt:study:finger``.
+     - ``designs/finger/step.csv`` for the start from zero, and row ``settle`` under ``sensor:*``.
+   * - 36
+     - Changing the word under injection, from 4 to 12 input fingers at 200 nA, swings the sink from -344 nA to 1111 nA at ss_cold before it settles within 1 % 3 us later.
+     - costs margin
+     - None needed while the word changes only with T_ENB high. The plan must state that the scan register is loaded only then.
+     - Row ``scan_load`` under ``sensor:*`` (``unbuilt:cell:isr``).
+   * - 37
+     - The pMOS pair of the amplifier needs room at ss_cold and 1.08 V. In state 4/4 at 5 uA, VDD minus the tail node is 114 mV and the tail runs at 0.94 of its current, and Q1's drain sits 42 mV under Q2's because the input series switch lies outside the loop.
+     - costs margin
+     - The headroom row binds first there (111.5 mV at 6 uA). VDD minus the tail node becomes a second headroom figure of the gain bench.
+     - Row ``injct_headroom`` (``core:spec:injct_headroom``), and the gain bench of the next design step.
 

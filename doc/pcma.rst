@@ -294,7 +294,7 @@ is in ``designs/finger/ranges.csv``.
      - 4 um by 2 um, ratio 1
      - 100 nA to 10 uA, 100 to 1 (the sweep ends at 10 uA)
      - 48.7 to 1
-     - the amplifier's systematic offset, 2.9 mV at ff_hot AB/AB
+     - ff_hot AB/AB +5.39 % at 86.6 nA, with Q1's drain 2.9 mV under Q2's
    * - ``regulated_plain_gain``
      - attempt 3 with the longer amplifier of attempt 6
      - 2 um by 5 um, ratio 1
@@ -314,12 +314,14 @@ is in ``designs/finger/ranges.csv``.
      - 17.8 to 1
      - worse than the long cascodes at both ends
    * - ``regulated_gain``, attempt 6
-     - attempt 4 with a 4 um long amplifier pair, 10 um long loads and one 1 um input
-       switch finger for each input branch
+     - attempt 4 with a 4 um long amplifier pair, 10 um long loads, one 1 um input
+       switch finger for each input branch, and a 0.505 pF MIM capacitor from the
+       amplifier output to INJCT
      - 2 um by 10 um, ratio 2
      - 20.5 nA to 1.78 uA, 86.6 to 1, 3 to 9 inputs, 180 um2
      - 75 to 1, 3 to 8 inputs, 160 um2
-     - amplifier offset at ff_hot AB/AB, headroom at ss_hot
+     - ff_hot AB/AB +7.74 % at 17.8 nA, where Q4 leaves saturation, and headroom at
+       ss_hot
 
 On the plain Wilson no width, length or ratio from 0.25 to 2 gets past 31.6 to 1 (plain,
 2 um by 5 um, ratio 2), and only three of its 32 candidates allow any selected input
@@ -334,9 +336,23 @@ common node C on which every input branch's switch sits, and a single-stage ampl
 drives its gate so that C equals the gate line, which is the drain of every selected
 Q2. The amplifier is a pMOS pair with an nMOS mirror load, and its tail is a replica of
 one Q1 finger mirrored from VDD, so it follows the injection and is off with nothing
-injected. A transient of the first regulated plain variant, 4 um by 2 um at ratio 0.5,
-stepped from 0.4 uA to 4 uA and back and settled to its ``.op`` values at tt, ff_hot
-and ss_cold. The longer amplifier of attempt 6 has not been stepped.
+injected.
+
+The amplifier makes a second loop around the Wilson loop, and the DC sweeps cannot show
+whether the two are stable. A review of the proposed circuit found that attempt 6
+without a capacitor oscillates when INJCT is fed by an ideal source (design review,
+row 28). Attempt 6 therefore has a MIM capacitor of 0.505 pF from the amplifier output
+to INJCT, which splits the poles and is open at DC, so its DC figures are unchanged.
+``benches/finger/step.sh`` runs the chosen candidate at the nine corners, in both
+states, at 50 nA, 200 nA and 1 uA per finger, once as a 10 % step of the injection and
+once as a start from zero, with INJCT fed by an ideal source and nothing else on it.
+``designs/finger/step.csv`` holds the least and greatest current sunk from 15 us to
+20 us after the step up and from 17 us to 22 us after the step back. Every 10 % step settles to within 0.1 %. Nine of the 54 starts from
+zero keep more than 0.1 % of swing in those windows, the largest 1.57 % at ss_cold in state AB/AB
+at 1 uA per finger. After the injection stops, the sink swings by up to 197 nA around
+zero (ss_room, AB/AB), because the amplifier's tail then carries nothing. These runs do
+not tell slow settling from a limit cycle, and that stays open (design review,
+row 35).
 
 Unselected branches
 ~~~~~~~~~~~~~~~~~~~
@@ -409,7 +425,7 @@ positive current flows from the INJCT or BIAS source into the mirror.
      - 0.00101
      - 0.00125
      - 4.28e-05
-     - -0.159
+     - 6.04e-05
      - 4.28e-05
    * - ss_hot
      - 0.159
@@ -438,9 +454,10 @@ positive current flows from the INJCT or BIAS source into the mirror.
 
 With every branch unselected, no Q2 holds the gate line, and the drain amplifier of the
 regulated variants works outside its range, so their current at INJCT is not the
-branch leakage alone. ``regulated_gain`` gives a negative current out of INJCT at the
-cold corners, down to -3.13 nA at ff_cold, and this run does not separate its
-sources. No state of the mirror has every branch unselected, so for the regulated
+branch leakage alone. Runs before and after the Miller capacitor, which is open at DC,
+gave -0.159 nA and +0.00006 nA at ss_room. ``regulated_gain`` gives a negative current
+out of INJCT at the cold corners, down to -3.13 nA at ff_cold, and this run does not
+separate its sources. No state of the mirror has every branch unselected, so for the regulated
 variants the sweeps of ``finger.sp`` are the figures that count.
 
 Output branches can be reverse-biased. An unselected Q3 with its gates steered to VSS
@@ -492,10 +509,18 @@ state's current per finger.
 
 The aim of 125 to 1, which would let the published widths of the demonstrator pass, is
 not reached. The best figure with the branch circuit in place is 86.6 to 1
-(``regulated_gain_2x10_r2``). The amplifier's systematic offset still sets the low end
-at ff_hot, and the next attempt is a regulation that only raises C beside a Q4 diode
-(design review, row 26). The demonstrator therefore stays the reference, as the plan
-foresees.
+(``regulated_gain_2x10_r2``). At the low end at ff_hot, Q4 leaves saturation and the
+amplifier loses its loop gain (design review, rows 26 and 29). The next attempts keep
+INJCT above C by about 4 kT/q there, or regulate only by raising C beside a Q4 diode.
+The demonstrator therefore stays the reference, as the plan foresees.
+
+The review of the proposed circuit also found what this bench does not cover, and each
+item is a row of the design review. States with few output fingers err at ff_hot
+through the gate line, +14.6 % in state 4/1 at 200 nA (row 30). The amplifier's own
+mismatch costs about 1 % of gain per mV at ff_hot, which the tt samples cannot see
+(row 31). Four selected inputs of this finger give a gain sigma of 1.315 % at tt, over
+the budget's 1.2 % (row 32). The amplifier and its capacitor are not yet in the area
+budget (row 33).
 
 Checks of the study
 ~~~~~~~~~~~~~~~~~~~
