@@ -249,9 +249,10 @@ branch unselected, on 2 um by 5 um fingers at ratio 1, into ``build/finger/leak.
 Attempts
 ~~~~~~~~
 
-Each row below is one circuit variant, with the best of its candidates. The figures
-come from ``make finger-study`` on ``benches/finger/candidates``, and every candidate
-is in ``designs/finger/ranges.csv``.
+Each row below is one circuit variant with its widest candidate within 5 %, except the
+first two, which show the 2 um by 5 um finger of the first PCMA. The figures come from
+``make finger-study`` on ``benches/finger/candidates``, and every candidate is in
+``designs/finger/ranges.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -317,11 +318,11 @@ is in ``designs/finger/ranges.csv``.
      - attempt 4 with a 4 um long amplifier pair, 10 um long loads, one 1 um input
        switch finger for each input branch, and a 0.505 pF MIM capacitor from the
        amplifier output to INJCT
-     - 2 um by 10 um, ratio 2
-     - 20.5 nA to 1.78 uA, 86.6 to 1, 3 to 9 inputs, 180 um2
-     - 75 to 1, 3 to 8 inputs, 160 um2
-     - ff_hot AB/AB +7.74 % at 17.8 nA, where Q4 leaves saturation, and headroom at
-       ss_hot
+     - 2 um by 5 um, ratio 2
+     - 31.6 nA to 3.16 uA, 100 to 1, 2 to 6 inputs, 60 um2
+     - 64.9 to 1, and 75 to 1 on 2 um by 10 um at ratio 2
+     - ff_hot AB/AB +11.03 % at 27.4 nA, where Q4 leaves saturation, and INJCT above
+       VDD at ss_cold at 3.65 uA
 
 On the plain Wilson no width, length or ratio from 0.25 to 2 gets past 31.6 to 1 (plain,
 2 um by 5 um, ratio 2), and only three of its 32 candidates allow any selected input
@@ -508,8 +509,8 @@ the amplifier's own mismatch as well. The sizer must take c from this table at e
 state's current per finger.
 
 The aim of 125 to 1, which would let the published widths of the demonstrator pass, is
-not reached. The best figure with the branch circuit in place is 86.6 to 1
-(``regulated_gain_2x10_r2``). At the low end at ff_hot, Q4 leaves saturation and the
+not reached. The best figures with the branch circuit in place are 100 to 1 within 5 %
+(``regulated_gain_2x5_r2``) and 75 to 1 within 3.5 % (``regulated_gain_2x10_r2``). At the low end at ff_hot, Q4 leaves saturation and the
 amplifier loses its loop gain (design review, rows 26 and 29). The next attempts keep
 INJCT above C by about 4 kT/q there, or regulate only by raising C beside a Q4 diode.
 The demonstrator therefore stays the reference, as the plan foresees.
