@@ -54,12 +54,14 @@ if [ -n "$chosen" ]; then
     [ -n "$chosen_line" ] || { echo "finger: chosen candidate $chosen is not in $candidates"; exit 1; }
     read -r name variant width length ratio <<< "$chosen_line"
     read -r corner process temp vdd <<< "$(echo "$corners" | awk '$1 == "tt"')"
+    [ -n "${corner:-}" ] || { echo "finger: the mismatch samples need a corner named tt"; exit 1; }
     for seed in $(seq 1 "$samples"); do
         folder=$build/runs/$name/tt_sample_$seed
         write_deck benches/finger/finger.sp "$folder" "benches/finger/variants/$variant.sp" mos_tt_mismatch "$temp" "$vdd" "$width" "$length" "$ratio" "$seed"
         echo "$folder $name $variant $width $length $ratio tt $vdd sample $seed" >> "$queue"
     done
 fi
+
 # Run the decks, one ngspice thread each
 run_queue "$queue" "$jobs"
 
