@@ -1,7 +1,13 @@
 # Finger study helpers
 #
-# Sourced by benches/finger/study.sh and benches/finger/leak.sh from the
-# repository root, with PDK_ROOT and PDK set.
+# Sourced by benches/finger/study.sh, leak.sh and step.sh from the repository
+# root. Sourcing sets PDK_ROOT, PDK and the job count and checks for ngspice.
+
+# Set the kit and the job count
+: "${PDK_ROOT:=/opt/pdk}"
+export PDK_ROOT PDK=ihp-sg13g2
+jobs=${JOBS:-$(nproc)}
+command -v ngspice >/dev/null || { echo "finger: ngspice is missing" >&2; exit 1; }
 
 # Print the corners, one "name process temp vdd" a line
 # FINGER_CORNERS names a file of such lines to run other corners, such as the

@@ -13,10 +13,6 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 build=${1:-build}/finger
 shift || true
-jobs=${JOBS:-$(nproc)}
-: "${PDK_ROOT:=/opt/pdk}"
-export PDK_ROOT PDK=ihp-sg13g2
-command -v ngspice >/dev/null || { echo "leak: ngspice is missing"; exit 1; }
 variants=("$@")
 [ "${#variants[@]}" -gt 0 ] || variants=(switched reverse_pullup reverse_gate reverse_stack reverse_stack_floating
     reverse_top reverse_gate_pullup reverse_pmos reverse_stack_output reverse_gate_output regulated

@@ -11,10 +11,6 @@
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 build=${1:-build}/finger
-jobs=${JOBS:-$(nproc)}
-: "${PDK_ROOT:=/opt/pdk}"
-export PDK_ROOT PDK=ihp-sg13g2
-command -v ngspice >/dev/null || { echo "step: ngspice is missing"; exit 1; }
 
 # Read the helpers, the corners and the chosen candidate
 . benches/finger/common.sh

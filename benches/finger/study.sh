@@ -12,11 +12,7 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 candidates=${1:-benches/finger/candidates}
 build=${2:-build}/finger
-jobs=${JOBS:-$(nproc)}
-: "${PDK_ROOT:=/opt/pdk}"
-export PDK_ROOT PDK=ihp-sg13g2
 [ -s "$candidates" ] || { echo "finger: no candidates in $candidates"; exit 1; }
-command -v ngspice >/dev/null || { echo "finger: ngspice is missing"; exit 1; }
 
 # Read the helpers and the corners
 . benches/finger/common.sh
@@ -87,6 +83,7 @@ while read -r folder name variant width length ratio corner vdd kind seed; do
         failed=1
         continue
     fi
+    # Match states in either case, because ngspice lowercases strings set in its control language
     if [ "$kind" = sample ]; then
         grep -i -E '^point,A/A,' "$log" | awk -F, -v prefix="$name,$seed" '{ print prefix "," $3 "," $4 }' >> "$sample_points"
         continue
