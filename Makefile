@@ -4,6 +4,8 @@ DESIGN ?= designs/demonstrator.toml
 RULES ?= rules/sg13g2.toml
 BUILD ?= build
 DUBIQ = target/release/dubiq
+VIEW_FILES = $(BUILD)/pcma/pcma.spice $(BUILD)/pcma/pcma.gds $(BUILD)/pcma/pcma.lef \
+	$(BUILD)/benches/gain.sp $(BUILD)/benches/.spiceinit
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
@@ -20,6 +22,10 @@ tool:
 views: tool
 	$(DUBIQ) compile $(DESIGN) --rules $(RULES) --out $(BUILD)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/benches/.spiceinit
+	@for file in $(VIEW_FILES); do \
+	    test -f "$$file" || { echo "views: $$file is missing"; exit 1; }; \
+	    echo "views: wrote $$file"; \
+	done
 
 # Refresh the committed views after a design change
 commit-views: views

@@ -1,11 +1,15 @@
 //! dubiq command line
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
+use anyhow::Context;
 use clap::{Parser, Subcommand};
 
 use dubiq::design::Design;
 use dubiq::finger::{Samples, Study};
+
+/// Rules file searched for above the design file
+const RULES_FILE: &str = "rules/sg13g2.toml";
 
 #[derive(Parser)]
 #[command(name = "dubiq", about = "Sizes and compiles the programmable current-mirror amplifier of an IDDQ sensor")]
@@ -23,22 +27,27 @@ enum Command {
     /// Write the SPICE views and the generated benches
     Netlist {
         design: PathBuf,
+        /// Output folder, relative to the current folder
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
     /// Write the GDS and LEF views
     Tile {
         design: PathBuf,
-        #[arg(long, default_value = "rules/sg13g2.toml")]
-        rules: PathBuf,
+        /// Layout rules [default: the nearest rules/sg13g2.toml at or above the folder of the design file]
+        #[arg(long)]
+        rules: Option<PathBuf>,
+        /// Output folder, relative to the current folder
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
     /// Write every view of a design in order
     Compile {
         design: PathBuf,
-        #[arg(long, default_value = "rules/sg13g2.toml")]
-        rules: PathBuf,
+        /// Layout rules [default: the nearest rules/sg13g2.toml at or above the folder of the design file]
+        #[arg(long)]
+        rules: Option<PathBuf>,
+        /// Output folder, relative to the current folder
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
@@ -74,14 +83,22 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             let design = Design::load(&design)?;
             dubiq::netlist::write(&design, &out)?;
         }
-        Command::Tile { design, rules, out } => {
-            let design = Design::load(&design)?;
-            let rules = dubiq::rules::Rules::load(&rules)?;
+        Command::Tile {
+            design: design_file,
+            rules,
+            out,
+        } => {
+            let design = Design::load(&design_file)?;
+            let rules = dubiq::rules::Rules::load(&rules_path(rules, &design_file)?)?;
             dubiq::tile::write(&design, &rules, &out)?;
         }
-        Command::Compile { design, rules, out } => {
-            let design = Design::load(&design)?;
-            let rules = dubiq::rules::Rules::load(&rules)?;
+        Command::Compile {
+            design: design_file,
+            rules,
+            out,
+        } => {
+            let design = Design::load(&design_file)?;
+            let rules = dubiq::rules::Rules::load(&rules_path(rules, &design_file)?)?;
             dubiq::netlist::write(&design, &out)?;
             dubiq::tile::write(&design, &rules, &out)?;
         }
@@ -124,4 +141,26 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         }
     }
     Ok(())
+}
+
+/// Find the layout rules of a design
+fn rules_path(rules: Option<PathBuf>, design: &Path) -> anyhow::Result<PathBuf> {
+    if let Some(rules) = rules {
+        return Ok(rules);
+    }
+
+    // Search the design's folder and every folder above it
+    let design_file = std::fs::canonicalize(design)
+        .with_context(|| format!("cannot read {}", design.display()))?;
+    for folder in design_file.ancestors().skip(1) {
+        let rules = folder.join(RULES_FILE);
+        if rules.is_file() {
+            println!("dubiq: rules {}", rules.display());
+            return Ok(rules);
+        }
+    }
+    anyhow::bail!(
+        "no {RULES_FILE} in the folder of {} or any folder above it, pass --rules",
+        design.display()
+    )
 }
