@@ -18,6 +18,7 @@ netlist=$(realpath "$netlist")
 {
     head -n 1 "$deck"
     echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$process"
+    echo ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"
     echo ".temp $temp"
     echo ".option seed=1"
     echo ".include $netlist"

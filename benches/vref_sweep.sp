@@ -3,6 +3,7 @@
 * State 100011 (gain 30/2 = 15) at 5 uA sinks 75 uA, the largest output
 * current of the demonstrator. Run it with benches/vref_sweep.sh.
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .include ../build/pcma/pcma.spice
 .param vdd=1.2
 

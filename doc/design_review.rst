@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37). That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), and of drawing that circuit in the netlister and the tiler (rows 38 to 40). That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +28,7 @@ This table holds the findings of the review of the plan made before any design w
      - The picker gives one word per vector and tested half, and the scan register is reloaded between the two phases.
      - Not built yet. Tracked by ``unbuilt:tool:pick``, ``unbuilt:cell:isr`` and ``unbuilt:bench:evaluate_all``.
    * - 4
-     - The circuit under test draws 10 nA to 55 nA per half at tt, while a mirror state with nothing injected already sinks about 34 nA. A defect current below that floor never lifts the tested ground to VREF.
+     - The circuit under test draws 10 nA to 55 nA per half at tt, while a mirror state with nothing injected already sinks about 34 nA. This row takes that floor from the review of the plan without a corner or a design, and the run that gave it is not recorded in the repository. A defect current below the floor never lifts the tested ground to VREF.
      - breaks a row
      - A mirror table from zero injection to 5 uA, floor included, serves the picker below 200 nA, and a vector whose defect current lies under the floor is marked untestable. Long fingers lower the floor, and the circuit under test is sized from a measured cost table.
      - Not built yet. Tracked by ``unbuilt:bench:mirror``, ``unbuilt:tool:pick``, ``unbuilt:cell:cut`` and ``unbuilt:bench:evaluate_all``.
@@ -121,7 +121,7 @@ This table holds the findings of the review of the plan made before any design w
      - Finding 17 of the review of the changed plan. Giving Q3 and Q4 fewer fingers than Q2 and Q1 saves area but raises INJCT, from 0.952 V to 1.030 V at ss_cold and 5 uA on two 2 um by 5 um fingers when both are halved, and halving Q3 alone costs -6.2 % of gain at ff_hot.
      - breaks a row
      - The ratio of Q3 to Q2 and of Q4 to Q1 is one design variable shared by every branch. The finger study measures every finger at ratios from 0.25 to 2 with INJCT held 0.1 V under VDD, so the range of each ratio includes its headroom.
-     - ``make finger-study``, one candidate for each ratio, with the headroom at the upper edge in the range table. Row ``injct_headroom`` waits for the gain bench to print it (``core:spec:injct_headroom``), and the design reader's refusal of unequal ratios is not built yet.
+     - ``make finger-study``, one candidate for each ratio, with the headroom at the upper edge in the range table. Row ``injct_headroom``, which the gain bench prints at every state and current and which misses on the demonstrator (``core:spec:injct_headroom``). The design reader refuses unequal ratios: test ``refusals_name_field_and_line`` in ``tests/design.rs`` with the cases ``ratio_input_past`` (11:10 against 2:2), ``ratio_input_greater``, ``ratio_input_smaller``, ``ratio_first_odd``, ``ratio_output_past`` and ``ratio_output_smaller``, and test ``equal_ratio_below_one_is_accepted`` for a design with every ratio at one half.
    * - 23
      - A range measured on one state can rest on cancellation. The floor of the mirror makes the error positive at ff_hot and low current, and the switches of unselected input branches make it negative. Candidate ``regulated_reverse_4x10_r0.25`` passes from 27.4 nA to 1.54 uA in state A/A alone, with 8 unselected fingers on either side, but with every branch selected it errs by +5.27 % at 115 nA, so its range over both states is 133 nA to 649 nA.
      - breaks a row
@@ -175,8 +175,8 @@ This table holds the findings of the review of the plan made before any design w
    * - 33
      - The drain amplifier has 220 um2 of gate, about 370 um2 of box at 60 % fill, more than the 250 um2 of margin in the area budget, and with fingers of 20 um2 and at least four of them each unit of gain costs about 160 um2 of Q2 and Q3 gate.
      - breaks a row
-     - None yet. The amplifier and the 0.505 pF MIM capacitor go into the area budget and the sizer's area report. The capacitor lies on the upper metals and may share the box with devices.
-     - Goal ``core_area_um2`` and the sizer's area report (``unbuilt:tool:size``).
+     - The tiler draws the amplifier's 23 devices in the rows of the switches, each pMOS as four 2 um by 4 um fingers so that the rows keep their height, and the MIM capacitor on Metal5 and TopMetal1 over the array, where it costs no box. The sizer's area report must still count the amplifier's gate.
+     - Goal ``core_area_um2`` (pcma of the demonstrator 8001 um2 in ``signoff run signoff/core.toml``) and the sizer's area report (``unbuilt:tool:size``).
    * - 34
      - Leakage that remains at ff_hot and 200 nA: the Q3 gate steering takes about 1.0 nA per output branch out of INJCT, unselected input switches take 1.07 nA to 1.70 nA out of C, and with BIAS at 50 mV, where a passing half sits, the unselected Q3s of state 4/1 push 44 nA into BIAS. An unselected Q3 is reverse-biased only while BIAS is near VREF.
      - costs margin
@@ -196,5 +196,19 @@ This table holds the findings of the review of the plan made before any design w
      - The pMOS pair of the amplifier needs room at ss_cold and 1.08 V. In state 4/4 at 5 uA, VDD minus the tail node is 114 mV and the tail runs at 0.94 of its current, and Q1's drain sits 42 mV under Q2's because the input series switch lies outside the loop.
      - costs margin
      - The headroom row binds first there (111.5 mV at 6 uA). VDD minus the tail node becomes a second headroom figure of the gain bench.
-     - Row ``injct_headroom`` (``core:spec:injct_headroom``), and the gain bench of the next design step.
-
+     - Row ``injct_headroom`` (``core:spec:injct_headroom``). The gain bench does not print VDD minus the tail node yet.
+   * - 38
+     - Drawing the amplifier's pMOS, the tiler put one pSD over a whole NWell island, so a tap between two runs of pMOS became p+ and was no tie, and the farthest pMOS lay more than 20 um from a tie (rule LU.a). The pMOS pSD also came within 0.27 um of the guard ring's pSD (rule pSD.b, 0.31 um).
+     - blocks the design
+     - The tiler draws pSD over each run of pMOS, so every tap stays n+, puts a tap amid every four amplifier fingers, and keeps the ring one pSD space from the pSD of every pMOS row.
+     - Check ``drc`` of ``signoff run signoff/core.toml`` on the demonstrator.
+   * - 39
+     - The study's Q3 steering and Q3 pull-up are 0.15 um wide, which the tiler cannot contact, because it contacts every source and drain and one contact needs 0.3 um of Activ.
+     - costs margin
+     - The demonstrator draws them 0.3 um wide. At ff, 125 C the off transmission-gate nMOS then leaks 1.65 nA at 0.9 V against 1.85 nA at 0.15 um, and the pull-up 0.11 nA against 0.06 nA, both below the 4.47 nA of a 0.3 um pull-up at 0.13 um (``benches/run_corner.sh benches/steering_leak.sp /dev/null build/runs/steering_leak ff 125 1.32``).
+     - Rows ``gain_error`` and ``gain_error_mc`` on the extracted demonstrator, which hold from -3.03 % to +4.83 % at the seven corners other than ss_cold and ss_hot.
+   * - 40
+     - The 2 um by 10 um finger raises the output's knee. Swept at 5 uA in state ``100011``, 2.5 uA a finger and beyond the finger's range, the demonstrator sinks 0.886 of its current at ss_cold and 0.970 at ss_room at BIAS = 0.6 V, where the first PCMA sank 0.998 and 0.997.
+     - costs margin
+     - VREF stays 0.6 V, because at the finger's upper end of 1.33 uA per finger the knee at ss_cold lies between 0.45 V and 0.5 V and 0.6 V gives 1.007 (``bash benches/vref_sweep.sh build 2.66u``). The sizer keeps every used state inside the finger's range, which also bounds the current of each Q2 finger.
+     - PCMA guide, section Choice of VREF, and row ``gain_error`` at ss_cold.

@@ -2,12 +2,13 @@ Programmable current-mirror amplifier
 =====================================
 
 The programmable current-mirror amplifier (PCMA) sinks a programmable multiple of the
-injection current at INJCT from BIAS. It is a four-transistor Wilson mirror whose input
-and output sides are split into branches of identical unit fingers. An activation word
-selects a non-empty set of input branches and a non-empty set of output branches, and the
-gain of that state is the number of selected Q2 fingers over the number of selected Q1
-fingers. The circuit follows A Built-In I_DDQ Testing Circuit, section 2, with the improved
-Wilson form and the switch placement described below.
+injection current at INJCT from BIAS. It is a Wilson mirror with a regulated drain, whose
+input and output sides are split into branches of identical unit fingers. An activation
+word selects a non-empty set of input branches and a non-empty set of output branches, and
+the gain of that state is the number of selected Q2 fingers over the number of selected Q1
+fingers. The circuit follows A Built-In I_DDQ Testing Circuit, section 2, with the
+improved Wilson form, and adds the drain regulation and the reverse-biased output
+branches that the finger study chose (section Finger study below).
 
 Ports
 -----
@@ -20,7 +21,7 @@ Ports
      - Function
    * - INJCT
      - input
-     - injection current from the injecting half, into the drains of the Q4 diodes
+     - injection current from the injecting half, into the drains of the common Q4
    * - BIAS
      - output
      - sink current, the drains of Q3, held near VREF by the tested half
@@ -37,18 +38,65 @@ Ports
 Circuit
 -------
 
-Each input branch is a stack of Q4 diode fingers from INJCT, series nMOS switch fingers
-driven by its select, and Q1 fingers to VSS. Each output branch is a stack of Q3 fingers
-from BIAS with their gates on INJCT, series switch fingers, and Q2 diode fingers to VSS.
-A transmission gate ties the gate of each branch's Q1 or Q2 fingers to the common gate
+The injection flows from INJCT through the common Q4 to the node COMMON, and from there
+through the series switch of each selected input branch into its Q1 fingers. Every Q4
+finger of the design belongs to the common Q4, whatever the state. Each output branch is
+a stack of Q3 fingers from BIAS, series switch fingers, and Q2 diode fingers to VSS. A
+transmission gate ties the gate of each branch's Q1 or Q2 fingers to the common gate
 line GATE when the branch is selected, and a pull-down holds it at VSS when it is not.
 Each branch has its own select inverter.
 
-Q4 and Q3 run at one current density, and the switch of every branch has one finger for
-each Q3 or Q4 finger, so the drain of Q1 and the drain of Q2 sit at the same voltage
-whatever the state. The transmission gates carry no DC current. An unselected output
-branch has its Q2 diode pulled to VSS and its switch off, so only the leakage of an off
-stack reaches BIAS.
+A drain amplifier drives the gate of the common Q4, the node REGULATE, so that COMMON
+follows GATE. The drains of Q1 and Q2 then sit at the same voltage at every corner and
+current, which a Q4 diode cannot ensure at ff and 125 C, where its gate voltage falls
+under 4 kT/q. The amplifier is a pMOS pair with an nMOS current-mirror load. A replica
+of the unit finger on GATE sets its tail current to two fingers' worth, so its bias
+follows the injection. A cap_cmim Miller capacitor from REGULATE to INJCT splits the
+poles of the two loops. Without it the loop oscillates when INJCT is fed by an ideal
+source.
+
+An unselected output branch is reverse-biased, not merely switched off. Its own gate
+steering puts its Q3 gates at VSS, and a long pMOS pull-up puts the Q3 sources at VDD,
+so that BIAS is the source of Q3 and its gate sits 0.6 V under it. A selected output
+branch has its Q3 gates on INJCT. An unselected input branch is switched off only,
+because its switch can be reverse-biased by no more than COMMON.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Per branch
+     - Nets (drain, gate, source)
+   * - Q1
+     - ``q1`` unit fingers
+     - Dk, Gk, VSS
+   * - input switch
+     - one finger
+     - COMMON, SELk, Dk
+   * - common Q4
+     - ``q4`` unit fingers added to it
+     - INJCT, REGULATE, COMMON
+   * - Q2
+     - ``q2`` unit fingers
+     - Xk, Xk, VSS
+   * - output switch
+     - one finger for each Q3 finger
+     - Bk, SELk, Xk
+   * - Q3
+     - ``q3`` unit fingers
+     - BIAS, Hk, Bk
+   * - Q3 steering
+     - a transmission gate from INJCT and a pull-down
+     - Hk
+   * - Q3 pull-up
+     - one pMOS, on when unselected
+     - Bk, SELk, VDD
+   * - drain amplifier
+     - once, with its replica and the Miller capacitor
+     - output REGULATE, inputs COMMON and GATE
+
+The transmission gates carry no DC current. The Q3 to Q2 ratio and the Q4 to Q1 ratio are
+one design variable that every branch shares, because Q3 and Q4 must run at one density.
 
 Design file
 -----------
@@ -68,9 +116,19 @@ All sizes are in um.
    * - ``[finger]`` ``width``, ``length``
      - unit finger of Q1, Q2, Q3 and Q4
    * - ``[switch]`` ``width``, ``length``
-     - one series switch finger
+     - one series switch finger of an output branch
    * - ``[steering]``
      - length and widths of the transmission gate, pull-down and select inverter
+   * - ``[input_switch]`` ``width``, ``length``
+     - the one series switch of an input branch
+   * - ``[cascode_steering]``
+     - length and widths of the Q3 transmission gate and pull-down, and the width and
+       length of the Q3 pull-up
+   * - ``[amplifier]``
+     - ``pair_width``, ``pair_length`` and ``pair_fingers`` of the pMOS pair, mirror and
+       each half of the tail, and ``load_width``, ``load_length`` of the nMOS loads
+   * - ``[miller]`` ``width``, ``length``
+     - sides of the cap_cmim Miller capacitor, about 1.5 fF per um2
    * - ``[[input]]`` ``q1``, ``q4``
      - finger counts of one input branch, in the order SEL1, SEL2, SEL3
    * - ``[[output]]`` ``q2``, ``q3``
@@ -81,22 +139,49 @@ All sizes are in um.
 An activation word is written SEL1 first. The word ``100011`` selects input branch 1
 and output branches 2 and 3.
 
+Every branch must have the Q4 to Q1 ratio of the first input branch, and every output
+branch the same Q3 to Q2 ratio. dubiq refuses a design that breaks it, with the field
+and line of the first branch that differs. With fewer Q3 and Q4 fingers INJCT rises,
+and with unequal ratios Q3 and Q4 run at different densities.
+
 Running
 -------
 
 ``make views`` writes ``build/pcma/pcma.spice``, ``build/pcma/pcma.gds``,
-``build/pcma/pcma.lef`` and the gain bench ``build/benches/gain.sp``.
-``dubiq states designs/demonstrator.toml`` lists all 49 states with their gains.
+``build/pcma/pcma.lef`` and the gain bench ``build/benches/gain.sp``, copies the kit's
+``.spiceinit`` beside the bench, and lists the files it wrote.
 ``signoff run signoff/core.toml`` runs DRC, LVS, extraction, the LEF check and the
 gain rows on the extracted netlist.
+
+``make tool`` builds the command as ``target/release/dubiq``, which is not on the PATH.
+This guide writes it as ``dubiq``. From the repository root,
+``target/release/dubiq states designs/demonstrator.toml`` lists all 49 states with their
+gains, and ``cargo run --release -- states designs/demonstrator.toml`` builds the command
+first and does the same.
+
+You run the gain bench by hand at tt from its own folder after ``make views``. The kit's
+``.spiceinit`` finds the models through PDK_ROOT and PDK, so set both first.
+
+.. code-block:: sh
+
+   export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+   cd build/benches
+   ngspice -b gain.sp
+
+The bench prints ``error_pct`` for every used state at 200 nA, 1 uA and 5 uA on the
+schematic netlist. ``benches/run_corner.sh`` runs a deck at another corner with another
+netlist, as signoff does. For example,
+``benches/run_corner.sh build/benches/gain.sp build/pcma/pcma.spice build/runs/gain/ss_cold ss -40 1.08``
+writes ``build/runs/gain/ss_cold/run.log`` and prints its results.
 
 Choice of VREF
 --------------
 
 VREF is the lowest BIAS at which the mirror's largest output current stays in saturation
-at ss, -40 C and 1.08 V, with some margin. ``bash benches/vref_sweep.sh build`` sweeps BIAS
-for state ``100011`` (gain 15) at 5 uA, which sinks 75 uA, on the schematic netlist. The
-table gives the sunk current over the predicted one.
+at ss, -40 C and 1.08 V, with some margin. ``bash benches/vref_sweep.sh build 2.66u``
+sweeps BIAS for state ``100011`` (gain 15) on the schematic netlist at 2.66 uA, which puts
+1.33 uA on each of its two input fingers and on each of its 30 Q2 fingers, the upper end
+of the chosen finger. The table gives the sunk current over the predicted one.
 
 .. list-table::
    :header-rows: 1
@@ -107,39 +192,43 @@ table gives the sunk current over the predicted one.
      - tt
      - ff_hot
    * - 0.45 V
-     - 0.810
-     - 0.902
-     - 0.971
-     - 0.968
-   * - 0.50 V
-     - 0.990
-     - 0.984
-     - 0.991
-     - 0.977
-   * - 0.55 V
-     - 0.995
+     - 0.926
+     - 0.947
+     - 1.000
      - 0.993
-     - 0.997
-     - 0.981
+   * - 0.50 V
+     - 1.007
+     - 1.004
+     - 1.001
+     - 0.995
+   * - 0.55 V
+     - 1.007
+     - 1.005
+     - 1.002
+     - 0.996
    * - 0.60 V
-     - 0.998
+     - 1.007
+     - 1.005
+     - 1.002
      - 0.997
-     - 0.998
-     - 0.983
 
-The demonstrator sets VREF to 0.6 V, 0.1 V above the knee at ss_cold. The loss at ff_hot
-comes from the floor, not from headroom, since it barely changes with BIAS.
+The demonstrator sets VREF to 0.6 V, about 0.1 V above the knee at ss_cold. INJCT is
+0.939 V there at 0.6 V. Without the second argument the sweep runs at 5 uA, which puts
+2.5 uA on each finger, beyond the finger's range. INJCT then sits above VDD at the ss
+corners and the output does not reach its current at any BIAS (0.886 at ss_cold and
+0.6 V), so that sweep no longer sets VREF. The first PCMA, with 2 um by 5 um fingers and
+Q4 diodes, had its knee at about 0.5 V at 5 uA and chose 0.6 V in the same way.
 
 The sweep and the gain bench measure the same current in two ways. At tt and 0.6 V the
-sweep gives 0.99824, an error of -0.18 %, and the gain bench run alone on the same schematic
-netlist (``benches/run_corner.sh build/benches/gain.sp build/pcma/pcma.spice ...`` at tt)
-gives -0.17 % for state ``100011`` at 5 uA.
+5 uA sweep gives 1.00219, an error of +0.22 %, and the gain bench on the extracted
+netlist (``signoff run signoff/core.toml``) gives +0.22 % for state ``100011`` at 5 uA.
 
 Results
 -------
 
 The figures below come from ``signoff run signoff/core.toml`` on the demonstrator, with the
-gain bench on the netlist that Magic extracted from the layout.
+gain bench on the netlist that Magic extracted from the layout. The demonstrator uses the
+study's 2 um by 10 um finger at ratio 1.
 
 .. list-table::
    :header-rows: 1
@@ -148,29 +237,42 @@ gain bench on the netlist that Magic extracted from the layout.
      - Value
      - Limit
    * - pcma bounding box
-     - 116.6 um by 27.5 um, 3204 um2
+     - 245.1 um by 32.6 um, 8001 um2, with 2000 um2 of unit-finger gate
      - 3,300 um2 budget
    * - gain error at tt
-     - -0.17 % to +1.24 %
+     - +0.06 % to +0.37 %
      - -5 % to 5 %
    * - gain error, worst corner
-     - +167.3 % at ff_hot, state ``001100`` at 200 nA
+     - -11.52 % at ss_cold, state ``100001`` at 5 uA
      - -5 % to 5 %
-   * - gain error at tt_hot and ss_hot
-     - up to +49.3 % and +9.3 %
+   * - gain error at ss_hot
+     - down to -9.95 %, state ``100001`` at 5 uA
      - -5 % to 5 %
-   * - gain error at the other six corners
-     - -0.47 % to +4.90 %
+   * - gain error at the other seven corners
+     - -3.03 % to +4.83 %, the greatest at ff_hot in state ``001100`` at 200 nA
      - -5 % to 5 %
    * - gain error, 40 mismatch samples at tt
-     - -6.62 % to +5.33 %, 4 of 1200 values outside
+     - -3.16 % to +3.21 %, none of 1200 values outside
      - -5 % to 5 %
+   * - VDD minus INJCT, least
+     - -485.6 mV at ss_cold, state ``100011`` at 5 uA, 17 of 270 values under 100 mV
+     - 100 mV at least
 
-At the hot corners the unselected Q3 and Q4 fingers of the provisional 2 um by 5 um finger
-leak nearly as much as the selected fingers conduct at 200 nA, so a state with few selected
-output fingers sinks too much and a state with few selected input fingers sinks too little.
-The mismatch misses are in the states whose input branch has two fingers, at 200 nA. Both
-wait for the finger study and the sizer.
+All four gain misses are in states ``100001`` and ``100011`` at 5 uA. Their two input
+fingers carry 2.5 uA each, over the 1.33 uA upper end of the chosen finger, and INJCT
+then sits above VDD at tt_hot and at the three ss corners. An ideal injection source goes
+on pushing there, where a real injecting half cannot, so the headroom row and not the gain
+row is the true verdict. States ``010010``, ``010001`` and ``010011`` keep their gain at
+5 uA but leave 41 mV to 78 mV of headroom at the ss corners, with 1.67 uA per input
+finger. A state with ten input fingers carries 20 nA per finger at 200 nA, near the
+finger's lower end of 17.8 nA, which is why state ``001100`` errs by +4.83 % at ff_hot.
+The demonstrator keeps the published widths, which need 125 to 1 of one finger, so these
+misses stay until the sizer's design replaces it in sign-off.
+
+The regulated drain removed the hot-corner losses of the first PCMA, whose worst error
+was +167.3 % at ff_hot in state ``001100`` with 2 um by 5 um fingers and Q4 diodes. The
+larger fingers also brought the mismatch samples within the limit, from -6.62 % to
++5.33 % before.
 
 ``bash benches/crossings.sh build`` runs the gain bench once on the extracted netlist at the
 crossings, outside CI.
@@ -180,14 +282,22 @@ crossings, outside CI.
 
    * - Crossing
      - Gain error
+     - VDD minus INJCT, least
    * - ss, -40 C, 1.08 V
-     - -0.19 % to +0.15 %
+     - -11.52 % to +1.24 %, 2 values outside
+     - -485.6 mV, 5 values under 100 mV
    * - ff, 125 C, 1.08 V
-     - -17.9 % to +167.4 %, missed
+     - -2.72 % to +8.05 %, missed in state ``001100`` at 200 nA
+     - 26.0 mV, states ``100001`` and ``100011`` at 5 uA
    * - sf, 27 C, 1.2 V
-     - -0.21 % to +0.64 %
+     - +0.15 % to +0.43 %
+     - 60.7 mV, states ``100001`` and ``100011`` at 5 uA
    * - fs, 27 C, 1.2 V
-     - -0.16 % to +2.35 %
+     - -0.13 % to +0.34 %
+     - 198.4 mV
+
+At ff, 125 C and 1.08 V the ten-finger state misses at 200 nA, as the study's crossing
+range of 31.6 nA to 1.54 uA per finger predicts for 20 nA per finger.
 
 Finger study
 ------------

@@ -36,7 +36,29 @@ pub struct Steering {
     pub inverter_pmos_width: f64,
 }
 
-/// Input branch: Q1 fingers and their Q4 diode fingers
+/// Gate steering of Q3 and source pull-up of each output branch, in um
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct CascodeSteering {
+    pub length: f64,
+    pub gate_nmos_width: f64,
+    pub gate_pmos_width: f64,
+    pub pulldown_width: f64,
+    pub pullup_width: f64,
+    pub pullup_length: f64,
+}
+
+/// Drain amplifier that regulates the common Q1 drain, sizes in um
+///
+/// The mirror, each tail half and each pair device are pair_fingers fingers of
+/// the pair size.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Amplifier {
+    pub pair: Finger,
+    pub pair_fingers: u32,
+    pub load: Finger,
+}
+
+/// Input branch: Q1 fingers and the Q4 fingers that they add to the common Q4
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct InputBranch {
     pub q1: u32,
@@ -66,7 +88,11 @@ pub struct Design {
     pub vref: f64,
     pub finger: Finger,
     pub switch: Finger,
+    pub input_switch: Finger,
     pub steering: Steering,
+    pub cascode_steering: CascodeSteering,
+    pub amplifier: Amplifier,
+    pub miller: Finger,
     pub inputs: Vec<InputBranch>,
     pub outputs: Vec<OutputBranch>,
     pub used: Vec<State>,
@@ -116,6 +142,10 @@ struct DesignFile {
     input: Spanned<Vec<InputFile>>,
     output: Spanned<Vec<OutputFile>>,
     states: StatesFile,
+    input_switch: FingerFile,
+    cascode_steering: CascodeSteeringFile,
+    amplifier: AmplifierFile,
+    miller: FingerFile,
 }
 
 #[derive(Deserialize)]
@@ -134,6 +164,27 @@ struct SteeringFile {
     pulldown_width: Spanned<f64>,
     inverter_nmos_width: Spanned<f64>,
     inverter_pmos_width: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CascodeSteeringFile {
+    length: Spanned<f64>,
+    gate_nmos_width: Spanned<f64>,
+    gate_pmos_width: Spanned<f64>,
+    pulldown_width: Spanned<f64>,
+    pullup_width: Spanned<f64>,
+    pullup_length: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct AmplifierFile {
+    pair_width: Spanned<f64>,
+    pair_length: Spanned<f64>,
+    pair_fingers: Spanned<i64>,
+    load_width: Spanned<f64>,
+    load_length: Spanned<f64>,
 }
 
 // Finger counts are read as signed integers so that a negative count is
@@ -215,6 +266,32 @@ impl Reader<'_> {
             )?,
         };
 
+        let input_switch = self.finger(&raw.input_switch, "input_switch")?;
+        let cascode = &raw.cascode_steering;
+        let cascode_steering = CascodeSteering {
+            length: self.length(&cascode.length, "cascode_steering.length")?,
+            gate_nmos_width: self.width(&cascode.gate_nmos_width, "cascode_steering.gate_nmos_width")?,
+            gate_pmos_width: self.width(&cascode.gate_pmos_width, "cascode_steering.gate_pmos_width")?,
+            pulldown_width: self.width(&cascode.pulldown_width, "cascode_steering.pulldown_width")?,
+            pullup_width: self.width(&cascode.pullup_width, "cascode_steering.pullup_width")?,
+            pullup_length: self.length(&cascode.pullup_length, "cascode_steering.pullup_length")?,
+        };
+        let amplifier = Amplifier {
+            pair: Finger {
+                width: self.width(&raw.amplifier.pair_width, "amplifier.pair_width")?,
+                length: self.length(&raw.amplifier.pair_length, "amplifier.pair_length")?,
+            },
+            pair_fingers: self.count(&raw.amplifier.pair_fingers, "amplifier.pair_fingers")?,
+            load: Finger {
+                width: self.width(&raw.amplifier.load_width, "amplifier.load_width")?,
+                length: self.length(&raw.amplifier.load_length, "amplifier.load_length")?,
+            },
+        };
+        let miller = Finger {
+            width: self.side(&raw.miller.width, "miller.width")?,
+            length: self.side(&raw.miller.length, "miller.length")?,
+        };
+
         // Check branches
         if raw.input.get_ref().is_empty() {
             return Err(self.refuse(
@@ -246,6 +323,8 @@ impl Reader<'_> {
                 q3: self.count(&branch.q3, &format!("{field}.q3"))?,
             });
         }
+
+        self.ratio(&raw, &inputs, &outputs)?;
 
         // Check used states
         let words = raw.states.used.get_ref();
@@ -284,7 +363,11 @@ impl Reader<'_> {
             vref,
             finger,
             switch,
+            input_switch,
             steering,
+            cascode_steering,
+            amplifier,
+            miller,
             inputs,
             outputs,
             used,
@@ -297,6 +380,59 @@ impl Reader<'_> {
             width: self.width(&raw.width, &format!("{table}.width"))?,
             length: self.length(&raw.length, &format!("{table}.length"))?,
         })
+    }
+
+    /// Refuse a branch whose Q4 to Q1 or Q3 to Q2 ratio differs from the first input branch
+    fn ratio(
+        &self,
+        raw: &DesignFile,
+        inputs: &[InputBranch],
+        outputs: &[OutputBranch],
+    ) -> Result<(), DesignError> {
+        // Compare cross products, so that 2:2 and 3:3 agree without division
+        let (base_q1, base_q4) = (u64::from(inputs[0].q1), u64::from(inputs[0].q4));
+        let differs = |numerator: u32, denominator: u32| {
+            u64::from(numerator) * base_q1 != u64::from(denominator) * base_q4
+        };
+        let reason = |upper: &str, lower: &str, numerator: u32, denominator: u32| {
+            format!(
+                "{upper}:{lower} of {numerator}:{denominator} differs from Q4:Q1 of \
+                 {base_q4}:{base_q1} in input[1], and every branch must share one ratio \
+                 of Q3 to Q2 and of Q4 to Q1"
+            )
+        };
+        for (index, (branch, file)) in inputs.iter().zip(raw.input.get_ref()).enumerate().skip(1) {
+            if differs(branch.q4, branch.q1) {
+                return Err(self.refuse(
+                    file.q4.span(),
+                    &format!("input[{}].q4", index + 1),
+                    reason("Q4", "Q1", branch.q4, branch.q1),
+                ));
+            }
+        }
+        for (index, (branch, file)) in outputs.iter().zip(raw.output.get_ref()).enumerate() {
+            if differs(branch.q3, branch.q2) {
+                return Err(self.refuse(
+                    file.q3.span(),
+                    &format!("output[{}].q3", index + 1),
+                    reason("Q3", "Q2", branch.q3, branch.q2),
+                ));
+            }
+        }
+        Ok(())
+    }
+
+    /// Check a side of the Miller capacitor
+    fn side(&self, value: &Spanned<f64>, field: &str) -> Result<f64, DesignError> {
+        let side = self.finite(value, field)?;
+        if side <= 0.0 {
+            return Err(self.refuse(
+                value.span(),
+                field,
+                format!("side {side} um must be above 0 um"),
+            ));
+        }
+        Ok(side)
     }
 
     /// Refuse a nan or infinite number

@@ -45,20 +45,22 @@ pub fn ports(design: &Design) -> Vec<String> {
     ports
 }
 
-/// Number of transistors in the pcma cell
+/// Number of transistors in the pcma cell, the Miller capacitor not counted
 pub fn device_count(design: &Design) -> u32 {
     let branches = (design.inputs.len() + design.outputs.len()) as u32;
     let inputs: u32 = design
         .inputs
         .iter()
-        .map(|branch| branch.q1 + 2 * branch.q4)
+        .map(|branch| branch.q1 + branch.q4 + 1)
         .sum();
     let outputs: u32 = design
         .outputs
         .iter()
-        .map(|branch| branch.q2 + 2 * branch.q3)
+        .map(|branch| branch.q2 + 2 * branch.q3 + 4)
         .sum();
-    inputs + outputs + 5 * branches
+    // Count the replica, two loads, and the mirror, tail and pair fingers
+    let amplifier = 3 + 5 * design.amplifier.pair_fingers;
+    inputs + outputs + 5 * branches + amplifier
 }
 
 /// Micrometre value as a SPICE number, such as 2u or 0.13u
@@ -141,6 +143,70 @@ fn fingers(
     }
 }
 
+/// Q3 gate steering and source pull-up of one output branch
+fn cascode_steering(text: &mut String, design: &Design, select: usize, gate_node: &str, source_node: &str) {
+    let steering = &design.cascode_steering;
+    let length = steering.length;
+    let sel = format!("SEL{select}");
+    let selb = format!("SELB{select}");
+    text.push_str(&device(
+        &format!("XCGN_{select}"),
+        [gate_node, &sel, "INJCT", "VSS"],
+        NMOS,
+        steering.gate_nmos_width,
+        length,
+    ));
+    text.push_str(&device(
+        &format!("XCGP_{select}"),
+        [gate_node, &selb, "INJCT", "VDD"],
+        PMOS,
+        steering.gate_pmos_width,
+        length,
+    ));
+    text.push_str(&device(
+        &format!("XCPD_{select}"),
+        [gate_node, &selb, "VSS", "VSS"],
+        NMOS,
+        steering.pulldown_width,
+        length,
+    ));
+    text.push_str(&device(
+        &format!("XPU_{select}"),
+        [source_node, &sel, "VDD", "VDD"],
+        PMOS,
+        steering.pullup_width,
+        steering.pullup_length,
+    ));
+}
+
+/// Drain amplifier, its replica bias and the Miller capacitor
+fn amplifier(text: &mut String, design: &Design) {
+    let pair = design.amplifier.pair;
+    let load = design.amplifier.load;
+    let finger = design.finger;
+    let fingers = design.amplifier.pair_fingers;
+    text.push_str(&device("XREPLICA", ["MIRROR", "GATE", "VSS", "VSS"], NMOS, finger.width, finger.length));
+    let pmos = [
+        ("XMIRROR", fingers, ["MIRROR", "MIRROR", "VDD", "VDD"]),
+        ("XTAIL", 2 * fingers, ["TAIL", "MIRROR", "VDD", "VDD"]),
+        ("XPAIR_GATE", fingers, ["LOAD", "GATE", "TAIL", "VDD"]),
+        ("XPAIR_COMMON", fingers, ["REGULATE", "COMMON", "TAIL", "VDD"]),
+    ];
+    for (name, count, nodes) in pmos {
+        for index in 1..=count {
+            text.push_str(&device(&format!("{name}_{index}"), nodes, PMOS, pair.width, pair.length));
+        }
+    }
+    text.push_str(&device("XLOAD", ["LOAD", "LOAD", "VSS", "VSS"], NMOS, load.width, load.length));
+    text.push_str(&device("XLOAD_OUT", ["REGULATE", "LOAD", "VSS", "VSS"], NMOS, load.width, load.length));
+    let _ = writeln!(
+        text,
+        "XMILLER REGULATE INJCT cap_cmim w={} l={}",
+        micron(design.miller.width),
+        micron(design.miller.length)
+    );
+}
+
 /// Flat SPICE netlist of the pcma cell
 pub fn cell(design: &Design) -> String {
     let inputs = design.inputs.len();
@@ -157,42 +223,46 @@ pub fn cell(design: &Design) -> String {
     text.push_str("*\n");
     let _ = writeln!(
         text,
-        "* Four-transistor Wilson mirror with {inputs} input and {outputs} output branches.\n\
-         * GATE is the common gate line of the selected Q1 and Q2 fingers."
+        "* Wilson mirror with a regulated drain, {inputs} input and {outputs} output branches.\n\
+         * GATE is the common gate line of the selected Q1 and Q2 fingers. Every Q4\n\
+         * finger is part of one common Q4 from INJCT to COMMON, whose gate REGULATE\n\
+         * the drain amplifier drives so that COMMON follows GATE. An unselected\n\
+         * output branch has its Q3 gate at VSS and its Q3 source at VDD."
     );
     let _ = writeln!(text, ".subckt {CELL} {}", ports(design).join(" "));
+
+    // Write the common Q4 and the drain amplifier
+    let q4: u32 = design.inputs.iter().map(|branch| branch.q4).sum();
+    let _ = writeln!(text, "\n* Common Q4, {q4} fingers, and drain amplifier");
+    for index in 1..=q4 {
+        text.push_str(&device(
+            &format!("XQ4_{index}"),
+            ["INJCT", "REGULATE", "COMMON", "VSS"],
+            NMOS,
+            design.finger.width,
+            design.finger.length,
+        ));
+    }
+    amplifier(&mut text, design);
 
     // Write input branches
     for (index, branch) in design.inputs.iter().enumerate() {
         let select = index + 1;
         let sel = format!("SEL{select}");
-        let (gate, source, drain) = (
-            format!("G{select}"),
-            format!("A{select}"),
-            format!("C{select}"),
-        );
+        let (gate, drain) = (format!("G{select}"), format!("D{select}"));
         let _ = writeln!(
             text,
-            "\n* Input branch {select}, {sel}, Q1 {} fingers, Q4 {} fingers",
+            "\n* Input branch {select}, {sel}, Q1 {} fingers, Q4 {} fingers in the common Q4",
             branch.q1, branch.q4
         );
         steering(&mut text, design, select, &gate);
-        fingers(
-            &mut text,
-            "XQ4",
-            select,
-            branch.q4,
-            ["INJCT", "INJCT", &source, "VSS"],
-            design.finger,
-        );
-        fingers(
-            &mut text,
-            "XSW",
-            select,
-            branch.q4,
-            [&source, &sel, &drain, "VSS"],
-            design.switch,
-        );
+        text.push_str(&device(
+            &format!("XSW_{select}"),
+            ["COMMON", &sel, &drain, "VSS"],
+            NMOS,
+            design.input_switch.width,
+            design.input_switch.length,
+        ));
         fingers(
             &mut text,
             "XQ1",
@@ -207,7 +277,11 @@ pub fn cell(design: &Design) -> String {
     for (index, branch) in design.outputs.iter().enumerate() {
         let select = inputs + index + 1;
         let sel = format!("SEL{select}");
-        let (diode, source) = (format!("X{select}"), format!("B{select}"));
+        let (diode, source, cascode) = (
+            format!("X{select}"),
+            format!("B{select}"),
+            format!("H{select}"),
+        );
         let _ = writeln!(
             text,
             "\n* Output branch {}, {sel}, Q2 {} fingers, Q3 {} fingers",
@@ -216,12 +290,13 @@ pub fn cell(design: &Design) -> String {
             branch.q3
         );
         steering(&mut text, design, select, &diode);
+        cascode_steering(&mut text, design, select, &cascode, &source);
         fingers(
             &mut text,
             "XQ3",
             select,
             branch.q3,
-            ["BIAS", "INJCT", &source, "VSS"],
+            ["BIAS", &cascode, &source, "VSS"],
             design.finger,
         );
         fingers(
@@ -261,12 +336,14 @@ pub fn gain_bench(design: &Design) -> String {
         "*\n\
          * Design {}. For each used state the bench injects 200 nA, 1 uA and 5 uA\n\
          * at INJCT, holds BIAS at VREF and prints the error of the current sunk at\n\
-         * BIAS against the predicted gain times the injection current, in percent.",
+         * BIAS against the predicted gain times the injection current, in percent,\n\
+         * and VDD minus INJCT in mV, the supply that a real injecting half keeps.",
         design.name
     );
 
     // Write models, cell and parameters for a standalone run
     text.push_str(".lib cornerMOSlv.lib mos_tt\n");
+    text.push_str(".lib cornerCAP.lib cap_typ\n");
     let _ = writeln!(text, ".include ../{CELL}/{CELL}.spice");
     let _ = writeln!(text, "\n.param vdd={}", design.vdd);
     let _ = writeln!(text, ".param vref={}", design.vref);
@@ -307,6 +384,8 @@ pub fn gain_bench(design: &Design) -> String {
             "    let error_pct = 100 * (-i(vbias) / ({output} / {input} * $current) - 1)"
         );
         text.push_str("    echo \"error_pct = $&error_pct\"\n");
+        text.push_str("    let injct_headroom_mv = 1000 * (v(vdd) - v(injct))\n");
+        text.push_str("    echo \"injct_headroom_mv = $&injct_headroom_mv\"\n");
         text.push_str("end\n");
     }
     text.push_str(".endc\n\n.end\n");

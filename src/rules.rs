@@ -29,6 +29,20 @@ pub struct Layers {
     pub metal3: LayerNumber,
     pub metal3_pin: LayerNumber,
     pub metal3_text: LayerNumber,
+    pub via3: LayerNumber,
+    pub metal4: LayerNumber,
+    pub metal4_pin: LayerNumber,
+    pub metal4_text: LayerNumber,
+    pub via4: LayerNumber,
+    pub metal5: LayerNumber,
+    pub metal5_pin: LayerNumber,
+    pub metal5_text: LayerNumber,
+    pub mim: LayerNumber,
+    pub vmim: LayerNumber,
+    pub topvia1: LayerNumber,
+    pub topmetal1: LayerNumber,
+    pub topmetal1_pin: LayerNumber,
+    pub topmetal1_text: LayerNumber,
 }
 
 /// Activ rules, in nm and nm2
@@ -67,6 +81,7 @@ pub struct Psd {
     pub nwell_nactiv_space: i64,
     pub pfet_gate_enclosure: i64,
     pub nfet_gate_space: i64,
+    pub space: i64,
 }
 
 /// NWell rules, in nm
@@ -89,7 +104,7 @@ pub struct Metal1 {
     pub wide_space: i64,
 }
 
-/// Metal2 and Metal3 rules, in nm and nm2
+/// Metal rules of Metal2 and Metal3, or of Metal4 and Metal5, in nm and nm2
 #[derive(Debug, Clone)]
 pub struct Metal {
     pub width: i64,
@@ -116,6 +131,51 @@ pub struct Via2 {
     pub metal_endcap: i64,
 }
 
+/// Via3 and Via4 rules, in nm
+#[derive(Debug, Clone)]
+pub struct UpperVia {
+    pub size: i64,
+    pub space: i64,
+    pub metal_enclosure: i64,
+    pub metal_endcap: i64,
+}
+
+/// TopVia1 rules, in nm
+#[derive(Debug, Clone)]
+pub struct TopVia1 {
+    pub size: i64,
+    pub space: i64,
+    pub metal5_enclosure: i64,
+    pub topmetal1_enclosure: i64,
+}
+
+/// TopMetal1 rules, in nm
+#[derive(Debug, Clone)]
+pub struct TopMetal1 {
+    pub width: i64,
+    pub space: i64,
+}
+
+/// MIM rules, in nm and nm2
+#[derive(Debug, Clone)]
+pub struct Mim {
+    pub width: i64,
+    pub space: i64,
+    pub metal5_enclosure: i64,
+    pub topmetal1_space: i64,
+    pub min_area: i64,
+    pub max_area: i64,
+}
+
+/// Vmim rules, in nm
+#[derive(Debug, Clone)]
+pub struct Vmim {
+    pub size: i64,
+    pub space: i64,
+    pub mim_enclosure: i64,
+    pub topmetal1_enclosure: i64,
+}
+
 /// Latch-up rules, in nm
 #[derive(Debug, Clone)]
 pub struct Latchup {
@@ -136,6 +196,13 @@ pub struct Rules {
     pub metal: Metal,
     pub via1: Via1,
     pub via2: Via2,
+    /// Metal4 and Metal5 rules
+    pub upper_metal: Metal,
+    pub upper_via: UpperVia,
+    pub topvia1: TopVia1,
+    pub topmetal1: TopMetal1,
+    pub mim: Mim,
+    pub vmim: Vmim,
     pub latchup: Latchup,
 }
 
@@ -153,6 +220,12 @@ struct RulesFile {
     metal: MetalFile,
     via1: Via1File,
     via2: Via2File,
+    upper_metal: MetalFile,
+    upper_via: UpperViaFile,
+    topvia1: TopVia1File,
+    topmetal1: TopMetal1File,
+    mim: MimFile,
+    vmim: VmimFile,
     latchup: LatchupFile,
 }
 
@@ -192,6 +265,7 @@ struct PsdFile {
     nwell_nactiv_space: f64,
     pfet_gate_enclosure: f64,
     nfet_gate_space: f64,
+    space: f64,
 }
 
 #[derive(Deserialize)]
@@ -239,6 +313,51 @@ struct Via2File {
     size: f64,
     metal_enclosure: f64,
     metal_endcap: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct UpperViaFile {
+    size: f64,
+    space: f64,
+    metal_enclosure: f64,
+    metal_endcap: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TopVia1File {
+    size: f64,
+    space: f64,
+    metal5_enclosure: f64,
+    topmetal1_enclosure: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct TopMetal1File {
+    width: f64,
+    space: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct MimFile {
+    width: f64,
+    space: f64,
+    metal5_enclosure: f64,
+    topmetal1_space: f64,
+    min_area: f64,
+    max_area: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct VmimFile {
+    size: f64,
+    space: f64,
+    mim_enclosure: f64,
+    topmetal1_enclosure: f64,
 }
 
 #[derive(Deserialize)]
@@ -356,6 +475,7 @@ impl Rules {
                 pfet_gate_enclosure: nm
                     .length("psd.pfet_gate_enclosure", file.psd.pfet_gate_enclosure),
                 nfet_gate_space: nm.length("psd.nfet_gate_space", file.psd.nfet_gate_space),
+                space: nm.length("psd.space", file.psd.space),
             },
             nwell: Nwell {
                 width: nm.length("nwell.width", file.nwell.width),
@@ -390,6 +510,45 @@ impl Rules {
                 metal_enclosure: nm.length("via2.metal_enclosure", file.via2.metal_enclosure),
                 metal_endcap: nm.length("via2.metal_endcap", file.via2.metal_endcap),
             },
+            upper_metal: Metal {
+                width: nm.length("upper_metal.width", file.upper_metal.width),
+                space: nm.length("upper_metal.space", file.upper_metal.space),
+                via_enclosure: nm.length("upper_metal.via_enclosure", file.upper_metal.via_enclosure),
+                via_endcap: nm.length("upper_metal.via_endcap", file.upper_metal.via_endcap),
+                area: nm.area("upper_metal.area", file.upper_metal.area),
+                wide_space: nm.length("upper_metal.wide_space", file.upper_metal.wide_space),
+            },
+            upper_via: UpperVia {
+                size: nm.length("upper_via.size", file.upper_via.size),
+                space: nm.length("upper_via.space", file.upper_via.space),
+                metal_enclosure: nm.length("upper_via.metal_enclosure", file.upper_via.metal_enclosure),
+                metal_endcap: nm.length("upper_via.metal_endcap", file.upper_via.metal_endcap),
+            },
+            topvia1: TopVia1 {
+                size: nm.length("topvia1.size", file.topvia1.size),
+                space: nm.length("topvia1.space", file.topvia1.space),
+                metal5_enclosure: nm.length("topvia1.metal5_enclosure", file.topvia1.metal5_enclosure),
+                topmetal1_enclosure: nm
+                    .length("topvia1.topmetal1_enclosure", file.topvia1.topmetal1_enclosure),
+            },
+            topmetal1: TopMetal1 {
+                width: nm.length("topmetal1.width", file.topmetal1.width),
+                space: nm.length("topmetal1.space", file.topmetal1.space),
+            },
+            mim: Mim {
+                width: nm.length("mim.width", file.mim.width),
+                space: nm.length("mim.space", file.mim.space),
+                metal5_enclosure: nm.length("mim.metal5_enclosure", file.mim.metal5_enclosure),
+                topmetal1_space: nm.length("mim.topmetal1_space", file.mim.topmetal1_space),
+                min_area: nm.area("mim.min_area", file.mim.min_area),
+                max_area: nm.area("mim.max_area", file.mim.max_area),
+            },
+            vmim: Vmim {
+                size: nm.length("vmim.size", file.vmim.size),
+                space: nm.length("vmim.space", file.vmim.space),
+                mim_enclosure: nm.length("vmim.mim_enclosure", file.vmim.mim_enclosure),
+                topmetal1_enclosure: nm.length("vmim.topmetal1_enclosure", file.vmim.topmetal1_enclosure),
+            },
             latchup: Latchup {
                 substrate_tie_reach: nm.length("latchup.substrate_tie_reach", file.latchup.substrate_tie_reach),
             },
@@ -405,6 +564,12 @@ impl Rules {
             ("metal.width", rules.metal.width),
             ("via1.size", rules.via1.size),
             ("via2.size", rules.via2.size),
+            ("upper_metal.width", rules.upper_metal.width),
+            ("upper_via.size", rules.upper_via.size),
+            ("topvia1.size", rules.topvia1.size),
+            ("topmetal1.width", rules.topmetal1.width),
+            ("mim.width", rules.mim.width),
+            ("vmim.size", rules.vmim.size),
         ];
         for (name, value) in sizes {
             if value <= 0 {

@@ -8,6 +8,7 @@ use crate::design::Design;
 use crate::netlist::{ports, CELL};
 use crate::rules::Rules;
 
+pub mod capacitor;
 pub mod centroid;
 pub mod device;
 pub mod gds;

@@ -28,7 +28,10 @@ fn demonstrator_loads() {
     assert_eq!(design.vdd, 1.2);
     assert_eq!(design.vref, 0.6);
     assert_eq!(design.finger.width, 2.0);
-    assert_eq!(design.finger.length, 5.0);
+    assert_eq!(design.finger.length, 10.0);
+    assert_eq!(design.input_switch.width, 1.0);
+    assert_eq!(design.amplifier.pair.length, 4.0);
+    assert_eq!(design.miller.width, 18.3);
     let q1: Vec<u32> = design.inputs.iter().map(|branch| branch.q1).collect();
     let q2: Vec<u32> = design.outputs.iter().map(|branch| branch.q2).collect();
     assert_eq!(q1, [2, 3, 10]);
@@ -46,6 +49,17 @@ fn length_at_minimum_is_accepted() {
     assert_eq!(design.finger.length, 0.13);
     assert_eq!(design.switch.length, 0.13);
     assert_eq!(design.steering.length, 0.13);
+}
+
+#[test]
+fn equal_ratio_below_one_is_accepted() {
+    println!("check: a design whose every branch has Q4:Q1 or Q3:Q2 of one half is accepted");
+    let design =
+        Design::load(&crate_path("tests/cases/design/ratio_half.toml")).expect("case loads");
+    let q4: Vec<u32> = design.inputs.iter().map(|branch| branch.q4).collect();
+    let q3: Vec<u32> = design.outputs.iter().map(|branch| branch.q3).collect();
+    assert_eq!(q4, [1, 2, 5]);
+    assert_eq!(q3, [3, 5, 10]);
 }
 
 #[test]
@@ -85,6 +99,12 @@ fn refusals_name_field_and_line() {
         ),
         ("word_no_output", "states.used", 41, "no output branch"),
         ("no_output_branch", "output", 5, "no output branch"),
+        ("ratio_input_past", "input[3].q4", 26, "Q4:Q1 of 11:10 differs from Q4:Q1 of 2:2"),
+        ("ratio_input_greater", "input[2].q4", 23, "Q4:Q1 of 7:3 differs"),
+        ("ratio_input_smaller", "input[2].q4", 23, "Q4:Q1 of 2:3 differs"),
+        ("ratio_first_odd", "input[2].q4", 23, "of 3:3 differs from Q4:Q1 of 3:2 in input[1]"),
+        ("ratio_output_past", "output[3].q3", 35, "Q3:Q2 of 21:20 differs"),
+        ("ratio_output_smaller", "output[1].q3", 29, "Q3:Q2 of 4:5 differs"),
     ];
     for (case, field, line, reason) in cases {
         println!("check: {case} is refused at {field}, line {line}");

@@ -34,12 +34,17 @@ fn micron(text: &str) -> f64 {
         .unwrap_or_else(|| panic!("`{text}` is not in um"))
 }
 
-/// Instance lines of the pcma subcircuit
-fn instances(text: &str) -> Vec<Instance> {
+/// Lines of the pcma subcircuit
+fn body(text: &str) -> &str {
     let body = text.split_once(".subckt pcma").expect(".subckt pcma").1;
-    let body = body.split_once(".ends").expect(".ends").0;
-    body.lines()
-        .filter(|line| line.starts_with('X'))
+    body.split_once(".ends").expect(".ends").0
+}
+
+/// Transistor lines of the pcma subcircuit, capacitors left out
+fn instances(text: &str) -> Vec<Instance> {
+    body(text)
+        .lines()
+        .filter(|line| line.starts_with('X') && !line.contains(" cap_cmim "))
         .map(|line| {
             let fields: Vec<&str> = line.split_whitespace().collect();
             let width = fields
@@ -100,20 +105,65 @@ fn active_fingers_of_one_state() {
     assert_eq!(q2.len(), 20);
     assert!((q2.iter().map(|device| device.width).sum::<f64>() - 40.0).abs() < 1e-9);
 
-    println!("check: the active Q1 drain reaches INJCT through SEL1 switches and Q4 diodes");
+    println!("check: the active Q1 drain reaches COMMON through one SEL1 switch");
     let drain = &q1[0].drain;
     let switches: Vec<&Instance> = devices
         .iter()
         .filter(|device| device.gate == "SEL1" && &device.source == drain)
         .collect();
-    assert_eq!(switches.len(), 2);
-    let diodes = devices
+    assert_eq!(switches.len(), 1);
+    assert_eq!(switches[0].drain, "COMMON");
+
+    println!("check: COMMON reaches INJCT through the 15 Q4 fingers whose gate the amplifier drives");
+    let q4: Vec<&Instance> = devices
         .iter()
-        .filter(|device| {
-            device.drain == "INJCT" && device.gate == "INJCT" && device.source == switches[0].drain
-        })
+        .filter(|device| device.drain == "INJCT" && device.source == "COMMON")
+        .collect();
+    assert_eq!(q4.len(), 15);
+    assert!(q4.iter().all(|device| device.gate == "REGULATE"));
+    let amplifier_output = devices
+        .iter()
+        .filter(|device| device.drain == "REGULATE" && device.gate == "COMMON")
         .count();
-    assert_eq!(diodes, 2);
+    assert_eq!(amplifier_output, 4);
+}
+
+#[test]
+fn unselected_output_reverse_biased() {
+    let (_, out) = write_demonstrator("unselected_output_reverse_biased");
+    let text = std::fs::read_to_string(out.join("pcma/pcma.spice")).expect("pcma.spice");
+    let devices = instances(&text);
+
+    println!("check: the 5 Q3 fingers of SEL4 share a gate node other than INJCT");
+    let q3: Vec<&Instance> = devices
+        .iter()
+        .filter(|device| device.drain == "BIAS" && device.name.starts_with("XQ3_4_"))
+        .collect();
+    assert_eq!(q3.len(), 5);
+    let cascode = q3[0].gate.clone();
+    assert!(q3.iter().all(|device| device.gate == cascode) && cascode != "INJCT");
+
+    println!("check: SEL4 passes INJCT to that node, and SELB4 pulls it to VSS");
+    let pass = |model: &str, select: &str| {
+        devices.iter().any(|device| {
+            device.model == model
+                && device.drain == cascode
+                && device.gate == select
+                && device.source == "INJCT"
+        })
+    };
+    assert!(pass("sg13_lv_nmos", "SEL4") && pass("sg13_lv_pmos", "SELB4"));
+    assert!(devices.iter().any(|device| device.model == "sg13_lv_nmos"
+        && device.drain == cascode
+        && device.gate == "SELB4"
+        && device.source == "VSS"));
+
+    println!("check: a pMOS gated by SEL4 pulls the Q3 source to VDD");
+    let source = q3[0].source.clone();
+    assert!(devices.iter().any(|device| device.model == "sg13_lv_pmos"
+        && device.drain == source
+        && device.gate == "SEL4"
+        && device.source == "VDD"));
 }
 
 #[test]
@@ -128,11 +178,19 @@ fn cell_devices() {
     println!("check: ports are INJCT BIAS SEL1..SEL6 VDD VSS");
     assert!(text.contains("\n.subckt pcma INJCT BIAS SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 VDD VSS\n"));
 
-    // Q1 15 + Q4 15 + switches 15 + 35 + Q2 35 + Q3 35 + steering 6 x 5
-    println!("check: 180 devices, the count worked out from the demonstrator's finger counts");
-    assert_eq!(15 + 15 + 50 + 35 + 35 + 30, 180);
-    assert_eq!(devices.len(), 180);
-    assert_eq!(dubiq::netlist::device_count(&design), 180);
+    // Q1 15, Q4 15, switches 3 + 35, Q2 35, Q3 35, steering 6 x 5, Q3 steering
+    // and pull-up 3 x 4, amplifier 1 replica + 2 loads + 5 x 4 pMOS fingers
+    println!("check: 203 devices, the count worked out from the demonstrator's finger counts");
+    assert_eq!(15 + 15 + 3 + 35 + 35 + 35 + 30 + 12 + 23, 203);
+    assert_eq!(devices.len(), 203);
+    assert_eq!(dubiq::netlist::device_count(&design), 203);
+
+    println!("check: one Miller cap_cmim, top plate REGULATE first, bottom plate INJCT");
+    let capacitors: Vec<&str> = body(&text)
+        .lines()
+        .filter(|line| line.contains(" cap_cmim "))
+        .collect();
+    assert_eq!(capacitors, ["XMILLER REGULATE INJCT cap_cmim w=18.3u l=18.3u"]);
 
     println!("check: only kit devices, one finger each, nMOS bulk VSS, pMOS bulk VDD");
     for device in &devices {
@@ -148,7 +206,7 @@ fn cell_devices() {
             .iter()
             .filter(|device| device.model == "sg13_lv_pmos")
             .count(),
-        12
+        38
     );
 
     println!("check: instance names are unique and the cell is flat");
@@ -158,8 +216,8 @@ fn cell_devices() {
     assert_eq!(names.len(), devices.len());
     assert_eq!(text.matches(".subckt").count(), 1);
 
-    println!("check: sizes come out as written, such as w=2u l=5u and l=0.13u");
-    assert!(text.contains(" w=2u l=5u ng=1"));
+    println!("check: sizes come out as written, such as w=2u l=10u and l=0.13u");
+    assert!(text.contains(" w=2u l=10u ng=1"));
     assert!(text.contains(" w=0.5u l=0.13u ng=1"));
 }
 
@@ -205,6 +263,7 @@ fn gain_bench() {
         "vsel6 sel6 0 {sel6*vdd}",
         "xdut injct bias sel1 sel2 sel3 sel4 sel5 sel6 vdd 0 pcma",
         ".include ../pcma/pcma.spice",
+        ".lib cornerCAP.lib cap_typ",
     ] {
         assert!(text.lines().any(|other| other == line), "missing `{line}`");
     }
@@ -225,6 +284,18 @@ fn gain_bench() {
     );
     assert_eq!(text.matches("\nreset\n").count(), 10);
 
+    println!("check: every block prints VDD minus INJCT in mV");
+    assert_eq!(
+        text.matches("    let injct_headroom_mv = 1000 * (v(vdd) - v(injct))\n")
+            .count(),
+        10
+    );
+    assert_eq!(
+        text.matches("    echo \"injct_headroom_mv = $&injct_headroom_mv\"\n")
+            .count(),
+        10
+    );
+
     println!("check: state 100011 sets its selects and divides by 30/2");
     let block = text
         .split("* State 100011")
@@ -240,7 +311,7 @@ fn gain_bench() {
     assert!(block.contains("(-i(vbias) / (30 / 2 * $current) - 1)"));
     assert!(block.contains("echo \"state 100011 gain 15 at $current\""));
 
-    println!("check: label lines hold no '=' so that only error_pct is read as a figure");
+    println!("check: label lines hold no '=' so that only the figures are read");
     for line in text
         .lines()
         .filter(|line| line.trim_start().starts_with("echo \"state"))

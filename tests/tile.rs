@@ -66,8 +66,7 @@ fn finger_counts_match_the_design() {
         let k = i + 1;
         println!("  input branch {k}: q1 {} q4 {}", branch.q1, branch.q4);
         assert_eq!(count(format!("pcma_q1_b{k}")), branch.q1 as usize, "Q1 fingers of branch {k}");
-        assert_eq!(count(format!("pcma_q4_b{k}")), branch.q4 as usize, "Q4 fingers of branch {k}");
-        assert_eq!(count(format!("pcma_sw_b{k}")), branch.q4 as usize, "switch fingers of branch {k}");
+        assert_eq!(count(format!("pcma_sw_b{k}")), 1, "one switch finger in branch {k}");
     }
     for (j, branch) in design.outputs.iter().enumerate() {
         let k = n + j + 1;
@@ -76,6 +75,15 @@ fn finger_counts_match_the_design() {
         assert_eq!(count(format!("pcma_q3_b{k}")), branch.q3 as usize, "Q3 fingers of branch {k}");
         assert_eq!(count(format!("pcma_sw_b{k}")), branch.q3 as usize, "switch fingers of branch {k}");
     }
+    let q4: usize = design.inputs.iter().map(|branch| branch.q4 as usize).sum();
+    println!("  common Q4: {q4}, amplifier: 1 replica, 2 loads, 5 x {} pMOS", design.amplifier.pair_fingers);
+    assert_eq!(count("pcma_q4".into()), q4, "fingers of the common Q4");
+    assert_eq!(count("pcma_replica".into()), 1, "one replica finger");
+    assert_eq!(count("pcma_load".into()) + count("pcma_load_out".into()), 2, "two loads");
+    let fingers = design.amplifier.pair_fingers as usize;
+    assert_eq!(count("pcma_mirror".into()), fingers, "mirror fingers");
+    assert_eq!(count("pcma_tail".into()), 2 * fingers, "tail fingers");
+    assert_eq!(count("pcma_pair_gate".into()) + count("pcma_pair_common".into()), 2 * fingers, "pair fingers");
     println!("  dummies: {} in the Q1/Q2 array, {} in the Q3/Q4 array", count("pcma_dummy_q12".into()), count("pcma_dummy_q34".into()));
     assert!(count("pcma_dummy_q12".into()) >= 2 && count("pcma_dummy_q34".into()) >= 2);
     assert_eq!(count("pcma_guard".into()), 1, "one guard ring");
@@ -95,7 +103,7 @@ fn lef_size_is_the_gds_box() {
 
     let lef = lef21::LefLibrary::open(out.join("pcma/pcma.lef")).expect("LEF reads back");
     let cell = lef.macros.iter().find(|m| m.name == "pcma").expect("macro pcma");
-    let (width, height) = cell.size.clone().expect("SIZE");
+    let (width, height) = cell.size.expect("SIZE");
     let nm = |d: lef21::LefDecimal| (d * lef21::LefDecimal::new(1000, 0)).round().to_string().parse::<i64>().unwrap();
     println!("  LEF SIZE {width} BY {height} um");
     assert_eq!((nm(width), nm(height)), (x1 - x0, y1 - y0));

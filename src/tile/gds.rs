@@ -23,6 +23,14 @@ pub fn drawing(rules: &Rules, layer: Layer) -> LayerNumber {
         Layer::Metal2 => l.metal2,
         Layer::Via2 => l.via2,
         Layer::Metal3 => l.metal3,
+        Layer::Via3 => l.via3,
+        Layer::Metal4 => l.metal4,
+        Layer::Via4 => l.via4,
+        Layer::Metal5 => l.metal5,
+        Layer::Mim => l.mim,
+        Layer::Vmim => l.vmim,
+        Layer::TopVia1 => l.topvia1,
+        Layer::TopMetal1 => l.topmetal1,
     }
 }
 
@@ -33,6 +41,9 @@ pub fn pin_and_text(rules: &Rules, layer: Layer) -> Option<(LayerNumber, LayerNu
         Layer::Metal1 => Some((l.metal1_pin, l.metal1_text)),
         Layer::Metal2 => Some((l.metal2_pin, l.metal2_text)),
         Layer::Metal3 => Some((l.metal3_pin, l.metal3_text)),
+        Layer::Metal4 => Some((l.metal4_pin, l.metal4_text)),
+        Layer::Metal5 => Some((l.metal5_pin, l.metal5_text)),
+        Layer::TopMetal1 => Some((l.topmetal1_pin, l.topmetal1_text)),
         _ => None,
     }
 }

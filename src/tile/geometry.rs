@@ -13,12 +13,23 @@ pub enum Layer {
     Metal2,
     Via2,
     Metal3,
+    Via3,
+    Metal4,
+    Via4,
+    Metal5,
+    Mim,
+    Vmim,
+    TopVia1,
+    TopMetal1,
 }
 
 impl Layer {
     /// Tell whether the layer is a routing metal
     pub fn is_metal(self) -> bool {
-        matches!(self, Layer::Metal1 | Layer::Metal2 | Layer::Metal3)
+        matches!(
+            self,
+            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4 | Layer::Metal5 | Layer::TopMetal1
+        )
     }
 }
 

@@ -18,6 +18,9 @@ fn layer_name(layer: Layer) -> &'static str {
         Layer::Metal1 => "Metal1",
         Layer::Metal2 => "Metal2",
         Layer::Metal3 => "Metal3",
+        Layer::Metal4 => "Metal4",
+        Layer::Metal5 => "Metal5",
+        Layer::TopMetal1 => "TopMetal1",
         _ => "",
     }
 }
@@ -83,7 +86,7 @@ pub fn to_lef(library: &Library, ports: &[String]) -> anyhow::Result<LefLibrary>
             }
         }
     }
-    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1] {
         let geometries: Vec<LefGeometry> = obstructions
             .iter()
             .filter(|k| k.0 == layer)

@@ -8,18 +8,24 @@ use crate::design::Design;
 use crate::netlist::{ports, CELL};
 use crate::rules::Rules;
 
+use super::capacitor;
 use super::centroid;
 use super::device::{
     self, finger_ports, gate_column_width, strip_width, tap_width, track_pitch, track_width, FingerSpec,
     Frame, Join, Polarity,
 };
-use super::geometry::{ceil_div, Instance, Layer, Library, Pin, Rect, Structure};
+use super::geometry::{ceil_div, Instance, Layer, Library, Pin, Rect, Shape, Structure};
 
 const VSS: &str = "VSS";
 const VDD: &str = "VDD";
 const BIAS: &str = "BIAS";
 const INJCT: &str = "INJCT";
 const GATE: &str = "GATE";
+const COMMON: &str = "COMMON";
+const REGULATE: &str = "REGULATE";
+const MIRROR: &str = "MIRROR";
+const TAIL: &str = "TAIL";
+const LOAD: &str = "LOAD";
 
 /// One transistor finger and its nets
 #[derive(Debug, Clone)]
@@ -202,6 +208,20 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let pulldown = rules.nanometres("steering.pulldown_width", s.pulldown_width)?;
     let inverter_nmos = rules.nanometres("steering.inverter_nmos_width", s.inverter_nmos_width)?;
     let inverter_pmos = rules.nanometres("steering.inverter_pmos_width", s.inverter_pmos_width)?;
+    let input_switch_width = rules.nanometres("input_switch.width", design.input_switch.width)?;
+    let input_switch_length = rules.nanometres("input_switch.length", design.input_switch.length)?;
+    let c = &design.cascode_steering;
+    let cascode_length = rules.nanometres("cascode_steering.length", c.length)?;
+    let cascode_nmos = rules.nanometres("cascode_steering.gate_nmos_width", c.gate_nmos_width)?;
+    let cascode_pmos = rules.nanometres("cascode_steering.gate_pmos_width", c.gate_pmos_width)?;
+    let cascode_pulldown = rules.nanometres("cascode_steering.pulldown_width", c.pulldown_width)?;
+    let pullup_width = rules.nanometres("cascode_steering.pullup_width", c.pullup_width)?;
+    let pullup_length = rules.nanometres("cascode_steering.pullup_length", c.pullup_length)?;
+    let a = &design.amplifier;
+    let pair_width = rules.nanometres("amplifier.pair_width", a.pair.width)?;
+    let pair_length = rules.nanometres("amplifier.pair_length", a.pair.length)?;
+    let load_width = rules.nanometres("amplifier.load_width", a.load.width)?;
+    let load_length = rules.nanometres("amplifier.load_length", a.load.length)?;
     let one_contact = 2 * rules.cont.activ_enclosure + rules.cont.size;
     for (what, w) in [
         ("finger.width", finger_width),
@@ -211,12 +231,28 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         ("steering.pulldown_width", pulldown),
         ("steering.inverter_nmos_width", inverter_nmos),
         ("steering.inverter_pmos_width", inverter_pmos),
+        ("input_switch.width", input_switch_width),
+        ("cascode_steering.gate_nmos_width", cascode_nmos),
+        ("cascode_steering.gate_pmos_width", cascode_pmos),
+        ("cascode_steering.pulldown_width", cascode_pulldown),
+        ("cascode_steering.pullup_width", pullup_width),
+        ("amplifier.pair_width", pair_width),
+        ("amplifier.load_width", load_width),
     ] {
         if w < one_contact {
             bail!("{what} is narrower than one contacted strip ({one_contact} nm)");
         }
     }
-    for (what, l) in [("finger.length", finger_length), ("switch.length", switch_length), ("steering.length", steer_length)] {
+    for (what, l) in [
+        ("finger.length", finger_length),
+        ("switch.length", switch_length),
+        ("steering.length", steer_length),
+        ("input_switch.length", input_switch_length),
+        ("cascode_steering.length", cascode_length),
+        ("cascode_steering.pullup_length", pullup_length),
+        ("amplifier.pair_length", pair_length),
+        ("amplifier.load_length", load_length),
+    ] {
         if l < rules.gatpoly.width {
             bail!("{what} is shorter than the narrowest gate ({} nm)", rules.gatpoly.width);
         }
@@ -224,6 +260,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
 
     let nmos = |width, length, join| FingerSpec { width, length, polarity: Polarity::N, join };
     let pmos = |width, length| FingerSpec { width, length, polarity: Polarity::P, join: Join::None };
+    let pmos_diode = |width, length| FingerSpec { width, length, polarity: Polarity::P, join: Join::Drain };
     let dev = |structure: String, spec, drain: &str, gate: &str, source: &str| Device {
         structure,
         spec,
@@ -252,22 +289,18 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let items = |devices: Vec<Vec<Device>>| -> Vec<Vec<Item>> {
         devices.into_iter().map(|row| row.into_iter().map(item).collect()).collect()
     };
-    let q34: Vec<(String, usize)> = design
-        .inputs
-        .iter()
-        .enumerate()
-        .map(|(i, b)| (format!("q4_{}", i + 1), b.q4 as usize))
+    let q4: usize = design.inputs.iter().map(|b| b.q4 as usize).sum();
+    let q34: Vec<(String, usize)> = std::iter::once(("q4".to_string(), q4))
         .chain(design.outputs.iter().enumerate().map(|(j, b)| (format!("q3_{}", n + j + 1), b.q3 as usize)))
         .collect();
     let unit = nmos(finger_width, finger_length, Join::None);
     let dummy_q34 = dev("pcma_dummy_q34".into(), nmos(finger_width, finger_length, Join::All), VSS, VSS, VSS);
     let make_q34 = |b: usize| {
-        if b < n {
-            let k = b + 1;
-            dev(format!("pcma_q4_b{k}"), nmos(finger_width, finger_length, Join::Drain), INJCT, INJCT, &format!("A{k}"))
+        if b == 0 {
+            dev("pcma_q4".into(), unit, INJCT, REGULATE, COMMON)
         } else {
-            let k = b + 1;
-            dev(format!("pcma_q3_b{k}"), unit, BIAS, INJCT, &format!("B{k}"))
+            let k = n + b;
+            dev(format!("pcma_q3_b{k}"), unit, BIAS, &format!("H{k}"), &format!("B{k}"))
         }
     };
     let devices = array_rows(&q34, &dummy_q34, &make_q34, columns)?;
@@ -275,17 +308,15 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
 
     // Build the switches of each branch
     let mut switches: Vec<Vec<Device>> = vec![Vec::new(); design.inputs.len() + design.outputs.len()];
-    for (i, b) in design.inputs.iter().enumerate() {
+    for (i, _) in design.inputs.iter().enumerate() {
         let k = i + 1;
-        for _ in 0..b.q4 {
-            switches[i].push(dev(
-                format!("pcma_sw_b{k}"),
-                nmos(switch_width, switch_length, Join::None),
-                &format!("C{k}"),
-                &format!("SEL{k}"),
-                &format!("A{k}"),
-            ));
-        }
+        switches[i].push(dev(
+            format!("pcma_sw_b{k}"),
+            nmos(input_switch_width, input_switch_length, Join::None),
+            COMMON,
+            &format!("SEL{k}"),
+            &format!("D{k}"),
+        ));
     }
     for (j, b) in design.outputs.iter().enumerate() {
         let k = n + j + 1;
@@ -307,12 +338,16 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         .enumerate()
         .map(|(i, b)| (format!("q1_{}", i + 1), b.q1 as usize))
         .chain(design.outputs.iter().enumerate().map(|(j, b)| (format!("q2_{}", n + j + 1), b.q2 as usize)))
+        .chain(std::iter::once(("replica".to_string(), 1)))
         .collect();
+    let replica = design.inputs.len() + design.outputs.len();
     let dummy_q12 = dev("pcma_dummy_q12".into(), nmos(finger_width, finger_length, Join::All), VSS, VSS, VSS);
     let make_q12 = |b: usize| {
         let k = b + 1;
-        if b < n {
-            dev(format!("pcma_q1_b{k}"), unit, &format!("C{k}"), &format!("G{k}"), VSS)
+        if b == replica {
+            dev("pcma_replica".into(), unit, MIRROR, GATE, VSS)
+        } else if b < n {
+            dev(format!("pcma_q1_b{k}"), unit, &format!("D{k}"), &format!("G{k}"), VSS)
         } else {
             let x = format!("X{k}");
             dev(format!("pcma_q2_b{k}"), nmos(finger_width, finger_length, Join::Drain), &x, &x, VSS)
@@ -336,9 +371,46 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height },
         ];
         units.push(steering);
+        if k > n {
+            let cascode = format!("H{k}");
+            let source = format!("B{k}");
+            units.push(vec![
+                item(dev(format!("pcma_cg_n_b{k}"), nmos(cascode_nmos, cascode_length, Join::None), &cascode, &sel, INJCT)),
+                item(dev(format!("pcma_cpd_b{k}"), nmos(cascode_pulldown, cascode_length, Join::None), &cascode, &selb, VSS)),
+                item(dev(format!("pcma_cg_p_b{k}"), pmos(cascode_pmos, cascode_length), &cascode, &selb, INJCT)),
+                item(dev(format!("pcma_pu_b{k}"), pmos(pullup_width, pullup_length), &source, &sel, VDD)),
+                Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height },
+            ]);
+        }
         for d in switches[k - 1].drain(..) {
             units.push(vec![item(d)]);
         }
+    }
+
+    // Build the drain amplifier in the same rows, a tap amid every four pMOS fingers
+    let pair = pmos(pair_width, pair_length);
+    units.push(vec![
+        item(dev("pcma_load".into(), nmos(load_width, load_length, Join::Drain), LOAD, LOAD, VSS)),
+        item(dev("pcma_load_out".into(), nmos(load_width, load_length, Join::None), REGULATE, LOAD, VSS)),
+    ]);
+    let fingers = design.amplifier.pair_fingers as usize;
+    let mut pmos_fingers: Vec<Device> = Vec::new();
+    pmos_fingers.extend((0..fingers).map(|_| dev("pcma_mirror".into(), pmos_diode(pair_width, pair_length), MIRROR, MIRROR, VDD)));
+    pmos_fingers.extend((0..2 * fingers).map(|_| dev("pcma_tail".into(), pair, TAIL, MIRROR, VDD)));
+    // Interleave the pair as gate, common, common, gate for a common centroid
+    for index in 0..fingers {
+        let gate = dev("pcma_pair_gate".into(), pair, LOAD, GATE, TAIL);
+        let common = dev("pcma_pair_common".into(), pair, REGULATE, COMMON, TAIL);
+        let (first, second) = if index % 2 == 0 { (gate, common) } else { (common, gate) };
+        pmos_fingers.push(first);
+        pmos_fingers.push(second);
+    }
+    for chunk in pmos_fingers.chunks(4) {
+        let half = chunk.len().div_ceil(2);
+        let mut unit: Vec<Item> = chunk[..half].iter().cloned().map(item).collect();
+        unit.push(Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height });
+        unit.extend(chunk[half..].iter().cloned().map(item));
+        units.push(unit);
     }
 
     // Place devices along x
@@ -367,20 +439,26 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     let array_right = rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(x0);
 
     // Wrap switches and steering into rows no wider than the array
-    let mut mixed: Vec<Vec<Item>> = vec![Vec::new()];
-    for unit in units {
-        let mut trial = Row { group: 0, items: mixed.last().cloned().unwrap_or_default(), base: 0 };
-        trial.items.extend(unit.iter().cloned());
-        lay_row(&mut trial);
-        let current = mixed.last_mut().expect("row");
-        if row_right(rules, &trial) > array_right && !current.is_empty() {
-            mixed.push(unit);
-        } else {
-            current.extend(unit);
+    let wrap = |units: Vec<Vec<Item>>| -> Vec<Vec<Item>> {
+        let mut wrapped: Vec<Vec<Item>> = vec![Vec::new()];
+        for unit in units {
+            let mut trial = Row { group: 0, items: wrapped.last().cloned().unwrap_or_default(), base: 0 };
+            trial.items.extend(unit.iter().cloned());
+            lay_row(&mut trial);
+            let current = wrapped.last_mut().expect("row");
+            if row_right(rules, &trial) > array_right && !current.is_empty() {
+                wrapped.push(unit);
+            } else {
+                current.extend(unit);
+            }
         }
-    }
+        wrapped
+    };
+    let mixed = wrap(units);
     add_rows(&mut groups, &mut rows, GroupKind::Switches, mixed);
     add_rows(&mut groups, &mut rows, GroupKind::InputArray, items(q12_rows));
+
+
     for row in rows.iter_mut() {
         lay_row(row);
     }
@@ -651,6 +729,14 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             bottom = bottom.min(row.base - rules.nwell.pactiv_enclosure - clearances.nwell);
             top = top.max(row.base + nwell_top(rules, row) + clearances.nwell);
         }
+
+        // Keep the pSD of the pMOS one pSD space from the ring's pSD
+        let psd_reach = rules.psd.pfet_gate_enclosure + rules.psd.space + rules.psd.pwell_activ_enclosure;
+        let pmos_top = row.items.iter().filter(|i| i.is_pmos()).filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max();
+        if let Some(height) = pmos_top {
+            bottom = bottom.min(row.base - psd_reach);
+            top = top.max(row.base + height + psd_reach);
+        }
         inner_bottom = inner_bottom.min(bottom);
         inner_top = inner_top.max(top);
     }
@@ -703,11 +789,12 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
                 row.base + nwell_top(rules, row),
             );
             top.rect(Layer::Nwell, well);
-            let pmos: Vec<&Item> = members.iter().filter(|i| i.is_pmos()).collect();
-            if let (Some(a), Some(b)) = (pmos.first(), pmos.last()) {
+            // Draw pSD over each run of pMOS, so that a tap between runs stays n+
+            for run in members.split(|i| !i.is_pmos()).filter(|run| !run.is_empty()) {
+                let (a, b) = (&run[0], &run[run.len() - 1]);
                 let side = rules.psd.nwell_activ_enclosure;
                 let end = rules.psd.pfet_gate_enclosure;
-                let height = pmos.iter().filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max().unwrap_or(0);
+                let height = run.iter().filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max().unwrap_or(0);
                 top.rect(Layer::Psd, Rect::new(a.x - side, row.base - end, b.x + b.width(rules) + side, row.base + height + end));
             }
         }
@@ -742,6 +829,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     // Draw buses
     let bus_reach = via2 / 2 + rules.via2.metal_endcap;
     let mut pins: Vec<Pin> = Vec::new();
+    let mut bus_lines: BTreeMap<String, BusLine> = BTreeMap::new();
     for bus in &buses {
         let ys: Vec<i64> = segments.iter().filter(|s| s.net == bus.net).map(&track_y).collect();
         let mut low = ys.iter().min().copied().unwrap_or(0) - bus_reach;
@@ -756,6 +844,15 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         }
         let rect = Rect::new(bus.x - width / 2, low, bus.x - width / 2 + width, high).with_area(rules.metal.area, rules.grid);
         top.rect(Layer::Metal3, rect);
+        bus_lines.insert(bus.net.clone(), BusLine { x: bus.x, low: rect.y0, high: rect.y1, vias: ys });
+    }
+
+    // Draw the Miller capacitor over the array
+    let miller = miller(rules, design, &bus_lines, &outer)?;
+    library.structures.push(miller.structure);
+    top.instances.push(Instance { structure: "pcma_miller".into(), x: miller.x, y: miller.y });
+    for shape in miller.shapes {
+        top.rect(shape.layer, shape.rect);
     }
 
     // Bring single-track ports to the right edge
@@ -831,6 +928,85 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     }
     library.structures.push(top);
     Ok(library)
+}
+
+/// Drawn Metal3 line of a bus and the heights of its Via2
+struct BusLine {
+    x: i64,
+    low: i64,
+    high: i64,
+    vias: Vec<i64>,
+}
+
+/// Placed Miller capacitor and the straps and stacks that join it to its buses
+struct Miller {
+    structure: Structure,
+    x: i64,
+    y: i64,
+    shapes: Vec<Shape>,
+}
+
+/// Place the Miller capacitor left of the INJCT and REGULATE buses, its straps on free heights
+fn miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, outer: &Rect) -> anyhow::Result<Miller> {
+    let width = rules.nanometres("miller.width", design.miller.width)?;
+    let length = rules.nanometres("miller.length", design.miller.length)?;
+    let drawn = capacitor::capacitor(rules, "pcma_miller", width, length)?;
+    let straps = capacitor::strap_rules(rules);
+    let injct = buses.get(INJCT).context("INJCT has no bus for the Miller capacitor")?;
+    let regulate = buses.get(REGULATE).context("REGULATE has no bus for the Miller capacitor")?;
+
+    // Put the bottom plate one pad and one space left of the nearer bus, centred in y
+    let pad = capacitor::metal5_pad_size(rules, true);
+    let right = injct.x.min(regulate.x) - pad / 2 - straps.pad_plate_space - rules.grid;
+    let dx = snap(right - drawn.bottom_plate.x1, rules.grid);
+    let dy = snap((outer.y0 + outer.y1) / 2 - (drawn.bottom_plate.y0 + drawn.bottom_plate.y1) / 2, rules.grid);
+    let bottom_plate = drawn.bottom_plate.shifted(dx, dy);
+    let top_plate = drawn.top_plate.shifted(dx, dy);
+
+    // Find a height on a bus away from its Via2 and inside a plate
+    let via = rules.upper_via.size;
+    let clear = via / 2 + rules.via2.size / 2 + rules.upper_via.space;
+    let endcap = via / 2 + rules.upper_via.metal_endcap;
+    let fits = |line: &BusLine, y: i64, low: i64, high: i64| {
+        y >= low && y <= high && y - endcap >= line.low && y + endcap <= line.high
+            && line.vias.iter().all(|&v| (v - y).abs() >= clear)
+    };
+    let heights = |low: i64, high: i64| (0..).map(move |k| low + k * rules.grid).take_while(move |&y| y <= high);
+    let strap_half = straps.topmetal1_width / 2;
+    let regulate_y = heights(top_plate.y0 + strap_half, top_plate.y1 - strap_half)
+        .find(|&y| fits(regulate, y, top_plate.y0 + strap_half, top_plate.y1 - strap_half))
+        .context("no height on the REGULATE bus beside the Miller capacitor's top plate")?;
+    // Keep the INJCT strap clear of the Metal5 pad of the REGULATE stack
+    let apart = straps.metal5_width / 2 + straps.metal5_space + pad / 2;
+    let metal5_half = straps.metal5_width / 2;
+    let injct_y = heights(bottom_plate.y0 + metal5_half, bottom_plate.y1 - metal5_half)
+        .find(|&y| (y - regulate_y).abs() >= apart && fits(injct, y, bottom_plate.y0 + metal5_half, bottom_plate.y1 - metal5_half))
+        .context("no height on the INJCT bus beside the Miller capacitor's bottom plate")?;
+
+    // Draw the stacks without their Metal3 squares, because each lands on its bus
+    let mut shapes: Vec<Shape> = Vec::new();
+    for stack in [
+        capacitor::stack_to_topmetal1(rules, regulate.x, regulate_y)?,
+        capacitor::stack_to_metal5(rules, injct.x, injct_y)?,
+    ] {
+        shapes.extend(stack.shapes.into_iter().filter(|shape| shape.layer != Layer::Metal3));
+    }
+
+    // Draw the straps from the plates to the stacks
+    shapes.push(Shape {
+        layer: Layer::TopMetal1,
+        rect: Rect::new(top_plate.x1 - straps.topmetal1_width, regulate_y - strap_half, regulate.x, regulate_y + strap_half),
+    });
+    shapes.push(Shape {
+        layer: Layer::Metal5,
+        rect: Rect::new(bottom_plate.x1 - straps.metal5_width, injct_y - metal5_half, injct.x, injct_y + metal5_half),
+    });
+    Ok(Miller { structure: drawn.structure, x: dx, y: dy, shapes })
+}
+
+/// Round down to the grid
+fn snap(value: i64, grid: i64) -> i64 {
+    value - value.rem_euclid(grid)
 }
 
 /// Right edge of the Activ of a row

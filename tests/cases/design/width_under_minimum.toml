@@ -40,3 +40,26 @@ used = [
     "1001",
     "0111",
 ]
+
+[input_switch]
+width = 1.0
+length = 0.13
+
+[cascode_steering]
+length = 0.13
+gate_nmos_width = 0.3
+gate_pmos_width = 0.3
+pulldown_width = 0.3
+pullup_width = 0.3
+pullup_length = 5.0
+
+[amplifier]
+pair_width = 2.0
+pair_length = 4.0
+pair_fingers = 4
+load_width = 2.0
+load_length = 10.0
+
+[miller]
+width = 18.3
+length = 18.3

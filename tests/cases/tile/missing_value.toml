@@ -26,6 +26,20 @@ via2 = [29, 0]
 metal3 = [30, 0]
 metal3_pin = [30, 2]
 metal3_text = [30, 25]
+via3 = [49, 0]
+metal4 = [50, 0]
+metal4_pin = [50, 2]
+metal4_text = [50, 25]
+via4 = [66, 0]
+metal5 = [67, 0]
+metal5_pin = [67, 2]
+metal5_text = [67, 25]
+mim = [36, 0]
+vmim = [129, 0]
+topvia1 = [125, 0]
+topmetal1 = [126, 0]
+topmetal1_pin = [126, 2]
+topmetal1_text = [126, 25]
 
 [activ]
 space = 0.21                 # SG13G2 Layout Rules, section 5.5, rule Act.b
@@ -52,6 +66,7 @@ nactiv_space = 0.18          # SG13G2 Layout Rules, section 5.10, rule pSD.d
 nwell_nactiv_space = 0.03    # SG13G2 Layout Rules, section 5.10, rule pSD.d1
 pfet_gate_enclosure = 0.30   # SG13G2 Layout Rules, section 5.10, rule pSD.i
 nfet_gate_space = 0.30       # SG13G2 Layout Rules, section 5.10, rule pSD.j
+space = 0.31                 # SG13G2 Layout Rules, section 5.10, rule pSD.b
 
 [nwell]
 width = 0.62                 # SG13G2 Layout Rules, section 5.1, rule NW.a
@@ -84,6 +99,47 @@ metal1_endcap = 0.05         # SG13G2 Layout Rules, section 5.19, rule V1.c1
 size = 0.19                  # SG13G2 Layout Rules, section 5.20, rule Vn.a
 metal_enclosure = 0.005      # SG13G2 Layout Rules, section 5.20, rule Vn.c
 metal_endcap = 0.05          # SG13G2 Layout Rules, section 5.20, rule Vn.c1
+
+[upper_metal]
+# Metal4 and Metal5
+width = 0.20                 # SG13G2 Layout Rules, section 5.17, rule Mn.a
+space = 0.21                 # SG13G2 Layout Rules, section 5.17, rule Mn.b
+via_enclosure = 0.005        # SG13G2 Layout Rules, section 5.17, rule Mn.c
+via_endcap = 0.05            # SG13G2 Layout Rules, section 5.17, rule Mn.c1
+area = 0.144                 # SG13G2 Layout Rules, section 5.17, rule Mn.d
+wide_space = 0.24            # SG13G2 Layout Rules, section 5.17, rule Mn.e
+
+[upper_via]
+# Via3 and Via4
+size = 0.19                  # SG13G2 Layout Rules, section 5.20, rule Vn.a
+space = 0.22                 # SG13G2 Layout Rules, section 5.20, rule Vn.b
+metal_enclosure = 0.005      # SG13G2 Layout Rules, section 5.20, rule Vn.c
+metal_endcap = 0.05          # SG13G2 Layout Rules, section 5.20, rule Vn.c1
+
+[topvia1]
+size = 0.42                  # SG13G2 Layout Rules, section 5.21, rule TV1.a
+space = 0.42                 # SG13G2 Layout Rules, section 5.21, rule TV1.b
+metal5_enclosure = 0.10      # SG13G2 Layout Rules, section 5.21, rule TV1.c
+topmetal1_enclosure = 0.42   # SG13G2 Layout Rules, section 5.21, rule TV1.d
+
+[topmetal1]
+width = 1.64                 # SG13G2 Layout Rules, section 5.22, rule TM1.a
+space = 1.64                 # SG13G2 Layout Rules, section 5.22, rule TM1.b
+
+[mim]
+width = 1.14                 # SG13G2 Layout Rules, section 6.11, rule MIM.a
+space = 0.60                 # SG13G2 Layout Rules, section 6.11, rule MIM.b
+metal5_enclosure = 0.60      # SG13G2 Layout Rules, section 6.11, rule MIM.c
+topmetal1_space = 0.60       # SG13G2 Layout Rules, section 6.11, rule MIM.e
+min_area = 1.30              # SG13G2 Layout Rules, section 6.11, rule MIM.f
+max_area = 5625.0            # SG13G2 Layout Rules, section 6.11, rule MIM.g
+
+[vmim]
+# Vmim replaces TopVia1 inside the MIM and keeps its rules, section 6.11
+size = 0.42                  # SG13G2 Layout Rules, section 5.21, rule TV1.a
+space = 0.42                 # SG13G2 Layout Rules, section 5.21, rule TV1.b
+mim_enclosure = 0.36         # SG13G2 Layout Rules, section 6.11, rule MIM.d
+topmetal1_enclosure = 0.42   # SG13G2 Layout Rules, section 5.21, rule TV1.d
 
 [latchup]
 substrate_tie_reach = 20.0   # SG13G2 Layout Rules, section 7.2.2, rule LU.b

@@ -8,7 +8,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 | Command | What it does |
 | --- | --- |
-| `make views` | builds dubiq and writes every view of the demonstrator (`designs/demonstrator.toml`) into `build/` |
+| `make views` | builds dubiq, writes every view of the demonstrator (`designs/demonstrator.toml`) into `build/` and lists the files it wrote |
 | `make test` | runs the tool's own tests |
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
@@ -21,15 +21,19 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 ## The tool
 
+`make tool` builds the command as `target/release/dubiq`, which is not on the PATH. The table writes it as `dubiq`, so from the repository root you run `target/release/dubiq states designs/demonstrator.toml`, or `cargo run --release -- states designs/demonstrator.toml`, which builds it first.
+
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `dubiq states DESIGN` | design file | every state with its gain, used states marked |
-| `dubiq netlist DESIGN --out build` | design file | `build/pcma/pcma.spice`, `build/benches/gain.sp` |
-| `dubiq tile DESIGN --rules rules/sg13g2.toml --out build` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
-| `dubiq compile DESIGN` | both | all of the above |
+| `dubiq netlist DESIGN [--out build]` | design file | `build/pcma/pcma.spice`, `build/benches/gain.sp` |
+| `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
+| `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
 
-A design file that is missing a field, has an unknown or garbled field, or a value out of range is refused with the field's name and line, and nothing is written.
+For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
+
+A design file that is missing a field, has an unknown or garbled field, or a value out of range is refused with the field's name and line, and nothing is written. So is a design whose branches do not all share the Q4 to Q1 ratio of the first input branch, with the Q3 to Q2 ratio of every output branch equal to it.
 
 ## Layout of the repository
 
