@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), and of drawing that circuit in the netlister and the tiler (rows 38 to 40). That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), and of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50). Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +183,9 @@ This table holds the findings of the review of the plan made before any design w
      - These paths count in the floor and the mirror table, and the guide says that the reverse bias of an unselected Q3 holds near VREF.
      - ``benches/finger/leak.sh`` for the currents at BIAS = VREF, and the mirror bench, not built yet (``unbuilt:bench:mirror``).
    * - 35
-     - Settling in the six-step evaluation. From zero to 200 nA, state 12/12 at ff_hot stays outside a 1 % band until 30.2 us, and the reviewer's own sensor model settled FAIL within 9.1 us at tt, 1.8 us at ss_cold and 5.6 us at ff_hot. In the study's step runs with the 0.505 pF capacitor, a start from zero injection leaves up to 1.57 % of swing 15 us to 20 us later (ss_cold, AB/AB, 1 uA per finger), and after the injection stops the sink swings by up to 197 nA around zero (ss_room, AB/AB), with the amplifier's tail off. These runs do not tell slow settling from a limit cycle.
+     - Settling in the six-step evaluation. From zero to 200 nA, state 12/12 at ff_hot stays outside a 1 % band until 30.2 us, and the reviewer's own sensor model settled FAIL within 9.1 us at tt, 1.8 us at ss_cold and 5.6 us at ff_hot. In the study's step runs with the 0.505 pF capacitor and trapezoidal integration, a start from zero injection left up to 1.57 % of swing 15 us to 20 us later (ss_cold, AB/AB, 1 uA per finger), and after the injection stopped the sink swung by up to 197 nA around zero (ss_room, AB/AB), with the amplifier's tail off.
      - costs margin
-     - FAIL is read only after a stated delay, and the settle bench uses the slowest used state and the real capacitance on the virtual grounds. The start from zero is open in ``unbuilt:study:finger``.
+     - FAIL is read only after a stated delay, and the settle bench uses the slowest used state and the real capacitance on the virtual grounds. The swing after a start from zero was an artefact of trapezoidal integration (row 45). With Gear every start from zero is flat.
      - ``designs/finger/step.csv`` for the start from zero, and row ``settle`` under ``sensor:*``.
    * - 36
      - Changing the word under injection, from 4 to 12 input fingers at 200 nA, swings the sink from -344 nA to 1111 nA at ss_cold before it settles within 1 % 3 us later.
@@ -212,3 +212,53 @@ This table holds the findings of the review of the plan made before any design w
      - costs margin
      - VREF stays 0.6 V, because at the finger's upper end of 1.33 uA per finger the knee at ss_cold lies between 0.45 V and 0.5 V and 0.6 V gives 1.007 (``bash benches/vref_sweep.sh build 2.66u``). The sizer keeps every used state inside the finger's range, which also bounds the current of each Q2 finger.
      - PCMA guide, section Choice of VREF, and row ``gain_error`` at ss_cold.
+   * - 41
+     - Mismatch at ff_hot. With ``mos_ff_mismatch`` at 125 C and seeds 1 to 40, 24 of 1200 gain values of the demonstrator fall outside 5 %, from -5.87 % to +9.58 %. State ``001100`` at 200 nA misses in 18 of 40 samples (mean +4.78 %, sigma 1.93 %), and states ``100001`` and ``100011`` at 200 nA each miss in 2. The same seeds at tt stay within -3.12 % to +3.28 %. At ff_hot and 200 nA the amplifier's offset moves the gain by 0.85 % to 0.87 % per mV in the ten-input states, against 0.06 % per mV at tt. Row ``gain_error_mc`` runs its samples at tt only, so it cannot see this.
+     - breaks a row
+     - None in this step. The sizer keeps every used state's current per finger clear of the finger's low edge at ff_hot, and the mismatch budget takes the amplifier's offset times the drain sensitivity there (row 31). Restoring the loop gain at low current (row 42) is the lasting fix.
+     - Not covered by a run of the project. A gain run at ff_hot with ``mos_ff_mismatch`` is needed beside row ``gain_error_mc``, tracked with ``unbuilt:study:finger``.
+   * - 42
+     - The common Q4 and the amplifier's load leave saturation at ff_hot. In the ten-input states at 200 nA, Q4 has 31 mV to 33 mV of drain-source voltage against 144 mV of saturation voltage, and 1.0 mV to 1.3 mV at 50 nA. REGULATE sits at 89 mV to 91 mV, under the load's 149 mV. At tt_hot Q4 has 68 mV against 143 mV. The plan has Q4 at Q3's density, but the common Q4 of 15 fingers runs at k / 15 of it, 0.13 to 0.66 in the used states.
+     - costs margin
+     - None in this step. Row 29 names the remedy: keep INJCT minus COMMON above about 4 kT/q at ff_hot, for example by switching Q4 fingers with their input branch or by a denser Q3 within the headroom at ss_cold, and keep REGULATE above the load's saturation voltage.
+     - Not covered yet. A probe bench that prints the saturation margins of Q4, the tail, the pair and the load at every corner (``unbuilt:study:finger``).
+   * - 43
+     - States that the demonstrator does not use. At ff_hot and 200 nA, 10 of its 39 unused states fall outside 5 %, all with 12 to 15 selected input fingers, the worst ``111100`` at +12.76 %. At ss_cold and ss_hot at 5 uA every state with two input fingers misses, down to -11.51 %.
+     - costs margin
+     - The sizer and the picker use only states whose current per finger lies inside the finger's range, as the plan's range constraint asks.
+     - The sizer's range constraint (``unbuilt:tool:size``). The gain bench covers the used states only.
+   * - 44
+     - The loops are weakly damped. With an ideal source at INJCT, the sink's response to the injection peaks 6.9 times above its low-frequency value near 3 MHz (state ``001100``, 5 uA, ss_cold), and up to 7.9 times over 20 mismatch samples. A 10 % step rings with peaks of 151 %, 63 %, 25 % and 10 % of the step, 0.33 us apart, and every run still settles within 1 % in 2.2 us. 0.7 pF on INJCT lowers the peak to 3.9 times and 2 pF to 2.0 times, and one half of the circuit under test brings 0.7 pF to 2.0 pF.
+     - costs margin
+     - None in this step. A nulling resistor in series with the Miller capacitor, or a larger capacitor, is the next attempt, measured by the study's step bench.
+     - ``benches/finger/step.sh`` for settling. A limit on peaking or overshoot at the nine corners is not built yet (``unbuilt:study:finger``).
+   * - 45
+     - With ngspice's default trapezoidal integration the sink swings by about 1 % 80 us to 100 us after a start from zero, alternating at the 20 ns step limit, and by about 43 nA around zero after the injection stops. With Gear integration the same deck is flat. Row 35 reported such a swing from the study's step bench.
+     - costs margin
+     - The study's step bench integrates with Gear (``.option method=gear`` in ``benches/finger/step.sp``), and its rerun is in ``designs/finger/step.csv``.
+     - ``bash benches/finger/step.sh build``.
+   * - 46
+     - At ss_cold the tested halves with inputs 0000 or 1000 draw 2.3 pA and 3.0 pA at 0 V and -6.1 pA and -5.8 pA at VREF, so the defect-free half plus its defect draws less than nothing at VREF and no state can flag the defect. That makes 32 of the 256 pairs of half combinations untestable at ss_cold, where the sensor's limits ask for no missed detection.
+     - blocks the design
+     - None here. The plan counts an untestable vector as a missed defect at its corner (row 13), so the sensor row misses at ss_cold unless the circuit under test or its defect changes there. The currents bench measures these halves first.
+     - The currents bench (``unbuilt:bench:currents``) and the evaluation on all 256 vectors (``unbuilt:bench:evaluate_all``).
+   * - 47
+     - At tt a real half of the circuit under test on INJCT sits at 0.04 V to 0.31 V and injects only 0.9 nA to 30 nA, where the used states err by -4 % to -15 %. The floor at tt, 0.49 nA to 3.2 nA, is up to two thirds of the 4.8 nA window of the smallest tested half. With the ten demonstrator states, 51 of 256 pairs have no valid state.
+     - costs margin
+     - The mirror table runs from zero injection up, at every corner, and the picker takes the sink below 200 nA from it with an error of at least 5 % (rows 4 and 16).
+     - The mirror bench (``unbuilt:bench:mirror``) and the picker (``unbuilt:tool:pick``).
+   * - 48
+     - With real halves of the circuit under test, 54 um ground switches and T_ENB falling, BIAS crosses VREF 74.3 us after T_ENB at tt with the defect (tested half 0100), 33.4 us for tested half 1100, 1.49 ms at ss_cold and 0.34 us at ff_hot. The settle row is judged with a 200 nA background only.
+     - costs margin
+     - The settle bench runs with the halves of the circuit under test at tt and ss_cold as well as with 200 nA, and the evaluation waits as long as the slowest corner needs.
+     - Row ``settle`` under ``sensor:*``.
+   * - 49
+     - The design reader refuses a branch whose Q4 to Q1 ratio differs from the first branch's, but in the drawn circuit every Q4 finger is part of one common Q4, so the per-branch Q4 count sets no density. A ratio of one half is impossible with a branch of 3 Q1 fingers, which blocks an area lever of the plan.
+     - costs margin
+     - None in this step, which holds the ratio rule of finding 17 (row 22). The sizer step may replace the per-branch Q4 count by one total count with a saturation check of the common Q4 (row 42).
+     - Test ``refusals_name_field_and_line`` in ``tests/design.rs`` for the present rule.
+   * - 50
+     - Q1's drain is not regulated. The amplifier makes COMMON equal GATE, but the one 1 um by 0.13 um input switch carries the whole branch current, so Q1's drain sits 14.8 mV under Q2's at tt and 5 uA on two input fingers, and 58 mV under at ss_cold and 5 uA on three. The guide claimed equal drains at every corner and current.
+     - costs margin
+     - The PCMA guide, section Circuit, now states the drop. It costs less than 1.3 % of gain because Q1 is long. Sensing each branch's drain, or one switch finger per Q1 finger, is the next attempt.
+     - Rows ``gain_error`` at the nine corners, which hold at the corners where INJCT stays under VDD.

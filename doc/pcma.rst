@@ -47,9 +47,12 @@ line GATE when the branch is selected, and a pull-down holds it at VSS when it i
 Each branch has its own select inverter.
 
 A drain amplifier drives the gate of the common Q4, the node REGULATE, so that COMMON
-follows GATE. The drains of Q1 and Q2 then sit at the same voltage at every corner and
-current, which a Q4 diode cannot ensure at ff and 125 C, where its gate voltage falls
-under 4 kT/q. The amplifier is a pMOS pair with an nMOS current-mirror load. A replica
+follows GATE, which a Q4 diode cannot ensure at ff and 125 C, where its gate voltage falls
+under 4 kT/q. The drain of Q1 sits under COMMON by the drop of its branch's one input
+switch, which lies outside the loop. That drop grows with the current, to 14.8 mV at tt
+and 5 uA on two input fingers (design review, row 50), and costs less than 1.3 % of gain
+because Q1 is long. The regulation holds only while the common Q4 stays in saturation,
+which it leaves at ff and 125 C at the low end of the finger's range (rows 29 and 42). The amplifier is a pMOS pair with an nMOS current-mirror load. A replica
 of the unit finger on GATE sets its tail current to two fingers' worth, so its bias
 follows the injection. A cap_cmim Miller capacitor from REGULATE to INJCT splits the
 poles of the two loops. Without it the loop oscillates when INJCT is fed by an ideal
@@ -458,12 +461,14 @@ to INJCT, which splits the poles and is open at DC, so its DC figures are unchan
 states, at 50 nA, 200 nA and 1 uA per finger, once as a 10 % step of the injection and
 once as a start from zero, with INJCT fed by an ideal source and nothing else on it.
 ``designs/finger/step.csv`` holds the least and greatest current sunk from 15 us to
-20 us after the step up and from 17 us to 22 us after the step back. Every 10 % step settles to within 0.1 %. Nine of the 54 starts from
-zero keep more than 0.1 % of swing in those windows, the largest 1.57 % at ss_cold in state AB/AB
-at 1 uA per finger. After the injection stops, the sink swings by up to 197 nA around
-zero (ss_room, AB/AB), because the amplifier's tail then carries nothing. These runs do
-not tell slow settling from a limit cycle, and that stays open (design review,
-row 35).
+20 us after the step up and from 17 us to 22 us after the step back. The bench
+integrates with Gear. With ngspice's default trapezoidal integration, nine of the 54
+starts from zero kept up to 1.57 % of swing in those windows (ss_cold, AB/AB, 1 uA per
+finger) and the sink swung by up to 197 nA around zero after the injection stopped, but
+that swing alternated at the step limit and is an artefact of the method (design review,
+row 45). With Gear, every step and every start from zero of
+``bash benches/finger/step.sh build`` is flat in both windows, the greatest spread being
+0.19 nA at ss_hot after the injection stops, where the sink falls to the floor.
 
 Unselected branches
 ~~~~~~~~~~~~~~~~~~~

@@ -22,6 +22,11 @@ vsel_out_a sel_out_a 0 {vdd}
 vsel_out_b sel_out_b 0 {selected > 4 ? vdd : 0}
 xdut injct bias sel_in_a sel_in_b sel_out_a sel_out_b vdd 0 finger width={width} length={length} ratio={ratio}
 
+* Integrate with Gear, because trapezoidal integration rings at the 5 ns step
+* limit and shows a swing of about 1 % after a start from zero that Gear does
+* not (design review, row 45).
+.option method=gear
+
 .control
 set num_threads=1
 * The mirror sinks -i(vbias), because i(vbias) flows into the + terminal
