@@ -83,22 +83,12 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             let design = Design::load(&design)?;
             dubiq::netlist::write(&design, &out)?;
         }
-        Command::Tile {
-            design: design_file,
-            rules,
-            out,
-        } => {
-            let design = Design::load(&design_file)?;
-            let rules = dubiq::rules::Rules::load(&rules_path(rules, &design_file)?)?;
+        Command::Tile { design, rules, out } => {
+            let (design, rules) = load_with_rules(&design, rules)?;
             dubiq::tile::write(&design, &rules, &out)?;
         }
-        Command::Compile {
-            design: design_file,
-            rules,
-            out,
-        } => {
-            let design = Design::load(&design_file)?;
-            let rules = dubiq::rules::Rules::load(&rules_path(rules, &design_file)?)?;
+        Command::Compile { design, rules, out } => {
+            let (design, rules) = load_with_rules(&design, rules)?;
             dubiq::netlist::write(&design, &out)?;
             dubiq::tile::write(&design, &rules, &out)?;
         }
@@ -141,6 +131,13 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         }
     }
     Ok(())
+}
+
+/// Read a design and its layout rules
+fn load_with_rules(design_file: &Path, rules: Option<PathBuf>) -> anyhow::Result<(Design, dubiq::rules::Rules)> {
+    let design = Design::load(design_file)?;
+    let rules = dubiq::rules::Rules::load(&rules_path(rules, design_file)?)?;
+    Ok((design, rules))
 }
 
 /// Find the layout rules of a design

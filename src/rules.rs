@@ -144,7 +144,6 @@ pub struct UpperVia {
 #[derive(Debug, Clone)]
 pub struct TopVia1 {
     pub size: i64,
-    pub space: i64,
     pub metal5_enclosure: i64,
     pub topmetal1_enclosure: i64,
 }
@@ -160,7 +159,6 @@ pub struct TopMetal1 {
 #[derive(Debug, Clone)]
 pub struct Mim {
     pub width: i64,
-    pub space: i64,
     pub metal5_enclosure: i64,
     pub topmetal1_space: i64,
     pub min_area: i64,
@@ -328,7 +326,6 @@ struct UpperViaFile {
 #[serde(deny_unknown_fields)]
 struct TopVia1File {
     size: f64,
-    space: f64,
     metal5_enclosure: f64,
     topmetal1_enclosure: f64,
 }
@@ -344,7 +341,6 @@ struct TopMetal1File {
 #[serde(deny_unknown_fields)]
 struct MimFile {
     width: f64,
-    space: f64,
     metal5_enclosure: f64,
     topmetal1_space: f64,
     min_area: f64,
@@ -526,7 +522,6 @@ impl Rules {
             },
             topvia1: TopVia1 {
                 size: nm.length("topvia1.size", file.topvia1.size),
-                space: nm.length("topvia1.space", file.topvia1.space),
                 metal5_enclosure: nm.length("topvia1.metal5_enclosure", file.topvia1.metal5_enclosure),
                 topmetal1_enclosure: nm
                     .length("topvia1.topmetal1_enclosure", file.topvia1.topmetal1_enclosure),
@@ -537,7 +532,6 @@ impl Rules {
             },
             mim: Mim {
                 width: nm.length("mim.width", file.mim.width),
-                space: nm.length("mim.space", file.mim.space),
                 metal5_enclosure: nm.length("mim.metal5_enclosure", file.mim.metal5_enclosure),
                 topmetal1_space: nm.length("mim.topmetal1_space", file.mim.topmetal1_space),
                 min_area: nm.area("mim.min_area", file.mim.min_area),

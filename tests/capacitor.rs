@@ -68,7 +68,9 @@ fn draw_miller(rules: &Rules) -> Miller {
     let strap = Rect::new(capacitor.bottom_plate.x1 - width, centre_y - width / 2, bottom_x, centre_y - width / 2 + width);
     top.rect(Layer::Metal5, strap);
 
-    // Label both landing squares
+    // Draw and label both landing squares, which the stacks leave to the caller
+    top.rect(Layer::Metal3, top_stack.landing);
+    top.rect(Layer::Metal3, bottom_stack.landing);
     top.pins.push(Pin { net: "REGULATE".into(), layer: Layer::Metal3, rect: top_stack.landing });
     top.pins.push(Pin { net: "INJCT".into(), layer: Layer::Metal3, rect: bottom_stack.landing });
 
@@ -179,7 +181,7 @@ fn check_stack(rules: &Rules, stack: &ViaStack) {
     let metal4 = one(Layer::Metal4);
     let via4 = one(Layer::Via4);
     let metal5 = one(Layer::Metal5);
-    assert_eq!(one(Layer::Metal3), stack.landing);
+    assert!(rects(shapes, Layer::Metal3).is_empty(), "the stack leaves Metal3 to its caller");
     assert_eq!(metal5, stack.metal5_pad);
 
     // Check the via sizes and the endcap on every side
@@ -265,7 +267,7 @@ fn gds_and_lef_carry_the_new_layers() {
     let rules = rules();
     let miller = draw_miller(&rules);
 
-    // Keep the GDS where DUBIQ_CAPACITOR_GDS names it, for DRC and extraction by hand
+    // Keep the GDS where DUBIQ_CAPACITOR_GDS names it, for a KLayout DRC run and a Magic extraction
     let kept = std::env::var_os("DUBIQ_CAPACITOR_GDS").map(PathBuf::from);
     let folder = std::env::temp_dir().join(format!("dubiq-capacitor-{}", std::process::id()));
     std::fs::create_dir_all(&folder).unwrap();

@@ -20,12 +20,12 @@ pub struct Capacitor {
     pub vmim_rows: i64,
 }
 
-/// Via stack from a Metal3 landing square up to Metal5 or TopMetal1
+/// Via stack from Metal3 up to Metal5 or TopMetal1, its Metal3 left to the caller
 #[derive(Debug, Clone, PartialEq)]
 pub struct ViaStack {
-    /// Every shape of the stack, the landing square included
+    /// Every shape of the stack from Via3 up
     pub shapes: Vec<Shape>,
-    /// Metal3 landing square
+    /// Metal3 square that a stack needs where no Metal3 line lies under it
     pub landing: Rect,
     /// Metal5 pad
     pub metal5_pad: Rect,
@@ -185,7 +185,6 @@ fn metal5_stack(rules: &Rules, x: i64, y: i64, to_topmetal1: bool) -> anyhow::Re
     let landing = square(landing_size(rules));
     let metal5_pad = square(metal5_pad_size(rules, to_topmetal1));
     let shapes = vec![
-        Shape { layer: Layer::Metal3, rect: landing },
         Shape { layer: Layer::Via3, rect: square(via) },
         Shape { layer: Layer::Metal4, rect: square(metal4_pad_size(rules)) },
         Shape { layer: Layer::Via4, rect: square(via) },
@@ -194,12 +193,12 @@ fn metal5_stack(rules: &Rules, x: i64, y: i64, to_topmetal1: bool) -> anyhow::Re
     Ok(ViaStack { shapes, landing, metal5_pad, topmetal1_pad: None })
 }
 
-/// Draw a via stack from a Metal3 landing square up to a Metal5 pad
+/// Draw a via stack from Metal3 up to a Metal5 pad
 pub fn stack_to_metal5(rules: &Rules, x: i64, y: i64) -> anyhow::Result<ViaStack> {
     metal5_stack(rules, x, y, false)
 }
 
-/// Draw a via stack from a Metal3 landing square up to a TopMetal1 pad
+/// Draw a via stack from Metal3 up to a TopMetal1 pad
 pub fn stack_to_topmetal1(rules: &Rules, x: i64, y: i64) -> anyhow::Result<ViaStack> {
     let mut stack = metal5_stack(rules, x, y, true)?;
 

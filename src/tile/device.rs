@@ -127,6 +127,7 @@ pub fn track_width(rules: &Rules) -> i64 {
         .width
         .max(rules.via1.size + 2 * rules.metal.via_enclosure)
         .max(rules.via2.size + 2 * rules.via2.metal_enclosure)
+        .max(rules.upper_via.size + 2 * rules.upper_via.metal_enclosure)
 }
 
 /// Width of a source or drain strip

@@ -23,13 +23,14 @@ pub enum Layer {
     TopMetal1,
 }
 
+/// Routing metals from the bottom up
+pub const METALS: [Layer; 6] =
+    [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1];
+
 impl Layer {
     /// Tell whether the layer is a routing metal
     pub fn is_metal(self) -> bool {
-        matches!(
-            self,
-            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal4 | Layer::Metal5 | Layer::TopMetal1
-        )
+        METALS.contains(&self)
     }
 }
 

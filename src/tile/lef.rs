@@ -10,7 +10,7 @@ use lef21::{
     LefPinUse, LefPoint, LefPort, LefShape,
 };
 
-use super::geometry::{Layer, Library, Rect};
+use super::geometry::{Layer, Library, Rect, METALS};
 
 /// LEF name of a routing layer
 fn layer_name(layer: Layer) -> &'static str {
@@ -86,7 +86,7 @@ pub fn to_lef(library: &Library, ports: &[String]) -> anyhow::Result<LefLibrary>
             }
         }
     }
-    for layer in [Layer::Metal1, Layer::Metal2, Layer::Metal3, Layer::Metal4, Layer::Metal5, Layer::TopMetal1] {
+    for layer in METALS {
         let geometries: Vec<LefGeometry> = obstructions
             .iter()
             .filter(|k| k.0 == layer)

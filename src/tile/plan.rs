@@ -14,7 +14,7 @@ use super::device::{
     self, finger_ports, gate_column_width, strip_width, tap_width, track_pitch, track_width, FingerSpec,
     Frame, Join, Polarity,
 };
-use super::geometry::{ceil_div, Instance, Layer, Library, Pin, Rect, Shape, Structure};
+use super::geometry::{ceil_div, snap_down, Instance, Layer, Library, Pin, Rect, Shape, Structure};
 
 const VSS: &str = "VSS";
 const VDD: &str = "VDD";
@@ -357,6 +357,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
 
     // Build the gate steering of each branch, its pMOS in an NWell island with a tap
     let tap_height = inverter_pmos.max(gate_pmos);
+    let ntap = || Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height };
     let mut units: Vec<Vec<Item>> = Vec::new();
     for k in 1..=design.inputs.len() + design.outputs.len() {
         let sel = format!("SEL{k}");
@@ -368,7 +369,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             item(dev(format!("pcma_tg_n_b{k}"), nmos(gate_nmos, steer_length, Join::None), &target, &sel, GATE)),
             item(dev(format!("pcma_tg_p_b{k}"), pmos(gate_pmos, steer_length), &target, &selb, GATE)),
             item(dev(format!("pcma_inv_p_b{k}"), pmos(inverter_pmos, steer_length), &selb, &sel, VDD)),
-            Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height },
+            ntap(),
         ];
         units.push(steering);
         if k > n {
@@ -379,7 +380,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
                 item(dev(format!("pcma_cpd_b{k}"), nmos(cascode_pulldown, cascode_length, Join::None), &cascode, &selb, VSS)),
                 item(dev(format!("pcma_cg_p_b{k}"), pmos(cascode_pmos, cascode_length), &cascode, &selb, INJCT)),
                 item(dev(format!("pcma_pu_b{k}"), pmos(pullup_width, pullup_length), &source, &sel, VDD)),
-                Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height },
+                ntap(),
             ]);
         }
         for d in switches[k - 1].drain(..) {
@@ -408,7 +409,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     for chunk in pmos_fingers.chunks(4) {
         let half = chunk.len().div_ceil(2);
         let mut unit: Vec<Item> = chunk[..half].iter().cloned().map(item).collect();
-        unit.push(Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height });
+        unit.push(ntap());
         unit.extend(chunk[half..].iter().cloned().map(item));
         units.push(unit);
     }
@@ -438,27 +439,21 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     }
     let array_right = rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(x0);
 
-    // Wrap switches and steering into rows no wider than the array
-    let wrap = |units: Vec<Vec<Item>>| -> Vec<Vec<Item>> {
-        let mut wrapped: Vec<Vec<Item>> = vec![Vec::new()];
-        for unit in units {
-            let mut trial = Row { group: 0, items: wrapped.last().cloned().unwrap_or_default(), base: 0 };
-            trial.items.extend(unit.iter().cloned());
-            lay_row(&mut trial);
-            let current = wrapped.last_mut().expect("row");
-            if row_right(rules, &trial) > array_right && !current.is_empty() {
-                wrapped.push(unit);
-            } else {
-                current.extend(unit);
-            }
+    // Wrap switches, steering and amplifier into rows no wider than the array
+    let mut mixed: Vec<Vec<Item>> = vec![Vec::new()];
+    for unit in units {
+        let mut trial = Row { group: 0, items: mixed.last().cloned().unwrap_or_default(), base: 0 };
+        trial.items.extend(unit.iter().cloned());
+        lay_row(&mut trial);
+        let current = mixed.last_mut().expect("row");
+        if row_right(rules, &trial) > array_right && !current.is_empty() {
+            mixed.push(unit);
+        } else {
+            current.extend(unit);
         }
-        wrapped
-    };
-    let mixed = wrap(units);
+    }
     add_rows(&mut groups, &mut rows, GroupKind::Switches, mixed);
     add_rows(&mut groups, &mut rows, GroupKind::InputArray, items(q12_rows));
-
-
     for row in rows.iter_mut() {
         lay_row(row);
     }
@@ -958,8 +953,8 @@ fn miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, out
     // Put the bottom plate one pad and one space left of the nearer bus, centred in y
     let pad = capacitor::metal5_pad_size(rules, true);
     let right = injct.x.min(regulate.x) - pad / 2 - straps.pad_plate_space - rules.grid;
-    let dx = snap(right - drawn.bottom_plate.x1, rules.grid);
-    let dy = snap((outer.y0 + outer.y1) / 2 - (drawn.bottom_plate.y0 + drawn.bottom_plate.y1) / 2, rules.grid);
+    let dx = snap_down(right - drawn.bottom_plate.x1, rules.grid);
+    let dy = snap_down((outer.y0 + outer.y1) / 2 - (drawn.bottom_plate.y0 + drawn.bottom_plate.y1) / 2, rules.grid);
     let bottom_plate = drawn.bottom_plate.shifted(dx, dy);
     let top_plate = drawn.top_plate.shifted(dx, dy);
 
@@ -967,30 +962,25 @@ fn miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, out
     let via = rules.upper_via.size;
     let clear = via / 2 + rules.via2.size / 2 + rules.upper_via.space;
     let endcap = via / 2 + rules.upper_via.metal_endcap;
-    let fits = |line: &BusLine, y: i64, low: i64, high: i64| {
-        y >= low && y <= high && y - endcap >= line.low && y + endcap <= line.high
-            && line.vias.iter().all(|&v| (v - y).abs() >= clear)
+    let fits = |line: &BusLine, y: i64| {
+        y - endcap >= line.low && y + endcap <= line.high && line.vias.iter().all(|&v| (v - y).abs() >= clear)
     };
     let heights = |low: i64, high: i64| (0..).map(move |k| low + k * rules.grid).take_while(move |&y| y <= high);
     let strap_half = straps.topmetal1_width / 2;
     let regulate_y = heights(top_plate.y0 + strap_half, top_plate.y1 - strap_half)
-        .find(|&y| fits(regulate, y, top_plate.y0 + strap_half, top_plate.y1 - strap_half))
+        .find(|&y| fits(regulate, y))
         .context("no height on the REGULATE bus beside the Miller capacitor's top plate")?;
     // Keep the INJCT strap clear of the Metal5 pad of the REGULATE stack
     let apart = straps.metal5_width / 2 + straps.metal5_space + pad / 2;
     let metal5_half = straps.metal5_width / 2;
     let injct_y = heights(bottom_plate.y0 + metal5_half, bottom_plate.y1 - metal5_half)
-        .find(|&y| (y - regulate_y).abs() >= apart && fits(injct, y, bottom_plate.y0 + metal5_half, bottom_plate.y1 - metal5_half))
+        .find(|&y| (y - regulate_y).abs() >= apart && fits(injct, y))
         .context("no height on the INJCT bus beside the Miller capacitor's bottom plate")?;
 
-    // Draw the stacks without their Metal3 squares, because each lands on its bus
+    // Draw the stacks on the buses, which are wide enough for a Via3
     let mut shapes: Vec<Shape> = Vec::new();
-    for stack in [
-        capacitor::stack_to_topmetal1(rules, regulate.x, regulate_y)?,
-        capacitor::stack_to_metal5(rules, injct.x, injct_y)?,
-    ] {
-        shapes.extend(stack.shapes.into_iter().filter(|shape| shape.layer != Layer::Metal3));
-    }
+    shapes.extend(capacitor::stack_to_topmetal1(rules, regulate.x, regulate_y)?.shapes);
+    shapes.extend(capacitor::stack_to_metal5(rules, injct.x, injct_y)?.shapes);
 
     // Draw the straps from the plates to the stacks
     shapes.push(Shape {
@@ -1002,11 +992,6 @@ fn miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, out
         rect: Rect::new(bottom_plate.x1 - straps.metal5_width, injct_y - metal5_half, injct.x, injct_y + metal5_half),
     });
     Ok(Miller { structure: drawn.structure, x: dx, y: dy, shapes })
-}
-
-/// Round down to the grid
-fn snap(value: i64, grid: i64) -> i64 {
-    value - value.rem_euclid(grid)
 }
 
 /// Right edge of the Activ of a row

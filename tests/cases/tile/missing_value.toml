@@ -118,7 +118,6 @@ metal_endcap = 0.05          # SG13G2 Layout Rules, section 5.20, rule Vn.c1
 
 [topvia1]
 size = 0.42                  # SG13G2 Layout Rules, section 5.21, rule TV1.a
-space = 0.42                 # SG13G2 Layout Rules, section 5.21, rule TV1.b
 metal5_enclosure = 0.10      # SG13G2 Layout Rules, section 5.21, rule TV1.c
 topmetal1_enclosure = 0.42   # SG13G2 Layout Rules, section 5.21, rule TV1.d
 
@@ -128,7 +127,6 @@ space = 1.64                 # SG13G2 Layout Rules, section 5.22, rule TM1.b
 
 [mim]
 width = 1.14                 # SG13G2 Layout Rules, section 6.11, rule MIM.a
-space = 0.60                 # SG13G2 Layout Rules, section 6.11, rule MIM.b
 metal5_enclosure = 0.60      # SG13G2 Layout Rules, section 6.11, rule MIM.c
 topmetal1_space = 0.60       # SG13G2 Layout Rules, section 6.11, rule MIM.e
 min_area = 1.30              # SG13G2 Layout Rules, section 6.11, rule MIM.f
