@@ -5,12 +5,14 @@ RULES ?= rules/sg13g2.toml
 BUILD ?= build
 DUBIQ = target/release/dubiq
 VIEW_FILES = $(BUILD)/pcma/pcma.spice $(BUILD)/pcma/pcma.gds $(BUILD)/pcma/pcma.lef \
-	$(BUILD)/benches/gain.sp $(BUILD)/benches/.spiceinit
+	$(BUILD)/cut/cut.spice $(BUILD)/switches/switches.spice \
+	$(BUILD)/benches/gain.sp $(BUILD)/benches/currents/left_tested_tt.sp $(BUILD)/benches/.spiceinit
 
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
-.PHONY: all tool views commit-views test signoff signoff-core crossings finger-study commit-finger clean
+.PHONY: all tool views commit-views test signoff signoff-core crossings finger-study commit-finger \
+	currents commit-currents cut-cost commit-cut-cost switches bias-load clean
 
 all: views
 
@@ -60,6 +62,32 @@ commit-finger:
 	    cp $(BUILD)/finger/$$chosen.csv designs/finger/$$chosen.csv
 	{ echo "# make commit-finger wrote this file from $(BUILD)/finger/leak.csv, INJCT at 0.05, 0.2 and 0.8 V"; \
 	    awk -F, 'NR == 2 || ($$7 == "0.05" || $$7 == "0.2" || $$7 == "0.8")' $(BUILD)/finger/leak.csv; } > designs/finger/leak.csv
+
+# Run the currents bench of the circuit under test outside CI
+currents: views
+	bash benches/currents.sh $(BUILD) $(DESIGN)
+
+# Refresh the committed currents after a currents run
+commit-currents:
+	mkdir -p designs/currents
+	cp $(BUILD)/currents/currents.csv designs/currents/$(basename $(notdir $(DESIGN))).csv
+
+# Run the switches bench at every corner and the crossings outside CI
+switches: views
+	bash benches/each_corner.sh switches $(BUILD)/switches/switches.spice $(BUILD) crossings
+
+# Run the BIAS load bench at every corner outside CI
+bias-load: views
+	bash benches/each_corner.sh bias_load $(BUILD)/pcma/pcma.spice $(BUILD)
+
+# Time one operating point of one half for several gate counts
+cut-cost: tool
+	bash benches/cut_cost.sh $(BUILD) $(DESIGN)
+
+# Refresh the committed cost table after a cost run
+commit-cut-cost:
+	mkdir -p designs/currents
+	cp $(BUILD)/cost/cost.csv designs/currents/cost.csv
 
 clean:
 	rm -rf $(BUILD)

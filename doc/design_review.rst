@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), and of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50). Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), and of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54). Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ This table holds the findings of the review of the plan made before any design w
      - A raised virtual ground gives negative currents, such as gate current into inputs held at 0 V. A reader that refuses negative values stops on the output of the project's own bench.
      - blocks the design
      - The currents reader takes signed currents and refuses only missing, non-finite or duplicate values. A vector and half whose injection or defect current is not above zero is untestable.
-     - The currents reader is not built yet (``unbuilt:bench:currents``, ``unbuilt:tool:pick``).
+     - Test ``valid_file_keeps_negative_currents`` and the NaN and infinity cases of ``refusals_name_the_line`` in ``tests/currents.rs``. The committed currents of the demonstrator hold negative values at every corner (guide *Circuit under test and switches*, section Currents at VREF). The untestable rule waits for the sizer and the picker (``unbuilt:tool:size``, ``unbuilt:tool:pick``).
    * - 7
      - The off ground switch of the tested half leaks about 0.23 uA at ff_hot, which a currents bench with the circuit under test alone does not see. A state picked inside the window then sank exactly the defective current and missed it.
      - breaks a row
      - The currents bench simulates each half with everything on its virtual ground in test mode. That is the off ground switch, the steering switches, the idle bridge cell and the comparator input.
-     - Not built yet. Tracked by ``unbuilt:bench:currents`` and by row ``detection`` at ff_hot under ``sensor:*``.
+     - The currents bench (``make currents``) sweeps each half with its off ground switch and the steering in the state of each role, and test ``currents_decks`` in ``tests/netlist.rs`` holds the decks to it. The 60 um ground switch leaks 414 nA at ff_hot at 0.6 V (``make switches``). The idle bridge cell and the comparator input are not drawn yet (``unbuilt:bench:currents``), and row ``detection`` at ff_hot waits under ``sensor:*``.
    * - 8
      - With one bridging-fault cell on one rail, testing the other half adds the bridge current to the injection. The mirror pulls the tested ground down and the bridge is missed.
      - breaks a row
@@ -240,8 +240,8 @@ This table holds the findings of the review of the plan made before any design w
    * - 46
      - At ss_cold the tested halves with inputs 0000 or 1000 draw 2.3 pA and 3.0 pA at 0 V and -6.1 pA and -5.8 pA at VREF, so the defect-free half plus its defect draws less than nothing at VREF and no state can flag the defect. That makes 32 of the 256 pairs of half combinations untestable at ss_cold, where the sensor's limits ask for no missed detection.
      - blocks the design
-     - None here. The plan counts an untestable vector as a missed defect at its corner (row 13), so the sensor row misses at ss_cold unless the circuit under test or its defect changes there. The currents bench measures these halves first.
-     - The currents bench (``unbuilt:bench:currents``) and the evaluation on all 256 vectors (``unbuilt:bench:evaluate_all``).
+     - None here. The plan counts an untestable vector as a missed defect at its corner (row 13), so the sensor row misses at ss_cold unless the circuit under test or its defect changes there. The currents bench now confirms it with the switches in place. As tested half at ss_cold, 0000 draws 16.3 pA at 0 V and -8.3 pA at VREF, and 1000 draws 17.1 pA and -8.0 pA, so the half with its defect still draws less than nothing at VREF. Seven of the 16 combinations draw nothing or less at VREF there.
+     - The committed currents ``designs/currents/demonstrator.csv`` (``make currents``) and the evaluation on all 256 vectors (``unbuilt:bench:evaluate_all``).
    * - 47
      - At tt a real half of the circuit under test on INJCT sits at 0.04 V to 0.31 V and injects only 0.9 nA to 30 nA, where the used states err by -4 % to -15 %. The floor at tt, 0.49 nA to 3.2 nA, is up to two thirds of the 4.8 nA window of the smallest tested half. With the ten demonstrator states, 51 of 256 pairs have no valid state.
      - costs margin
@@ -262,3 +262,23 @@ This table holds the findings of the review of the plan made before any design w
      - costs margin
      - The PCMA guide, section Circuit, now states the drop. It costs less than 1.3 % of gain because Q1 is long. Sensing each branch's drain, or one switch finger per Q1 finger, is the next attempt.
      - Rows ``gain_error`` at the nine corners, which hold at the corners where INJCT stays under VDD.
+   * - 51
+     - The currents bench recorded 0 V to 0.75 V in 0.15 V steps, but INJCT reaches 0.85 V at tt and 0.95 V at ss_cold, and linear interpolation over the steep fall of the smallest half at tt doubles a predicted sink (review of the changed plan, finding 16).
+     - breaks a row
+     - Each half is swept from 0 V to the corner's VDD in 20 mV steps as one ``.dc``. The reader refuses a sweep that misses either end or steps over 25 mV, and stops instead of extrapolating.
+     - Test ``currents_decks`` in ``tests/netlist.rs`` for the sweeps, the cases ``sweep_gap``, ``sweep_start`` and ``sweep_end`` of ``refusals_name_the_line`` and test ``curve_does_not_extrapolate`` in ``tests/currents.rs``. The mirror bench's range and the picker's case at the largest ff_hot half wait for ``unbuilt:bench:mirror`` and ``unbuilt:tool:pick``.
+   * - 52
+     - The off ground switch, 60 um for the 20 mV row, draws 1.8 nA at tt and 414 nA at ff_hot out of the virtual ground at 0.6 V. With gate current into inputs held at 0 V, two to seven of the 16 combinations of a half draw nothing or less at VREF as injecting half, depending on the corner, so their vectors have no injection there.
+     - costs margin
+     - None in the switches. Half the width would drop about 21 mV at tt and miss the row, and the kit's shortest gate gives the most conductance for its leakage. The figures are facts for the sizer, which solves the injection at the half's real input voltage, below VREF at small currents.
+     - The committed currents and the guide *Circuit under test and switches*, section Currents at VREF. The sizer and the picker count such vectors as untestable (``unbuilt:tool:size``, ``unbuilt:tool:pick``).
+   * - 53
+     - A plain ``.op`` of the pcma with no branch selected at ss_cold ends on a wrong point after gmin stepping. It reports 489 pA from BIAS and 881 pA of gate current in an unrelated device with fixed terminals, where a ``.dc`` of BIAS gives -0.69 pA and 0.35 pA. A sensor bench made of ``.op`` runs can read such a point as a figure.
+     - costs margin
+     - The BIAS load bench reads its figures from a short ``.dc`` of BIAS and repeats the pcma's current after a sweep from 0 V. The evaluation bench of the sensor must look for gmin and source stepping notes in its log and repeat such a point from a sweep.
+     - ``make bias-load``. The evaluation bench is not built yet (``sensor:*``).
+   * - 54
+     - The far side of the tested half's off steering gate is INJCT, whose voltage depends on the state and the injection. The bench holds it at VDD, so the tested current is the largest that this leakage can make it.
+     - costs margin
+     - The bound is kept, because a tested current read too small leads to a false flag, which must not happen at any corner. At tt and VREF the two roles of one half differ by 0.3 nA in 13.5 nA for combination 1100.
+     - Test ``currents_decks`` in ``tests/netlist.rs`` and test ``bench_current_matches_gates_simulated_alone`` in ``tests/currents_simulation.rs``.

@@ -138,6 +138,14 @@ All sizes are in um.
      - finger counts of one output branch, in the order SEL4, SEL5, SEL6
    * - ``[states]`` ``used``
      - activation words of the used states
+   * - ``[cut]`` ``nand_gates``, ``nor_gates``
+     - gates in each half of the circuit under test (guide *Circuit under test and switches*)
+   * - ``[switches]``
+     - ground switch fingers, steering transmission gates and decoder of the mode and
+       steering switches (guide *Circuit under test and switches*)
+   * - ``[[corner]]`` ``name``, ``process``, ``vdd``, ``temperature``
+     - corners of the benches that dubiq writes, in the specification's order, with
+       process ``tt``, ``ss``, ``ff``, ``sf`` or ``fs`` of ``cornerMOSlv.lib``
 
 An activation word is written SEL1 first. The word ``100011`` selects input branch 1
 and output branches 2 and 3.

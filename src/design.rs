@@ -58,6 +58,38 @@ pub struct Amplifier {
     pub load: Finger,
 }
 
+/// Gates of each half of the circuit under test
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Cut {
+    pub nand_gates: u32,
+    pub nor_gates: u32,
+}
+
+/// Mode and steering switches around the circuit under test, in um
+///
+/// The ground switch of a half is ground_fingers fingers of the ground size.
+/// Each steering switch is a transmission gate.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Switches {
+    pub ground: Finger,
+    pub ground_fingers: u32,
+    pub steering_length: f64,
+    pub steering_nmos_width: f64,
+    pub steering_pmos_width: f64,
+    pub logic_length: f64,
+    pub logic_nmos_width: f64,
+    pub logic_pmos_width: f64,
+}
+
+/// Process, supply and temperature of one corner
+#[derive(Debug, Clone, PartialEq)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temperature: f64,
+}
+
 /// Input branch: Q1 fingers and the Q4 fingers that they add to the common Q4
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct InputBranch {
@@ -96,7 +128,13 @@ pub struct Design {
     pub inputs: Vec<InputBranch>,
     pub outputs: Vec<OutputBranch>,
     pub used: Vec<State>,
+    pub cut: Cut,
+    pub switches: Switches,
+    pub corners: Vec<Corner>,
 }
+
+/// Processes of cornerMOSlv.lib that a corner may name
+pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
 /// Refusal of a design file, naming the field and its line
 #[derive(Debug, Clone, PartialEq, thiserror::Error)]
@@ -119,6 +157,11 @@ impl Design {
             .map(|stem| stem.to_string_lossy().into_owned())
             .unwrap_or_default();
         Ok(Design::parse(&name, &path.display().to_string(), &text)?)
+    }
+
+    /// Corner of a name
+    pub fn corner(&self, name: &str) -> Option<&Corner> {
+        self.corners.iter().find(|corner| corner.name == name)
     }
 
     /// Check the text of a design file, naming the design and the file in refusals
@@ -146,6 +189,39 @@ struct DesignFile {
     cascode_steering: CascodeSteeringFile,
     amplifier: AmplifierFile,
     miller: FingerFile,
+    cut: CutFile,
+    switches: SwitchesFile,
+    corner: Spanned<Vec<CornerFile>>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CutFile {
+    nand_gates: Spanned<i64>,
+    nor_gates: Spanned<i64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct SwitchesFile {
+    ground_width: Spanned<f64>,
+    ground_length: Spanned<f64>,
+    ground_fingers: Spanned<i64>,
+    steering_length: Spanned<f64>,
+    steering_nmos_width: Spanned<f64>,
+    steering_pmos_width: Spanned<f64>,
+    logic_length: Spanned<f64>,
+    logic_nmos_width: Spanned<f64>,
+    logic_pmos_width: Spanned<f64>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CornerFile {
+    name: Spanned<String>,
+    process: Spanned<String>,
+    vdd: Spanned<f64>,
+    temperature: Spanned<f64>,
 }
 
 #[derive(Deserialize)]
@@ -326,6 +402,27 @@ impl Reader<'_> {
 
         self.ratio(&raw, &inputs, &outputs)?;
 
+        // Check circuit under test, switches and corners
+        let cut = Cut {
+            nand_gates: self.gates(&raw.cut.nand_gates, "cut.nand_gates")?,
+            nor_gates: self.gates(&raw.cut.nor_gates, "cut.nor_gates")?,
+        };
+        let table = &raw.switches;
+        let switches = Switches {
+            ground: Finger {
+                width: self.width(&table.ground_width, "switches.ground_width")?,
+                length: self.length(&table.ground_length, "switches.ground_length")?,
+            },
+            ground_fingers: self.count(&table.ground_fingers, "switches.ground_fingers")?,
+            steering_length: self.length(&table.steering_length, "switches.steering_length")?,
+            steering_nmos_width: self.width(&table.steering_nmos_width, "switches.steering_nmos_width")?,
+            steering_pmos_width: self.width(&table.steering_pmos_width, "switches.steering_pmos_width")?,
+            logic_length: self.length(&table.logic_length, "switches.logic_length")?,
+            logic_nmos_width: self.width(&table.logic_nmos_width, "switches.logic_nmos_width")?,
+            logic_pmos_width: self.width(&table.logic_pmos_width, "switches.logic_pmos_width")?,
+        };
+        let corners = self.corners(&raw.corner)?;
+
         // Check used states
         let words = raw.states.used.get_ref();
         if words.is_empty() {
@@ -371,6 +468,94 @@ impl Reader<'_> {
             inputs,
             outputs,
             used,
+            cut,
+            switches,
+            corners,
+        })
+    }
+
+    /// Check the corner list
+    fn corners(&self, raw: &Spanned<Vec<CornerFile>>) -> Result<Vec<Corner>, DesignError> {
+        if raw.get_ref().is_empty() {
+            return Err(self.refuse(raw.span(), "corner", "the design has no corner".into()));
+        }
+        let mut corners: Vec<Corner> = Vec::new();
+        let mut lines: Vec<usize> = Vec::new();
+        for (index, file) in raw.get_ref().iter().enumerate() {
+            let field = format!("corner[{}]", index + 1);
+
+            // Check the name
+            let name = file.name.get_ref();
+            let valid = !name.is_empty()
+                && name
+                    .chars()
+                    .all(|letter| letter.is_ascii_lowercase() || letter.is_ascii_digit() || letter == '_');
+            if !valid {
+                return Err(self.refuse(
+                    file.name.span(),
+                    &format!("{field}.name"),
+                    format!("name `{name}` must be lower-case letters, digits and underscores"),
+                ));
+            }
+            if let Some(first) = corners.iter().position(|corner| corner.name == *name) {
+                return Err(self.refuse(
+                    file.name.span(),
+                    &format!("{field}.name"),
+                    format!("corner `{name}` is already named on line {}", lines[first]),
+                ));
+            }
+
+            // Check process, supply and temperature
+            let process = file.process.get_ref();
+            if !PROCESSES.contains(&process.as_str()) {
+                return Err(self.refuse(
+                    file.process.span(),
+                    &format!("{field}.process"),
+                    format!(
+                        "unknown process `{process}`, cornerMOSlv.lib has {}",
+                        PROCESSES.join(", ")
+                    ),
+                ));
+            }
+            let vdd = self.finite(&file.vdd, &format!("{field}.vdd"))?;
+            if vdd <= 0.0 {
+                return Err(self.refuse(
+                    file.vdd.span(),
+                    &format!("{field}.vdd"),
+                    format!("supply {vdd} V must be above 0 V"),
+                ));
+            }
+            let temperature = self.finite(&file.temperature, &format!("{field}.temperature"))?;
+            if !(-273.15..=300.0).contains(&temperature) {
+                return Err(self.refuse(
+                    file.temperature.span(),
+                    &format!("{field}.temperature"),
+                    format!("temperature {temperature} C lies outside -273.15 C to 300 C"),
+                ));
+            }
+            lines.push(self.line(file.name.span().start));
+            corners.push(Corner {
+                name: name.clone(),
+                process: process.clone(),
+                vdd,
+                temperature,
+            });
+        }
+        Ok(corners)
+    }
+
+    /// Check a gate count of the circuit under test
+    fn gates(&self, value: &Spanned<i64>, field: &str) -> Result<u32, DesignError> {
+        let count = *value.get_ref();
+        if count < 1 {
+            return Err(self.refuse(
+                value.span(),
+                field,
+                format!("gate count {count} must be at least 1"),
+            ));
+        }
+        u32::try_from(count).map_err(|_| {
+            self.refuse(value.span(), field, format!("gate count {count} is too large"))
         })
     }
 

@@ -1,8 +1,10 @@
 //! dubiq library
 
+pub mod currents;
 pub mod design;
 pub mod finger;
 pub mod netlist;
+pub mod report;
 pub mod rules;
 pub mod states;
 pub mod tile;

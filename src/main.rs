@@ -5,6 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::Context;
 use clap::{Parser, Subcommand};
 
+use dubiq::currents::Currents;
 use dubiq::design::Design;
 use dubiq::finger::{Samples, Study};
 
@@ -62,6 +63,11 @@ enum Command {
         /// Also write the mismatch spread of this samples file
         #[arg(long)]
         samples: Option<PathBuf>,
+    },
+    /// Summarize the background currents of the circuit under test at VREF
+    Currents {
+        currents: PathBuf,
+        design: PathBuf,
     },
 }
 
@@ -128,6 +134,17 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             for path in dubiq::finger::write(&study, &out, chosen.as_deref(), samples.as_ref())? {
                 println!("finger: wrote {}", path.display());
             }
+        }
+        Command::Currents { currents, design } => {
+            let design = Design::load(&design)?;
+            let currents = Currents::load(&currents, &design)?;
+            println!(
+                "currents: read {}, rows {}, corners {}",
+                currents.file,
+                currents.rows,
+                currents.corners.len()
+            );
+            print!("{}", dubiq::currents::summary(&currents, &design));
         }
     }
     Ok(())

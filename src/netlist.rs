@@ -11,6 +11,15 @@ use crate::states::format_gain;
 /// Cell name of the programmable mirror
 pub const CELL: &str = "pcma";
 
+/// Cell name of the circuit under test
+pub const CUT: &str = "cut";
+
+/// Cell name of the mode and steering switches
+pub const SWITCHES: &str = "switches";
+
+/// Largest voltage step of the currents bench, in V
+pub const CURRENTS_STEP_V: f64 = 0.02;
+
 /// Injection currents of the gain bench, as SPICE numbers
 pub const GAIN_CURRENTS: [&str; 3] = ["200n", "1u", "5u"];
 
@@ -19,19 +28,23 @@ const PMOS: &str = "sg13_lv_pmos";
 
 /// Write the SPICE views and generated benches of a design under out
 pub fn write(design: &Design, out: &Path) -> anyhow::Result<()> {
-    let cell_folder = out.join(CELL);
-    let bench_folder = out.join("benches");
-    for folder in [&cell_folder, &bench_folder] {
-        std::fs::create_dir_all(folder)
-            .with_context(|| format!("cannot create {}", folder.display()))?;
+    let mut files = vec![
+        (out.join(CELL).join(format!("{CELL}.spice")), cell(design)),
+        (out.join(CUT).join(format!("{CUT}.spice")), cut(design)),
+        (out.join(SWITCHES).join(format!("{SWITCHES}.spice")), switches(design)),
+        (out.join("benches").join("gain.sp"), gain_bench(design)),
+    ];
+    for deck in currents_decks(design) {
+        let path = out.join("benches").join("currents").join(format!("{}.sp", deck.name));
+        files.push((path, deck.text));
     }
-
-    let cell_path = cell_folder.join(format!("{CELL}.spice"));
-    std::fs::write(&cell_path, cell(design))
-        .with_context(|| format!("cannot write {}", cell_path.display()))?;
-    let bench_path = bench_folder.join("gain.sp");
-    std::fs::write(&bench_path, gain_bench(design))
-        .with_context(|| format!("cannot write {}", bench_path.display()))?;
+    for (path, text) in files {
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder)
+                .with_context(|| format!("cannot create {}", folder.display()))?;
+        }
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+    }
     Ok(())
 }
 
@@ -390,4 +403,285 @@ pub fn gain_bench(design: &Design) -> String {
     }
     text.push_str(".endc\n\n.end\n");
     text
+}
+
+/// Circuit under test: two halves of kit gates on their own virtual grounds
+///
+/// The kit's cells are instantiated, never copied. A deck that includes this
+/// netlist loads sg13g2_stdcell.spice from the kit first.
+pub fn cut(design: &Design) -> String {
+    let cut = design.cut;
+    let mut text = String::new();
+
+    // Write header
+    let _ = writeln!(
+        text,
+        "* dubiq wrote this netlist: {CUT} of design {}, {} sg13g2_nand2_1 and {} sg13g2_nor2_1 in each half",
+        design.name, cut.nand_gates, cut.nor_gates
+    );
+    text.push_str(
+        "*\n\
+         * Every gate of a half has the half's virtual ground as VSS, which is also\n\
+         * the body of its nMOS. All NAND gates of a half share the inputs A and B,\n\
+         * all NOR gates C and D. The gate outputs are not loaded.\n",
+    );
+
+    // Write one half
+    let _ = writeln!(text, ".subckt {CUT}_half VGND A B C D VDD");
+    for index in 1..=cut.nand_gates {
+        let _ = writeln!(text, "XNAND_{index} NAND_{index} A B VDD VGND sg13g2_nand2_1");
+    }
+    for index in 1..=cut.nor_gates {
+        let _ = writeln!(text, "XNOR_{index} NOR_{index} C D VDD VGND sg13g2_nor2_1");
+    }
+    let _ = writeln!(text, ".ends {CUT}_half");
+
+    // Write both halves
+    let _ = writeln!(text, "\n.subckt {CUT} {}", CUT_PORTS.join(" "));
+    let _ = writeln!(text, "XLEFT VGND_L A_L B_L C_L D_L VDD {CUT}_half");
+    let _ = writeln!(text, "XRIGHT VGND_R A_R B_R C_R D_R VDD {CUT}_half");
+    let _ = writeln!(text, ".ends {CUT}");
+    text
+}
+
+/// Ports of the cut cell in order
+pub const CUT_PORTS: [&str; 11] = [
+    "VGND_L", "VGND_R", "A_L", "B_L", "C_L", "D_L", "A_R", "B_R", "C_R", "D_R", "VDD",
+];
+
+/// Ports of the switches cell in order
+pub const SWITCHES_PORTS: [&str; 8] = ["VGND_L", "VGND_R", "INJCT", "BIAS", "T_ENB", "TSEL", "VDD", "VSS"];
+
+/// Number of transistors in the switches cell
+pub fn switches_device_count(design: &Design) -> u32 {
+    // Count two ground switches, four transmission gates, an inverter, two NOR gates and two inverters
+    2 * design.switches.ground_fingers + 8 + 2 + 8 + 4
+}
+
+/// Mode and steering switches of both virtual grounds
+pub fn switches(design: &Design) -> String {
+    let switches = design.switches;
+    let mut text = String::new();
+
+    // Write header and ports
+    let _ = writeln!(
+        text,
+        "* dubiq wrote this netlist: {SWITCHES} of design {}, {} devices",
+        design.name,
+        switches_device_count(design)
+    );
+    text.push_str(
+        "*\n\
+         * In normal mode (T_ENB high) the ground switches tie both virtual grounds\n\
+         * to VSS and every steering gate is off. In test mode (T_ENB low) both\n\
+         * ground switches are off. TSEL high tests the right half: VGND_L goes to\n\
+         * INJCT and VGND_R to BIAS. TSEL low swaps the roles. The steering switches\n\
+         * are transmission gates, because BIAS sits at VREF, where an nMOS pass\n\
+         * device alone hardly conducts at ss, -40 C.\n",
+    );
+    let _ = writeln!(text, ".subckt {SWITCHES} {}", SWITCHES_PORTS.join(" "));
+
+    // Write the ground switches
+    let _ = writeln!(
+        text,
+        "\n* Ground switches, {} fingers of {} um / {} um each",
+        switches.ground_fingers, switches.ground.width, switches.ground.length
+    );
+    for half in ["L", "R"] {
+        for index in 1..=switches.ground_fingers {
+            text.push_str(&device(
+                &format!("XGROUND_{half}_{index}"),
+                [&format!("VGND_{half}"), "T_ENB", "VSS", "VSS"],
+                NMOS,
+                switches.ground.width,
+                switches.ground.length,
+            ));
+        }
+    }
+
+    // Write the role decoder
+    let (nmos, pmos, length) = (switches.logic_nmos_width, switches.logic_pmos_width, switches.logic_length);
+    text.push_str("\n* Role decoder: RIGHT_TESTED = test mode and TSEL, LEFT_TESTED = test mode and not TSEL\n");
+    text.push_str(&device("XTSEL_P", ["TSEL_B", "TSEL", "VDD", "VDD"], PMOS, pmos, length));
+    text.push_str(&device("XTSEL_N", ["TSEL_B", "TSEL", "VSS", "VSS"], NMOS, nmos, length));
+    for (role, select) in [("RIGHT", "TSEL_B"), ("LEFT", "TSEL")] {
+        let tested = format!("{role}_TESTED");
+        let middle = format!("{role}_SERIES");
+        text.push_str(&device(&format!("X{role}_NOR_P1"), [&middle, "T_ENB", "VDD", "VDD"], PMOS, pmos, length));
+        text.push_str(&device(&format!("X{role}_NOR_P2"), [&tested, select, &middle, "VDD"], PMOS, pmos, length));
+        text.push_str(&device(&format!("X{role}_NOR_N1"), [&tested, "T_ENB", "VSS", "VSS"], NMOS, nmos, length));
+        text.push_str(&device(&format!("X{role}_NOR_N2"), [&tested, select, "VSS", "VSS"], NMOS, nmos, length));
+        let inverted = format!("{tested}_B");
+        text.push_str(&device(&format!("X{role}_INV_P"), [&inverted, &tested, "VDD", "VDD"], PMOS, pmos, length));
+        text.push_str(&device(&format!("X{role}_INV_N"), [&inverted, &tested, "VSS", "VSS"], NMOS, nmos, length));
+    }
+
+    // Write the steering transmission gates
+    let _ = writeln!(
+        text,
+        "\n* Steering, nMOS {} um and pMOS {} um at {} um",
+        switches.steering_nmos_width, switches.steering_pmos_width, switches.steering_length
+    );
+    let gates = [
+        ("INJECT_L", "INJCT", "VGND_L", "RIGHT"),
+        ("BIAS_R", "BIAS", "VGND_R", "RIGHT"),
+        ("INJECT_R", "INJCT", "VGND_R", "LEFT"),
+        ("BIAS_L", "BIAS", "VGND_L", "LEFT"),
+    ];
+    for (name, line, ground, role) in gates {
+        let (on, on_inverted) = (format!("{role}_TESTED"), format!("{role}_TESTED_B"));
+        text.push_str(&device(
+            &format!("X{name}_N"),
+            [line, &on, ground, "VSS"],
+            NMOS,
+            switches.steering_nmos_width,
+            switches.steering_length,
+        ));
+        text.push_str(&device(
+            &format!("X{name}_P"),
+            [line, &on_inverted, ground, "VDD"],
+            PMOS,
+            switches.steering_pmos_width,
+            switches.steering_length,
+        ));
+    }
+
+    let _ = writeln!(text, "\n.ends {SWITCHES}");
+    text
+}
+
+/// Halves of the circuit under test, as named in the currents file
+pub const HALVES: [&str; 2] = ["left", "right"];
+
+/// Roles of a half in test mode, as named in the currents file
+pub const ROLES: [&str; 2] = ["tested", "injecting"];
+
+/// One generated deck of the currents bench
+pub struct Deck {
+    pub name: String,
+    pub text: String,
+}
+
+/// Currents bench: one deck for each half, role and corner
+///
+/// Each deck sweeps the half's virtual ground from 0 V to VDD for the 16
+/// combinations of the half's inputs, in test mode with the switches set for
+/// the role. The other virtual ground is held where the other role puts it.
+pub fn currents_decks(design: &Design) -> Vec<Deck> {
+    let mut decks = Vec::new();
+    for corner in &design.corners {
+        for half in HALVES {
+            for role in ROLES {
+                decks.push(Deck {
+                    name: format!("{half}_{role}_{}", corner.name),
+                    text: currents_deck(design, corner, half, role),
+                });
+            }
+        }
+    }
+    decks
+}
+
+/// Voltage steps of a sweep from 0 V to vdd, none longer than CURRENTS_STEP_V
+pub fn currents_steps(vdd: f64) -> u32 {
+    // Round before the ceiling, so that 1.2 / 0.02 counts 60 steps and not 61
+    let steps = (vdd / CURRENTS_STEP_V * 1e6).round() / 1e6;
+    steps.ceil() as u32
+}
+
+/// One deck of the currents bench
+fn currents_deck(design: &Design, corner: &crate::design::Corner, half: &str, role: &str) -> String {
+    let (this, other) = if half == "left" { ("L", "R") } else { ("R", "L") };
+
+    // The right half is tested when TSEL is high
+    let right_tested = (half == "right") == (role == "tested");
+    let tsel = if right_tested { "{vdd}" } else { "0" };
+
+    // Hold the other virtual ground where the other role puts it. The injecting
+    // half's far side is BIAS, which sits at VREF when the comparator decides.
+    // The tested half's far side is INJCT, held at VDD, the bound that leaks
+    // the most into the tested half.
+    let (other_level, other_reason) = if role == "injecting" {
+        (format!("{}", design.vref), "VREF, the tested side")
+    } else {
+        ("{vdd}".to_string(), "VDD, the bound of the injecting side")
+    };
+    let steps = currents_steps(corner.vdd);
+    let mut text = String::new();
+
+    // Write title and description
+    let _ = writeln!(
+        text,
+        "* dubiq wrote this bench: currents of the {half} half as {role} half at corner {}",
+        corner.name
+    );
+    let _ = writeln!(
+        text,
+        "*\n\
+         * Design {}. Test mode, T_ENB low, TSEL {}. The bench sweeps VGND_{this} from\n\
+         * 0 V to {} V in {steps} steps for each combination ABCD of the half's inputs\n\
+         * and writes the current into the virtual ground from the half, the CUT's\n\
+         * current less what the off ground switch and the steering take. VGND_{other}\n\
+         * is held at {other_reason}.",
+        design.name,
+        if right_tested { "high" } else { "low" },
+        corner.vdd,
+    );
+
+    // Write models, cells and parameters
+    let _ = writeln!(text, ".lib cornerMOSlv.lib mos_{}", corner.process);
+    let _ = writeln!(text, ".temp {}", corner.temperature);
+    text.push_str(".option klu\n");
+    text.push_str(".include sg13g2_stdcell.spice\n");
+    let _ = writeln!(text, ".include ../../{CUT}/{CUT}.spice");
+    let _ = writeln!(text, ".include ../../{SWITCHES}/{SWITCHES}.spice");
+    let _ = writeln!(text, "\n.param vdd={}", corner.vdd);
+    text.push_str(".param a=0 b=0 c=0 d=0\n");
+
+    // Write sources, the half and the switches
+    text.push_str("\n* Supply, virtual grounds, mode and inputs\n");
+    text.push_str("vdd vdd 0 {vdd}\n");
+    let _ = writeln!(text, "vsweep vgnd_{} 0 0", this.to_lowercase());
+    let _ = writeln!(text, "vhold vgnd_{} 0 {other_level}", other.to_lowercase());
+    text.push_str("vt_enb t_enb 0 0\n");
+    let _ = writeln!(text, "vtsel tsel 0 {tsel}");
+    for input in ["a", "b", "c", "d"] {
+        let _ = writeln!(text, "v{input} {input} 0 {{{input}*vdd}}");
+    }
+    let _ = writeln!(
+        text,
+        "xhalf vgnd_{} a b c d vdd {CUT}_half",
+        this.to_lowercase()
+    );
+    let _ = writeln!(text, "xswitches vgnd_l vgnd_r injct bias t_enb tsel vdd 0 {SWITCHES}");
+
+    // Write one sweep for each combination
+    text.push_str("\n.control\n");
+    text.push_str("set num_threads=1\n");
+    text.push_str("set wr_singlescale\n");
+    text.push_str("set wr_vecnames\n");
+    text.push_str("option numdgt=7\n");
+    text.push_str("* i(vsweep) flows into the + terminal, so it is the current into VGND from the half\n");
+    for combination in 0..16u32 {
+        let bits: Vec<u32> = (0..4).map(|bit| (combination >> (3 - bit)) & 1).collect();
+        let word: String = bits.iter().map(|bit| bit.to_string()).collect();
+        let _ = writeln!(text, "\n* Combination {word}");
+        let _ = writeln!(
+            text,
+            "alterparam a={}\nalterparam b={}\nalterparam c={}\nalterparam d={}",
+            bits[0], bits[1], bits[2], bits[3]
+        );
+        text.push_str("reset\n");
+        let _ = writeln!(text, "dc vsweep 0 {} {}", corner.vdd, format_step(corner.vdd / f64::from(steps)));
+        let _ = writeln!(text, "wrdata {word}.txt i(vsweep)");
+        let _ = writeln!(text, "echo \"currents: {half} {role} {} {word} done\"", corner.name);
+    }
+    text.push_str(".endc\n\n.end\n");
+    text
+}
+
+/// Sweep step as text with enough digits to land on the end point
+fn format_step(step: f64) -> String {
+    let text = format!("{step:.9}");
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }

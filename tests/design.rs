@@ -39,6 +39,15 @@ fn demonstrator_loads() {
     assert_eq!(design.used.len(), 10);
     assert_eq!(design.used[0].word(), "100001");
     assert_eq!(design.used[9].word(), "001011");
+    assert_eq!((design.cut.nand_gates, design.cut.nor_gates), (256, 256));
+    assert_eq!(design.switches.ground_fingers, 12);
+    let corners: Vec<&str> = design.corners.iter().map(|corner| corner.name.as_str()).collect();
+    assert_eq!(
+        corners,
+        ["tt", "tt_cold", "tt_hot", "ss_cold", "ss_room", "ss_hot", "ff_cold", "ff_room", "ff_hot"]
+    );
+    let ss_cold = design.corner("ss_cold").expect("ss_cold");
+    assert_eq!((ss_cold.process.as_str(), ss_cold.vdd, ss_cold.temperature), ("ss", 1.08, -40.0));
 }
 
 #[test]
@@ -105,6 +114,14 @@ fn refusals_name_field_and_line() {
         ("ratio_first_odd", "input[2].q4", 23, "of 3:3 differs from Q4:Q1 of 3:2 in input[1]"),
         ("ratio_output_past", "output[3].q3", 35, "Q3:Q2 of 21:20 differs"),
         ("ratio_output_smaller", "output[1].q3", 29, "Q3:Q2 of 4:5 differs"),
+        ("cut_missing", "cut.nor_gates", 69, "missing field"),
+        ("cut_zero", "cut.nand_gates", 70, "gate count 0 must be at least 1"),
+        ("cut_negative", "cut.nand_gates", 70, "gate count -1"),
+        ("cut_garbled", "cut.nor_gates", 71, "expected a whole number"),
+        ("switches_width", "switches.steering_pmos_width", 79, "0.1 um is under the kit minimum"),
+        ("corner_process", "corner[2].process", 92, "unknown process `nokit`"),
+        ("corner_duplicate", "corner[2].name", 91, "already named on line 85"),
+        ("corner_temperature", "corner[2].temperature", 94, "not a finite number"),
     ];
     for (case, field, line, reason) in cases {
         println!("check: {case} is refused at {field}, line {line}");

@@ -224,7 +224,13 @@ fn cell_devices() {
 #[test]
 fn no_multiplier_on_own_cells() {
     let (_, out) = write_demonstrator("no_multiplier_on_own_cells");
-    for file in ["pcma/pcma.spice", "benches/gain.sp"] {
+    for file in [
+        "pcma/pcma.spice",
+        "benches/gain.sp",
+        "cut/cut.spice",
+        "switches/switches.spice",
+        "benches/currents/left_tested_tt.sp",
+    ] {
         println!("check: no instance line in {file} carries m=");
         let text = std::fs::read_to_string(out.join(file)).expect(file);
         for line in text
@@ -318,4 +324,148 @@ fn gain_bench() {
     {
         assert!(!line.contains('='), "{line}");
     }
+}
+
+#[test]
+fn cut_instantiates_kit_gates() {
+    let (design, out) = write_demonstrator("cut_instantiates_kit_gates");
+    let text = std::fs::read_to_string(out.join("cut/cut.spice")).expect("cut.spice");
+
+    println!("check: the title line says that dubiq wrote the netlist");
+    assert!(text.starts_with("* dubiq wrote this netlist: cut of design demonstrator, 256 sg13g2_nand2_1"));
+
+    println!("check: the kit's cells are instantiated and never copied or included");
+    assert!(!text.contains(".subckt sg13g2_"));
+    assert!(!text.to_lowercase().contains(".include"));
+
+    println!("check: each half holds the design's NAND and NOR counts on its virtual ground");
+    let half = text
+        .split_once(".subckt cut_half VGND A B C D VDD\n")
+        .expect("cut_half")
+        .1
+        .split_once(".ends cut_half")
+        .expect(".ends cut_half")
+        .0;
+    let nand: Vec<&str> = half.lines().filter(|line| line.ends_with(" sg13g2_nand2_1")).collect();
+    let nor: Vec<&str> = half.lines().filter(|line| line.ends_with(" sg13g2_nor2_1")).collect();
+    assert_eq!(nand.len() as u32, design.cut.nand_gates);
+    assert_eq!(nor.len() as u32, design.cut.nor_gates);
+    assert_eq!(nand[0], "XNAND_1 NAND_1 A B VDD VGND sg13g2_nand2_1");
+    assert_eq!(nor[255], "XNOR_256 NOR_256 C D VDD VGND sg13g2_nor2_1");
+
+    println!("check: the left half has the left inputs and ground, the right half the right ones");
+    assert!(text.contains(".subckt cut VGND_L VGND_R A_L B_L C_L D_L A_R B_R C_R D_R VDD\n"));
+    assert!(text.contains("XLEFT VGND_L A_L B_L C_L D_L VDD cut_half\n"));
+    assert!(text.contains("XRIGHT VGND_R A_R B_R C_R D_R VDD cut_half\n"));
+}
+
+#[test]
+fn switches_steer_by_role() {
+    let (design, out) = write_demonstrator("switches_steer_by_role");
+    let text = std::fs::read_to_string(out.join("switches/switches.spice")).expect("switches.spice");
+    let lines: Vec<&str> = text.lines().collect();
+    let device = |name: &str| -> Vec<&str> {
+        lines
+            .iter()
+            .find(|line| line.starts_with(&format!("{name} ")))
+            .unwrap_or_else(|| panic!("no {name}"))
+            .split_whitespace()
+            .collect()
+    };
+
+    println!("check: ports and device count");
+    assert!(text.contains(".subckt switches VGND_L VGND_R INJCT BIAS T_ENB TSEL VDD VSS\n"));
+    let devices = lines.iter().filter(|line| line.starts_with('X')).count() as u32;
+    assert_eq!(devices, dubiq::netlist::switches_device_count(&design));
+    assert!(text.starts_with(&format!("* dubiq wrote this netlist: switches of design demonstrator, {devices} devices")));
+
+    println!("check: twelve 5 um ground fingers on each half, gated by T_ENB to VSS");
+    for half in ["L", "R"] {
+        let fingers: Vec<&&str> = lines
+            .iter()
+            .filter(|line| line.starts_with(&format!("XGROUND_{half}_")))
+            .collect();
+        assert_eq!(fingers.len(), 12);
+        for finger in fingers {
+            assert!(finger.contains(&format!(" VGND_{half} T_ENB VSS VSS sg13_lv_nmos w=5u l=0.13u ")), "{finger}");
+        }
+    }
+
+    println!("check: right tested sends VGND_L to INJCT and VGND_R to BIAS, left tested the other way");
+    for (name, line, ground, role) in [
+        ("INJECT_L", "INJCT", "VGND_L", "RIGHT_TESTED"),
+        ("BIAS_R", "BIAS", "VGND_R", "RIGHT_TESTED"),
+        ("INJECT_R", "INJCT", "VGND_R", "LEFT_TESTED"),
+        ("BIAS_L", "BIAS", "VGND_L", "LEFT_TESTED"),
+    ] {
+        let nmos = device(&format!("X{name}_N"));
+        let pmos = device(&format!("X{name}_P"));
+        assert_eq!(&nmos[1..6], [line, role, ground, "VSS", "sg13_lv_nmos"]);
+        assert_eq!(&pmos[1..6], [line, &format!("{role}_B"), ground, "VDD", "sg13_lv_pmos"]);
+        assert_eq!(nmos[6], "w=4u");
+        assert_eq!(pmos[6], "w=8u");
+    }
+
+    println!("check: RIGHT_TESTED is NOR of T_ENB and TSEL_B, LEFT_TESTED NOR of T_ENB and TSEL");
+    assert_eq!(&device("XTSEL_N")[1..4], ["TSEL_B", "TSEL", "VSS"]);
+    assert_eq!(&device("XRIGHT_NOR_N1")[1..4], ["RIGHT_TESTED", "T_ENB", "VSS"]);
+    assert_eq!(&device("XRIGHT_NOR_N2")[1..4], ["RIGHT_TESTED", "TSEL_B", "VSS"]);
+    assert_eq!(&device("XRIGHT_NOR_P1")[1..4], ["RIGHT_SERIES", "T_ENB", "VDD"]);
+    assert_eq!(&device("XRIGHT_NOR_P2")[1..4], ["RIGHT_TESTED", "TSEL_B", "RIGHT_SERIES"]);
+    assert_eq!(&device("XLEFT_NOR_N2")[1..4], ["LEFT_TESTED", "TSEL", "VSS"]);
+    assert_eq!(&device("XLEFT_NOR_P2")[1..4], ["LEFT_TESTED", "TSEL", "LEFT_SERIES"]);
+    assert_eq!(&device("XLEFT_INV_N")[1..4], ["LEFT_TESTED_B", "LEFT_TESTED", "VSS"]);
+}
+
+#[test]
+fn currents_decks() {
+    let (design, out) = write_demonstrator("currents_decks");
+    let folder = out.join("benches/currents");
+
+    println!("check: one deck for each half, role and corner, 36 in all");
+    let mut names: Vec<String> = std::fs::read_dir(&folder)
+        .expect("currents folder")
+        .map(|entry| entry.expect("entry").file_name().to_string_lossy().into_owned())
+        .collect();
+    names.sort();
+    assert_eq!(names.len(), 2 * 2 * design.corners.len());
+    assert!(names.contains(&"right_injecting_ss_cold.sp".to_string()));
+
+    println!("check: steps of 20 mV from 0 V to each corner's VDD");
+    assert_eq!(dubiq::netlist::currents_steps(1.2), 60);
+    assert_eq!(dubiq::netlist::currents_steps(1.08), 54);
+    assert_eq!(dubiq::netlist::currents_steps(1.32), 66);
+    assert_eq!(dubiq::netlist::currents_steps(1.21), 61);
+    for (deck, sweep) in [
+        ("left_tested_tt.sp", "dc vsweep 0 1.2 0.02"),
+        ("right_injecting_ss_cold.sp", "dc vsweep 0 1.08 0.02"),
+        ("left_injecting_ff_hot.sp", "dc vsweep 0 1.32 0.02"),
+    ] {
+        let text = std::fs::read_to_string(folder.join(deck)).expect(deck);
+        assert_eq!(text.matches(&format!("{sweep}\n")).count(), 16, "{deck}");
+    }
+
+    println!("check: each role sets TSEL, sweeps its own ground and holds the other");
+    for (deck, lines) in [
+        ("left_tested_tt.sp", ["vtsel tsel 0 0", "vsweep vgnd_l 0 0", "vhold vgnd_r 0 {vdd}", "xhalf vgnd_l a b c d vdd cut_half"]),
+        ("left_injecting_tt.sp", ["vtsel tsel 0 {vdd}", "vsweep vgnd_l 0 0", "vhold vgnd_r 0 0.6", "xhalf vgnd_l a b c d vdd cut_half"]),
+        ("right_tested_tt.sp", ["vtsel tsel 0 {vdd}", "vsweep vgnd_r 0 0", "vhold vgnd_l 0 {vdd}", "xhalf vgnd_r a b c d vdd cut_half"]),
+        ("right_injecting_tt.sp", ["vtsel tsel 0 0", "vsweep vgnd_r 0 0", "vhold vgnd_l 0 0.6", "xhalf vgnd_r a b c d vdd cut_half"]),
+    ] {
+        let text = std::fs::read_to_string(folder.join(deck)).expect(deck);
+        for line in lines {
+            assert!(text.lines().any(|other| other == line), "{deck}: missing `{line}`");
+        }
+        assert!(text.lines().any(|other| other == "vt_enb t_enb 0 0"), "{deck}: test mode");
+    }
+
+    println!("check: corner models, temperature and the combination 1010 sets A and C high");
+    let text = std::fs::read_to_string(folder.join("left_tested_ss_cold.sp")).expect("deck");
+    assert!(text.starts_with("* dubiq wrote this bench: currents of the left half as tested half at corner ss_cold\n"));
+    for line in [".lib cornerMOSlv.lib mos_ss", ".temp -40", ".param vdd=1.08", ".option klu"] {
+        assert!(text.lines().any(|other| other == line), "missing `{line}`");
+    }
+    let block = text.split("* Combination 1010\n").nth(1).expect("block 1010");
+    assert!(block.starts_with("alterparam a=1\nalterparam b=0\nalterparam c=1\nalterparam d=0\nreset\n"));
+    assert!(block.contains("wrdata 1010.txt i(vsweep)\n"));
 }

@@ -65,3 +65,30 @@ used = [
     "001001",
     "001011",
 ]
+
+[cut]
+nand_gates = 256
+nor_gates = 256
+
+[switches]
+ground_width = 5.0
+ground_length = 0.13
+ground_fingers = 12
+steering_length = 0.13
+steering_nmos_width = 4.0
+steering_pmos_width = 8.0
+logic_length = 0.13
+logic_nmos_width = 0.5
+logic_pmos_width = 1.0
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temperature = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.08
+temperature = -40

@@ -1,0 +1,128 @@
+//! Currents against a second simulation
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use dubiq::currents::{Currents, Half, Role};
+use dubiq::design::Design;
+use dubiq::netlist;
+
+/// Path of a file in the crate
+fn crate_path(relative: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join(relative)
+}
+
+/// Point of the comparison: NAND inputs high, NOR inputs low, at VREF of tt
+const COMBINATION: &str = "1100";
+const CORNER: &str = "tt";
+
+/// Deck with one NAND, one NOR and the switches, each on its own virtual ground
+fn deck(design: &Design, half: Half, role: Role) -> String {
+    let corner = design.corner(CORNER).expect("tt is a corner of the demonstrator");
+    let vdd = corner.vdd;
+    let vref = design.vref;
+
+    // Set the switches as the bench does for this half and role
+    let right_tested = (half == Half::Right) == (role == Role::Tested);
+    let tsel = if right_tested { vdd } else { 0.0 };
+    let other = if role == Role::Injecting { vref } else { vdd };
+    let (this_ground, other_ground) = match half {
+        Half::Left => ("switch_ground", "other_ground"),
+        Half::Right => ("other_ground", "switch_ground"),
+    };
+    format!(
+        "* Second simulation: one NAND, one NOR and the switches of the {half} half as {role} half\n\
+         .lib cornerMOSlv.lib mos_{process}\n\
+         .temp {temperature}\n\
+         .include sg13g2_stdcell.spice\n\
+         .include switches.spice\n\
+         vdd vdd 0 {vdd}\n\
+         vhigh high 0 {vdd}\n\
+         vlow low 0 0\n\
+         vnand nand_ground 0 {vref}\n\
+         xnand nand_out high high vdd nand_ground sg13g2_nand2_1\n\
+         vnor nor_ground 0 {vref}\n\
+         xnor nor_out low low vdd nor_ground sg13g2_nor2_1\n\
+         vswitch switch_ground 0 {vref}\n\
+         vother other_ground 0 {other}\n\
+         vt_enb t_enb 0 0\n\
+         vtsel tsel 0 {tsel}\n\
+         xswitches {this_ground} {other_ground} injct bias t_enb tsel vdd 0 switches\n\
+         .control\n\
+         set num_threads=1\n\
+         op\n\
+         echo \"nand_a = $&i(vnand)\"\n\
+         echo \"nor_a = $&i(vnor)\"\n\
+         echo \"switch_a = $&i(vswitch)\"\n\
+         .endc\n\
+         .end\n",
+        process = corner.process,
+        temperature = corner.temperature,
+    )
+}
+
+/// Value of one printed figure
+fn figure(log: &str, name: &str) -> f64 {
+    let prefix = format!("{name} = ");
+    let line = log
+        .lines()
+        .find(|line| line.starts_with(&prefix))
+        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{log}"));
+    line[prefix.len()..]
+        .trim()
+        .parse()
+        .unwrap_or_else(|_| panic!("cannot read `{line}`"))
+}
+
+#[test]
+fn bench_current_matches_gates_simulated_alone() {
+    let design = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
+    let currents = Currents::load(&crate_path("designs/currents/demonstrator.csv"), &design)
+        .expect("committed currents load");
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+
+    for (half, role) in [(Half::Left, Role::Tested), (Half::Right, Role::Injecting)] {
+        println!("check: {half} half as {role} half, combination {COMBINATION} at {CORNER}, VGND at VREF");
+
+        // Write the run folder
+        let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("currents_simulation_{half}_{role}"));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).expect("run folder");
+        std::fs::copy(&spiceinit, folder.join(".spiceinit"))
+            .unwrap_or_else(|error| panic!("cannot copy {}: {error}", spiceinit.display()));
+        std::fs::write(folder.join("switches.spice"), netlist::switches(&design)).expect("switches");
+        std::fs::write(folder.join("check.sp"), deck(&design, half, role)).expect("deck");
+
+        // Run ngspice on one thread
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg("check.sp")
+            .current_dir(&folder)
+            .env("PDK_ROOT", &pdk_root)
+            .env("PDK", "ihp-sg13g2")
+            .output()
+            .expect("ngspice runs");
+        let log = String::from_utf8_lossy(&output.stdout);
+        assert!(output.status.success(), "ngspice failed:\n{log}");
+
+        // Add the gates times their counts and the switches
+        let nand = figure(&log, "nand_a");
+        let nor = figure(&log, "nor_a");
+        let switch = figure(&log, "switch_a");
+        let cut = design.cut;
+        let expected = f64::from(cut.nand_gates) * nand + f64::from(cut.nor_gates) * nor + switch;
+        let bench = currents
+            .current(half, role, COMBINATION, CORNER, design.vref)
+            .expect("point in the currents file");
+        println!(
+            "  nand {nand:.4e} A x {}, nor {nor:.4e} A x {}, switches {switch:.4e} A, sum {expected:.4e} A, bench {bench:.4e} A",
+            cut.nand_gates, cut.nor_gates
+        );
+
+        // Hold the sum to 1 %, far inside a factor of two or a swapped half
+        assert!(expected > 0.0, "the gates must leak into the virtual ground");
+        let error = (bench / expected - 1.0).abs();
+        assert!(error < 0.01, "bench {bench:e} A against {expected:e} A, {:.2} % apart", 100.0 * error);
+    }
+}

@@ -1,6 +1,6 @@
 # dubiq
 
-dubiq sizes and compiles the programmable current-mirror amplifier (PCMA) of a built-in IDDQ sensor on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. The sensor follows A Built-In I_DDQ Testing Circuit, section 2. This release draws the PCMA from a design file into SPICE, GDS and LEF, writes its gain bench, and signs it off.
+dubiq sizes and compiles the programmable current-mirror amplifier (PCMA) of a built-in IDDQ sensor on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. The sensor follows A Built-In I_DDQ Testing Circuit, section 2. This release draws the PCMA from a design file into SPICE, GDS and LEF, writes its gain bench, and signs it off. It also writes the circuit under test and its mode and steering switches as schematics, with the bench that measures their background currents.
 
 ## Fresh machine
 
@@ -15,6 +15,8 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `make finger-study` runs the finger study outside CI, in about 7 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
+`make currents` runs the currents bench of the circuit under test outside CI, in about 10 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results.
+
 ## Sign-off
 
 `signoff run signoff/core.toml` judges the PCMA with DRC, LVS, extraction, LEF and the gain rows at nine corners and 40 mismatch samples. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its figure. The limits files `signoff/core.limits.toml` and `signoff/sensor.limits.toml` are copies of the locked specification and are never edited here.
@@ -26,10 +28,11 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `dubiq states DESIGN` | design file | every state with its gain, used states marked |
-| `dubiq netlist DESIGN [--out build]` | design file | `build/pcma/pcma.spice`, `build/benches/gain.sp` |
+| `dubiq netlist DESIGN [--out build]` | design file | `build/pcma/pcma.spice`, `build/cut/cut.spice`, `build/switches/switches.spice`, the gain bench `build/benches/gain.sp` and the currents decks in `build/benches/currents/` |
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
+| `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
 For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
 
@@ -47,4 +50,5 @@ A design file that is missing a field, has an unknown or garbled field, or a val
 | `views/` | committed SPICE and LEF views, checked against a fresh build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | user guide and design review table |
+| `designs/currents/` | the background currents of the demonstrator's circuit under test and the cost table, copied from `make currents` and `make cut-cost` |
 | `designs/finger/` | the finger study's ranges, floors, leakage and steps, and the per-finger table and mismatch spread of the chosen finger, copied from `make finger-study` by `make commit-finger` |
