@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
 .PHONY: all tool views commit-views test signoff signoff-core crossings finger-study commit-finger \
-	currents commit-currents cut-cost commit-cut-cost switches bias-load clean
+	currents currents-crossings commit-currents cut-cost commit-cut-cost switches bias-load clean
 
 all: views
 
@@ -66,6 +66,10 @@ commit-finger:
 # Run the currents bench of the circuit under test outside CI
 currents: views
 	bash benches/currents.sh $(BUILD) $(DESIGN)
+
+# Run the currents bench at the crossings outside CI
+currents-crossings: views
+	bash benches/currents_crossings.sh $(BUILD) $(DESIGN)
 
 # Refresh the committed currents after a currents run
 commit-currents:

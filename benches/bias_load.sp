@@ -1,12 +1,13 @@
 * BIAS load bench: idle mirror and a comparator input device on BIAS
 *
-* The comparator is not drawn yet. A 2 um / 2 um pMOS stands in for one of its
-* input devices, the size that a 10 mV offset at 3 sigma needs with margin
-* (architecture, section Comparator), with its gate on BIAS at VREF, its
-* source 0.45 V above and its drain at 0.3 V. The pcma has no branch
+* The comparator is not drawn yet. A 2 um / 2 um nMOS stands in for one of its
+* input devices, the type that a common mode of VREF = 0.6 V needs and the size
+* that a 10 mV offset at 3 sigma needs with margin (architecture, section
+* Comparator), with its gate on BIAS at VREF, its source at 0.15 V, where the
+* tail sits, and its drain at 0.7 V. The pcma has no branch
 * selected, so BIAS sees only its reverse-biased output branches and the
-* drain junctions. Both currents are printed positive into BIAS, the sign of
-* the tested half's current. A split input and a sweep of BIAS repeat both
+* drain junctions. Both currents and their sum are printed positive into
+* BIAS, the sign of the tested half's current. A split input and a sweep of BIAS repeat both
 * figures in a second simulation.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -25,14 +26,14 @@ xdut injct bias 0 0 0 0 0 0 vdd 0 pcma
 
 * Stand-in comparator input
 vgate gate 0 {vref}
-vsource source 0 {vref + 0.45}
-vdrain drain 0 0.3
-xinput drain gate source vdd sg13_lv_pmos w=2u l=2u ng=1
+vsource source 0 0.15
+vdrain drain 0 0.7
+xinput drain gate source 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * The same input as two 1 um fingers, a second simulation of its gate current
 vsplit split 0 {vref}
-xsplit_1 drain split source vdd sg13_lv_pmos w=1u l=2u ng=1
-xsplit_2 drain split source vdd sg13_lv_pmos w=1u l=2u ng=1
+xsplit_1 drain split source 0 sg13_lv_nmos w=1u l=2u ng=1
+xsplit_2 drain split source 0 sg13_lv_nmos w=1u l=2u ng=1
 
 .control
 set num_threads=1
@@ -47,6 +48,8 @@ let split_pa = 1e12 * i(vsplit)[1]
 echo "mirror_bias_pa = $&mirror_bias_pa"
 echo "comparator_gate_pa = $&gate_pa"
 echo "split_gate_pa = $&split_pa"
+let bias_load_pa = mirror_bias_pa + gate_pa
+echo "bias_load_pa = $&bias_load_pa"
 
 * Read the mirror's current again after a sweep from 0 V, a second simulation
 dc vbias 0 0.6 0.05

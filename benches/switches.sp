@@ -5,8 +5,8 @@
 * half tested, and its steering is measured with 1 mV across each conducting
 * gate at several node voltages, from the current that reaches its far side,
 * which the off ground switch does not load. The third is in test mode with
-* INJCT and BIAS left open, so that only the off ground switch draws from
-* VGND_L. A bare nMOS of the steering width shows what a pass device without
+* both virtual grounds at 0.6 V and INJCT and BIAS left open, so that only the
+* off ground switch draws from VGND_L. A bare nMOS of the steering width shows what a pass device without
 * its pMOS would give. One ground finger at a twelfth of the current and a bare
 * transmission gate are second simulations of the cell's figures. The bare
 * devices repeat the sizes of designs/demonstrator.toml.
@@ -45,9 +45,9 @@ vpass_in pass_in 0 0.6
 vpass_out pass_out 0 0.599
 xpass pass_in vdd pass_out 0 sg13_lv_nmos w={steering_nmos_width} l=0.13u ng=1
 
-* Test mode, steering open
+* Test mode, both virtual grounds at 0.6 V, so that no steering gate has a voltage across it
 vleak leak_l 0 0.6
-vleak_r leak_r 0 0
+vleak_r leak_r 0 0.6
 xleak leak_l leak_r leak_injct leak_bias test normal vdd 0 switches
 
 .control

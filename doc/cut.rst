@@ -105,9 +105,10 @@ The ground switch is sized for the specification's 20 mV at 1 mA per half. Twelv
 5 um fingers drop 10.4 mV at tt, 12.1 mV at ss_cold and 11.6 mV at ff_hot, which leaves
 7.9 mV or more for the rails and contacts at the three corners where the sensor is
 judged. The largest drop of the nine corners is 15.7 mV at ss_hot. The gate is the
-kit's shortest, which gives the most conductance for the width. The cost of the width is leakage in test mode, when the
-switch is off. At VGND = 0.6 V it draws 1.8 nA at tt and 414 nA at ff_hot from the
-tested half, and the currents bench below includes it.
+kit's shortest, which gives the most conductance for the width. The cost of the width
+is leakage in test mode, when the switch is off. At VGND = 0.6 V the cell draws 1.6 nA at tt and 368 nA at ff_hot from
+the virtual ground, nearly all of it through the ground switch, and the currents bench
+below includes it.
 
 The steering carries the injection and the mirror's sink. BIAS sits at VREF = 0.6 V,
 where at ss, -40 C and 1.08 V an nMOS with its gate at VDD has 0.48 V of gate drive
@@ -125,97 +126,99 @@ measured with 1 mV across a conducting gate at the given node voltage.
 
    * - Corner
      - Ground drop at 1 mA (mV)
-     - Ground leakage at 0.6 V (nA)
+     - Leakage from VGND at 0.6 V (nA)
      - Steering at 0.05 V (Ohm)
      - Steering at 0.6 V (Ohm)
      - Steering at 1.0 V (Ohm)
      - Bare nMOS at 0.6 V (Ohm)
    * - tt
      - 10.4
-     - 1.81
+     - 1.62
      - 169
      - 1,066
      - 348
-     - 1,930
+     - 1,926
    * - tt_cold
      - 9.4
-     - 0.039
+     - 0.0354
      - 155
      - 1,526
      - 327
      - 2,730
    * - tt_hot
      - 12.7
-     - 105
+     - 93.1
      - 205
      - 744
      - 366
-     - 1,390
+     - 1,393
    * - ss_cold
      - 12.1
-     - 0.0028
+     - 0.0027
      - 207
      - 8,506
      - 377
      - 262,000
    * - ss_room
      - 13.1
-     - 0.104
+     - 0.0933
      - 220
      - 4,227
      - 403
-     - 55,700
+     - 55,719
    * - ss_hot
      - 15.7
-     - 12.8
+     - 11.2
      - 259
      - 2,051
      - 424
-     - 12,400
+     - 12,383
    * - ff_cold
      - 8.4
-     - 0.33
+     - 0.296
      - 133
      - 457
      - 273
      - 595
    * - ff_room
      - 9.5
-     - 10.9
+     - 9.76
      - 149
      - 401
      - 289
      - 543
    * - ff_hot
      - 11.6
-     - 414
+     - 368
      - 182
      - 366
      - 301
      - 538
    * - ff, 125 C, 1.08 V
      - 14.3
-     - 415
+     - 369
      - 230
      - 687
      - 277
-     - 2,470
+     - 2,472
    * - sf, 27 C, 1.2 V
      - 10.6
-     - 0.47
+     - 0.42
      - 173
      - 1,051
      - 311
-     - 2,590
+     - 2,587
    * - fs, 27 C, 1.2 V
      - 10.4
-     - 4.49
+     - 4
      - 168
      - 1,031
      - 383
-     - 1,460
+     - 1,455
 
-The last four rows are the crossings. ss, -40 C at 1.08 V is the ss_cold row. The same
+The last three rows are crossings, and ss, -40 C at 1.08 V is the ss_cold row. The
+leakage is what the cell draws from one virtual ground in test mode with both virtual
+grounds at 0.6 V, so that no steering gate has a voltage across it. The same
 run repeats two figures in a second simulation. One 5 um ground finger at a twelfth
 of 1 mA drops exactly as much as the twelve fingers at 1 mA, and a bare transmission
 gate of the steering sizes has the cell's resistance at every corner and voltage. A
@@ -229,8 +232,8 @@ background current. A half's current depends only on its own four inputs, so the
 currents bench runs the 16 combinations of each half, not the 256 vectors. A vector's
 currents are those of its left and its right combination.
 
-The current of a half is measured in each of its two roles, because the switches on
-its virtual ground differ.
+The current of a half is measured in each of its two test-mode roles, because the
+switches on its virtual ground differ, and once alone.
 
 .. list-table::
    :header-rows: 1
@@ -238,32 +241,55 @@ its virtual ground differ.
    * - Role
      - Conducting steering
      - Off steering and its far side
+     - Use
    * - tested
      - to BIAS
-     - to INJCT, held at VDD
+     - to INJCT, held at VDD - 0.1 V
+     - the tested current at VREF
    * - injecting
      - to INJCT
      - to BIAS, held at VREF
+     - the injection at the mirror's input voltage
+   * - alone
+     - none
+     - none
+     - the background at 0 V, which sizes the defect
 
 The tested half's far side is INJCT, whose voltage depends on the state and the
-injection. The bench holds it at VDD, the bound that leaks the most into the tested
-half. The injecting half's far side is BIAS, which sits at VREF when the comparator
-decides. The off ground switch hangs on the virtual ground in both roles. The idle
-bridging-fault cell and the comparator input are not drawn yet, so the bench leaves
-them out (``unbuilt:bench:currents``).
+injection. Near VDD the off steering feeds current from INJCT into the tested half, so
+the bench holds INJCT at VDD less the specification's 0.1 V of INJCT headroom, the
+highest that a signed-off mirror reaches. That reads the tested current as large as
+it can be, which is the safe side for a false flag. A reviewer's run, which is not
+kept, found the tested current at ff_hot about 11 nA smaller with INJCT below about
+1.0 V (design review, row 56). The injecting half's far
+side is BIAS, which sits at VREF when the comparator decides. The off ground switch
+hangs on the virtual ground in both test-mode roles.
+
+A half alone has no switches. Its current at 0 V is what the half draws in normal
+mode, its background current, and the defect that the sensor must catch draws as much
+at 0 V. In the tested role the off steering adds to it. For combination 0000 in the
+committed file, the half alone draws 2.872 uA at 0 V at ff_hot and 2.94 pA at ss_cold,
+and the tested half 2.969 uA and 16.0 pA.
+
+Three loads on the virtual ground are not in the bench yet. The idle bridging-fault
+cell and the comparator input are not drawn. The diode between each half's isolated
+p-well and its isolation, which the CUT's layout adds, fed 2.9 pA into the virtual
+ground at ss_cold in a reviewer's run with an assumed size (design review, row 58), so
+its size must come from the drawn rows. All three are
+tracked by ``unbuilt:bench:currents``.
 
 Running the bench
 ~~~~~~~~~~~~~~~~~
 
-``make currents`` writes the views, then runs the 36 decks that ``dubiq netlist`` wrote
+``make currents`` writes the views, then runs the 54 decks that ``dubiq netlist`` wrote
 into ``build/benches/currents/``, one for each half, role and corner. Each deck sweeps
 the half's virtual ground from 0 V to the corner's VDD in 20 mV steps, as one ``.dc``
 for each of the 16 combinations, with ``.option klu``. The runs share the cores with
 one ngspice thread each, each in its own folder under ``build/currents/runs/``, and
 print a line as each deck ends. The script collects the sweeps into
 ``build/currents/currents.csv`` and reads it back with ``dubiq currents``. The run that
-made the committed file took about 10 minutes on 8 cores, about 100 s for each deck. ``make commit-currents`` copies
-the file to ``designs/currents/demonstrator.csv``.
+made the committed file took about 20 minutes on 8 cores, about 120 s for each deck.
+``make commit-currents`` copies the file to ``designs/currents/demonstrator.csv``.
 
 The currents file starts with a comment line that names the command that wrote it,
 then one row for each half, role, combination, corner and voltage.
@@ -276,7 +302,7 @@ then one row for each half, role, combination, corner and voltage.
    * - ``half``
      - ``left`` or ``right``
    * - ``role``
-     - ``tested`` or ``injecting``
+     - ``tested``, ``injecting`` or ``alone``
    * - ``combination``
      - the half's inputs ABCD, such as ``0101``
    * - ``corner``
@@ -286,7 +312,7 @@ then one row for each half, role, combination, corner and voltage.
    * - ``current_a``
      - signed current in A, positive into the virtual ground from the half
 
-The committed file has 35,136 rows. The demonstrator's halves are one schematic, so
+The committed file has 52,704 rows. The demonstrator's halves are one schematic, so
 the left and the right half give the same currents.
 
 Reading the currents
@@ -304,112 +330,189 @@ error for a voltage outside the sweep instead of extrapolating.
 Currents at VREF
 ~~~~~~~~~~~~~~~~
 
-The table gives the least and the greatest current of either half at VREF = 0.6 V over
-the 16 combinations, from ``target/release/dubiq currents designs/currents/demonstrator.csv designs/demonstrator.toml``.
-Left and right are equal. The ratio is the tested half's current over the injecting
-half's current of the same vector, over the 512 pairs of a vector and a tested half in
-which both are above zero. The injecting half is read at VREF too, as a stand-in for
-its input voltage until the sizer solves the fixed point. Of the 512 pairs, the column
-"no injection" counts those whose injecting half draws nothing or less at VREF, and
-"no background" those with injection whose tested half draws nothing or less.
+The table gives the least and the greatest current of either half over the 16
+combinations, from ``target/release/dubiq currents designs/currents/demonstrator.csv designs/demonstrator.toml``.
+Left and right are equal. The tested and injecting currents are read at VREF = 0.6 V
+and the background at 0 V, alone. The ratio is the tested half's current over the
+injecting half's current of the same vector, over the 512 pairs of a vector and a
+tested half in which both are above zero. The injecting half is read at VREF too, as a
+stand-in for its input voltage until the sizer solves the fixed point. Of the 512
+pairs, the column "no injection" counts those whose injecting half draws nothing or
+less at VREF, and "no background" those with injection whose tested half draws nothing
+or less.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Tested at VREF (A)
-     - Least above zero (A)
+     - Least tested above zero (A)
      - Injecting at VREF (A)
+     - Background at 0 V (A)
      - Ratio
      - No injection
      - No background
    * - tt
-     - -1.37e-9 to 2.09e-8
-     - 1.62e-9
-     - -1.67e-9 to 2.06e-8
-     - 0.079 to 15.9
+     - -1.659e-9 to 2.057e-8
+     - 1.320e-9
+     - -1.671e-9 to 2.056e-8
+     - 9.673e-9 to 5.469e-8
+     - 6.421e-2 to 1.572e1
      - 96
      - 78
    * - tt_cold
-     - -6.31e-11 to 6.01e-10
-     - 1.38e-10
-     - -6.79e-11 to 5.97e-10
-     - 0.23 to 4.5
+     - -6.781e-11 to 5.967e-10
+     - 1.335e-10
+     - -6.790e-11 to 5.966e-10
+     - 1.640e-10 to 1.441e-8
+     - 2.237e-1 to 4.474e0
      - 192
      - 120
    * - tt_hot
-     - -7.15e-8 to 1.39e-6
-     - 1.32e-7
-     - -9.31e-8 to 1.36e-6
-     - 0.097 to 12.5
+     - -9.141e-8 to 1.365e-6
+     - 1.121e-7
+     - -9.308e-8 to 1.363e-6
+     - 3.350e-7 to 2.249e-6
+     - 8.223e-2 to 1.236e1
      - 96
      - 78
    * - ss_cold
-     - -5.54e-11 to 2.99e-11
-     - 2.44e-12
-     - -5.55e-11 to 2.98e-11
-     - 0.082 to 12.9
+     - -5.549e-11 to 2.980e-11
+     - 2.330e-12
+     - -5.549e-11 to 2.979e-11
+     - 2.939e-12 to 1.792e-9
+     - 7.821e-2 to 1.280e1
      - 224
      - 126
    * - ss_room
-     - -8.99e-11 to 1.08e-9
-     - 8.64e-11
-     - -1.07e-10 to 1.07e-9
-     - 0.081 to 15.6
+     - -1.062e-10 to 1.067e-9
+     - 7.004e-11
+     - -1.067e-10 to 1.066e-9
+     - 4.114e-10 to 4.262e-9
+     - 6.570e-2 to 1.535e1
      - 96
      - 78
    * - ss_hot
-     - -8.47e-9 to 2.14e-7
-     - 2.81e-8
-     - -1.11e-8 to 2.12e-7
-     - 0.13 to 8.4
+     - -1.089e-8 to 2.119e-7
+     - 2.565e-8
+     - -1.107e-8 to 2.117e-7
+     - 6.650e-8 to 3.739e-7
+     - 1.212e-1 to 8.317e0
      - 96
      - 78
    * - ff_cold
-     - -2.91e-10 to 1.09e-8
-     - 3.05e-10
-     - -3.89e-10 to 1.08e-8
-     - 0.028 to 52.5
+     - -3.868e-10 to 1.078e-8
+     - 2.093e-10
+     - -3.890e-10 to 1.077e-8
+     - 2.073e-9 to 1.091e-7
+     - 1.943e-2 to 5.205e1
      - 64
      - 56
    * - ff_room
-     - -6.78e-9 to 2.40e-7
-     - 2.45e-8
-     - -9.98e-9 to 2.37e-7
-     - 0.10 to 11.3
+     - -9.836e-9 to 2.372e-7
+     - 2.148e-8
+     - -9.979e-9 to 2.371e-7
+     - 7.205e-8 to 5.314e-7
+     - 9.060e-2 to 1.112e1
      - 96
      - 78
    * - ff_hot
-     - -2.44e-7 to 8.17e-6
-     - 8.54e-7
-     - -3.68e-7 to 8.04e-6
-     - 0.11 to 11.2
+     - -3.577e-7 to 8.053e-6
+     - 7.404e-7
+     - -3.682e-7 to 8.043e-6
+     - 1.702e-6 to 1.293e-5
+     - 9.206e-2 to 1.103e1
      - 96
      - 78
 
-These are facts for the sizer, not misses. The windows will need gains from about
-0.03 to about 50, while the published states span 0.25 to 15. In the injecting role,
-two (ff_cold) to seven (ss_cold) of the 16 combinations of a half draw nothing or less
-at VREF. The off ground
-switch draws 1.8 nA at tt and 414 nA at ff_hot out of the virtual ground, and gate
-current flows out into inputs held at 0 V, so these halves push nothing into the
-mirror at VREF. Such a vector and half is untestable when its injection is not above
-zero, and a tested half that draws nothing at VREF is caught only if its defect
-raises the node by itself. At small currents the injecting half sits below VREF,
-where its curve is larger, so fewer of them may lack injection once the sizer solves
-the fixed point.
+These are facts for the sizer, not misses of a row yet. The windows will need gains
+from about 0.02 to about 50, while the published states span 0.25 to 15. In the
+injecting role, two (ff_cold) to seven (ss_cold) of the 16 combinations of a half draw
+nothing or less at VREF. The off ground switch draws 1.6 nA at tt and 368 nA at ff_hot
+out of the virtual ground, and gate current flows out into inputs held at 0 V, so
+these halves push nothing into the mirror at VREF. At small currents the injecting
+half sits below VREF, where its curve is larger, so fewer of them may lack injection
+once the sizer solves the fixed point.
+
+A vector whose injecting half draws nothing at its input voltage is worse than
+untestable. The mirror then sinks no more than its floor, so a tested half that draws
+more than the floor raises its ground above VREF although it has no defect, whatever
+the word. The sizer's rule that a fallback state sinks more than the defect-free half
+at every corner stops on such a vector with an error, and the plan has to give the
+mirror a least sink before the sizer can cover it (design review, row 55).
+
+At ss_cold the tested halves 0000 and 1000 cannot be caught by any word. Their
+background alone at 0 V is 2.9 pA and 3.7 pA, so the defect adds 1.3 pA and 1.6 pA at
+VREF, while the half with its switches draws -8.4 pA and -8.1 pA there (design review,
+row 46).
+
+Currents at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make currents-crossings`` runs the same bench once outside CI at the crossings that
+the nine corners leave out, with a copy of the design whose corners are ff at 125 C
+and 1.08 V and sf and fs at 27 C. ss at -40 C and 1.08 V is the corner ss_cold. The
+table has the columns of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tested at VREF (A)
+     - Least tested above zero (A)
+     - Injecting at VREF (A)
+     - Background at 0 V (A)
+     - Ratio
+     - No injection
+     - No background
+   * - ff, 125 C, 1.08 V
+     - -3.605e-7 to 6.706e-6
+     - 6.538e-7
+     - -3.692e-7 to 6.697e-6
+     - 1.525e-6 to 1.082e-5
+     - 9.762e-2 to 1.040e1
+     - 96
+     - 78
+   * - sf, 27 C, 1.2 V
+     - -4.072e-10 to 7.102e-8
+     - 8.786e-9
+     - -4.469e-10 to 7.098e-8
+     - 2.202e-9 to 1.316e-7
+     - 1.238e-1 to 8.120e0
+     - 96
+     - 78
+   * - fs, 27 C, 1.2 V
+     - -4.117e-9 to 1.942e-9
+     - 1.023e-9
+     - -4.119e-9 to 1.939e-9
+     - 1.568e-8 to 5.107e-8
+     - 5.276e-1 to 1.903e0
+     - 416
+     - 78
+   * - exit
+     -  to 
+     - 
+     -  to 
+     -  to 
+     -  to 
+     - 
+     - 
+
+At fs, 13 of the 16 combinations draw nothing or less at VREF as injecting half,
+against seven at most over the nine corners. The sizer and the
+picker judge the nine corners of the specification, so the crossings are not in the
+committed file (design review, row 59).
 
 What BIAS draws
 ~~~~~~~~~~~~~~~
 
 Besides the tested half, the comparator's gate and the junctions on BIAS load the
 tested ground (architecture, section Risks). The comparator is not drawn yet.
-``make bias-load`` puts a 2 um by 2 um pMOS, the size that the
-comparator's offset needs with margin, with its gate on BIAS at VREF, and reads what
-the pcma draws from BIAS with no branch selected. The pcma sinks 0.69 pA at ss_cold,
-6.3 pA at tt and 107 pA at ff_hot, and the gate gives 0.35 pA, 2.1 pA and 13.6 pA back
-into BIAS. Read together, BIAS is loaded by about 1 pA at ss_cold, 8 pA at tt and
-120 pA at ff_hot.
+``make bias-load`` puts a 2 um by 2 um nMOS, the input type that VREF = 0.6 V needs
+and the size that the comparator's offset needs with margin, with its gate on BIAS at
+VREF and its source at 0.15 V, and reads what the pcma draws from BIAS with no branch
+selected. Both take current out of BIAS, and the table gives them and their sum with
+the sign of the tested half's current, so a negative load adds to the mirror's sink.
 
 .. list-table::
    :header-rows: 1
@@ -417,51 +520,61 @@ into BIAS. Read together, BIAS is loaded by about 1 pA at ss_cold, 8 pA at tt an
    * - Corner
      - pcma, no branch selected (pA)
      - Comparator gate (pA)
+     - Sum (pA)
      - Least tested current above zero (pA)
    * - tt
      - -6.34
-     - 2.08
-     - 1,620
+     - -5.37
+     - -11.7
+     - 1,320
    * - tt_cold
      - -3.02
-     - 1.18
-     - 138
+     - -3.47
+     - -6.49
+     - 134
    * - tt_hot
      - -43.2
-     - 4.00
-     - 132,000
+     - -9.74
+     - -52.9
+     - 112,000
    * - ss_cold
      - -0.69
-     - 0.35
-     - 2.44
+     - -0.87
+     - -1.57
+     - 2.33
    * - ss_room
      - -1.49
-     - 0.61
-     - 86.4
+     - -1.30
+     - -2.79
+     - 70.0
    * - ss_hot
      - -28.5
-     - 1.14
-     - 28,100
+     - -2.28
+     - -30.8
+     - 25,700
    * - ff_cold
      - -13.0
-     - 3.67
-     - 305
+     - -13.1
+     - -26.1
+     - 209
    * - ff_room
      - -27.4
-     - 6.80
-     - 24,500
+     - -21.5
+     - -48.8
+     - 21,500
    * - ff_hot
      - -107
-     - 13.6
-     - 854,000
+     - -40.8
+     - -147
+     - 740,000
 
-Only at ss_cold does the smallest positive half, 2.4 pA at VREF, come near the
-1 pA that BIAS draws there. At every other corner the least positive half is at least
-ten times the load on BIAS. The halves at or below zero draw less than BIAS takes at
-every corner. The same run gives the gate current of the input again as two 1 um
-fingers, within 3.5 %, and the pcma's current again after a sweep of BIAS from 0 V,
+At ss_cold the smallest positive tested half, 2.33 pA at VREF, is only 1.5 times the
+1.57 pA that BIAS takes, and at ff_cold it is 8 times. At every other corner it is 20
+times or more. The halves at or below zero draw less than BIAS takes at every corner.
+The same run gives the gate current again from the input split into two 1 um
+fingers, within 17 %, and the pcma's current again after a sweep of BIAS from 0 V,
 within 0.05 %. A plain ``.op`` of the idle pcma at ss_cold ends on a wrong point after
-gmin stepping, 489 pA, so the bench reads both figures from a short ``.dc`` of BIAS.
+gmin stepping, 489 pA, so the bench reads its figures from a short ``.dc`` of BIAS.
 
 Checks of the currents
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -469,11 +582,13 @@ Checks of the currents
 The test ``bench_current_matches_gates_simulated_alone`` in
 ``tests/currents_simulation.rs`` simulates one sg13g2_nand2_1 and one sg13g2_nor2_1
 alone with their VSS at VREF, and the switches cell alone in the state of the role. At
-tt and combination ``1100``, 256 times the NAND's 57.8 pA, 256 times the NOR's
--0.13 pA and the switches' -1.31 nA give 13.46 nA for the left half as tested half, and
-the committed file gives 13.46 nA. For the right half as injecting half, with -1.62 nA
-from the switches, both give 13.16 nA. The test holds them to 1 %, so a factor of two,
-a wrong role or a half without its inputs fails.
+tt and combination ``1100``, 256 times the NAND's 57.8 pA and 256 times the NOR's
+-0.13 pA give 14.77 nA for the left half alone, as the committed file does. With the
+switches' -1.60 nA the left half as tested half gives 13.17 nA, and with -1.62 nA the
+right half as injecting half 13.16 nA, both as in the file. The test holds each to
+1 %, so a factor of two, a sweep of the other half's ground, a half without its
+inputs or a half without its switches fails. The two test-mode roles differ by less than 1 % at this point, so the test does
+not tell them apart.
 
 Cost of an operating point
 --------------------------
@@ -529,5 +644,7 @@ half the sensor holds about 1,024 gates, about 1.1 s for each further ``.op``, a
 two evaluations take about 25 minutes of one core, about 13 minutes on 2 cores. With
 1,024 gates per half the sensor holds 2,048 gates, about 2.9 s for each ``.op`` when the
 growth between 1,024 and 4,096 gates is followed, and the evaluations alone would take
-about 32 minutes on 2 cores, over the stage's budget before DRC, LVS and extraction. The demonstrator therefore has 256 NAND and 256 NOR gates
+about 32 minutes on 2 cores, over the stage's budget before DRC, LVS and extraction. The table times ``.op`` only. The evaluation is a series of ``.op`` (architecture,
+section Benches), but the settle bench is a transient, which is timed when the sensor
+is built. The demonstrator therefore has 256 NAND and 256 NOR gates
 in each half, 512 in all.

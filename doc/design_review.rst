@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), and of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54). Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), and of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63). That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ This table holds the findings of the review of the plan made before any design w
      - The off ground switch of the tested half leaks about 0.23 uA at ff_hot, which a currents bench with the circuit under test alone does not see. A state picked inside the window then sank exactly the defective current and missed it.
      - breaks a row
      - The currents bench simulates each half with everything on its virtual ground in test mode. That is the off ground switch, the steering switches, the idle bridge cell and the comparator input.
-     - The currents bench (``make currents``) sweeps each half with its off ground switch and the steering in the state of each role, and test ``currents_decks`` in ``tests/netlist.rs`` holds the decks to it. The 60 um ground switch leaks 414 nA at ff_hot at 0.6 V (``make switches``). The idle bridge cell and the comparator input are not drawn yet (``unbuilt:bench:currents``), and row ``detection`` at ff_hot waits under ``sensor:*``.
+     - The currents bench (``make currents``) sweeps each half with its off ground switch and the steering in the state of each role, and test ``currents_decks`` in ``tests/netlist.rs`` holds the decks to it. The switches cell with its 60 um ground switch draws 368 nA from a virtual ground at 0.6 V at ff_hot (``make switches``). The idle bridge cell and the comparator input are not drawn yet (``unbuilt:bench:currents``), and row ``detection`` at ff_hot waits under ``sensor:*``.
    * - 8
      - With one bridging-fault cell on one rail, testing the other half adds the bridge current to the injection. The mirror pulls the tested ground down and the bridge is missed.
      - breaks a row
@@ -240,7 +240,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 46
      - At ss_cold the tested halves with inputs 0000 or 1000 draw 2.3 pA and 3.0 pA at 0 V and -6.1 pA and -5.8 pA at VREF, so the defect-free half plus its defect draws less than nothing at VREF and no state can flag the defect. That makes 32 of the 256 pairs of half combinations untestable at ss_cold, where the sensor's limits ask for no missed detection.
      - blocks the design
-     - None here. The plan counts an untestable vector as a missed defect at its corner (row 13), so the sensor row misses at ss_cold unless the circuit under test or its defect changes there. The currents bench now confirms it with the switches in place. As tested half at ss_cold, 0000 draws 16.3 pA at 0 V and -8.3 pA at VREF, and 1000 draws 17.1 pA and -8.0 pA, so the half with its defect still draws less than nothing at VREF. Seven of the 16 combinations draw nothing or less at VREF there.
+     - None here. The plan counts an untestable vector as a missed defect at its corner (row 13), so the sensor row misses at ss_cold unless the circuit under test or its defect changes there. The currents bench now confirms it with the switches in place. At ss_cold, 0000 alone draws 2.9 pA at 0 V, so its defect adds 1.3 pA at VREF, while as tested half with its switches it draws -8.4 pA there. 1000 gives 3.7 pA, 1.7 pA and -8.1 pA. The half with its defect still draws less than nothing at VREF, so these two tested halves, 64 of the 512 pairs of a vector and a tested half, cannot be caught. Seven of the 16 combinations draw nothing or less at VREF there.
      - The committed currents ``designs/currents/demonstrator.csv`` (``make currents``) and the evaluation on all 256 vectors (``unbuilt:bench:evaluate_all``).
    * - 47
      - At tt a real half of the circuit under test on INJCT sits at 0.04 V to 0.31 V and injects only 0.9 nA to 30 nA, where the used states err by -4 % to -15 %. The floor at tt, 0.49 nA to 3.2 nA, is up to two thirds of the 4.8 nA window of the smallest tested half. With the ten demonstrator states, 51 of 256 pairs have no valid state.
@@ -268,7 +268,7 @@ This table holds the findings of the review of the plan made before any design w
      - Each half is swept from 0 V to the corner's VDD in 20 mV steps as one ``.dc``. The reader refuses a sweep that misses either end or steps over 25 mV, and stops instead of extrapolating.
      - Test ``currents_decks`` in ``tests/netlist.rs`` for the sweeps, the cases ``sweep_gap``, ``sweep_start`` and ``sweep_end`` of ``refusals_name_the_line`` and test ``curve_does_not_extrapolate`` in ``tests/currents.rs``. The mirror bench's range and the picker's case at the largest ff_hot half wait for ``unbuilt:bench:mirror`` and ``unbuilt:tool:pick``.
    * - 52
-     - The off ground switch, 60 um for the 20 mV row, draws 1.8 nA at tt and 414 nA at ff_hot out of the virtual ground at 0.6 V. With gate current into inputs held at 0 V, two to seven of the 16 combinations of a half draw nothing or less at VREF as injecting half, depending on the corner, so their vectors have no injection there.
+     - The off ground switch, 60 um for the 20 mV row, draws 1.6 nA at tt and 368 nA at ff_hot out of the virtual ground at 0.6 V. With gate current into inputs held at 0 V, two to seven of the 16 combinations of a half draw nothing or less at VREF as injecting half, depending on the corner, so their vectors have no injection there.
      - costs margin
      - None in the switches. Half the width would drop about 21 mV at tt and miss the row, and the kit's shortest gate gives the most conductance for its leakage. The figures are facts for the sizer, which solves the injection at the half's real input voltage, below VREF at small currents.
      - The committed currents and the guide *Circuit under test and switches*, section Currents at VREF. The sizer and the picker count such vectors as untestable (``unbuilt:tool:size``, ``unbuilt:tool:pick``).
@@ -278,7 +278,52 @@ This table holds the findings of the review of the plan made before any design w
      - The BIAS load bench reads its figures from a short ``.dc`` of BIAS and repeats the pcma's current after a sweep from 0 V. The evaluation bench of the sensor must look for gmin and source stepping notes in its log and repeat such a point from a sweep.
      - ``make bias-load``. The evaluation bench is not built yet (``sensor:*``).
    * - 54
-     - The far side of the tested half's off steering gate is INJCT, whose voltage depends on the state and the injection. The bench holds it at VDD, so the tested current is the largest that this leakage can make it.
+     - The far side of the tested half's off steering gate is INJCT, whose voltage depends on the state and the injection. The first bench held it at VDD, which no signed-off mirror reaches (row 56).
      - costs margin
-     - The bound is kept, because a tested current read too small leads to a false flag, which must not happen at any corner. At tt and VREF the two roles of one half differ by 0.3 nA in 13.5 nA for combination 1100.
+     - The bench now holds it at VDD less the specification's 0.1 V of INJCT headroom. That still reads the tested current as large as INJCT can make it, the safe side for a false flag.
      - Test ``currents_decks`` in ``tests/netlist.rs`` and test ``bench_current_matches_gates_simulated_alone`` in ``tests/currents_simulation.rs``.
+   * - 55
+     - A vector whose injecting half draws nothing or less at its input voltage gets no sink from any state but the mirror's floor. The injecting curves of 0000, 0100 and 1000 cross zero at 0.10 V to 0.28 V at tt. With a stand-in Wilson of gain 15 (the reviewer's, not the pcma), injecting 0000 and tested 1100 settle at INJCT 0.076 V with 0.72 nA injected and 12.2 nA sunk at tt, while the tested half gives 13.5 nA, so BIAS sits at 0.657 V and a defect-free vector flags. At ff_hot the same pair needs a gain of about 94. Such a pair is a false flag, not an untestable case as the guide first said.
+     - blocks the design
+     - Open. The guide now says so. No word helps, so the sizer's rule that a fallback state sinks more than the defect-free half at every corner stops on such a vector with an error. The plan has to give the mirror a least sink, for example a fixed reference current into INJCT that the picker adds to the injection, or a larger circuit under test.
+     - Not built yet. Tracked by ``unbuilt:tool:size`` and row ``no_false_flag`` under ``sensor:*``. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
+   * - 56
+     - The tested-role decks held INJCT at VDD, which row ``injct_headroom`` forbids. At ff_hot and VREF the switches then feed -244 nA into the tested half against -357 nA with INJCT at 1.22 V and -368 nA at or below 1.0 V, so the table read the tested current 124 nA high. A defect at ff_hot on tested 0011 with a 1.89 uA sink and a 667 kOhm defect resistor was detected with INJCT at 1.32 V and missed at 1.22 V and 0.8 V.
+     - breaks a row
+     - The tested role now holds INJCT at VDD less 0.1 V (row 54). The rest, about 11 nA at ff_hot between 1.22 V and 1.0 V, reads the tested current high, the safe side for a false flag, and stays a margin of the detection side.
+     - Test ``currents_decks`` in ``tests/netlist.rs``, the committed currents (``make currents``) and row ``detection`` at ff_hot under ``sensor:*``.
+   * - 57
+     - The defect's size was read from the tested role at 0 V, which holds the off steering's current from INJCT as well as the half's. At ff_hot for 0000 that was 3.149 uA against 2.872 uA for the half alone, and at ss_cold 16.3 pA against 2.94 pA, so the window's upper edge was up to 26 % high.
+     - breaks a row
+     - The bench adds the role ``alone``, the half without its switches, whose current at 0 V is the background that sizes the defect. The reader refuses a file without it.
+     - Test ``currents_decks`` in ``tests/netlist.rs`` and the completeness cases of ``refusals_name_the_line`` in ``tests/currents.rs``.
+   * - 58
+     - The diode between each half's isolated p-well and its isolation is in neither the netlist nor the bench. With the kit's ``isolbox`` and an assumed geometry of four row pairs of 123 um by 7.56 um per half, it feeds 2.88 pA into the virtual ground at 0.6 V at ss_cold, 3.6 pA at tt and 72 pA at ff_hot, and adds 2.44 pF. At ss_cold that is more than the smallest tested half.
+     - costs margin
+     - Open until the CUT's layout gives the diode's size. The netlister must then add one ``isolbox`` for each row pair with the drawn dimensions, and the currents bench must run again.
+     - Tracked by ``unbuilt:cell:cut`` and ``unbuilt:bench:currents``.
+   * - 59
+     - The currents table has no crossing corner, although no false flag must hold at every corner. At fs, 27 C, tested 1101 over injecting 1111 gives a ratio 1.53 times the largest of the nine corners.
+     - costs margin
+     - ``make currents-crossings`` runs the bench at ff, 125 C, 1.08 V and at sf and fs at 27 C, and the guide gives its table. The sizer and the picker judge the nine corners of the specification.
+     - ``make currents-crossings``, guide *Circuit under test and switches*, section Currents at the crossings.
+   * - 60
+     - The stand-in comparator input of the BIAS load bench was a pMOS with its source at 1.05 V, which leaves no tail at ss_cold, while VREF = 0.6 V needs an nMOS pair. A 2 um by 2 um nMOS draws gate current out of BIAS instead of feeding it, and the net load is larger than the guide gave.
+     - costs margin
+     - The bench now uses an nMOS with its source at 0.15 V and prints the signed sum of the pcma's current and the gate current.
+     - ``make bias-load``.
+   * - 61
+     - The switches bench's leakage copy held the other virtual ground at 0 V, so two off steering gates added to the reading that the guide called the ground switch's.
+     - no effect
+     - The copy now holds both virtual grounds at 0.6 V, so no steering gate has a voltage across it. The currents bench always simulated the whole cell.
+     - ``make switches``.
+   * - 62
+     - The cost table times ``.op`` only. A 150 us transient of one 512-gate half with its switches took about 45 s in the reviewer's run.
+     - costs margin
+     - The guide says that only ``.op`` is timed. The evaluation is a series of ``.op``, and the settle transient is timed when the sensor is built.
+     - ``make cut-cost`` and the sensor's CI stage.
+   * - 63
+     - When T_ENB rises, the ground switch turns on 59 ps before the steering turns off, and INJCT drops from 0.90 V to 0.84 V. Back in test mode INJCT starts at 0.26 V after sharing charge with VGND_L.
+     - no effect
+     - None. The rows use ``.op``, and the settle bench starts from the switched state.
+     - Row ``settle`` under ``sensor:*``.

@@ -74,17 +74,20 @@ pub enum Role {
     Tested,
     /// The half that injects the reference current
     Injecting,
+    /// The half without its switches, whose current at 0 V sizes the defect
+    Alone,
 }
 
 impl Role {
-    /// Both roles, tested first
-    pub const ALL: [Role; 2] = [Role::Tested, Role::Injecting];
+    /// Every role, tested first
+    pub const ALL: [Role; 3] = [Role::Tested, Role::Injecting, Role::Alone];
 
     /// Name as written in a currents file
     pub fn name(self) -> &'static str {
         match self {
             Role::Tested => "tested",
             Role::Injecting => "injecting",
+            Role::Alone => "alone",
         }
     }
 
@@ -261,6 +264,8 @@ pub struct CornerSummary {
     pub injecting: [Extent; 2],
     /// Least tested current above zero, left half first, in A
     pub least_positive: [Option<f64>; 2],
+    /// Currents of each half alone at 0 V, its background, left half first, in A
+    pub background: [Extent; 2],
     /// Tested over injecting current of every vector and tested half where both are above zero
     pub ratio: Option<Extent>,
     /// Vectors and tested halves whose injecting current is zero or negative
@@ -318,6 +323,15 @@ pub fn corner_summary(
         }
     }
 
+    // Read each half alone at 0 V
+    let background = |half: Half| -> anyhow::Result<Extent> {
+        let mut at_zero = Vec::new();
+        for combination in COMBINATIONS {
+            at_zero.push(currents.current(half, Role::Alone, combination, corner, 0.0)?);
+        }
+        Ok(Extent::of(at_zero).expect("16 combinations"))
+    };
+
     Ok(CornerSummary {
         corner: corner.to_string(),
         tested: Half::ALL.map(|half| extent(half, Role::Tested)),
@@ -331,6 +345,7 @@ pub fn corner_summary(
             )
             .map(|extent| extent.least)
         }),
+        background: [background(Half::Left)?, background(Half::Right)?],
         ratio: Extent::of(ratios),
         no_injection,
         no_background,
@@ -343,7 +358,8 @@ pub fn corner_summary(
 /// input voltage of the injecting half until the sizer solves the fixed
 /// point. A ratio whose injecting current is zero or negative is left out of
 /// the ratio column and counted under no_injection, and one whose tested
-/// current is zero or negative under no_background.
+/// current is zero or negative under no_background. The background columns
+/// give each half alone at 0 V.
 pub fn summary(currents: &Currents, design: &Design) -> String {
     let mut rows = vec![[
         "corner",
@@ -354,6 +370,8 @@ pub fn summary(currents: &Currents, design: &Design) -> String {
         "right_injecting_a",
         "left_least_positive_a",
         "right_least_positive_a",
+        "left_background_a",
+        "right_background_a",
         "ratio",
         "no_injection",
         "no_background",
@@ -370,6 +388,9 @@ pub fn summary(currents: &Currents, design: &Design) -> String {
                 }
                 for least in summary.least_positive {
                     row.push(least.map_or("none".to_string(), |least| format!("{least:.3e}")));
+                }
+                for background in summary.background {
+                    row.push(extent_text(Some(background)));
                 }
                 row.push(extent_text(summary.ratio));
                 row.push(summary.no_injection.to_string());
@@ -570,7 +591,7 @@ impl Reader<'_> {
         let role = Role::from_name(field(1)).ok_or_else(|| {
             self.refuse(
                 line,
-                format!("unknown role `{}`, expected tested or injecting", field(1)),
+                format!("unknown role `{}`, expected tested, injecting or alone", field(1)),
             )
         })?;
         let combination = field(2);

@@ -553,8 +553,15 @@ pub fn switches(design: &Design) -> String {
 /// Halves of the circuit under test, as named in the currents file
 pub const HALVES: [&str; 2] = ["left", "right"];
 
-/// Roles of a half in test mode, as named in the currents file
-pub const ROLES: [&str; 2] = ["tested", "injecting"];
+/// Roles of a half, as named in the currents file
+///
+/// A tested or injecting half has the switches in test mode around it. A half
+/// alone has no switches, and its current at 0 V is its background in normal
+/// mode, which sizes the defect.
+pub const ROLES: [&str; 3] = ["tested", "injecting", "alone"];
+
+/// Least distance of INJCT under VDD, the specification's injct_headroom, in V
+pub const INJCT_HEADROOM_V: f64 = 0.1;
 
 /// One generated deck of the currents bench
 pub struct Deck {
@@ -565,8 +572,9 @@ pub struct Deck {
 /// Currents bench: one deck for each half, role and corner
 ///
 /// Each deck sweeps the half's virtual ground from 0 V to VDD for the 16
-/// combinations of the half's inputs, in test mode with the switches set for
-/// the role. The other virtual ground is held where the other role puts it.
+/// combinations of the half's inputs. A tested or injecting half has the
+/// switches in test mode set for its role, and the other virtual ground is
+/// held where the other role puts it.
 pub fn currents_decks(design: &Design) -> Vec<Deck> {
     let mut decks = Vec::new();
     for corner in &design.corners {
@@ -591,42 +599,40 @@ pub fn currents_steps(vdd: f64) -> u32 {
 
 /// One deck of the currents bench
 fn currents_deck(design: &Design, corner: &crate::design::Corner, half: &str, role: &str) -> String {
-    let (this, other) = if half == "left" { ("L", "R") } else { ("R", "L") };
-
-    // The right half is tested when TSEL is high
-    let right_tested = (half == "right") == (role == "tested");
-    let tsel = if right_tested { "{vdd}" } else { "0" };
-
-    // Hold the other virtual ground where the other role puts it. The injecting
-    // half's far side is BIAS, which sits at VREF when the comparator decides.
-    // The tested half's far side is INJCT, held at VDD, the bound that leaks
-    // the most into the tested half.
-    let (other_level, other_reason) = if role == "injecting" {
-        (format!("{}", design.vref), "VREF, the tested side")
-    } else {
-        ("{vdd}".to_string(), "VDD, the bound of the injecting side")
-    };
+    let (this, other) = if half == "left" { ("l", "r") } else { ("r", "l") };
     let steps = currents_steps(corner.vdd);
     let mut text = String::new();
 
     // Write title and description
-    let _ = writeln!(
-        text,
-        "* dubiq wrote this bench: currents of the {half} half as {role} half at corner {}",
-        corner.name
-    );
+    let title = if role == "alone" {
+        format!("the {half} half alone")
+    } else {
+        format!("the {half} half as {role} half")
+    };
+    let _ = writeln!(text, "* dubiq wrote this bench: currents of {title} at corner {}", corner.name);
     let _ = writeln!(
         text,
         "*\n\
-         * Design {}. Test mode, T_ENB low, TSEL {}. The bench sweeps VGND_{this} from\n\
-         * 0 V to {} V in {steps} steps for each combination ABCD of the half's inputs\n\
-         * and writes the current into the virtual ground from the half, the CUT's\n\
-         * current less what the off ground switch and the steering take. VGND_{other}\n\
-         * is held at {other_reason}.",
-        design.name,
-        if right_tested { "high" } else { "low" },
-        corner.vdd,
+         * Design {}. The bench sweeps the half's virtual ground from 0 V to {} V\n\
+         * in {steps} steps for each combination ABCD of the half's inputs and writes\n\
+         * the current into the virtual ground from the half.",
+        design.name, corner.vdd,
     );
+    match role {
+        "tested" => text.push_str(
+            "* Test mode, the half's ground switch off and its steering to BIAS on. The\n\
+             * current is the CUT's less what the off ground switch and the steering\n\
+             * take. The other virtual ground, and with it INJCT, is held at VDD less\n\
+             * the specification's INJCT headroom, the highest INJCT that a signed-off\n\
+             * mirror reaches, so that the off steering adds the most it can.\n",
+        ),
+        "injecting" => text.push_str(
+            "* Test mode, the half's ground switch off and its steering to INJCT on.\n\
+             * The other virtual ground, and with it BIAS, is held at VREF, where BIAS\n\
+             * sits when the comparator decides.\n",
+        ),
+        _ => text.push_str("* No switches. The current at 0 V is the half's background in normal mode.\n"),
+    }
 
     // Write models, cells and parameters
     let _ = writeln!(text, ".lib cornerMOSlv.lib mos_{}", corner.process);
@@ -634,26 +640,34 @@ fn currents_deck(design: &Design, corner: &crate::design::Corner, half: &str, ro
     text.push_str(".option klu\n");
     text.push_str(".include sg13g2_stdcell.spice\n");
     let _ = writeln!(text, ".include ../../{CUT}/{CUT}.spice");
-    let _ = writeln!(text, ".include ../../{SWITCHES}/{SWITCHES}.spice");
+    if role != "alone" {
+        let _ = writeln!(text, ".include ../../{SWITCHES}/{SWITCHES}.spice");
+    }
     let _ = writeln!(text, "\n.param vdd={}", corner.vdd);
     text.push_str(".param a=0 b=0 c=0 d=0\n");
 
-    // Write sources, the half and the switches
+    // Write supply, inputs and the half
     text.push_str("\n* Supply, virtual grounds, mode and inputs\n");
     text.push_str("vdd vdd 0 {vdd}\n");
-    let _ = writeln!(text, "vsweep vgnd_{} 0 0", this.to_lowercase());
-    let _ = writeln!(text, "vhold vgnd_{} 0 {other_level}", other.to_lowercase());
-    text.push_str("vt_enb t_enb 0 0\n");
-    let _ = writeln!(text, "vtsel tsel 0 {tsel}");
+    let _ = writeln!(text, "vsweep vgnd_{this} 0 0");
     for input in ["a", "b", "c", "d"] {
         let _ = writeln!(text, "v{input} {input} 0 {{{input}*vdd}}");
     }
-    let _ = writeln!(
-        text,
-        "xhalf vgnd_{} a b c d vdd {CUT}_half",
-        this.to_lowercase()
-    );
-    let _ = writeln!(text, "xswitches vgnd_l vgnd_r injct bias t_enb tsel vdd 0 {SWITCHES}");
+    let _ = writeln!(text, "xhalf vgnd_{this} a b c d vdd {CUT}_half");
+
+    // Write the switches in the state of the role, the right half tested when TSEL is high
+    if role != "alone" {
+        let right_tested = (half == "right") == (role == "tested");
+        let hold = if role == "tested" {
+            format!("{{vdd-{INJCT_HEADROOM_V}}}")
+        } else {
+            format!("{}", design.vref)
+        };
+        let _ = writeln!(text, "vhold vgnd_{other} 0 {hold}");
+        text.push_str("vt_enb t_enb 0 0\n");
+        let _ = writeln!(text, "vtsel tsel 0 {}", if right_tested { "{vdd}" } else { "0" });
+        let _ = writeln!(text, "xswitches vgnd_l vgnd_r injct bias t_enb tsel vdd 0 {SWITCHES}");
+    }
 
     // Write one sweep for each combination
     text.push_str("\n.control\n");

@@ -64,10 +64,10 @@ fn text_from(value: impl Fn(Half, Role, &str) -> [f64; 3]) -> String {
 #[test]
 fn valid_file_keeps_negative_currents() {
     println!(
-        "check: valid.csv loads with 192 rows and reads back -3 nA at left injecting 0101, 0 V"
+        "check: valid.csv loads with 288 rows and reads back -3 nA at left injecting 0101, 0 V"
     );
     let currents = Currents::load(&case_path("valid"), &design()).expect("valid.csv loads");
-    assert_eq!(currents.rows, 192);
+    assert_eq!(currents.rows, 288);
     assert_eq!(currents.corners, ["tt"]);
     let curve = currents
         .curve(Half::Left, Role::Injecting, "0101", "tt")
@@ -138,7 +138,7 @@ fn refusals_name_the_line() {
             18,
             "right half has no tested rows for combination 0101 at corner tt, so no vector with it can be formed",
         ),
-        ("combination_missing", 188, "neither half has injecting rows for combination 1111"),
+        ("combination_missing", 284, "neither half has injecting rows for combination 1111"),
     ];
     for (case, line, reason) in cases {
         println!("check: {case} is refused at line {line}");
@@ -275,7 +275,7 @@ fn command_prints_the_summary() {
     let lines: Vec<&str> = text.lines().collect();
     assert!(
         lines[0].starts_with("currents: read ")
-            && lines[0].ends_with("valid.csv, rows 192, corners 1")
+            && lines[0].ends_with("valid.csv, rows 288, corners 1")
     );
     assert!(lines[1].starts_with("corner") && lines[1].ends_with("no_background"));
     assert!(lines[2].starts_with("tt "));
@@ -301,10 +301,14 @@ fn summary_ratio_by_hand() {
         (Half::Left, Role::Injecting, "0000") => -1e-9,
         (Half::Right, Role::Injecting, "1111") => 1e-9,
         (_, Role::Injecting, _) => 4e-9,
+        (_, Role::Alone, _) => 7e-9,
     };
 
     // Put other values at 0 V and 50 mV, so that a summary away from VREF fails
-    let text = text_from(|half, role, combination| [0.0, at_vref(half, role, combination), 1e-9]);
+    let text = text_from(|half, role, combination| match role {
+        Role::Alone => [if half == Half::Right { 6e-9 } else { 5e-9 }, 7e-9, 1e-9],
+        _ => [0.0, at_vref(half, role, combination), 1e-9],
+    });
     let design = design();
     let currents = Currents::parse("hand.csv", &text, &design).expect("hand text loads");
     let corner = corner_summary(&currents, &design, "tt").expect("a summary");
@@ -314,6 +318,9 @@ fn summary_ratio_by_hand() {
     assert_eq!(corner.no_injection, 16);
     assert_eq!(corner.no_background, 15);
     assert_eq!(corner.least_positive, [Some(2e-9), Some(1e-9)]);
+    let left = Extent { least: 5e-9, greatest: 5e-9 };
+    let right = Extent { least: 6e-9, greatest: 6e-9 };
+    assert_eq!(corner.background, [left, right], "background is read at 0 V");
     assert_eq!(
         corner.tested[0],
         Extent {

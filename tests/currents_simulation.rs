@@ -17,6 +17,8 @@ const COMBINATION: &str = "1100";
 const CORNER: &str = "tt";
 
 /// Deck with one NAND, one NOR and the switches, each on its own virtual ground
+///
+/// For a half alone the switches are simulated too, and their current is left out.
 fn deck(design: &Design, half: Half, role: Role) -> String {
     let corner = design.corner(CORNER).expect("tt is a corner of the demonstrator");
     let vdd = corner.vdd;
@@ -25,7 +27,11 @@ fn deck(design: &Design, half: Half, role: Role) -> String {
     // Set the switches as the bench does for this half and role
     let right_tested = (half == Half::Right) == (role == Role::Tested);
     let tsel = if right_tested { vdd } else { 0.0 };
-    let other = if role == Role::Injecting { vref } else { vdd };
+    let other = if role == Role::Injecting {
+        vref
+    } else {
+        vdd - netlist::INJCT_HEADROOM_V
+    };
     let (this_ground, other_ground) = match half {
         Half::Left => ("switch_ground", "other_ground"),
         Half::Right => ("other_ground", "switch_ground"),
@@ -82,7 +88,7 @@ fn bench_current_matches_gates_simulated_alone() {
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
 
-    for (half, role) in [(Half::Left, Role::Tested), (Half::Right, Role::Injecting)] {
+    for (half, role) in [(Half::Left, Role::Tested), (Half::Right, Role::Injecting), (Half::Left, Role::Alone)] {
         println!("check: {half} half as {role} half, combination {COMBINATION} at {CORNER}, VGND at VREF");
 
         // Write the run folder
@@ -109,7 +115,8 @@ fn bench_current_matches_gates_simulated_alone() {
         // Add the gates times their counts and the switches
         let nand = figure(&log, "nand_a");
         let nor = figure(&log, "nor_a");
-        let switch = figure(&log, "switch_a");
+        // A half alone has no switches
+        let switch = if role == Role::Alone { 0.0 } else { figure(&log, "switch_a") };
         let cut = design.cut;
         let expected = f64::from(cut.nand_gates) * nand + f64::from(cut.nor_gates) * nor + switch;
         let bench = currents

@@ -422,13 +422,13 @@ fn currents_decks() {
     let (design, out) = write_demonstrator("currents_decks");
     let folder = out.join("benches/currents");
 
-    println!("check: one deck for each half, role and corner, 36 in all");
+    println!("check: one deck for each half, role and corner, 54 in all");
     let mut names: Vec<String> = std::fs::read_dir(&folder)
         .expect("currents folder")
         .map(|entry| entry.expect("entry").file_name().to_string_lossy().into_owned())
         .collect();
     names.sort();
-    assert_eq!(names.len(), 2 * 2 * design.corners.len());
+    assert_eq!(names.len(), 2 * 3 * design.corners.len());
     assert!(names.contains(&"right_injecting_ss_cold.sp".to_string()));
 
     println!("check: steps of 20 mV from 0 V to each corner's VDD");
@@ -447,9 +447,9 @@ fn currents_decks() {
 
     println!("check: each role sets TSEL, sweeps its own ground and holds the other");
     for (deck, lines) in [
-        ("left_tested_tt.sp", ["vtsel tsel 0 0", "vsweep vgnd_l 0 0", "vhold vgnd_r 0 {vdd}", "xhalf vgnd_l a b c d vdd cut_half"]),
+        ("left_tested_tt.sp", ["vtsel tsel 0 0", "vsweep vgnd_l 0 0", "vhold vgnd_r 0 {vdd-0.1}", "xhalf vgnd_l a b c d vdd cut_half"]),
         ("left_injecting_tt.sp", ["vtsel tsel 0 {vdd}", "vsweep vgnd_l 0 0", "vhold vgnd_r 0 0.6", "xhalf vgnd_l a b c d vdd cut_half"]),
-        ("right_tested_tt.sp", ["vtsel tsel 0 {vdd}", "vsweep vgnd_r 0 0", "vhold vgnd_l 0 {vdd}", "xhalf vgnd_r a b c d vdd cut_half"]),
+        ("right_tested_tt.sp", ["vtsel tsel 0 {vdd}", "vsweep vgnd_r 0 0", "vhold vgnd_l 0 {vdd-0.1}", "xhalf vgnd_r a b c d vdd cut_half"]),
         ("right_injecting_tt.sp", ["vtsel tsel 0 0", "vsweep vgnd_r 0 0", "vhold vgnd_l 0 0.6", "xhalf vgnd_r a b c d vdd cut_half"]),
     ] {
         let text = std::fs::read_to_string(folder.join(deck)).expect(deck);
@@ -457,6 +457,15 @@ fn currents_decks() {
             assert!(text.lines().any(|other| other == line), "{deck}: missing `{line}`");
         }
         assert!(text.lines().any(|other| other == "vt_enb t_enb 0 0"), "{deck}: test mode");
+    }
+
+    println!("check: a half alone has no switches and no second virtual ground");
+    let text = std::fs::read_to_string(folder.join("right_alone_tt.sp")).expect("deck");
+    assert!(text.starts_with("* dubiq wrote this bench: currents of the right half alone at corner tt\n"));
+    assert!(text.lines().any(|line| line == "xhalf vgnd_r a b c d vdd cut_half"));
+    let code: Vec<&str> = text.lines().filter(|line| !line.starts_with('*')).collect();
+    for absent in ["switches", "vhold", "vtsel", "vt_enb"] {
+        assert!(!code.iter().any(|line| line.contains(absent)), "right_alone_tt.sp holds {absent}");
     }
 
     println!("check: corner models, temperature and the combination 1010 sets A and C high");

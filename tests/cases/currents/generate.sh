@@ -7,7 +7,8 @@
 # where line 1 is the comment, line 2 the header and row k (from 0) line 3 + k.
 # The rows run over half, role, combination and voltage, the last fastest, so
 # a left tested curve of combination c starts on line 3 + 3c, left injecting
-# on 51 + 3c, right tested on 99 + 3c and right injecting on 147 + 3c.
+# on 51 + 3c, right tested on 99 + 3c and right injecting on 147 + 3c. The
+# curves of each half alone follow, left on 195 + 3c and right on 243 + 3c.
 set -euo pipefail
 cd "$(dirname "$0")"
 writer="tests/cases/currents/generate.sh"
@@ -15,7 +16,7 @@ writer="tests/cases/currents/generate.sh"
 # Write the valid case
 # Tested currents rise from (c + 1) nA at 0 V, times 2 in the right half.
 # Injecting currents start at minus half of that and cross zero, so that the
-# file holds negative currents.
+# file holds negative currents. A half alone falls from (c + 1) nA.
 {
     echo "# $writer wrote this case: valid, one corner tt of 50 mV, negative injecting currents at 0 V"
     echo "half,role,combination,corner,vgnd_v,current_a"
@@ -36,6 +37,13 @@ writer="tests/cases/currents/generate.sh"
                         printf "%s,%s,%s,tt,%g,%.4e\n", halves[h], roles[r], combination, volts, current
                     }
                 }
+        for (h = 1; h <= 2; h++)
+            for (c = 0; c < 16; c++) {
+                combination = sprintf("%d%d%d%d", int(c / 8) % 2, int(c / 4) % 2, int(c / 2) % 2, c % 2)
+                base = (c + 1) * h * 1e-9
+                for (p = 0; p < 3; p++)
+                    printf "%s,alone,%s,tt,%g,%.4e\n", halves[h], combination, p * 0.025, base * (1 - 10 * p * 0.025)
+            }
     }'
 } > valid.csv
 echo "generate: wrote valid.csv"
@@ -71,4 +79,4 @@ refused sweep_end "right tested 1000 without 50 mV, its 25 mV row is line 124" '
 
 # Write the completeness cases
 refused half_missing "no right tested 0101, left tested 0101 starts on line 18" '114,116d'
-refused combination_missing "no injecting 1111 in either half, last line 188" '96,98d;192,194d'
+refused combination_missing "no injecting 1111 in either half, last line 284" '96,98d;192,194d'

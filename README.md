@@ -15,7 +15,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `make finger-study` runs the finger study outside CI, in about 7 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
-`make currents` runs the currents bench of the circuit under test outside CI, in about 10 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results.
+`make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results.
 
 ## Sign-off
 
