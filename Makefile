@@ -12,7 +12,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
 .PHONY: all tool views commit-views test signoff signoff-core crossings finger-study commit-finger \
-	currents currents-crossings commit-currents cut-cost commit-cut-cost switches bias-load clean
+	currents currents-crossings commit-currents cut-cost commit-cut-cost switches bias-load size commit-size clean
 
 all: views
 
@@ -83,6 +83,20 @@ switches: views
 # Run the BIAS load bench at every corner outside CI
 bias-load: views
 	bash benches/each_corner.sh bias_load $(BUILD)/pcma/pcma.spice $(BUILD)
+
+# Size the mirror for the committed currents outside CI, keeping the report when it stops
+FINGER ?= designs/finger/regulated_gain_2x10_r1.csv
+TOLERANCE ?= 0.1
+size: tool
+	mkdir -p $(BUILD)/size
+	{ echo "# make size wrote this report: $(DUBIQ) size designs/currents/$(notdir $(DESIGN:.toml=.csv)) $(DESIGN) --finger $(FINGER) --tolerance $(TOLERANCE)"; \
+	    $(DUBIQ) size designs/currents/$(notdir $(DESIGN:.toml=.csv)) $(DESIGN) --finger $(FINGER) --tolerance $(TOLERANCE) \
+	    --out $(BUILD)/size/sized.toml 2>&1; echo "size: exit $$?"; } | tee $(BUILD)/size/report.txt
+
+# Refresh the committed sizing report after a size run
+commit-size:
+	mkdir -p designs/size
+	cp $(BUILD)/size/report.txt designs/size/$(notdir $(DESIGN:.toml=.txt))
 
 # Time one operating point of one half for several gate counts
 cut-cost: tool

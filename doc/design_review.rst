@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), and of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63). That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), and of the first runs of the sizer (rows 64 and 65). Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -56,12 +56,12 @@ This table holds the findings of the review of the plan made before any design w
      - Sizing every published state on one finger with Q3 as large as Q2 for the mismatch bound needs a box of about 4,800 um2, over the goal of 4,000 um2 for the core.
      - breaks a row
      - The sizer covers only the gains the vectors need, gives Q3 and Q4 fewer fingers, and reports gate area and an estimated box before layout. The sizer is not built yet, and the demonstrator still gives Q3 and Q4 as many fingers as Q1 and Q2.
-     - Sign-off reports the pcma bounding box as the lvs figure ``pcma.area_um2``. The goal ``core_area_um2`` stays pending until the comparator exists (``unbuilt:cell:comparator``), and the sizer's area report is tracked by ``unbuilt:tool:size``.
+     - Sign-off reports the pcma bounding box as the lvs figure ``pcma.area_um2``. The goal ``core_area_um2`` stays pending until the comparator exists (``unbuilt:cell:comparator``). ``dubiq size`` prints the gate area and a box of gate area over 0.6 against 3,300 um2 for the design it finds. It finds none yet on the demonstrator's currents (guide *Sizer*, ``unbuilt:tool:size``).
    * - 10
      - With 1 % systematic error and 1.5 % sigma, a fixed-seed run of 40 samples over ten states fails about one time in four. Any change of the netlist draws the samples anew.
      - breaks a row
      - Each used state is sized for a gain sigma of 1.2 % at most, so that a fresh draw of 40 samples passes with a chance of 95 % or more.
-     - Row ``gain_error_mc`` keeps every one of its 40 samples. The sizer's sigma bound is not built yet (``unbuilt:tool:size``).
+     - Row ``gain_error_mc`` keeps every one of its 40 samples. The sizer uses only states whose sigma is 1.2 % or less: test ``sigma_bound_and_input_range`` in ``tests/size.rs``, which refuses a state at 1.22 % and takes the next at under 1.2 %. The row runs on the sized pcma once the sizer writes one (``unbuilt:tool:size``).
    * - 11
      - The plan took 1.5 nA per um of off-state conduction at ff_hot, but the review measured about 50 nA per um at L = 1 um and 11 nA per um at L = 10 um. Unselected fingers and off switches therefore set the floor.
      - costs margin
@@ -81,7 +81,7 @@ This table holds the findings of the review of the plan made before any design w
      - The fallback word of an untestable vector can raise a false flag. With a largest gain of 15 and 200 nA from the injecting half, the fallback state sinks 3 uA while the good tested half draws 4 uA at VREF.
      - breaks a row
      - The case holds. The fallback word must also meet the first window inequality at every corner, and the sizer provides such a state for every vector and half or stops with an error.
-     - Not built yet. Tracked by ``unbuilt:tool:pick`` and ``unbuilt:tool:size``, row ``no_false_flag``.
+     - The sizer stops, naming the case, when no state keeps a case free of false flags at every corner: test ``case_with_no_safe_state_stops_the_search`` in ``tests/size.rs``. On the demonstrator's currents it stops on 16 such cases (row 55). The picker's fallback word is not built yet (``unbuilt:tool:pick``), row ``no_false_flag``.
    * - 15
      - Outside 200 nA to 5 uA the picker keeps no margin for mirror mismatch, because the mirror table has no mismatch samples. A state picked at 1.01 times the window edge sinks only 0.986 times that edge at -2 sigma.
      - costs margin
@@ -91,7 +91,7 @@ This table holds the findings of the review of the plan made before any design w
      - The sizer can drop a vector by making it untestable, and the core rows then judge fewer states. For vectors that need gains 1, 3 and 6 with branches giving 1/3 to 3, the gain-6 vector becomes untestable and leaves the constraints.
      - breaks a row
      - The case holds. Testability is decided before sizing, from whether some finger ratio fits the window at every corner, and the sizer covers all such vectors or stops. Untestable vectors among all 256 count as missed defects.
-     - Not built yet. Tracked by ``unbuilt:tool:size`` and ``unbuilt:bench:evaluate_all``, row ``detection``.
+     - Tests ``untestable_vector_is_listed_and_others_sized``, ``large_vector_stops_a_tight_search_and_fits_a_loose_one``, ``large_vector_given_first_is_named`` and ``large_vector_reached_by_four_output_branches_is_kept`` in ``tests/size.rs``. Testability takes every usable input count and up to 1,000 output fingers whatever the branch limits, so a case that only a larger mirror covers stops the search by name instead of leaving it. Untestable vectors among all 256 count as missed defects in the evaluation, which is not built yet (``unbuilt:bench:evaluate_all``).
    * - 17
      - The serial order of the activation word was undefined, and no row ties the picker's words to the scan load. Loaded in the opposite order, 110100 lands as 001011, which in the demonstrator is gain 3 instead of 1.
      - breaks a row
@@ -116,12 +116,12 @@ This table holds the findings of the review of the plan made before any design w
      - Finding 15 of the review of the changed plan. The finger range fixes the current density of a finger and the mismatch bound fixes its gate area, and no listed finger meets both. A 2 um by 5 um finger allows only two selected input fingers, 20 um2 of input gate, where the bound needs about 122 um2.
      - blocks the design
      - The finger study maps the range over width, length and the ratio of Q3 to Q2 together, with the branch circuit in place, and reports for every candidate which selected input counts a state from 200 nA to 5 uA may use and the largest input gate area that gives. No finger of the plain Wilson meets both. A 2 um by 10 um finger with the regulated drain of attempt 6 at ratio 1 does, with 4 to 11 selected inputs and up to 220 um2 within 5 %, and 4 to 8 inputs and 160 um2 within 3.5 %.
-     - ``make finger-study`` (``benches/finger/study.sh``), columns ``inputs`` of its range table, with the figures in the PCMA guide, section Finger study. The sizer's stop when no finger fits is not built yet (``unbuilt:tool:size``).
+     - ``make finger-study`` (``benches/finger/study.sh``), columns ``inputs`` of its range table, with the figures in the PCMA guide, section Finger study. ``dubiq size`` takes the finger's range and mismatch constant and uses only states inside both: test ``sigma_bound_and_input_range`` in ``tests/size.rs``. It refuses a finger whose size differs from the design's: case ``finger_size`` of ``garbled_fingers_are_refused``. It sizes with the one finger whose per-finger table the study writes, so choosing among several fingers waits for their tables (``unbuilt:tool:size``).
    * - 22
      - Finding 17 of the review of the changed plan. Giving Q3 and Q4 fewer fingers than Q2 and Q1 saves area but raises INJCT, from 0.952 V to 1.030 V at ss_cold and 5 uA on two 2 um by 5 um fingers when both are halved, and halving Q3 alone costs -6.2 % of gain at ff_hot.
      - breaks a row
      - The ratio of Q3 to Q2 and of Q4 to Q1 is one design variable shared by every branch. The finger study measures every finger at ratios from 0.25 to 2 with INJCT held 0.1 V under VDD, so the range of each ratio includes its headroom.
-     - ``make finger-study``, one candidate for each ratio, with the headroom at the upper edge in the range table. Row ``injct_headroom``, which the gain bench prints at every state and current and which misses on the demonstrator (``core:spec:injct_headroom``). The design reader refuses unequal ratios: test ``refusals_name_field_and_line`` in ``tests/design.rs`` with the cases ``ratio_input_past`` (11:10 against 2:2), ``ratio_input_greater``, ``ratio_input_smaller``, ``ratio_first_odd``, ``ratio_output_past`` and ``ratio_output_smaller``, and test ``equal_ratio_below_one_is_accepted`` for a design with every ratio at one half.
+     - ``make finger-study``, one candidate for each ratio, with the headroom at the upper edge in the range table. Row ``injct_headroom``, which the gain bench prints at every state and current and which misses on the demonstrator (``core:spec:injct_headroom``). The design reader refuses unequal ratios: test ``refusals_name_field_and_line`` in ``tests/design.rs`` with the cases ``ratio_input_past`` (11:10 against 2:2), ``ratio_input_greater``, ``ratio_input_smaller``, ``ratio_first_odd``, ``ratio_output_past`` and ``ratio_output_smaller``, and test ``equal_ratio_below_one_is_accepted`` for a design with every ratio at one half. The sizer gives every branch the finger's one ratio when it writes a design (``sized_design`` in ``src/size.rs``).
    * - 23
      - A range measured on one state can rest on cancellation. The floor of the mirror makes the error positive at ff_hot and low current, and the switches of unselected input branches make it negative. Candidate ``regulated_reverse_4x10_r0.25`` passes from 27.4 nA to 1.54 uA in state A/A alone, with 8 unselected fingers on either side, but with every branch selected it errs by +5.27 % at 115 nA, so its range over both states is 133 nA to 649 nA.
      - breaks a row
@@ -286,7 +286,7 @@ This table holds the findings of the review of the plan made before any design w
      - A vector whose injecting half draws nothing or less at its input voltage gets no sink from any state but the mirror's floor. The injecting curves of 0000, 0100 and 1000 cross zero at 0.10 V to 0.28 V at tt. With a stand-in Wilson of gain 15 (the reviewer's, not the pcma), injecting 0000 and tested 1100 settle at INJCT 0.076 V with 0.72 nA injected and 12.2 nA sunk at tt, while the tested half gives 13.5 nA, so BIAS sits at 0.657 V and a defect-free vector flags. At ff_hot the same pair needs a gain of about 94. Such a pair is a false flag, not an untestable case as the guide first said.
      - blocks the design
      - Open. The guide now says so. No word helps, so the sizer's rule that a fallback state sinks more than the defect-free half at every corner stops on such a vector with an error. The plan has to give the mirror a least sink, for example a fixed reference current into INJCT that the picker adds to the injection, or a larger circuit under test.
-     - Not built yet. Tracked by ``unbuilt:tool:size`` and row ``no_false_flag`` under ``sensor:*``. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
+     - ``make size`` (``designs/size/demonstrator.txt``) confirms it with the pcma's own per-finger table. Sixteen cases, injecting half 0000 or 1000 with tested half 1100 to 1111, have no state free of false flags at ff_cold even at a gain of 250, and the sizer stops on them. Tracked by ``unbuilt:tool:size`` and row ``no_false_flag`` under ``sensor:*``. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
    * - 56
      - The tested-role decks held INJCT at VDD, which row ``injct_headroom`` forbids. At ff_hot and VREF the switches then feed -244 nA into the tested half against -357 nA with INJCT at 1.22 V and -368 nA at or below 1.0 V, so the table read the tested current 124 nA high. A defect at ff_hot on tested 0011 with a 1.89 uA sink and a 667 kOhm defect resistor was detected with INJCT at 1.32 V and missed at 1.22 V and 0.8 V.
      - breaks a row
@@ -327,3 +327,13 @@ This table holds the findings of the review of the plan made before any design w
      - no effect
      - None. The rows use ``.op``, and the settle bench starts from the switched state.
      - Row ``settle`` under ``sensor:*``.
+   * - 64
+     - Finding 13 of the review of the changed plan. The rule that a state is valid only when valid at every corner makes a vector untestable everywhere when its smallest corner's defect lies under the floor, although it is testable at tt.
+     - breaks a row
+     - The sizer holds no false flag at every corner and judges detection at each corner on its own, and each case's target is the most corners that one state detects. On the demonstrator's currents 108 cases are detected at tt and 174 at ss_cold by a state safe everywhere, and 126 of 512 at no corner.
+     - Test ``window_of_one_vector_for_both_halves`` in ``tests/size.rs`` works both inequalities at two corners with a state just past each edge. ``make size`` prints the count of each corner. The picker's case testable at tt and untestable at ss_cold waits for ``unbuilt:tool:pick``.
+   * - 65
+     - No design of three input and three output branches within 120 Q1 and Q2 fingers, 40 in a branch, gives every case the most corners that one ideal state detects. The best, Q1 of 4, 5 and 6 and Q2 of 11, 12 and 29, reaches 416 of the 496 cases that some state keeps safe (``make size``).
+     - blocks the design
+     - Open. The windows of the 496 cases need gains from about 0.02 to 50 at nine corners at once, while three plus three branches give at most 49 states, and the usable ones need 4 to 11 selected inputs. The next attempts are more branches, a target of fewer corners than the ideal, such as the sensor's three corners, and a least sink (row 55).
+     - ``make size`` and ``designs/size/demonstrator.txt``. Tracked by ``unbuilt:tool:size``.

@@ -316,7 +316,7 @@ Finger study
 The finger study measures how far one Wilson mirror of unit fingers reaches over the
 nine corners with its branch circuit in place, tries the remedies for the hot corners,
 and writes the per-finger table that the sizer and the picker read. It runs outside CI.
-You start it with ``make finger-study``, which takes about 7 minutes on 8 cores, and
+You start it with ``make finger-study``, which takes about 17 minutes on 8 cores, and
 copy its results into ``designs/finger/`` with ``make commit-finger``.
 
 The bench
@@ -327,7 +327,7 @@ The bench ``benches/finger/finger.sp`` instantiates one circuit variant from
 of 4 and B of 8 unit fingers and output branches A of 4 and B of 8, so that selecting
 the A branches gives gain 1 with 8 unselected fingers on either side. The bench prints
 the floor, which is the current sunk with nothing injected, for three states. It then
-sweeps the injection from 10 nA to 10 uA per input finger at 16 points a decade, first
+sweeps the injection from 1 pA to 10 uA per input finger at 16 points a decade, first
 in state A/A and then in state AB/AB with every branch selected, with BIAS at VREF.
 
 .. list-table::
@@ -600,7 +600,10 @@ The chosen finger is ``regulated_gain_2x10_r1``, 2 um by 10 um at ratio 1. Ratio
 more but doubles the Q3 gate area. Its per-finger table
 ``designs/finger/regulated_gain_2x10_r1.csv`` gives, for every corner and both states,
 the current sunk per output finger and INJCT against the current per input finger
-from 10 nA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40 samples.
+from 1 pA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40 samples.
+The sweep starts at 1 pA because the circuit under test injects picoamperes at
+ss_cold, and the sizer never extrapolates below the table. The points under 10 nA
+fall outside every range and leave the ranges as they were.
 
 .. list-table::
    :header-rows: 1

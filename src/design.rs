@@ -819,3 +819,97 @@ fn key_at(lines: &[&str], index: usize) -> String {
     }
     String::new()
 }
+
+impl Design {
+    /// Text of a design file that reads back as this design, after a header comment
+    pub fn to_toml(&self, header: &str) -> String {
+        let mut text = String::new();
+        for line in header.lines() {
+            text.push_str(&format!("# {line}\n"));
+        }
+
+        // Write kit, supply and reference
+        text.push_str(&format!("\nkit = \"{}\"\nvdd = {}\nvref = {}\n", self.kit, self.vdd, self.vref));
+
+        // Write device sizes
+        let finger = |name: &str, finger: &Finger| {
+            format!("\n[{name}]\nwidth = {}\nlength = {}\n", finger.width, finger.length)
+        };
+        text.push_str(&finger("finger", &self.finger));
+        text.push_str(&finger("switch", &self.switch));
+        let steering = &self.steering;
+        text.push_str(&format!(
+            "\n[steering]\nlength = {}\ngate_nmos_width = {}\ngate_pmos_width = {}\npulldown_width = {}\ninverter_nmos_width = {}\ninverter_pmos_width = {}\n",
+            steering.length,
+            steering.gate_nmos_width,
+            steering.gate_pmos_width,
+            steering.pulldown_width,
+            steering.inverter_nmos_width,
+            steering.inverter_pmos_width
+        ));
+
+        // Write branches
+        for branch in &self.inputs {
+            text.push_str(&format!("\n[[input]]\nq1 = {}\nq4 = {}\n", branch.q1, branch.q4));
+        }
+        for branch in &self.outputs {
+            text.push_str(&format!("\n[[output]]\nq2 = {}\nq3 = {}\n", branch.q2, branch.q3));
+        }
+
+        // Write the rest of the devices
+        text.push_str(&finger("input_switch", &self.input_switch));
+        let cascode = &self.cascode_steering;
+        text.push_str(&format!(
+            "\n[cascode_steering]\nlength = {}\ngate_nmos_width = {}\ngate_pmos_width = {}\npulldown_width = {}\npullup_width = {}\npullup_length = {}\n",
+            cascode.length,
+            cascode.gate_nmos_width,
+            cascode.gate_pmos_width,
+            cascode.pulldown_width,
+            cascode.pullup_width,
+            cascode.pullup_length
+        ));
+        let amplifier = &self.amplifier;
+        text.push_str(&format!(
+            "\n[amplifier]\npair_width = {}\npair_length = {}\npair_fingers = {}\nload_width = {}\nload_length = {}\n",
+            amplifier.pair.width,
+            amplifier.pair.length,
+            amplifier.pair_fingers,
+            amplifier.load.width,
+            amplifier.load.length
+        ));
+        text.push_str(&finger("miller", &self.miller));
+
+        // Write used states
+        text.push_str("\n[states]\nused = [\n");
+        for state in &self.used {
+            text.push_str(&format!("    \"{}\",\n", state.word()));
+        }
+        text.push_str("]\n");
+
+        // Write circuit under test, switches and corners
+        text.push_str(&format!(
+            "\n[cut]\nnand_gates = {}\nnor_gates = {}\n",
+            self.cut.nand_gates, self.cut.nor_gates
+        ));
+        let switches = &self.switches;
+        text.push_str(&format!(
+            "\n[switches]\nground_width = {}\nground_length = {}\nground_fingers = {}\nsteering_length = {}\nsteering_nmos_width = {}\nsteering_pmos_width = {}\nlogic_length = {}\nlogic_nmos_width = {}\nlogic_pmos_width = {}\n",
+            switches.ground.width,
+            switches.ground.length,
+            switches.ground_fingers,
+            switches.steering_length,
+            switches.steering_nmos_width,
+            switches.steering_pmos_width,
+            switches.logic_length,
+            switches.logic_nmos_width,
+            switches.logic_pmos_width
+        ));
+        for corner in &self.corners {
+            text.push_str(&format!(
+                "\n[[corner]]\nname = \"{}\"\nprocess = \"{}\"\nvdd = {}\ntemperature = {}\n",
+                corner.name, corner.process, corner.vdd, corner.temperature
+            ));
+        }
+        text
+    }
+}

@@ -64,6 +64,21 @@ enum Command {
         #[arg(long)]
         samples: Option<PathBuf>,
     },
+    /// Size the mirror for the windows of every vector and tested half
+    Size {
+        currents: PathBuf,
+        /// Design whose finger, VREF, supply, corners and other cells the sized design keeps
+        design: PathBuf,
+        /// Per-finger table of the finger study, with ranges.csv and mismatch.csv beside it
+        #[arg(long)]
+        finger: PathBuf,
+        /// Ratio tolerance t of the windows
+        #[arg(long)]
+        tolerance: f64,
+        /// Sized design file to write
+        #[arg(long, default_value = "build/sized.toml")]
+        out: PathBuf,
+    },
     /// Summarize the background currents of the circuit under test at VREF
     Currents {
         currents: PathBuf,
@@ -135,6 +150,13 @@ fn run(cli: Cli) -> anyhow::Result<()> {
                 println!("finger: wrote {}", path.display());
             }
         }
+        Command::Size {
+            currents,
+            design,
+            finger,
+            tolerance,
+            out,
+        } => size(&currents, &design, &finger, tolerance, &out)?,
         Command::Currents { currents, design } => {
             let design = Design::load(&design)?;
             let currents = Currents::load(&currents, &design)?;
@@ -147,6 +169,97 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             print!("{}", dubiq::currents::summary(&currents, &design));
         }
     }
+    Ok(())
+}
+
+/// Size the mirror and write its design file
+fn size(currents_file: &Path, design_file: &Path, finger_file: &Path, tolerance: f64, out: &Path) -> anyhow::Result<()> {
+    use dubiq::size;
+    if !(0.0..1.0).contains(&tolerance) {
+        anyhow::bail!("tolerance {tolerance} must lie from 0 up to 1");
+    }
+
+    // Read the inputs
+    let template = Design::load(design_file)?;
+    let currents = Currents::load(currents_file, &template)?;
+    let finger = size::Finger::load(finger_file, &template)?;
+    let cases = size::cases(&currents, &template)?;
+    let (fewest, most) = finger.inputs();
+    println!(
+        "size: read {}, {} cases, finger {} with {fewest} to {most} selected inputs",
+        currents.file,
+        cases.len(),
+        finger.name
+    );
+
+    // Decide testability before any count is chosen
+    let limits = size::Limits::default();
+    let mut verdicts = size::Verdicts::new(&cases, &finger, tolerance);
+    let targets = size::targets(&mut verdicts)?;
+    println!("size: of {} cases at each corner, detected by a state safe everywhere, kept safe there by some state, and with injection below the finger table", cases.len());
+    for (index, corner) in template.corners.iter().enumerate() {
+        let detectable = targets.iter().filter(|target| target.detectable[index]).count();
+        let safe = targets.iter().filter(|target| target.safe_at[index]).count();
+        let below = cases.iter().filter(|case| size::below_table(case, &finger, index)).count();
+        println!("size:   {:8} detected {detectable:3}  safe {safe:3}  below the table {below:3}", corner.name);
+    }
+    let unsafe_cases: Vec<&size::Case> = cases
+        .iter()
+        .zip(&targets)
+        .filter(|(_, target)| !target.safe)
+        .map(|(case, _)| case)
+        .collect();
+    let untestable = targets.iter().filter(|target| target.corners == 0).count();
+    println!(
+        "size: {} of {} cases untestable at every corner, {} with no state free of false flags",
+        untestable,
+        cases.len(),
+        unsafe_cases.len()
+    );
+    for case in &unsafe_cases {
+        println!("size:   no fallback for {}", case.name);
+    }
+
+    // Search the fewest fingers
+    let sizing = size::search(
+        &mut verdicts,
+        &targets,
+        template.inputs.len(),
+        template.outputs.len(),
+        limits,
+        &mut |total, tried| {
+            if total % 10 == 0 {
+                println!("size: {total} fingers, {tried} designs tried");
+            }
+        },
+    )?;
+    let design = size::sized_design(&template, &finger, &sizing)?;
+    let area = size::gate_area_um2(&design);
+    println!(
+        "size: inputs {:?}, outputs {:?}, {} used states, after {} designs",
+        sizing.inputs,
+        sizing.outputs,
+        sizing.used.len(),
+        sizing.tried
+    );
+    println!(
+        "size: gate area {area:.0} um2, box about {:.0} um2 against the budget of {:.0} um2",
+        area / size::GATE_SHARE,
+        size::AREA_BUDGET_UM2
+    );
+
+    // Write the design
+    let header = format!(
+        "dubiq size wrote this design from {} and {} with finger {}, tolerance {tolerance}",
+        currents_file.display(),
+        design_file.display(),
+        finger_file.display()
+    );
+    if let Some(folder) = out.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
+    }
+    std::fs::write(out, design.to_toml(&header)).with_context(|| format!("cannot write {}", out.display()))?;
+    println!("size: wrote {}", out.display());
     Ok(())
 }
 

@@ -160,3 +160,14 @@ fn refused_design_writes_nothing() {
     assert!(message.contains("output[1].q3") && message.contains("line 32"));
     assert!(!out.exists(), "{} was written", out.display());
 }
+
+#[test]
+fn written_design_reads_back() {
+    println!("check: the demonstrator written by to_toml reads back as the same design");
+    let design =
+        Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
+    let text = design.to_toml("test header\nsecond line");
+    assert!(text.starts_with("# test header\n# second line\n"));
+    let again = Design::parse("demonstrator", "written.toml", &text).expect("written design reads");
+    assert_eq!(again, design);
+}

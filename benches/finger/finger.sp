@@ -4,7 +4,7 @@
 * Branches A have 4 unit fingers each and branches B have 8, so selecting
 * input A and output A gives gain 1 with 8 unselected fingers on either side.
 * The bench prints the floor of three states, then sweeps the injection from
-* 10 nA to 10 uA per input finger at 16 points a decade for state A/A, and
+* 1 pA to 10 uA per input finger at 16 points a decade for state A/A, and
 * again for state AB/AB with every branch selected, and prints the current
 * sunk per output finger, INJCT and the drains of the Q1 and Q2 of branches A.
 * A finger passes a point only when both states pass, because the leakage of
@@ -56,7 +56,7 @@ foreach selected 4 12
         alter vsel_in_b dc=$&v(vdd)
         alter vsel_out_b dc=$&v(vdd)
     end
-    foreach decade 1e-08 1e-07 1e-06 1e-05
+    foreach decade 1e-12 1e-11 1e-10 1e-09 1e-08 1e-07 1e-06 1e-05
         foreach step 1 1.1548 1.3335 1.5399 1.7783 2.0535 2.3714 2.7384 3.1623 3.6517 4.217 4.8697 5.6234 6.4938 7.4989 8.6596
             let per_finger = $decade * $step
             if per_finger <= 1e-05

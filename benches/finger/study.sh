@@ -73,13 +73,17 @@ sample_points=$build/samples.csv
     echo "candidate,seed,current_a,sink_a"
 } > "$sample_points"
 failed=0
+
+# Count the sweep points of each state from the decades of the bench
+decades=$(grep -m 1 'foreach decade' benches/finger/finger.sp | wc -w)
+expected=$((2 * ((decades - 3) * 16 + 1)))
 while read -r folder name variant width length ratio corner vdd kind seed; do
     log=$folder/run.log
     check_run "$folder" || { failed=1; continue; }
     count=$(grep -c '^point,' "$log" || true)
     floors=$(grep -c '^floor,' "$log" || true)
-    if [ "$count" -ne 98 ] || [ "$floors" -ne 3 ]; then
-        echo "finger: $log has $count points and $floors floors, expected 98 and 3"
+    if [ "$count" -ne "$expected" ] || [ "$floors" -ne 3 ]; then
+        echo "finger: $log has $count points and $floors floors, expected $expected and 3"
         failed=1
         continue
     fi

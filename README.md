@@ -13,9 +13,9 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
 
-`make finger-study` runs the finger study outside CI, in about 7 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
+`make finger-study` runs the finger study outside CI, in about 17 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
-`make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results.
+`make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results. `make size` runs the sizer on the committed currents and keeps its report, described in the guide *Sizer*.
 
 ## Sign-off
 
@@ -32,6 +32,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
+| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--out build/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch | the sized design file, after printing testability, the search's progress and the gate area |
 | `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
 For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
