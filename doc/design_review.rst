@@ -335,5 +335,5 @@ This table holds the findings of the review of the plan made before any design w
    * - 65
      - No design of three input and three output branches within 120 Q1 and Q2 fingers, 40 in a branch, gives every case the most corners that one ideal state detects. The best, Q1 of 4, 5 and 6 and Q2 of 11, 12 and 29, reaches 416 of the 496 cases that some state keeps safe (``make size``).
      - blocks the design
-     - Open. The windows of the 496 cases need gains from about 0.02 to 50 at nine corners at once, while three plus three branches give at most 49 states, and the usable ones need 4 to 11 selected inputs. The next attempts are more branches, a target of fewer corners than the ideal, such as the sensor's three corners, and a least sink (row 55).
+     - Open after three attempts, each a run of ``dubiq size`` on the committed currents outside the repository's make targets. At 200 fingers in all the best is still 416, so size does not help. Tolerance 0 widens the windows and reaches 426 of 498 (inputs 4, 5, 6, outputs 11, 14, 28). Four input and four output branches within 60 fingers reach 428 of 496 (inputs 1, 1, 3, 6, outputs 1, 11, 16, 18). Every attempt first leaves short tested half 0001 against injecting half 0000, whose injection is small. The windows need gains from about 0.02 to 50 at nine corners at once, while the branches give few states, and the usable ones need 4 to 11 selected inputs. The next steps are a least sink (row 55) and a target of fewer corners than the ideal, both changes of the plan.
      - ``make size`` and ``designs/size/demonstrator.txt``. Tracked by ``unbuilt:tool:size``.

@@ -20,7 +20,8 @@ Running the sizer
    target/release/dubiq size designs/currents/demonstrator.csv designs/demonstrator.toml \
        --finger designs/finger/regulated_gain_2x10_r1.csv --tolerance 0.1 --out build/sized.toml
 
-``make size`` runs the same command and keeps what it prints in
+``--most-fingers`` and ``--most-branch-fingers`` change the search's limits of 120 Q1
+and Q2 fingers in all and 40 in a branch. ``make size`` runs the same command and keeps what it prints in
 ``build/size/report.txt``, even when it stops. ``make commit-size`` copies the report to
 ``designs/size/demonstrator.txt``.
 
@@ -152,6 +153,12 @@ table at any corner. The sizer stops for two reasons.
   other 496 cases their targets. The best, Q1 of 4, 5 and 6 fingers and Q2 of 11, 12
   and 29, reaches 416 of them.
 
+Three more runs, with the same command and another option, were tried. Up to 200
+fingers in all the best stays at 416 cases. With tolerance 0 it reaches 426 of 498, and
+a design file of four input and four output branches reaches 428 of 496 within 60
+fingers. Each run first leaves short the tested half 0001 against the injecting half
+0000 (design review, row 65).
+
 The sized design, the move of ``signoff/core.toml`` to it and its gain rows wait for a
 plan that gives the mirror a least sink, and for a choice between more branches and a
 weaker target (``unbuilt:tool:size``).
@@ -167,3 +174,10 @@ that only a larger mirror covers stops a tight search by name and fits a loose o
 case with no safe state stops the search by name. Targets keep the greatest count in
 both orders of two cases, the fixed point is checked below, at and above the table,
 and a garbled finger of every kind above is refused.
+
+The test ``predicted_sink_below_the_gain_range_matches_the_pcma`` in
+``tests/size_simulation.rs`` compares one predicted sink with a simulation. State
+``001100`` of the demonstrator, five output over ten input fingers, at 50 nA and tt is
+below 200 nA, so the sizer takes its sink from the per-finger table, 24.87 nA. The
+demonstrator's pcma netlist sinks 24.89 nA in that state at BIAS = VREF. The test holds
+them to 10 %.

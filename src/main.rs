@@ -78,6 +78,12 @@ enum Command {
         /// Sized design file to write
         #[arg(long, default_value = "build/sized.toml")]
         out: PathBuf,
+        /// Most Q1 and Q2 fingers of the whole design that the search tries
+        #[arg(long, default_value_t = dubiq::size::TOTAL_FINGERS_MAX)]
+        most_fingers: u32,
+        /// Most Q1 or Q2 fingers of one branch that the search tries
+        #[arg(long, default_value_t = dubiq::size::BRANCH_FINGERS_MAX)]
+        most_branch_fingers: u32,
     },
     /// Summarize the background currents of the circuit under test at VREF
     Currents {
@@ -156,7 +162,15 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             finger,
             tolerance,
             out,
-        } => size(&currents, &design, &finger, tolerance, &out)?,
+            most_fingers,
+            most_branch_fingers,
+        } => {
+            let limits = dubiq::size::Limits {
+                branch_fingers_max: most_branch_fingers,
+                total_fingers_max: most_fingers,
+            };
+            size(&currents, &design, &finger, tolerance, limits, &out)?
+        }
         Command::Currents { currents, design } => {
             let design = Design::load(&design)?;
             let currents = Currents::load(&currents, &design)?;
@@ -173,7 +187,14 @@ fn run(cli: Cli) -> anyhow::Result<()> {
 }
 
 /// Size the mirror and write its design file
-fn size(currents_file: &Path, design_file: &Path, finger_file: &Path, tolerance: f64, out: &Path) -> anyhow::Result<()> {
+fn size(
+    currents_file: &Path,
+    design_file: &Path,
+    finger_file: &Path,
+    tolerance: f64,
+    limits: dubiq::size::Limits,
+    out: &Path,
+) -> anyhow::Result<()> {
     use dubiq::size;
     if !(0.0..1.0).contains(&tolerance) {
         anyhow::bail!("tolerance {tolerance} must lie from 0 up to 1");
@@ -193,7 +214,6 @@ fn size(currents_file: &Path, design_file: &Path, finger_file: &Path, tolerance:
     );
 
     // Decide testability before any count is chosen
-    let limits = size::Limits::default();
     let mut verdicts = size::Verdicts::new(&cases, &finger, tolerance);
     let targets = size::targets(&mut verdicts)?;
     println!("size: of {} cases at each corner, detected by a state safe everywhere, kept safe there by some state, and with injection below the finger table", cases.len());
