@@ -1,7 +1,10 @@
 //! Currents against a second simulation
 
+mod common;
+
 use std::path::{Path, PathBuf};
-use std::process::Command;
+
+use common::figure;
 
 use dubiq::currents::{Currents, Half, Role};
 use dubiq::design::Design;
@@ -67,50 +70,20 @@ fn deck(design: &Design, half: Half, role: Role) -> String {
     )
 }
 
-/// Value of one printed figure
-fn figure(log: &str, name: &str) -> f64 {
-    let prefix = format!("{name} = ");
-    let line = log
-        .lines()
-        .find(|line| line.starts_with(&prefix))
-        .unwrap_or_else(|| panic!("ngspice printed no {name}:\n{log}"));
-    line[prefix.len()..]
-        .trim()
-        .parse()
-        .unwrap_or_else(|_| panic!("cannot read `{line}`"))
-}
-
 #[test]
 fn bench_current_matches_gates_simulated_alone() {
     let design = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
     let currents = Currents::load(&crate_path("designs/currents/demonstrator.csv"), &design)
         .expect("committed currents load");
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
 
     for (half, role) in [(Half::Left, Role::Tested), (Half::Right, Role::Injecting), (Half::Left, Role::Alone)] {
         println!("check: {half} half as {role} half, combination {COMBINATION} at {CORNER}, VGND at VREF");
 
-        // Write the run folder
-        let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("currents_simulation_{half}_{role}"));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).expect("run folder");
-        std::fs::copy(&spiceinit, folder.join(".spiceinit"))
-            .unwrap_or_else(|error| panic!("cannot copy {}: {error}", spiceinit.display()));
-        std::fs::write(folder.join("switches.spice"), netlist::switches(&design)).expect("switches");
-        std::fs::write(folder.join("check.sp"), deck(&design, half, role)).expect("deck");
-
-        // Run ngspice on one thread
-        let output = Command::new("ngspice")
-            .arg("-b")
-            .arg("check.sp")
-            .current_dir(&folder)
-            .env("PDK_ROOT", &pdk_root)
-            .env("PDK", "ihp-sg13g2")
-            .output()
-            .expect("ngspice runs");
-        let log = String::from_utf8_lossy(&output.stdout);
-        assert!(output.status.success(), "ngspice failed:\n{log}");
+        // Run the gates and the switches alone
+        let log = common::ngspice(
+            &format!("currents_simulation_{half}_{role}"),
+            &[("switches.spice", netlist::switches(&design)), ("check.sp", deck(&design, half, role))],
+        );
 
         // Add the gates times their counts and the switches
         let nand = figure(&log, "nand_a");

@@ -1,7 +1,8 @@
 //! Predicted sink against a simulation
 
+mod common;
+
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 use dubiq::design::Design;
 use dubiq::netlist;
@@ -52,8 +53,6 @@ fn predicted_sink_below_the_gain_range_matches_the_pcma() {
     let design = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
     let finger = Finger::load(&crate_path("designs/finger/regulated_gain_2x10_r1.csv"), &design)
         .expect("per-finger table loads");
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    let spiceinit = Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
 
     // Predict the sink from the per-finger table, below 200 nA
     let state = dubiq::design::State::parse(WORD, 3, 3).expect("word reads");
@@ -65,28 +64,11 @@ fn predicted_sink_below_the_gain_range_matches_the_pcma() {
     );
 
     // Simulate the demonstrator's pcma in that state
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("size_simulation");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).expect("run folder");
-    std::fs::copy(&spiceinit, folder.join(".spiceinit"))
-        .unwrap_or_else(|error| panic!("cannot copy {}: {error}", spiceinit.display()));
-    std::fs::write(folder.join("pcma.spice"), netlist::cell(&design)).expect("pcma");
-    std::fs::write(folder.join("check.sp"), deck(&design)).expect("deck");
-    let output = Command::new("ngspice")
-        .arg("-b")
-        .arg("check.sp")
-        .current_dir(&folder)
-        .env("PDK_ROOT", &pdk_root)
-        .env("PDK", "ihp-sg13g2")
-        .output()
-        .expect("ngspice runs");
-    let log = String::from_utf8_lossy(&output.stdout);
-    assert!(output.status.success(), "ngspice failed:\n{log}");
-    let line = log
-        .lines()
-        .find(|line| line.starts_with("sink_a = "))
-        .unwrap_or_else(|| panic!("ngspice printed no sink_a:\n{log}"));
-    let simulated: f64 = -line["sink_a = ".len()..].trim().parse::<f64>().expect("a number");
+    let log = common::ngspice(
+        "size_simulation",
+        &[("pcma.spice", netlist::cell(&design)), ("check.sp", deck(&design))],
+    );
+    let simulated = -common::figure(&log, "sink_a");
     println!("  simulated sink {simulated:.4e} A");
 
     // Hold them to 10 %, far inside a factor of two
