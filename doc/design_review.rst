@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), and of the first runs of the sizer (rows 64 and 65). Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), and of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72). That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ This table holds the findings of the review of the plan made before any design w
      - The fallback word of an untestable vector can raise a false flag. With a largest gain of 15 and 200 nA from the injecting half, the fallback state sinks 3 uA while the good tested half draws 4 uA at VREF.
      - breaks a row
      - The case holds. The fallback word must also meet the first window inequality at every corner, and the sizer provides such a state for every vector and half or stops with an error.
-     - The sizer stops, naming the case, when no state keeps a case free of false flags at every corner: test ``case_with_no_safe_state_stops_the_search`` in ``tests/size.rs``. On the demonstrator's currents it stops on 16 such cases (row 55). The picker's fallback word is not built yet (``unbuilt:tool:pick``), row ``no_false_flag``.
+     - The sizer stops, naming the case, when no state keeps a case free of false flags at every corner: test ``case_with_no_safe_state_stops_the_search`` in ``tests/size.rs``. On the demonstrator's currents 18 cases have no such state (row 55). The picker's fallback word is not built yet (``unbuilt:tool:pick``), row ``no_false_flag``.
    * - 15
      - Outside 200 nA to 5 uA the picker keeps no margin for mirror mismatch, because the mirror table has no mismatch samples. A state picked at 1.01 times the window edge sinks only 0.986 times that edge at -2 sigma.
      - costs margin
@@ -286,7 +286,7 @@ This table holds the findings of the review of the plan made before any design w
      - A vector whose injecting half draws nothing or less at its input voltage gets no sink from any state but the mirror's floor. The injecting curves of 0000, 0100 and 1000 cross zero at 0.10 V to 0.28 V at tt. With a stand-in Wilson of gain 15 (the reviewer's, not the pcma), injecting 0000 and tested 1100 settle at INJCT 0.076 V with 0.72 nA injected and 12.2 nA sunk at tt, while the tested half gives 13.5 nA, so BIAS sits at 0.657 V and a defect-free vector flags. At ff_hot the same pair needs a gain of about 94. Such a pair is a false flag, not an untestable case as the guide first said.
      - blocks the design
      - Open. The guide now says so. No word helps, so the sizer's rule that a fallback state sinks more than the defect-free half at every corner stops on such a vector with an error. The plan has to give the mirror a least sink, for example a fixed reference current into INJCT that the picker adds to the injection, or a larger circuit under test.
-     - ``make size`` (``designs/size/demonstrator.txt``) confirms it with the pcma's own per-finger table. Sixteen cases, injecting half 0000 or 1000 with tested half 1100 to 1111, have no state free of false flags at ff_cold even at a gain of 250, and the sizer stops on them. Tracked by ``unbuilt:tool:size`` and row ``no_false_flag`` under ``sensor:*``. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
+     - ``make size`` (``designs/size/demonstrator.txt``) confirms it with the pcma's own per-finger table. Eighteen cases, injecting half 0000 or 1000 with tested half 0101 or 1100 to 1111, have no state free of false flags at ff_cold even at a gain of 250, and the sizer stops on them. Tracked by ``unbuilt:tool:size`` and row ``no_false_flag`` under ``sensor:*``. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
    * - 56
      - The tested-role decks held INJCT at VDD, which row ``injct_headroom`` forbids. At ff_hot and VREF the switches then feed -244 nA into the tested half against -357 nA with INJCT at 1.22 V and -368 nA at or below 1.0 V, so the table read the tested current 124 nA high. A defect at ff_hot on tested 0011 with a 1.89 uA sink and a 667 kOhm defect resistor was detected with INJCT at 1.32 V and missed at 1.22 V and 0.8 V.
      - breaks a row
@@ -336,4 +336,39 @@ This table holds the findings of the review of the plan made before any design w
      - No design of three input and three output branches within 120 Q1 and Q2 fingers, 40 in a branch, gives every case the most corners that one ideal state detects. The best, Q1 of 4, 5 and 6 and Q2 of 11, 12 and 29, reaches 416 of the 496 cases that some state keeps safe (``make size``).
      - blocks the design
      - Open after three attempts, each a run of ``dubiq size`` on the committed currents outside the repository's make targets. At 200 fingers in all the best is still 416, so size does not help. Tolerance 0 widens the windows and reaches 426 of 498 (inputs 4, 5, 6, outputs 11, 14, 28). Four input and four output branches within 60 fingers reach 428 of 496 (inputs 1, 1, 3, 6, outputs 1, 11, 16, 18). Every attempt first leaves short tested half 0001 against injecting half 0000, whose injection is small. The windows need gains from about 0.02 to 50 at nine corners at once, while the branches give few states, and the usable ones need 4 to 11 selected inputs. The next steps are a least sink (row 55) and a target of fewer corners than the ideal, both changes of the plan.
-     - ``make size`` and ``designs/size/demonstrator.txt``. Tracked by ``unbuilt:tool:size``.
+     - Runs of ``dubiq size`` before rows 66 to 69 changed the model. ``make size`` and ``designs/size/demonstrator.txt`` now stop before the search (row 66). Tracked by ``unbuilt:tool:size``.
+   * - 66
+     - The targets took up to 1,000 output fingers, while a design within the search's limits has at most 115. With that cap 60 cases had no safe state and 170 were untestable, so no design could succeed, and the search tried 61 million designs and named a short case instead of the cause.
+     - blocks the design
+     - The sizer computes the targets again with the outputs that the limits allow and stops before the search, naming the first case that only a larger mirror covers and the outputs it needs. On the demonstrator's currents 70 cases need more than 46 outputs, the first 961 over 5 inputs.
+     - Test ``large_vector_stops_a_tight_search_and_fits_a_loose_one`` in ``tests/size.rs`` and ``make size``.
+   * - 67
+     - Below 200 nA the sink was the A/A sink per output finger times o, although the table's AB/AB state sinks less per finger, 0.53 times at ff_cold and 1 pA. The reviewer found a state of the best design that the sizer took as safe at ff_cold, 371 pA against 242 pA needed, which sinks 214 pA with the AB/AB figure.
+     - breaks a row
+     - The sizer now bounds the sink between the AB/AB and the A/A figures, judges no false flag with the least and detection with the greatest. The demonstrator's pcma at ff_cold and 850 pA in state 001100 still sinks 20.7 pA, over the greatest bound of 18.7 pA, because its 30 unselected output fingers leak more than the study's 8. The unselected leakage belongs in the model for each design, from the mirror bench of the sized pcma.
+     - Test ``least_sink_judges_false_flags_and_greatest_judges_detection`` in ``tests/size.rs``, test ``predicted_sink_below_the_gain_range_holds_the_pcma_at_tt`` and the listed miss ``predicted_sink_below_the_gain_range_holds_the_pcma_at_ff_cold`` in ``tests/size_simulation.rs``, and ``unbuilt:bench:mirror``.
+   * - 68
+     - The windows ignored the comparator offset that the specification allows. At ss_cold the tested half 0001 rises from 2.33 pA at 0.60 V to 3.40 pA at 0.59 V, and at ff_cold 0100 from 209 pA to 273 pA, more than the margin of t = 0.1 and e = 0.05. Four cases of the best design flagged with the comparator 10 mV low.
+     - breaks a row
+     - The sizer judges no false flag with the tested current at VREF less 10 mV and detection with the tested half and its defect at VREF plus 10 mV, the specification's offset limit.
+     - Test ``cases_swap_the_halves_of_a_vector`` in ``tests/size.rs`` reads the defective half 10 mV above VREF. ``make size``.
+   * - 69
+     - The search had no area limit. Its best design had 134 fingers with Q3 and Q4, a box of 4,467 um2 against the 3,300 um2 budget, and the failure message gave no area.
+     - blocks the area goal
+     - The default limit of Q1 and Q2 fingers is what the budget holds at a gate share of 0.6 with Q3 and Q4, 49 for this finger, and ``--most-fingers`` overrides it. The sizer prints the gate area of the limit.
+     - ``make size``, whose report gives 49 fingers and 1,960 um2.
+   * - 70
+     - Four selected inputs were reported usable, but c at 50 nA per finger gives a sigma of 1.214 % or more with any output count. The usable counts are 5 to 11, and 5 inputs need 36 outputs.
+     - costs area
+     - The sizer prints the fewest outputs for each input count of the range, and the guide gives them.
+     - Test ``sigma_bound_and_input_range`` in ``tests/size.rs`` and ``make size``.
+   * - 71
+     - The mismatch constant comes from samples at tt and 27 C only. The reviewer's 100 samples of a 4:4 pair at 18.2 nA per finger gave a sigma of 2.02 % at 27 C and 2.58 % at -40 C, so a state sized to 1.2 % sits near 1.53 % at -40 C.
+     - costs margin
+     - Open. The mirror bench of the sized pcma must run its samples at the cold corners too, and the sizer take the largest c over the corners.
+     - Row ``gain_error_mc`` on the sized pcma and ``unbuilt:bench:mirror``.
+   * - 72
+     - Almost every verdict rests on the model below 200 nA, which no row checks. Every solved injection lies below 200 nA at tt, tt_cold, ss_room and ff_cold and below 1 nA at ss_cold, while the only comparison with a simulation was one point at tt, and the 5 % error is taken from the specification there.
+     - costs margin
+     - A second comparison at ff_cold is now a listed miss (row 67). The mirror bench must give the sink and its spread at the injections that decide verdicts, and e below 200 nA must come from its samples.
+     - ``tests/size_simulation.rs`` and ``unbuilt:bench:mirror``.

@@ -20,8 +20,7 @@ Running the sizer
    target/release/dubiq size designs/currents/demonstrator.csv designs/demonstrator.toml \
        --finger designs/finger/regulated_gain_2x10_r1.csv --tolerance 0.1 --out build/sized.toml
 
-``--most-fingers`` and ``--most-branch-fingers`` change the search's limits of 120 Q1
-and Q2 fingers in all and 40 in a branch. ``make size`` runs the same command and keeps what it prints in
+``make size`` runs the same command and keeps what it prints in
 ``build/size/report.txt``, even when it stops. ``make commit-size`` copies the report to
 ``designs/size/demonstrator.txt``.
 
@@ -57,11 +56,13 @@ Windows
 A state with k selected input fingers and o selected output fingers sinks S from the
 tested half. The injection is the fixed point I = I_L(V_in(I / k)), where I_L is the
 injecting half's curve and V_in the per-finger table's INJCT. The sizer solves it by
-bisection and never extrapolates. A fixed point under the table's lowest current per
-finger is "below the table", and the state then cannot be shown safe at that corner.
-Inside 200 nA to 5 uA, S is o / k times the injection. Outside, S is o times the
-table's sink per output finger at I / k, floor included. The mirror's error e is 0.05
-on both sides.
+bisection. It takes the injecting half as drawing nothing where V_in would lie above
+VDD, and otherwise never extrapolates. A fixed point under the table's lowest current
+per finger is "below the table", and the state then cannot be shown safe at that
+corner. Inside 200 nA to 5 uA, S is o / k times the injection. Outside, S lies between
+o times the table's sink per output finger with every finger selected (state AB/AB)
+and o times the sink beside unselected fingers (state A/A), both at I / k, because the
+unselected fingers leak into BIAS. The mirror's error e is 0.05 on both sides.
 
 .. list-table::
    :header-rows: 1
@@ -70,98 +71,107 @@ on both sides.
      - Inequality
      - Where it must hold
    * - no false flag
-     - S (1 - e) > I_test(VREF) (1 + t)
+     - least S (1 - e) > I_test(VREF - 10 mV) (1 + t)
      - every corner, because the word is programmed without knowing the corner
    * - detection
-     - S (1 + e) < (I_test(VREF) + I_def(VREF)) (1 - t)
+     - greatest S (1 + e) < (I_test + I_def)(VREF + 10 mV) (1 - t)
      - each corner on its own
 
-A tested half that draws nothing or less at VREF keeps the first inequality with any
-sink. The defect draws the half's background alone at 0 V and falls linearly to zero
-at VDD, so I_def(VREF) is that background times (1 - VREF / VDD).
+The 10 mV on either side of VREF is the specification's comparator offset, because the
+tested half's current is steep near VREF. A tested half that draws nothing or less
+keeps the first inequality with any sink. The defect draws the half's background
+alone at 0 V and falls linearly to zero at VDD. The tolerance t then covers what the
+model leaves out, such as the steering's drop and the idle bridge cell.
 
 Constraints and search
 ----------------------
 
 A state may be used only when its k keeps 200 nA / k to 5 uA / k per finger inside the
-finger's range, which gives 4 to 11 selected inputs for ``regulated_gain_2x10_r1``, and
-when its gain sigma, the square root of c (1 / A_in + 1 / A_out) with c at 200 nA / k,
-is 1.2 % or less.
+finger's range and its gain sigma, the square root of c (1 / A_in + 1 / A_out) with c
+at 200 nA / k, is 1.2 % or less. The sizer prints, for each k of the range, the fewest
+outputs that meet the bound. For ``regulated_gain_2x10_r1`` the range gives 4 to 11
+selected inputs, but 4 inputs have no usable state, and 5 inputs need 36 outputs or
+more.
 
 Testability comes first. For every case the sizer tries every usable k with up to
 1,000 output fingers and keeps the most corners that one state detects while free of
 false flags at every corner. That is the case's target. A case whose target is zero
-corners is untestable and listed. A case that no state keeps free of false flags has
-no fallback word, so the sizer stops on it with an error once the search has run.
+corners is untestable and listed.
+
+The search has limits. Unless you give ``--most-fingers``, the design may have as many
+Q1 and Q2 fingers as the area budget of 3,300 um2 holds at a gate share of 0.6 with Q3
+and Q4, 49 for this finger. ``--most-branch-fingers`` limits a branch, 40 by default.
+Before it searches, the sizer computes the targets again with the outputs that the
+limits allow. It stops, naming the first case and the outputs that it needs, when a
+case then reaches fewer corners, because only a larger mirror covers it.
 
 The search tries totals of Q1 and Q2 fingers from the least up, with each branch's
-fingers sorted and at most 40, up to 120 in all. In each total it tries every split in
-a fixed order, so the same inputs give the same design. The first design whose usable
-states give every case its target wins, and each case takes the first state in word
-order that reaches it. Q3 and Q4 follow from the ratio. The sizer prints the gate area
-and a bounding box of the gate area over 0.6 against the budget of 3,300 um2.
+fingers sorted, and in each total every split in a fixed order, so the same inputs
+give the same design. The first design whose usable states give every case its target
+wins, and each case takes the first state in word order that reaches it. Q3 and Q4
+follow from the ratio. A case that no state keeps free of false flags has no fallback
+word, so the sizer stops on it after the search. It prints the gate area and a box of
+the gate area over 0.6 against the budget.
+
+The plan calls a case testable when one ratio detects it at every corner. No case of
+the demonstrator's currents reaches all nine corners, so the sizer takes the most
+corners one state reaches instead. It also sizes with the one finger given by
+``--finger`` and its ratio, while the plan has the sizer choose among fingers.
 
 Result on the demonstrator
 --------------------------
 
 ``make size`` with tolerance 0.1 on ``designs/currents/demonstrator.csv`` and the
-extended per-finger table took 2 min 46 s. Its report is
-``designs/size/demonstrator.txt``.
+extended per-finger table took 7 s. Its report is ``designs/size/demonstrator.txt``.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Cases detected by a state safe at every corner
-     - Cases kept safe by some state
+     - Cases that some state keeps safe at this corner alone
    * - tt
-     - 108
+     - 92
      - 512
    * - tt_cold
-     - 252
+     - 234
      - 512
    * - tt_hot
-     - 252
+     - 250
      - 512
    * - ss_cold
-     - 174
+     - 156
      - 512
    * - ss_room
-     - 4
+     - 0
      - 512
    * - ss_hot
-     - 52
+     - 22
      - 512
    * - ff_cold
-     - 278
-     - 496
+     - 270
+     - 494
    * - ff_room
-     - 202
+     - 194
      - 512
    * - ff_hot
-     - 288
+     - 282
      - 512
 
-Of the 512 cases, 126 are untestable at every corner. No fixed point lies below the
-table at any corner. The sizer stops for two reasons.
+Of the 512 cases, 132 are untestable at every corner, and 18 have no state that keeps
+them free of false flags at ff_cold, because their injecting half draws almost
+nothing (design review, row 55). No fixed point lies below the table. The sizer stops
+before the search. Within 49 fingers a design has at most 46 selected outputs, and 70
+cases need more to reach their targets. The first, tested half 0001 against injecting
+half 0000, needs 961 outputs over 5 inputs, a gain of 192, for its one corner.
 
-* Sixteen cases have no state that keeps them free of false flags at ff_cold. Their
-  injecting half is 0000 or 1000 and their tested half 1100 to 1111. The injecting half
-  draws almost nothing, so even a gain of 250 sinks less than the tested half, and no
-  word avoids a false flag (design review, row 55).
-* No design of three input and three output branches within 120 fingers gives the
-  other 496 cases their targets. The best, Q1 of 4, 5 and 6 fingers and Q2 of 11, 12
-  and 29, reaches 416 of them.
-
-Three more runs, with the same command and another option, were tried. Up to 200
-fingers in all the best stays at 416 cases. With tolerance 0 it reaches 426 of 498, and
-a design file of four input and four output branches reaches 428 of 496 within 60
-fingers. Each run first leaves short the tested half 0001 against the injecting half
-0000 (design review, row 65).
+Earlier runs with the A/A sink alone, without the offset and with 120 fingers, searched
+61 million designs and reached at most 416 to 428 of about 500 cases with three or
+four branches a side (design review, rows 65 to 67).
 
 The sized design, the move of ``signoff/core.toml`` to it and its gain rows wait for a
-plan that gives the mirror a least sink, and for a choice between more branches and a
-weaker target (``unbuilt:tool:size``).
+plan that gives the mirror a least sink, and for a target of fewer corners than the
+ideal (``unbuilt:tool:size``).
 
 Checks
 ------
@@ -175,9 +185,10 @@ case with no safe state stops the search by name. Targets keep the greatest coun
 both orders of two cases, the fixed point is checked below, at and above the table,
 and a garbled finger of every kind above is refused.
 
-The test ``predicted_sink_below_the_gain_range_matches_the_pcma`` in
-``tests/size_simulation.rs`` compares one predicted sink with a simulation. State
-``001100`` of the demonstrator, five output over ten input fingers, at 50 nA and tt is
-below 200 nA, so the sizer takes its sink from the per-finger table, 24.87 nA. The
-demonstrator's pcma netlist sinks 24.89 nA in that state at BIAS = VREF. The test holds
-them to 10 %.
+The tests in ``tests/size_simulation.rs`` compare the predicted sink with a
+simulation of the demonstrator's pcma in state ``001100``, five output over ten input
+fingers, at BIAS = VREF. At 50 nA and tt the sizer predicts 24.87 nA to 24.88 nA and
+the pcma sinks 24.89 nA, inside the bounds widened by 10 %. At 850 pA and ff_cold it
+predicts 9.6 pA to 18.7 pA and the pcma sinks 20.7 pA, because its 30 unselected output
+fingers leak more into BIAS than the study's 8. That test is a listed miss (design
+review, row 67).

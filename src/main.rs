@@ -78,9 +78,9 @@ enum Command {
         /// Sized design file to write
         #[arg(long, default_value = "build/sized.toml")]
         out: PathBuf,
-        /// Most Q1 and Q2 fingers of the whole design that the search tries
-        #[arg(long, default_value_t = dubiq::size::TOTAL_FINGERS_MAX)]
-        most_fingers: u32,
+        /// Most Q1 and Q2 fingers of the whole design that the search tries [default: what the area budget holds]
+        #[arg(long)]
+        most_fingers: Option<u32>,
         /// Most Q1 or Q2 fingers of one branch that the search tries
         #[arg(long, default_value_t = dubiq::size::BRANCH_FINGERS_MAX)]
         most_branch_fingers: u32,
@@ -165,11 +165,7 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             most_fingers,
             most_branch_fingers,
         } => {
-            let limits = dubiq::size::Limits {
-                branch_fingers_max: most_branch_fingers,
-                total_fingers_max: most_fingers,
-            };
-            size(&currents, &design, &finger, tolerance, limits, &out)?
+            size(&currents, &design, &finger, tolerance, most_fingers, most_branch_fingers, &out)?
         }
         Command::Currents { currents, design } => {
             let design = Design::load(&design)?;
@@ -192,7 +188,8 @@ fn size(
     design_file: &Path,
     finger_file: &Path,
     tolerance: f64,
-    limits: dubiq::size::Limits,
+    most_fingers: Option<u32>,
+    most_branch_fingers: u32,
     out: &Path,
 ) -> anyhow::Result<()> {
     use dubiq::size;
@@ -205,18 +202,28 @@ fn size(
     let currents = Currents::load(currents_file, &template)?;
     let finger = size::Finger::load(finger_file, &template)?;
     let cases = size::cases(&currents, &template)?;
-    let (fewest, most) = finger.inputs();
+    println!("size: read {}, {} cases, finger {}", currents.file, cases.len(), finger.name);
+    for (inputs, outputs) in size::usable_inputs(&finger) {
+        match outputs {
+            Some(outputs) => println!("size:   {inputs} selected inputs need {outputs} or more outputs for the sigma bound"),
+            None => println!("size:   {inputs} selected inputs have no usable state"),
+        }
+    }
+    let limits = size::Limits {
+        branch_fingers_max: most_branch_fingers,
+        total_fingers_max: most_fingers.unwrap_or_else(|| size::budget_fingers(&finger)),
+    };
     println!(
-        "size: read {}, {} cases, finger {} with {fewest} to {most} selected inputs",
-        currents.file,
-        cases.len(),
-        finger.name
+        "size: at most {} Q1 and Q2 fingers, {} in a branch, {} um2 of gate with Q3 and Q4",
+        limits.total_fingers_max,
+        limits.branch_fingers_max,
+        f64::from(limits.total_fingers_max) * (1.0 + finger.ratio) * finger.area_um2()
     );
 
     // Decide testability before any count is chosen
     let mut verdicts = size::Verdicts::new(&cases, &finger, tolerance);
     let targets = size::targets(&mut verdicts)?;
-    println!("size: of {} cases at each corner, detected by a state safe everywhere, kept safe there by some state, and with injection below the finger table", cases.len());
+    println!("size: of {} cases at each corner, detected by a state safe everywhere, kept safe at that corner by some state, and with injection below the finger table, for states of up to {} outputs", cases.len(), size::IDEAL_OUTPUTS_MAX);
     for (index, corner) in template.corners.iter().enumerate() {
         let detectable = targets.iter().filter(|target| target.detectable[index]).count();
         let safe = targets.iter().filter(|target| target.safe_at[index]).count();

@@ -30,6 +30,9 @@ pub const BRANCH_FINGERS_MAX: u32 = 40;
 /// Most Q1 and Q2 fingers of a whole design that the search tries
 pub const TOTAL_FINGERS_MAX: u32 = 120;
 
+/// Comparator offset that the windows keep on both sides, the specification's offset limit, in V
+pub const COMPARATOR_OFFSET_V: f64 = 0.010;
+
 /// Most output fingers of an ideal state when testability is decided
 ///
 /// Testability does not depend on the branch limits of the search, so that a
@@ -40,8 +43,9 @@ pub const IDEAL_OUTPUTS_MAX: u32 = 1000;
 /// Header of a per-finger table of the finger study
 const TABLE_HEADER: &str = "corner,state,vdd_v,current_a,sink_a,injct_v";
 
-/// State of the per-finger table that the sizer reads, with unselected fingers around it
+/// States of the per-finger table, with 8 unselected fingers on either side and with none
 const TABLE_STATE: &str = "A/A";
+const TABLE_STATE_ALL: &str = "AB/AB";
 
 /// Limit of the finger range that the sizer takes from ranges.csv, in percent
 const RANGE_LIMIT_PCT: f64 = 5.0;
@@ -50,7 +54,10 @@ const RANGE_LIMIT_PCT: f64 = 5.0;
 #[derive(Debug, Clone, PartialEq)]
 pub struct PerFinger {
     pub currents: Vec<f64>,
+    /// Sink per output finger with 8 unselected output fingers beside 4 selected ones
     pub sinks: Vec<f64>,
+    /// Sink per output finger with every finger selected
+    pub selected_sinks: Vec<f64>,
     pub inputs: Vec<f64>,
 }
 
@@ -60,9 +67,14 @@ impl PerFinger {
         interpolate(&self.currents, &self.inputs, per_finger)
     }
 
-    /// Current sunk per output finger at a current per input finger, none outside the table
-    pub fn sink(&self, per_finger: f64) -> Option<f64> {
-        interpolate(&self.currents, &self.sinks, per_finger)
+    /// Least and greatest sink per output finger at a current per input finger, none outside the table
+    ///
+    /// The state with every finger selected has no unselected neighbour to leak
+    /// into BIAS, so the two states bound a real state's sink.
+    pub fn sink(&self, per_finger: f64) -> Option<(f64, f64)> {
+        let with_neighbours = interpolate(&self.currents, &self.sinks, per_finger)?;
+        let selected = interpolate(&self.currents, &self.selected_sinks, per_finger)?;
+        Some((selected.min(with_neighbours), selected.max(with_neighbours)))
     }
 }
 
@@ -149,7 +161,17 @@ impl Finger {
             anyhow::bail!("{} line 2: header must be `{TABLE_HEADER}`", table.display());
         }
         let mut corners: HashMap<String, PerFinger> = HashMap::new();
+        let mut selected: HashMap<String, Vec<(f64, f64)>> = HashMap::new();
         for (line, fields) in rows(table, &text, 6)? {
+            if fields[1] == TABLE_STATE_ALL {
+                if design.corner(fields[0]).is_some() {
+                    selected
+                        .entry(fields[0].to_string())
+                        .or_default()
+                        .push((number(table, line, fields[3])?, number(table, line, fields[4])?));
+                }
+                continue;
+            }
             if fields[1] != TABLE_STATE {
                 continue;
             }
@@ -160,6 +182,7 @@ impl Finger {
             let entry = corners.entry(corner.to_string()).or_insert(PerFinger {
                 currents: Vec::new(),
                 sinks: Vec::new(),
+                selected_sinks: Vec::new(),
                 inputs: Vec::new(),
             });
             entry.currents.push(number(table, line, fields[3])?);
@@ -167,10 +190,22 @@ impl Finger {
             entry.inputs.push(number(table, line, fields[5])?);
         }
         for corner in &design.corners {
-            let per_finger = corners.get(&corner.name).with_context(|| {
+            let per_finger = corners.get_mut(&corner.name).with_context(|| {
                 format!("{} has no {TABLE_STATE} rows at corner {}", table.display(), corner.name)
             })?;
             increasing(table, per_finger.currents.iter().copied(), &format!("corner {}", corner.name))?;
+
+            // Take the all-selected sinks on the same currents
+            let all = selected.remove(&corner.name).unwrap_or_default();
+            let currents: Vec<f64> = all.iter().map(|point| point.0).collect();
+            if currents != per_finger.currents {
+                anyhow::bail!(
+                    "{}: the {TABLE_STATE_ALL} rows of corner {} do not have the currents of its {TABLE_STATE} rows",
+                    table.display(),
+                    corner.name
+                );
+            }
+            per_finger.selected_sinks = all.iter().map(|point| point.1).collect();
         }
         Ok(Finger {
             name,
@@ -224,10 +259,12 @@ pub struct Case {
 pub struct CaseCorner {
     pub corner: String,
     pub vdd: f64,
-    /// Tested half at VREF
+    /// Tested half at VREF less the comparator offset, where a false flag is judged
     pub tested: f64,
-    /// Defect at VREF, the half's background at 0 V falling linearly to zero at VDD
-    pub defect: f64,
+    /// Tested half with its defect at VREF plus the comparator offset, where detection is judged
+    ///
+    /// The defect draws the half's background at 0 V and falls linearly to zero at VDD.
+    pub defective: f64,
     /// Injecting half against its virtual-ground voltage
     pub injecting: Curve,
 }
@@ -248,11 +285,13 @@ pub fn cases(currents: &Currents, design: &Design) -> anyhow::Result<Vec<Case>> 
                     let injecting = currents
                         .curve(tested.other(), Role::Injecting, injecting_combination, &corner.name)
                         .with_context(|| format!("no injecting curve for {injecting_combination} at {}", corner.name))?;
+                    let (low, high) = (design.vref - COMPARATOR_OFFSET_V, design.vref + COMPARATOR_OFFSET_V);
                     corners.push(CaseCorner {
                         corner: corner.name.clone(),
                         vdd: corner.vdd,
-                        tested: currents.current(tested, Role::Tested, tested_combination, &corner.name, design.vref)?,
-                        defect: background * (1.0 - design.vref / corner.vdd),
+                        tested: currents.current(tested, Role::Tested, tested_combination, &corner.name, low)?,
+                        defective: currents.current(tested, Role::Tested, tested_combination, &corner.name, high)?
+                            + background * (1.0 - high / corner.vdd),
                         injecting: injecting.clone(),
                     });
                 }
@@ -310,14 +349,15 @@ pub fn injection(injecting: &Curve, per_finger: &PerFinger, inputs: u32, vdd: f6
     Injection::Solved((lower * upper).sqrt())
 }
 
-/// Current sunk by a state of k input and o output fingers at an injection
-pub fn sink(per_finger: &PerFinger, inputs: u32, outputs: u32, injection: f64) -> Option<f64> {
+/// Least and greatest current sunk by a state of k input and o output fingers at an injection
+pub fn sink(per_finger: &PerFinger, inputs: u32, outputs: u32, injection: f64) -> Option<(f64, f64)> {
     if (GAIN_LOW_A..=GAIN_HIGH_A).contains(&injection) {
-        return Some(f64::from(outputs) / f64::from(inputs) * injection);
+        let sunk = f64::from(outputs) / f64::from(inputs) * injection;
+        return Some((sunk, sunk));
     }
     per_finger
         .sink(injection / f64::from(inputs))
-        .map(|per_output| per_output * f64::from(outputs))
+        .map(|(least, greatest)| (least * f64::from(outputs), greatest * f64::from(outputs)))
 }
 
 /// Verdict of one state on one case
@@ -383,18 +423,17 @@ fn judge_injected(
             Injection::Below | Injection::Above => None,
         };
 
-        // Hold no false flag, which a tested half at or below zero keeps with any sink
+        // Hold no false flag with the least sink, which a tested half at or below zero keeps with any sink
         let no_false_flag = corner.tested <= 0.0
-            || sunk.is_some_and(|sunk| sunk * (1.0 - MIRROR_ERROR) > corner.tested * (1.0 + tolerance));
+            || sunk.is_some_and(|(least, _)| least * (1.0 - MIRROR_ERROR) > corner.tested * (1.0 + tolerance));
         safe &= no_false_flag;
         safe_at.push(no_false_flag);
 
-        // Detect the defect at this corner
-        let defective = corner.tested + corner.defect;
+        // Detect the defect at this corner with the greatest sink
         let detected = no_false_flag
-            && defective > 0.0
-            && sunk.is_some_and(|sunk| {
-                sunk > 0.0 && sunk * (1.0 + MIRROR_ERROR) < defective * (1.0 - tolerance)
+            && corner.defective > 0.0
+            && sunk.is_some_and(|(least, greatest)| {
+                least > 0.0 && greatest * (1.0 + MIRROR_ERROR) < corner.defective * (1.0 - tolerance)
             });
         detects.push(detected);
     }
@@ -439,6 +478,19 @@ impl Default for Limits {
             total_fingers_max: TOTAL_FINGERS_MAX,
         }
     }
+}
+
+/// Fewest output fingers of a usable state for each input count of the range, none when no count is usable
+pub fn usable_inputs(finger: &Finger) -> Vec<(u32, Option<u32>)> {
+    let (fewest, most) = finger.inputs();
+    (fewest..=most)
+        .map(|inputs| (inputs, (1..=IDEAL_OUTPUTS_MAX).find(|outputs| usable(finger, inputs, *outputs))))
+        .collect()
+}
+
+/// Most Q1 and Q2 fingers whose gate, with Q3 and Q4, fits the area budget at the gate share
+pub fn budget_fingers(finger: &Finger) -> u32 {
+    (AREA_BUDGET_UM2 * GATE_SHARE / ((1.0 + finger.ratio) * finger.area_um2())).floor() as u32
 }
 
 /// Whether a state may be used: its inputs inside the range and its sigma inside the bound
@@ -515,7 +567,13 @@ impl<'a> Verdicts<'a> {
 /// The ideal states take every usable input count and up to IDEAL_OUTPUTS_MAX
 /// output fingers, whatever the branch limits of the search.
 pub fn targets(verdicts: &mut Verdicts) -> anyhow::Result<Vec<Target>> {
+    targets_within(verdicts, u32::MAX, IDEAL_OUTPUTS_MAX)
+}
+
+/// Best state of each case with at most some selected input and output fingers
+fn targets_within(verdicts: &mut Verdicts, most_inputs: u32, most_outputs: u32) -> anyhow::Result<Vec<Target>> {
     let (fewest, most) = verdicts.finger.inputs();
+    let most = most.min(most_inputs);
     let corners = verdicts.cases.first().map_or(0, |case| case.corners.len());
     let mut targets = vec![
         Target {
@@ -527,7 +585,7 @@ pub fn targets(verdicts: &mut Verdicts) -> anyhow::Result<Vec<Target>> {
         verdicts.cases.len()
     ];
     for inputs in fewest..=most {
-        for outputs in 1..=IDEAL_OUTPUTS_MAX {
+        for outputs in 1..=most_outputs {
             if !usable(verdicts.finger, inputs, outputs) {
                 continue;
             }
@@ -621,6 +679,25 @@ pub fn search(
             count - 1
         )
     });
+    // Stop before the search when the limits cannot reach a case's target
+    let most_inputs = (input_branches as u32 * limits.branch_fingers_max)
+        .min(limits.total_fingers_max.saturating_sub(output_branches as u32));
+    let most_outputs = (output_branches as u32 * limits.branch_fingers_max)
+        .min(limits.total_fingers_max.saturating_sub(input_branches as u32));
+    let within = targets_within(verdicts, most_inputs, most_outputs)?;
+    let short: Vec<usize> = (0..targets.len())
+        .filter(|index| within[*index].corners < targets[*index].corners || (targets[*index].safe && !within[*index].safe))
+        .collect();
+    if let Some(first) = short.first() {
+        let needed = fewest_outputs(verdicts, &targets[*first], *first)?;
+        anyhow::bail!(
+            "{} cases need more than the {most_outputs} selected output fingers that the limits allow. The first, case {}, needs {needed} to reach its target of {} corners",
+            short.len(),
+            verdicts.cases[*first].name,
+            targets[*first].corners
+        );
+    }
+
     let branches = (input_branches + output_branches) as u32;
     let mut tried = 0u64;
     let mut best: Option<(usize, Vec<u32>, Vec<u32>, usize)> = None;
@@ -669,6 +746,24 @@ pub fn search(
         message.push_str(&format!(". Besides, {unsafe_case}"));
     }
     anyhow::bail!(message)
+}
+
+/// Fewest selected output fingers of a usable state that reaches one case's target
+fn fewest_outputs(verdicts: &mut Verdicts, target: &Target, index: usize) -> anyhow::Result<String> {
+    let (fewest, most) = verdicts.finger.inputs();
+    for outputs in 1..=IDEAL_OUTPUTS_MAX {
+        for inputs in fewest..=most {
+            if !usable(verdicts.finger, inputs, outputs) {
+                continue;
+            }
+            let verdict = &verdicts.judge_all(inputs, outputs)?[index];
+            let reaches = if target.safe { verdict.safe && verdict.count() >= target.corners } else { false };
+            if reaches {
+                return Ok(format!("{outputs} output fingers over {inputs} inputs"));
+            }
+        }
+    }
+    Ok(format!("more than {IDEAL_OUTPUTS_MAX} output fingers"))
 }
 
 /// How far one design reaches the targets

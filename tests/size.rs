@@ -29,6 +29,7 @@ fn table() -> PerFinger {
     let currents = vec![1e-9, 1e-6, 1e-5];
     PerFinger {
         sinks: currents.clone(),
+        selected_sinks: currents.clone(),
         inputs: currents.iter().map(|current| 0.1 + 8e4 * current).collect(),
         currents,
     }
@@ -60,7 +61,7 @@ fn flat(current: f64) -> Curve {
 
 /// Corner of a case from its currents
 fn corner(name: &str, tested: f64, defect: f64, injecting: Curve) -> CaseCorner {
-    CaseCorner { corner: name.to_string(), vdd: VDD, tested, defect, injecting }
+    CaseCorner { corner: name.to_string(), vdd: VDD, tested, defective: tested + defect, injecting }
 }
 
 /// Corner whose window holds the sink ratios o/k from low to high under a flat 1 uA injection
@@ -417,7 +418,12 @@ fn cases_swap_the_halves_of_a_vector() {
     assert_eq!(all.len(), 512);
 
     // Read fixed points through a table that stays under the 50 mV supply
-    let low = PerFinger { currents: vec![1e-9, 1e-5], sinks: vec![1e-9, 1e-5], inputs: vec![0.01, 0.02] };
+    let low = PerFinger {
+        currents: vec![1e-9, 1e-5],
+        sinks: vec![1e-9, 1e-5],
+        selected_sinks: vec![1e-9, 1e-5],
+        inputs: vec![0.01, 0.02],
+    };
 
     // Expect 0001 scaled by 2, 0010 by 3 and the right half by 2 again
     for (name, tested, defect, injecting) in [
@@ -429,7 +435,8 @@ fn cases_swap_the_halves_of_a_vector() {
         println!("check: {name} tests {tested:e} A with defect {defect:e} A and settles at {injecting:e} A");
         let case = &find(name).corners[0];
         let close = |value: f64, expected: f64| (value / expected - 1.0).abs() < 1e-8;
-        assert!(close(case.tested, tested) && close(case.defect, defect), "{name}: {case:?}");
+        // Read detection 10 mV above VREF, where the defect is 0.6 of the background, not 0.8
+        assert!(close(case.tested, tested) && close(case.defective, tested + defect / 0.8 * 0.6), "{name}: {case:?}");
         match injection(&case.injecting, &low, 1, case.vdd) {
             Injection::Solved(current) => assert!(close(current, injecting), "{name}: {current}"),
             other => panic!("{name}: {other:?}"),
@@ -507,4 +514,29 @@ fn range_of_zero_low_is_refused() {
     println!("check: range_low_zero is refused");
     let loaded = load("range_low_zero");
     assert!(loaded.is_err(), "accepted with inputs {:?}", loaded.map(|finger| finger.inputs()).ok());
+}
+
+#[test]
+fn least_sink_judges_false_flags_and_greatest_judges_detection() {
+    // Give the all-selected state half the sink of the state beside unselected fingers
+    let mut finger = finger_two_to_four();
+    for table in finger.corners.values_mut() {
+        table.selected_sinks = table.sinks.iter().map(|sink| sink / 2.0).collect();
+    }
+
+    // Inject 10 nA into one input finger, so one output finger sinks 5 nA to 10 nA from the table
+    // Safe needs 5 nA x 0.95 > T x 1.1, so T under 4.318 nA. Detection needs 10 nA x 1.05 < D x 0.9, so D over 11.667 nA.
+    for (tested, defective, safe, detects) in [
+        (4.2e-9, 12e-9, true, true),
+        (4.4e-9, 12e-9, false, false),
+        (4.2e-9, 11.5e-9, true, false),
+    ] {
+        println!("check: tested {tested:e} A and defective {defective:e} A give safe {safe} and detection {detects}");
+        let case = Case {
+            name: "bounds".to_string(),
+            corners: vec![CaseCorner { corner: "tt".to_string(), vdd: VDD, tested, defective, injecting: flat(10e-9) }],
+        };
+        let verdict = judge(&case, &finger, 1, 1, TOLERANCE).expect("verdict");
+        assert_eq!((verdict.safe, verdict.detects[0]), (safe, detects), "{verdict:?}");
+    }
 }

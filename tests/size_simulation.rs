@@ -13,26 +13,27 @@ fn crate_path(relative: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join(relative)
 }
 
-/// State 001100 of the demonstrator, 10 input and 5 output fingers, at 50 nA
+/// State 001100 of the demonstrator, 10 input and 5 output fingers
 const WORD: &str = "001100";
-const INJECTION_A: f64 = 50e-9;
 
-/// Gain bench deck of one state at one injection, tt
-fn deck(design: &Design) -> String {
+/// Gain bench deck of one state at one injection and corner
+fn deck(design: &Design, corner: &str, injection: f64) -> String {
+    let corner = design.corner(corner).expect("a corner of the demonstrator");
     let selects: Vec<String> = WORD
         .chars()
         .enumerate()
-        .map(|(index, bit)| format!("vsel{} sel{} 0 {}", index + 1, index + 1, if bit == '1' { design.vdd } else { 0.0 }))
+        .map(|(index, bit)| format!("vsel{} sel{} 0 {}", index + 1, index + 1, if bit == '1' { corner.vdd } else { 0.0 }))
         .collect();
     let names: Vec<String> = (1..=WORD.len()).map(|index| format!("sel{index}")).collect();
     format!(
-        "* Second simulation: state {WORD} of the pcma at {INJECTION_A} A, tt\n\
-         .lib cornerMOSlv.lib mos_tt\n\
+        "* Second simulation: state {WORD} of the pcma at {injection} A, corner {name}\n\
+         .lib cornerMOSlv.lib mos_{process}\n\
          .lib cornerCAP.lib cap_typ\n\
+         .temp {temperature}\n\
          .include pcma.spice\n\
          vdd vdd 0 {vdd}\n\
          vbias bias 0 {vref}\n\
-         iinj vdd injct {INJECTION_A}\n\
+         iinj vdd injct {injection}\n\
          {selects}\n\
          xdut injct bias {names} vdd 0 pcma\n\
          .control\n\
@@ -41,37 +42,50 @@ fn deck(design: &Design) -> String {
          echo \"sink_a = $&i(vbias)\"\n\
          .endc\n\
          .end\n",
-        vdd = design.vdd,
+        name = corner.name,
+        process = corner.process,
+        temperature = corner.temperature,
+        vdd = corner.vdd,
         vref = design.vref,
         selects = selects.join("\n"),
         names = names.join(" "),
     )
 }
 
-#[test]
-fn predicted_sink_below_the_gain_range_matches_the_pcma() {
+/// Compare the predicted bounds of the sink with the pcma at one corner and injection
+fn compare(corner: &str, injection: f64) {
     let design = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
     let finger = Finger::load(&crate_path("designs/finger/regulated_gain_2x10_r1.csv"), &design)
         .expect("per-finger table loads");
-
-    // Predict the sink from the per-finger table, below 200 nA
     let state = dubiq::design::State::parse(WORD, 3, 3).expect("word reads");
     let (inputs, outputs) = (state.input_fingers(&design), state.output_fingers(&design));
-    let per_finger = &finger.corners["tt"];
-    let predicted = size::sink(per_finger, inputs, outputs, INJECTION_A).expect("inside the table");
+    let (least, greatest) = size::sink(&finger.corners[corner], inputs, outputs, injection).expect("inside the table");
     println!(
-        "check: state {WORD}, {outputs} over {inputs} fingers at {INJECTION_A:e} A, tt, predicted sink {predicted:.4e} A"
+        "check: state {WORD}, {outputs} over {inputs} fingers at {injection:e} A, {corner}, predicted sink {least:.4e} A to {greatest:.4e} A"
     );
 
     // Simulate the demonstrator's pcma in that state
     let log = common::ngspice(
-        "size_simulation",
-        &[("pcma.spice", netlist::cell(&design)), ("check.sp", deck(&design))],
+        &format!("size_simulation_{corner}"),
+        &[("pcma.spice", netlist::cell(&design)), ("check.sp", deck(&design, corner, injection))],
     );
     let simulated = -common::figure(&log, "sink_a");
     println!("  simulated sink {simulated:.4e} A");
 
-    // Hold them to 10 %, far inside a factor of two
-    let error = (predicted / simulated - 1.0).abs();
-    assert!(error < 0.1, "predicted {predicted:e} A against {simulated:e} A, {:.1} % apart", 100.0 * error);
+    // Hold the simulation inside the predicted bounds widened by 10 %, far inside a factor of two
+    assert!(
+        simulated > 0.9 * least && simulated < 1.1 * greatest,
+        "{corner}: {simulated:e} A outside {least:e} A to {greatest:e} A"
+    );
+}
+
+#[test]
+fn predicted_sink_below_the_gain_range_holds_the_pcma_at_tt() {
+    compare("tt", 50e-9);
+}
+
+#[test]
+#[ignore = "listed miss: at ff_cold and 85 pA per finger the demonstrator's 30 unselected output fingers leak more into BIAS than the study's 8, and the pcma sinks 20.7 pA against bounds of 9.6 pA to 18.7 pA (design review, row 67)"]
+fn predicted_sink_below_the_gain_range_holds_the_pcma_at_ff_cold() {
+    compare("ff_cold", 0.85e-9);
 }

@@ -32,7 +32,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
-| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--out build/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch | the sized design file, after printing testability, the search's progress and the gate area |
+| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--most-fingers N] [--out build/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch | the sized design file, after printing testability, the search's progress and the gate area |
 | `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
 For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
