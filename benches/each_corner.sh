@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Run a hand-written bench at every corner
+# Run a bench deck at every corner
 #
 # usage: benches/each_corner.sh BENCH NETLIST BUILD [crossings]
 # Runs benches/BENCH.sp on NETLIST at each corner of the specification, and

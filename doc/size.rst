@@ -176,7 +176,7 @@ ideal (``unbuilt:tool:size``).
 Checks
 ------
 
-``tests/size.rs`` holds the sizer's tests. They build fingers and cases by hand. They
+``tests/size.rs`` holds the sizer's tests. They build fingers and cases in the test code. They
 work a window of one vector for both tested halves with a state just past each edge,
 and compare the search with a plain enumeration of every finger count on three cases.
 A vector that no usable ratio reaches is listed while the others are sized. A vector

@@ -151,17 +151,26 @@ impl Curve {
             return Err(OutsideSweep { volts, low, high });
         }
 
-        // Return a stored point as it is
-        let index = self.voltages.partition_point(|voltage| *voltage < volts);
-        if self.voltages[index] == volts {
-            return Ok(self.currents[index]);
-        }
-
-        // Interpolate between the neighbours
-        let (left, right) = (index - 1, index);
-        let fraction = (volts - self.voltages[left]) / (self.voltages[right] - self.voltages[left]);
-        Ok(self.currents[left] + fraction * (self.currents[right] - self.currents[left]))
+        interpolate(&self.voltages, &self.currents, volts).ok_or(OutsideSweep { volts, low, high })
     }
+}
+
+/// Linear interpolation in increasing xs, a stored point as it is, none outside them or at nan
+pub fn interpolate(xs: &[f64], ys: &[f64], x: f64) -> Option<f64> {
+    if xs.is_empty() || !(x >= xs[0] && x <= xs[xs.len() - 1]) {
+        return None;
+    }
+
+    // Return a stored point as it is
+    let index = xs.partition_point(|point| *point < x);
+    if xs[index] == x {
+        return Some(ys[index]);
+    }
+
+    // Interpolate between the neighbours
+    let (left, right) = (index - 1, index);
+    let fraction = (x - xs[left]) / (xs[right] - xs[left]);
+    Some(ys[left] + fraction * (ys[right] - ys[left]))
 }
 
 /// Background currents as read from a currents file

@@ -5,7 +5,7 @@ use std::path::Path;
 
 use anyhow::Context;
 
-use crate::currents::{Curve, Currents, Half, Role, COMBINATIONS};
+use crate::currents::{interpolate, Curve, Currents, Half, Role, COMBINATIONS};
 use crate::design::{Design, InputBranch, OutputBranch, State};
 
 /// Injection range of the gain rows, in A
@@ -124,8 +124,8 @@ impl Finger {
                     number(&ranges_path, line, fields[2])?,
                     number(&ranges_path, line, fields[3])?,
                     number(&ranges_path, line, fields[4])?,
-                    number(&ranges_path, line, fields[6])?,
-                    number(&ranges_path, line, fields[7])?,
+                    low,
+                    high,
                 ));
             }
         }
@@ -757,8 +757,7 @@ fn fewest_outputs(verdicts: &mut Verdicts, target: &Target, index: usize) -> any
                 continue;
             }
             let verdict = &verdicts.judge_all(inputs, outputs)?[index];
-            let reaches = if target.safe { verdict.safe && verdict.count() >= target.corners } else { false };
-            if reaches {
+            if target.safe && verdict.safe && verdict.count() >= target.corners {
                 return Ok(format!("{outputs} output fingers over {inputs} inputs"));
             }
         }
@@ -858,19 +857,6 @@ pub fn gate_area_um2(design: &Design) -> f64 {
     let fingers: u32 = design.inputs.iter().map(|branch| branch.q1 + branch.q4).sum::<u32>()
         + design.outputs.iter().map(|branch| branch.q2 + branch.q3).sum::<u32>();
     f64::from(fingers) * design.finger.width * design.finger.length
-}
-
-/// Linear interpolation in increasing xs, none outside them
-fn interpolate(xs: &[f64], ys: &[f64], x: f64) -> Option<f64> {
-    if xs.is_empty() || x < xs[0] || x > xs[xs.len() - 1] || x.is_nan() {
-        return None;
-    }
-    let upper = xs.partition_point(|point| *point < x);
-    if upper == 0 {
-        return Some(ys[0]);
-    }
-    let (x0, x1, y0, y1) = (xs[upper - 1], xs[upper], ys[upper - 1], ys[upper]);
-    Some(y0 + (y1 - y0) * (x - x0) / (x1 - x0))
 }
 
 /// Text of a file

@@ -117,7 +117,7 @@ fn assert_detected(case: &Case, sizing: &Sizing) {
 
 #[test]
 fn window_of_one_vector_for_both_halves() {
-    // Solve I = I0 (1 +- s V_in(I/k)) with V_in(i) = a + b i by hand
+    // Solve I = I0 (1 +- s V_in(I/k)) with V_in(i) = a + b i in closed form
     let (slope, offset, gain) = (0.01, 0.1, 8e4);
     let fixed = |base: f64, sign: f64, inputs: f64| {
         base * (1.0 + sign * slope * offset) / (1.0 - sign * slope * gain * base / inputs)
@@ -539,4 +539,36 @@ fn least_sink_judges_false_flags_and_greatest_judges_detection() {
         let verdict = judge(&case, &finger, 1, 1, TOLERANCE).expect("verdict");
         assert_eq!((verdict.safe, verdict.detects[0]), (safe, detects), "{verdict:?}");
     }
+}
+
+#[test]
+fn sized_design_gives_every_branch_the_finger_ratio() {
+    let template = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
+    let sizing = Sizing {
+        inputs: vec![2, 4, 6],
+        outputs: vec![3, 5, 8],
+        used: vec![dubiq::design::State::parse("100010", 3, 3).expect("word")],
+        tried: 1,
+    };
+
+    println!("check: ratio 1 copies Q1 to Q4 and Q2 to Q3, and the gate area counts all four");
+    let finger = finger_two_to_four();
+    let design = dubiq::size::sized_design(&template, &finger, &sizing).expect("sized");
+    let q4: Vec<u32> = design.inputs.iter().map(|branch| branch.q4).collect();
+    let q3: Vec<u32> = design.outputs.iter().map(|branch| branch.q3).collect();
+    assert_eq!((q4, q3), (vec![2, 4, 6], vec![3, 5, 8]));
+    assert_eq!(design.used, sizing.used);
+    let area = dubiq::size::gate_area_um2(&design);
+    assert!((area - 2.0 * 28.0 * 20.0).abs() < 1e-9, "{area}");
+
+    println!("check: ratio 0.5 halves Q3 and Q4, and refuses a branch of an odd count");
+    let mut half = finger_two_to_four();
+    half.ratio = 0.5;
+    let design = dubiq::size::sized_design(&template, &half, &sizing);
+    let error = format!("{:#}", design.expect_err("odd count refused"));
+    assert!(error.contains("ratio 0.5") && error.contains("1.5 fingers for 3"), "{error}");
+    let even = Sizing { inputs: vec![2, 4, 6], outputs: vec![2, 4, 8], ..sizing };
+    let design = dubiq::size::sized_design(&template, &half, &even).expect("sized");
+    let q3: Vec<u32> = design.outputs.iter().map(|branch| branch.q3).collect();
+    assert_eq!(q3, vec![1, 2, 4]);
 }
