@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), and of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72). That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 78). That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,33 @@ This table holds the findings of the review of the plan made before any design w
      - costs margin
      - A second comparison at ff_cold is now a listed miss (row 67). The mirror bench must give the sink and its spread at the injections that decide verdicts, and e below 200 nA must come from its samples.
      - ``tests/size_simulation.rs`` and ``unbuilt:bench:mirror``.
+   * - 73
+     - The guard ring was the only substrate tie, so every device had to lie within the 20 um latch-up reach of it (SG13G2 Layout Rules, section 7.2.2, rule LU.b). The tiler kept only boxes no taller than about 41 um, and the demonstrator became one strip of 245.1 um by 32.6 um, 8,001 um2 with 2,000 um2 of gate, a share of 25.0 %.
+     - blocks the area goal
+     - The tiler puts a p+ tie row across the ring between two rows wherever an n+ row would lie further than the reach from the ring and every other tie, and drops every tie that the rows can do without. It tries every array width and keeps the least box. The demonstrator is now 147.1 um by 41.2 um, 6,061 um2, a share of 33.0 %, with no tie row needed.
+     - Tests in ``tests/floorplan.rs``, ``dubiq floorplan designs/demonstrator.toml``, and ``signoff run signoff/core.toml``, whose DRC runs LU.b.
+   * - 74
+     - The tiler refused designs that the sizer may write. Of 36 splits of 10 input and 11 output fingers into three and three branches, tried outside the repository with the tiler of the previous commit, 32 stopped with "no height on the INJCT bus beside the Miller capacitor's bottom plate", among them 4, 4, 4 and 4, 4, 4 and 3, 3, 4 and 3, 4, 4, because the capacitor sat at the middle of the box whether or not its buses reached there.
+     - blocks the design
+     - The capacitor moves up or down from the middle until both plates overlap their buses at a height clear of the buses' Via2. A Miller capacitor that the MIM rules refuse is refused before any width is tried.
+     - Tests ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan`` and ``a_design_too_large_to_draw_is_refused_with_its_reason`` in ``tests/floorplan.rs``.
+   * - 75
+     - Odd branches sat far from the centre of their array. In the demonstrator the centroid of Q1 of SEL2 (3 fingers) lay 19.97 um, 1.8 finger pitches, and Q2 of SEL4 11.98 um from the centre, and in the design of 1, 4, 5 and 2, 4, 5 fingers the single Q1 finger of SEL1 lay 16.34 um off.
+     - costs margin
+     - The odd finger of the smallest odd branch takes the centre slot, the others share the mirrored pairs nearest the centre, the amplifier's replica last, and a width whose branches do not all lie within one finger pitch of the centre in both axes loses to one whose branches do. The demonstrator's worst branch is now 0.59 um, 0.20 of a row pitch, off.
+     - Tests ``every_branch_centroid_lies_within_one_finger_pitch`` in ``tests/floorplan.rs`` and the common-centroid tests in ``src/tile/centroid.rs``.
+   * - 76
+     - Once each row of switches had a frame of its own, a finger kind that two such rows hold was drawn once, in the frame of the first, and placed in the second. In a design of 3, 5, 7 and 9, 11, 13 fingers DRC found contacts on gates over Activ and LVS found VDD and VSS shorted.
+     - breaks a row
+     - A kind that rows of several frames hold gets a copy for each frame, named with the frame's group, such as ``pcma_sw_b6_f3``.
+     - Test ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan`` counts the fingers of every kind in the written GDS. DRC and LVS of the 13 designs of that test, run outside the repository and not kept, pass.
+   * - 77
+     - Two rows of switches with NWell islands came 0.62 um closer than rule NW.b allows, and their pSD closer than rule pSD.b. In a design of 5, 5, 5 and 5, 5, 5 fingers LVS found COMMON shorted to VDD.
+     - breaks a row
+     - The row step keeps the NWell space (rule NW.b, now in ``rules/sg13g2.toml``) and the pSD space between two rows with wells.
+     - The same DRC and LVS runs as row 76.
+   * - 78
+     - The plan's target of a 45 % gate share is not reached. The demonstrator draws 33.0 % and the design of 1, 4, 5 and 2, 4, 5 fingers 23.6 %, 3,557 um2 against the pcma's 3,300 um2 budget. Each row carries a track for every branch that it holds, because the branches are interdigitated, so a row of 2 um fingers is 2.95 um to 4.22 um high. Each row has a dummy at both ends. The row of switches of that design carries 11 tracks, 9 of them for nets that run to the channel right of the rows, where the nets of the output array have their buses.
+     - blocks the area goal
+     - Open. The tiler puts the largest branches in whole outer rows, which keeps a row's tracks few. The guide *Programmable current-mirror amplifier*, section Layout, gives the breakdown and the levers that are left.
+     - ``dubiq floorplan`` and ``core:goals:core_area_um2`` in ``signoff/pending``.

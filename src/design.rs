@@ -133,6 +133,22 @@ pub struct Design {
     pub corners: Vec<Corner>,
 }
 
+/// Cell name of the programmable mirror
+pub const CELL: &str = "pcma";
+
+/// Ports of the pcma cell in order: INJCT BIAS SEL1..SELn+m VDD VSS
+///
+/// The netlister writes the subcircuit in this order and the tiler labels and
+/// lists the same pins, so that the LVS pin order cannot drift.
+pub fn ports(design: &Design) -> Vec<String> {
+    let mut ports = vec!["INJCT".to_string(), "BIAS".to_string()];
+    ports.extend(
+        (1..=design.inputs.len() + design.outputs.len()).map(|select| format!("SEL{select}")),
+    );
+    ports.extend(["VDD".to_string(), "VSS".to_string()]);
+    ports
+}
+
 /// Processes of cornerMOSlv.lib that a corner may name
 pub const PROCESSES: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 

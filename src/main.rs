@@ -42,6 +42,13 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Print the box, gate share and branch centroids of the drawn pcma, writing no file
+    Floorplan {
+        design: PathBuf,
+        /// Layout rules [default: the nearest rules/sg13g2.toml at or above the folder of the design file]
+        #[arg(long)]
+        rules: Option<PathBuf>,
+    },
     /// Write every view of a design in order
     Compile {
         design: PathBuf,
@@ -113,6 +120,13 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         Command::Tile { design, rules, out } => {
             let (design, rules) = load_with_rules(&design, rules)?;
             dubiq::tile::write(&design, &rules, &out)?;
+        }
+        Command::Floorplan { design, rules } => {
+            let (design, rules) = load_with_rules(&design, rules)?;
+            let start = std::time::Instant::now();
+            let floorplan = dubiq::tile::plan::floorplan(&design, &rules)?;
+            print!("{}", dubiq::tile::plan::report(&design, &floorplan));
+            println!("floorplan: took {} ms", start.elapsed().as_millis());
         }
         Command::Compile { design, rules, out } => {
             let (design, rules) = load_with_rules(&design, rules)?;

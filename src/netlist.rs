@@ -5,11 +5,9 @@ use std::path::Path;
 
 use anyhow::Context;
 
+pub use crate::design::{ports, CELL};
 use crate::design::{Design, Finger};
 use crate::states::format_gain;
-
-/// Cell name of the programmable mirror
-pub const CELL: &str = "pcma";
 
 /// Cell name of the circuit under test
 pub const CUT: &str = "cut";
@@ -46,16 +44,6 @@ pub fn write(design: &Design, out: &Path) -> anyhow::Result<()> {
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
     }
     Ok(())
-}
-
-/// Ports of the pcma cell in order: INJCT BIAS SEL1..SELn+m VDD VSS
-pub fn ports(design: &Design) -> Vec<String> {
-    let mut ports = vec!["INJCT".to_string(), "BIAS".to_string()];
-    ports.extend(
-        (1..=design.inputs.len() + design.outputs.len()).map(|select| format!("SEL{select}")),
-    );
-    ports.extend(["VDD".to_string(), "VSS".to_string()]);
-    ports
 }
 
 /// Number of transistors in the pcma cell, the Miller capacitor not counted

@@ -88,6 +88,7 @@ pub struct Psd {
 #[derive(Debug, Clone)]
 pub struct Nwell {
     pub width: i64,
+    pub space: i64,
     pub pactiv_enclosure: i64,
     pub nactiv_space: i64,
     pub tie_enclosure: i64,
@@ -270,6 +271,7 @@ struct PsdFile {
 #[serde(deny_unknown_fields)]
 struct NwellFile {
     width: f64,
+    space: f64,
     pactiv_enclosure: f64,
     nactiv_space: f64,
     tie_enclosure: f64,
@@ -475,6 +477,7 @@ impl Rules {
             },
             nwell: Nwell {
                 width: nm.length("nwell.width", file.nwell.width),
+                space: nm.length("nwell.space", file.nwell.space),
                 pactiv_enclosure: nm.length("nwell.pactiv_enclosure", file.nwell.pactiv_enclosure),
                 nactiv_space: nm.length("nwell.nactiv_space", file.nwell.nactiv_space),
                 tie_enclosure: nm.length("nwell.tie_enclosure", file.nwell.tie_enclosure),

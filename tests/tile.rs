@@ -21,13 +21,20 @@ fn write_demonstrator(name: &str) -> PathBuf {
     out
 }
 
-/// Count the references to each structure in the top cell
+/// Count the references to each structure kind in the top cell
+///
+/// A kind that rows of several frames hold has a copy for each frame, named
+/// with a suffix such as _f3, and counts under its bare name.
 fn references(gds: &GdsLibrary, top: &str) -> BTreeMap<String, usize> {
     let mut counts = BTreeMap::new();
     let cell = gds.structs.iter().find(|s| s.name == top).expect("top cell");
     for elem in &cell.elems {
         if let GdsElement::GdsStructRef(r) = elem {
-            *counts.entry(r.name.clone()).or_insert(0) += 1;
+            let name = match r.name.rsplit_once("_f") {
+                Some((head, tail)) if !tail.is_empty() && tail.chars().all(|c| c.is_ascii_digit()) => head,
+                _ => r.name.as_str(),
+            };
+            *counts.entry(name.to_string()).or_insert(0) += 1;
         }
     }
     counts

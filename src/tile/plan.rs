@@ -4,8 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{bail, Context};
 
-use crate::design::Design;
-use crate::netlist::{ports, CELL};
+use crate::design::{ports, Design, CELL};
 use crate::rules::Rules;
 
 use super::capacitor;
@@ -15,6 +14,7 @@ use super::device::{
     Frame, Join, Polarity,
 };
 use super::geometry::{ceil_div, snap_down, Instance, Layer, Library, Pin, Rect, Shape, Structure};
+use super::ring;
 
 const VSS: &str = "VSS";
 const VDD: &str = "VDD";
@@ -68,7 +68,7 @@ struct Item {
 
 impl Item {
     fn is_nwell(&self) -> bool {
-        self.tap_net.is_some() || self.device.as_ref().is_some_and(|d| d.spec.polarity == Polarity::P)
+        self.tap_net.is_some() || self.is_pmos()
     }
 
     fn is_pmos(&self) -> bool {
@@ -139,269 +139,430 @@ struct Bus {
     to_bottom: bool,
 }
 
-/// Draw the pcma cell, trying array widths and keeping the smallest box
-pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Library> {
+/// Box and placement figures of one drawn pcma
+#[derive(Debug, Clone, PartialEq)]
+pub struct Floorplan {
+    /// Finger columns of both arrays, the row end dummies not counted
+    pub columns: usize,
+    /// Finger rows of the Q3 and Q4 array and of the Q1 and Q2 array
+    pub array_rows: (usize, usize),
+    /// Substrate tie rows inside the ring
+    pub ties: usize,
+    /// Bounding box of every shape, in nm
+    pub width: i64,
+    pub height: i64,
+    /// Gate area of the Q1 to Q4 unit fingers, in nm2
+    pub gate_area: i64,
+    /// Centroid of every branch against the centre of its array
+    pub centroids: Vec<Centroid>,
+}
+
+impl Floorplan {
+    /// Box area in um2
+    pub fn area_um2(&self) -> f64 {
+        self.width as f64 * self.height as f64 * 1e-6
+    }
+
+    /// Share of the box that the Q1 to Q4 gates cover
+    pub fn gate_share(&self) -> f64 {
+        self.gate_area as f64 / (self.width as f64 * self.height as f64)
+    }
+
+    /// Tell whether every branch centroid lies within one finger pitch of its array's centre
+    ///
+    /// The amplifier's replica is no branch of the mirror and is left out.
+    pub fn centred(&self) -> bool {
+        self.centroids
+            .iter()
+            .filter(|c| c.branch != "pcma_replica")
+            .all(|c| c.dx.abs() <= c.pitch_x && c.dy.abs() <= c.pitch_y)
+    }
+}
+
+/// Centroid of one branch's fingers against the centre of its array, in nm
+#[derive(Debug, Clone, PartialEq)]
+pub struct Centroid {
+    /// Structure name of the branch's fingers, such as pcma_q1_b2
+    pub branch: String,
+    pub fingers: usize,
+    pub dx: i64,
+    pub dy: i64,
+    /// Finger pitch of the array in x and y
+    pub pitch_x: i64,
+    pub pitch_y: i64,
+}
+
+/// Drawn cell with its figures
+pub struct Placed {
+    pub library: Library,
+    pub floorplan: Floorplan,
+}
+
+/// Draw the pcma cell, trying array widths and keeping the least box
+///
+/// Widths go in order of a lower bound of their box, the unit fingers and row
+/// end dummies of both arrays at the least row pitch, and the search stops at
+/// the first width whose bound exceeds the least centred box drawn so far. The
+/// bound only prunes. Every box that is kept is a drawn one.
+pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Placed> {
     if design.inputs.is_empty() || design.outputs.is_empty() {
         bail!("pcma needs at least one input and one output branch");
     }
-    let most = design
-        .inputs
-        .iter()
-        .map(|b| (b.q1 as usize).max(b.q4 as usize))
-        .chain(design.outputs.iter().map(|b| (b.q2 as usize).max(b.q3 as usize)))
-        .sum::<usize>()
-        .max(1);
-    // Keep every device within reach of the ring, the only substrate tie
-    let reach = 2 * (rules.latchup.substrate_tie_reach + ring_width(rules) + rules.psd.pwell_activ_enclosure);
-    let mut best: Option<(i64, Library)> = None;
-    for columns in 2..=most.max(2) {
-        let library = place(design, rules, columns)?;
-        let Some(bbox) = library.bounding_box() else { continue };
-        if bbox.width().min(bbox.height()) > reach {
-            continue;
+    let sizes = Sizes::read(design, rules)?;
+    miller_capacitor(rules, design)?;
+
+    // Try widths in order of their bound
+    let (q34, q12) = array_counts(design);
+    let mut widths: Vec<(i64, usize)> = (1..=q34.max(q12)).map(|columns| (array_bound(rules, &sizes, q34, q12, columns), columns)).collect();
+    widths.sort();
+    let mut refusals = Vec::new();
+    let mut best: Option<Placed> = None;
+    for (bound, columns) in widths {
+        if best.as_ref().is_some_and(|held| held.floorplan.centred() && bound > held.floorplan.width * held.floorplan.height) {
+            break;
         }
-        if best.as_ref().is_none_or(|(a, _)| bbox.area() < *a) {
-            best = Some((bbox.area(), library));
+        match place(design, rules, columns) {
+            Ok(placed) => best = least_box(best.into_iter().chain(std::iter::once(placed)).collect()),
+            Err(error) => refusals.push(format!("{columns} columns: {error:#}")),
         }
     }
-    Ok(best.context("no array width keeps the block within reach of its guard ring")?.1)
+    best.with_context(|| format!("no array width gives a placement: {}", refusals.join("; ")))
 }
 
-/// Build the devices of one mirror array on a grid
+/// Lower bound of the box of a design at a width, in nm2
+pub fn lower_bound(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<i64> {
+    let sizes = Sizes::read(design, rules)?;
+    let (q34, q12) = array_counts(design);
+    Ok(array_bound(rules, &sizes, q34, q12, columns.max(1)))
+}
+
+/// Lower bound of the box of a width: both arrays' fingers and row end dummies at the least row pitch, in nm2
+fn array_bound(rules: &Rules, sizes: &Sizes, q34: usize, q12: usize, columns: usize) -> i64 {
+    let finger = finger_ports(rules, &nmos(sizes.finger, Join::None)).width;
+    let width = (columns as i64 + 2) * finger + (columns as i64 + 1) * rules.activ.space;
+    let pitch = sizes.finger.0 + rules.cont.gatpoly_activ_space + rules.cont.size + rules.cont.gatpoly_enclosure + rules.gatpoly.space + rules.gatpoly.endcap;
+    let rows = (q34.div_ceil(columns) + q12.div_ceil(columns)) as i64;
+    width * rows * pitch
+}
+
+/// Box and figures of the least box of a design, without writing any file
+pub fn floorplan(design: &Design, rules: &Rules) -> anyhow::Result<Floorplan> {
+    Ok(draw(design, rules)?.floorplan)
+}
+
+/// Report the box, gate share and centroids of a floorplan
+pub fn report(design: &Design, floorplan: &Floorplan) -> String {
+    let um = |nm: i64| nm as f64 / 1000.0;
+    let mut text = format!(
+        "floorplan: {} of design {}: {} columns, {} Q3 and Q4 rows, {} Q1 and Q2 rows, {} tie rows\n",
+        CELL, design.name, floorplan.columns, floorplan.array_rows.0, floorplan.array_rows.1, floorplan.ties
+    );
+    text += &format!(
+        "floorplan: box {:.3} um by {:.3} um, {:.1} um2, Q1 to Q4 gate {:.1} um2, gate share {:.1} %\n",
+        um(floorplan.width),
+        um(floorplan.height),
+        floorplan.area_um2(),
+        floorplan.gate_area as f64 * 1e-6,
+        100.0 * floorplan.gate_share()
+    );
+    let head = ["fingers of", "count", "dx um", "dy um", "dx pitches", "dy pitches"];
+    let rows: Vec<Vec<String>> = std::iter::once(head.iter().map(|h| h.to_string()).collect())
+        .chain(floorplan.centroids.iter().map(|c| {
+            vec![
+                c.branch.clone(),
+                c.fingers.to_string(),
+                format!("{:.3}", um(c.dx)),
+                format!("{:.3}", um(c.dy)),
+                format!("{:.2}", c.dx as f64 / c.pitch_x.max(1) as f64),
+                format!("{:.2}", c.dy as f64 / c.pitch_y.max(1) as f64),
+            ]
+        }))
+        .collect();
+    text += "floorplan: centroid of each branch from the centre of its array\n";
+    for line in crate::report::table(&rows).lines() {
+        text += &format!("floorplan:   {line}\n");
+    }
+    text
+}
+
+/// Take the candidate of least box area among those whose branches are centred
+///
+/// A candidate is centred when the centroid of every branch lies within one
+/// finger pitch of its array's centre in both axes. Only when no candidate is
+/// centred does the least box of all win. On an equal box the fewer columns win.
+pub fn least_box(candidates: Vec<Placed>) -> Option<Placed> {
+    let key = |placed: &Placed| {
+        let f = &placed.floorplan;
+        (!f.centred(), f.width * f.height, f.columns)
+    };
+    let mut best: Option<Placed> = None;
+    for candidate in candidates {
+        if best.as_ref().is_none_or(|held| key(&candidate) < key(held)) {
+            best = Some(candidate);
+        }
+    }
+    best
+}
+
+/// Fingers of the Q3 and Q4 array and of the Q1, Q2 and replica array
+fn array_counts(design: &Design) -> (usize, usize) {
+    let q34 = design.inputs.iter().map(|b| b.q4 as usize).sum::<usize>()
+        + design.outputs.iter().map(|b| b.q3 as usize).sum::<usize>();
+    let q12 = design.inputs.iter().map(|b| b.q1 as usize).sum::<usize>()
+        + design.outputs.iter().map(|b| b.q2 as usize).sum::<usize>()
+        + 1;
+    (q34, q12)
+}
+
+/// Drawn sizes of every device kind, in nm
+struct Sizes {
+    finger: (i64, i64),
+    switch: (i64, i64),
+    input_switch: (i64, i64),
+    steering_length: i64,
+    gate_nmos: i64,
+    gate_pmos: i64,
+    pulldown: i64,
+    inverter_nmos: i64,
+    inverter_pmos: i64,
+    cascode_length: i64,
+    cascode_nmos: i64,
+    cascode_pmos: i64,
+    cascode_pulldown: i64,
+    pullup: (i64, i64),
+    pair: (i64, i64),
+    load: (i64, i64),
+}
+
+impl Sizes {
+    /// Read every size of the design onto the grid and check it against the drawable least
+    fn read(design: &Design, rules: &Rules) -> anyhow::Result<Sizes> {
+        let nm = |name: &str, um: f64| rules.nanometres(name, um);
+        let s = &design.steering;
+        let c = &design.cascode_steering;
+        let a = &design.amplifier;
+        let sizes = Sizes {
+            finger: (nm("finger.width", design.finger.width)?, nm("finger.length", design.finger.length)?),
+            switch: (nm("switch.width", design.switch.width)?, nm("switch.length", design.switch.length)?),
+            input_switch: (
+                nm("input_switch.width", design.input_switch.width)?,
+                nm("input_switch.length", design.input_switch.length)?,
+            ),
+            steering_length: nm("steering.length", s.length)?,
+            gate_nmos: nm("steering.gate_nmos_width", s.gate_nmos_width)?,
+            gate_pmos: nm("steering.gate_pmos_width", s.gate_pmos_width)?,
+            pulldown: nm("steering.pulldown_width", s.pulldown_width)?,
+            inverter_nmos: nm("steering.inverter_nmos_width", s.inverter_nmos_width)?,
+            inverter_pmos: nm("steering.inverter_pmos_width", s.inverter_pmos_width)?,
+            cascode_length: nm("cascode_steering.length", c.length)?,
+            cascode_nmos: nm("cascode_steering.gate_nmos_width", c.gate_nmos_width)?,
+            cascode_pmos: nm("cascode_steering.gate_pmos_width", c.gate_pmos_width)?,
+            cascode_pulldown: nm("cascode_steering.pulldown_width", c.pulldown_width)?,
+            pullup: (nm("cascode_steering.pullup_width", c.pullup_width)?, nm("cascode_steering.pullup_length", c.pullup_length)?),
+            pair: (nm("amplifier.pair_width", a.pair.width)?, nm("amplifier.pair_length", a.pair.length)?),
+            load: (nm("amplifier.load_width", a.load.width)?, nm("amplifier.load_length", a.load.length)?),
+        };
+
+        // Refuse a channel narrower than one contact or a gate shorter than the rules allow
+        let one_contact = 2 * rules.cont.activ_enclosure + rules.cont.size;
+        for (what, w) in [
+            ("finger.width", sizes.finger.0),
+            ("switch.width", sizes.switch.0),
+            ("steering.gate_nmos_width", sizes.gate_nmos),
+            ("steering.gate_pmos_width", sizes.gate_pmos),
+            ("steering.pulldown_width", sizes.pulldown),
+            ("steering.inverter_nmos_width", sizes.inverter_nmos),
+            ("steering.inverter_pmos_width", sizes.inverter_pmos),
+            ("input_switch.width", sizes.input_switch.0),
+            ("cascode_steering.gate_nmos_width", sizes.cascode_nmos),
+            ("cascode_steering.gate_pmos_width", sizes.cascode_pmos),
+            ("cascode_steering.pulldown_width", sizes.cascode_pulldown),
+            ("cascode_steering.pullup_width", sizes.pullup.0),
+            ("amplifier.pair_width", sizes.pair.0),
+            ("amplifier.load_width", sizes.load.0),
+        ] {
+            if w < one_contact {
+                bail!("{what} is narrower than one contacted strip ({one_contact} nm)");
+            }
+        }
+        for (what, l) in [
+            ("finger.length", sizes.finger.1),
+            ("switch.length", sizes.switch.1),
+            ("steering.length", sizes.steering_length),
+            ("input_switch.length", sizes.input_switch.1),
+            ("cascode_steering.length", sizes.cascode_length),
+            ("cascode_steering.pullup_length", sizes.pullup.1),
+            ("amplifier.pair_length", sizes.pair.1),
+            ("amplifier.load_length", sizes.load.1),
+        ] {
+            if l < rules.gatpoly.width {
+                bail!("{what} is shorter than the narrowest gate ({} nm)", rules.gatpoly.width);
+            }
+        }
+        Ok(sizes)
+    }
+}
+
+fn nmos(size: (i64, i64), join: Join) -> FingerSpec {
+    FingerSpec { width: size.0, length: size.1, polarity: Polarity::N, join }
+}
+
+fn pmos(size: (i64, i64), join: Join) -> FingerSpec {
+    FingerSpec { width: size.0, length: size.1, polarity: Polarity::P, join }
+}
+
+fn device(structure: &str, spec: FingerSpec, drain: &str, gate: &str, source: &str) -> Device {
+    Device {
+        structure: structure.to_string(),
+        spec,
+        source: source.to_string(),
+        drain: drain.to_string(),
+        gate: gate.to_string(),
+    }
+}
+
+fn item(d: Device) -> Item {
+    Item { structure: d.structure.clone(), x: 0, device: Some(d), tap_net: None, tap_height: 0 }
+}
+
+fn ntap(height: i64) -> Item {
+    Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height: height }
+}
+
+/// Build the devices of one mirror array on a grid, a dummy at each row end
 fn array_rows(
-    branches: &[(String, usize)],
+    counts: &[usize],
+    spare: &[usize],
     dummy: &Device,
     make: &dyn Fn(usize) -> Device,
     columns: usize,
-) -> anyhow::Result<Vec<Vec<Device>>> {
-    let counts: Vec<usize> = branches.iter().map(|(_, n)| *n).collect();
+) -> anyhow::Result<Vec<Vec<Item>>> {
     let total: usize = counts.iter().sum();
     let rows = total.div_ceil(columns).max(1);
-    let grid = centroid::place(&counts, rows, columns)
-        .or_else(|| centroid::place(&counts, rows + 1, columns))
+    let grid = centroid::place(counts, spare, rows, columns)
+        .or_else(|| centroid::place(counts, spare, rows + 1, columns))
         .context("common-centroid placement failed")?;
     Ok(grid
         .iter()
         .map(|slots| {
-            let mut row = vec![dummy.clone()];
+            let mut row = vec![item(dummy.clone())];
             row.extend(slots.iter().map(|slot| match slot {
-                Some(branch) => make(*branch),
-                None => dummy.clone(),
+                Some(branch) => item(make(*branch)),
+                None => item(dummy.clone()),
             }));
-            row.push(dummy.clone());
+            row.push(item(dummy.clone()));
             row
         })
         .collect())
 }
 
-/// Place and route the cell with a given number of array columns
-pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<Library> {
+/// Rows of the Q3 and common Q4 fingers
+fn output_array(design: &Design, sizes: &Sizes, columns: usize) -> anyhow::Result<Vec<Vec<Item>>> {
     let n = design.inputs.len();
-    let finger_width = rules.nanometres("finger.width", design.finger.width)?;
-    let finger_length = rules.nanometres("finger.length", design.finger.length)?;
-    let switch_width = rules.nanometres("switch.width", design.switch.width)?;
-    let switch_length = rules.nanometres("switch.length", design.switch.length)?;
-    let s = &design.steering;
-    let steer_length = rules.nanometres("steering.length", s.length)?;
-    let gate_nmos = rules.nanometres("steering.gate_nmos_width", s.gate_nmos_width)?;
-    let gate_pmos = rules.nanometres("steering.gate_pmos_width", s.gate_pmos_width)?;
-    let pulldown = rules.nanometres("steering.pulldown_width", s.pulldown_width)?;
-    let inverter_nmos = rules.nanometres("steering.inverter_nmos_width", s.inverter_nmos_width)?;
-    let inverter_pmos = rules.nanometres("steering.inverter_pmos_width", s.inverter_pmos_width)?;
-    let input_switch_width = rules.nanometres("input_switch.width", design.input_switch.width)?;
-    let input_switch_length = rules.nanometres("input_switch.length", design.input_switch.length)?;
-    let c = &design.cascode_steering;
-    let cascode_length = rules.nanometres("cascode_steering.length", c.length)?;
-    let cascode_nmos = rules.nanometres("cascode_steering.gate_nmos_width", c.gate_nmos_width)?;
-    let cascode_pmos = rules.nanometres("cascode_steering.gate_pmos_width", c.gate_pmos_width)?;
-    let cascode_pulldown = rules.nanometres("cascode_steering.pulldown_width", c.pulldown_width)?;
-    let pullup_width = rules.nanometres("cascode_steering.pullup_width", c.pullup_width)?;
-    let pullup_length = rules.nanometres("cascode_steering.pullup_length", c.pullup_length)?;
-    let a = &design.amplifier;
-    let pair_width = rules.nanometres("amplifier.pair_width", a.pair.width)?;
-    let pair_length = rules.nanometres("amplifier.pair_length", a.pair.length)?;
-    let load_width = rules.nanometres("amplifier.load_width", a.load.width)?;
-    let load_length = rules.nanometres("amplifier.load_length", a.load.length)?;
-    let one_contact = 2 * rules.cont.activ_enclosure + rules.cont.size;
-    for (what, w) in [
-        ("finger.width", finger_width),
-        ("switch.width", switch_width),
-        ("steering.gate_nmos_width", gate_nmos),
-        ("steering.gate_pmos_width", gate_pmos),
-        ("steering.pulldown_width", pulldown),
-        ("steering.inverter_nmos_width", inverter_nmos),
-        ("steering.inverter_pmos_width", inverter_pmos),
-        ("input_switch.width", input_switch_width),
-        ("cascode_steering.gate_nmos_width", cascode_nmos),
-        ("cascode_steering.gate_pmos_width", cascode_pmos),
-        ("cascode_steering.pulldown_width", cascode_pulldown),
-        ("cascode_steering.pullup_width", pullup_width),
-        ("amplifier.pair_width", pair_width),
-        ("amplifier.load_width", load_width),
-    ] {
-        if w < one_contact {
-            bail!("{what} is narrower than one contacted strip ({one_contact} nm)");
-        }
-    }
-    for (what, l) in [
-        ("finger.length", finger_length),
-        ("switch.length", switch_length),
-        ("steering.length", steer_length),
-        ("input_switch.length", input_switch_length),
-        ("cascode_steering.length", cascode_length),
-        ("cascode_steering.pullup_length", pullup_length),
-        ("amplifier.pair_length", pair_length),
-        ("amplifier.load_length", load_length),
-    ] {
-        if l < rules.gatpoly.width {
-            bail!("{what} is shorter than the narrowest gate ({} nm)", rules.gatpoly.width);
-        }
-    }
-
-    let nmos = |width, length, join| FingerSpec { width, length, polarity: Polarity::N, join };
-    let pmos = |width, length| FingerSpec { width, length, polarity: Polarity::P, join: Join::None };
-    let pmos_diode = |width, length| FingerSpec { width, length, polarity: Polarity::P, join: Join::Drain };
-    let dev = |structure: String, spec, drain: &str, gate: &str, source: &str| Device {
-        structure,
-        spec,
-        source: source.to_string(),
-        drain: drain.to_string(),
-        gate: gate.to_string(),
-    };
-
-    // Build the output array of Q3 and Q4 fingers
-    let mut groups = Vec::new();
-    let mut rows: Vec<Row> = Vec::new();
-    let item = |d: Device| Item { structure: d.structure.clone(), x: 0, device: Some(d), tap_net: None, tap_height: 0 };
-    let add_rows = |groups: &mut Vec<Group>, rows: &mut Vec<Row>, kind, items: Vec<Vec<Item>>| {
-        let activ_top = items
-            .iter()
-            .flatten()
-            .map(|i| i.device.as_ref().map_or(i.tap_height, |d| d.spec.width))
-            .max()
-            .unwrap_or(0);
-        groups.push(Group { kind, activ_top, frame: None });
-        let group = groups.len() - 1;
-        for row in items {
-            rows.push(Row { group, items: row, base: 0 });
-        }
-    };
-    let items = |devices: Vec<Vec<Device>>| -> Vec<Vec<Item>> {
-        devices.into_iter().map(|row| row.into_iter().map(item).collect()).collect()
-    };
     let q4: usize = design.inputs.iter().map(|b| b.q4 as usize).sum();
-    let q34: Vec<(String, usize)> = std::iter::once(("q4".to_string(), q4))
-        .chain(design.outputs.iter().enumerate().map(|(j, b)| (format!("q3_{}", n + j + 1), b.q3 as usize)))
-        .collect();
-    let unit = nmos(finger_width, finger_length, Join::None);
-    let dummy_q34 = dev("pcma_dummy_q34".into(), nmos(finger_width, finger_length, Join::All), VSS, VSS, VSS);
-    let make_q34 = |b: usize| {
+    let counts: Vec<usize> = std::iter::once(q4).chain(design.outputs.iter().map(|b| b.q3 as usize)).collect();
+    let unit = nmos(sizes.finger, Join::None);
+    let dummy = device("pcma_dummy_q34", nmos(sizes.finger, Join::All), VSS, VSS, VSS);
+    let make = |b: usize| {
         if b == 0 {
-            dev("pcma_q4".into(), unit, INJCT, REGULATE, COMMON)
+            device("pcma_q4", unit, INJCT, REGULATE, COMMON)
         } else {
             let k = n + b;
-            dev(format!("pcma_q3_b{k}"), unit, BIAS, &format!("H{k}"), &format!("B{k}"))
+            device(&format!("pcma_q3_b{k}"), unit, BIAS, &format!("H{k}"), &format!("B{k}"))
         }
     };
-    let devices = array_rows(&q34, &dummy_q34, &make_q34, columns)?;
-    add_rows(&mut groups, &mut rows, GroupKind::OutputArray, items(devices));
+    array_rows(&counts, &[], &dummy, &make, columns)
+}
 
-    // Build the switches of each branch
-    let mut switches: Vec<Vec<Device>> = vec![Vec::new(); design.inputs.len() + design.outputs.len()];
-    for (i, _) in design.inputs.iter().enumerate() {
-        let k = i + 1;
-        switches[i].push(dev(
-            format!("pcma_sw_b{k}"),
-            nmos(input_switch_width, input_switch_length, Join::None),
-            COMMON,
-            &format!("SEL{k}"),
-            &format!("D{k}"),
-        ));
-    }
-    for (j, b) in design.outputs.iter().enumerate() {
-        let k = n + j + 1;
-        for _ in 0..b.q3 {
-            switches[n + j].push(dev(
-                format!("pcma_sw_b{k}"),
-                nmos(switch_width, switch_length, Join::None),
-                &format!("X{k}"),
-                &format!("SEL{k}"),
-                &format!("B{k}"),
-            ));
-        }
-    }
-
-    // Build the input array of Q1 and Q2 fingers
-    let q12: Vec<(String, usize)> = design
+/// Rows of the Q1 and Q2 fingers and the amplifier's replica
+fn input_array(design: &Design, sizes: &Sizes, columns: usize) -> anyhow::Result<Vec<Vec<Item>>> {
+    let n = design.inputs.len();
+    let counts: Vec<usize> = design
         .inputs
         .iter()
-        .enumerate()
-        .map(|(i, b)| (format!("q1_{}", i + 1), b.q1 as usize))
-        .chain(design.outputs.iter().enumerate().map(|(j, b)| (format!("q2_{}", n + j + 1), b.q2 as usize)))
-        .chain(std::iter::once(("replica".to_string(), 1)))
+        .map(|b| b.q1 as usize)
+        .chain(design.outputs.iter().map(|b| b.q2 as usize))
+        .chain(std::iter::once(1))
         .collect();
     let replica = design.inputs.len() + design.outputs.len();
-    let dummy_q12 = dev("pcma_dummy_q12".into(), nmos(finger_width, finger_length, Join::All), VSS, VSS, VSS);
-    let make_q12 = |b: usize| {
+    let unit = nmos(sizes.finger, Join::None);
+    let dummy = device("pcma_dummy_q12", nmos(sizes.finger, Join::All), VSS, VSS, VSS);
+    let make = |b: usize| {
         let k = b + 1;
         if b == replica {
-            dev("pcma_replica".into(), unit, MIRROR, GATE, VSS)
+            device("pcma_replica", unit, MIRROR, GATE, VSS)
         } else if b < n {
-            dev(format!("pcma_q1_b{k}"), unit, &format!("D{k}"), &format!("G{k}"), VSS)
+            device(&format!("pcma_q1_b{k}"), unit, &format!("D{k}"), &format!("G{k}"), VSS)
         } else {
             let x = format!("X{k}");
-            dev(format!("pcma_q2_b{k}"), nmos(finger_width, finger_length, Join::Drain), &x, &x, VSS)
+            device(&format!("pcma_q2_b{k}"), nmos(sizes.finger, Join::Drain), &x, &x, VSS)
         }
     };
-    let q12_rows = array_rows(&q12, &dummy_q12, &make_q12, columns)?;
+    array_rows(&counts, &[replica], &dummy, &make, columns)
+}
 
-    // Build the gate steering of each branch, its pMOS in an NWell island with a tap
-    let tap_height = inverter_pmos.max(gate_pmos);
-    let ntap = || Item { structure: "pcma_ntap".into(), x: 0, device: None, tap_net: Some(VDD.into()), tap_height };
+/// Units of the gate steering, Q3 steering and series switches of every branch
+///
+/// A unit is a run of items that stays in one row. Each pMOS run sits in an
+/// NWell island with its own tap.
+fn switch_units(design: &Design, sizes: &Sizes) -> Vec<Vec<Item>> {
+    let n = design.inputs.len();
+    let tap_height = sizes.inverter_pmos.max(sizes.gate_pmos);
+    let steer = |width| (width, sizes.steering_length);
+    let cascode = |width| (width, sizes.cascode_length);
     let mut units: Vec<Vec<Item>> = Vec::new();
     for k in 1..=design.inputs.len() + design.outputs.len() {
         let sel = format!("SEL{k}");
         let selb = format!("SELB{k}");
         let target = if k <= n { format!("G{k}") } else { format!("X{k}") };
-        let steering = vec![
-            item(dev(format!("pcma_inv_n_b{k}"), nmos(inverter_nmos, steer_length, Join::None), &selb, &sel, VSS)),
-            item(dev(format!("pcma_pd_b{k}"), nmos(pulldown, steer_length, Join::None), &target, &selb, VSS)),
-            item(dev(format!("pcma_tg_n_b{k}"), nmos(gate_nmos, steer_length, Join::None), &target, &sel, GATE)),
-            item(dev(format!("pcma_tg_p_b{k}"), pmos(gate_pmos, steer_length), &target, &selb, GATE)),
-            item(dev(format!("pcma_inv_p_b{k}"), pmos(inverter_pmos, steer_length), &selb, &sel, VDD)),
-            ntap(),
-        ];
-        units.push(steering);
+        units.push(vec![
+            item(device(&format!("pcma_inv_n_b{k}"), nmos(steer(sizes.inverter_nmos), Join::None), &selb, &sel, VSS)),
+            item(device(&format!("pcma_pd_b{k}"), nmos(steer(sizes.pulldown), Join::None), &target, &selb, VSS)),
+            item(device(&format!("pcma_tg_n_b{k}"), nmos(steer(sizes.gate_nmos), Join::None), &target, &sel, GATE)),
+            item(device(&format!("pcma_tg_p_b{k}"), pmos(steer(sizes.gate_pmos), Join::None), &target, &selb, GATE)),
+            item(device(&format!("pcma_inv_p_b{k}"), pmos(steer(sizes.inverter_pmos), Join::None), &selb, &sel, VDD)),
+            ntap(tap_height),
+        ]);
         if k > n {
-            let cascode = format!("H{k}");
+            let hold = format!("H{k}");
             let source = format!("B{k}");
             units.push(vec![
-                item(dev(format!("pcma_cg_n_b{k}"), nmos(cascode_nmos, cascode_length, Join::None), &cascode, &sel, INJCT)),
-                item(dev(format!("pcma_cpd_b{k}"), nmos(cascode_pulldown, cascode_length, Join::None), &cascode, &selb, VSS)),
-                item(dev(format!("pcma_cg_p_b{k}"), pmos(cascode_pmos, cascode_length), &cascode, &selb, INJCT)),
-                item(dev(format!("pcma_pu_b{k}"), pmos(pullup_width, pullup_length), &source, &sel, VDD)),
-                ntap(),
+                item(device(&format!("pcma_cg_n_b{k}"), nmos(cascode(sizes.cascode_nmos), Join::None), &hold, &sel, INJCT)),
+                item(device(&format!("pcma_cpd_b{k}"), nmos(cascode(sizes.cascode_pulldown), Join::None), &hold, &selb, VSS)),
+                item(device(&format!("pcma_cg_p_b{k}"), pmos(cascode(sizes.cascode_pmos), Join::None), &hold, &selb, INJCT)),
+                item(device(&format!("pcma_pu_b{k}"), pmos(sizes.pullup, Join::None), &source, &sel, VDD)),
+                ntap(tap_height),
             ]);
-        }
-        for d in switches[k - 1].drain(..) {
-            units.push(vec![item(d)]);
+            let fingers = design.outputs[k - n - 1].q3;
+            for _ in 0..fingers {
+                let switch = device(&format!("pcma_sw_b{k}"), nmos(sizes.switch, Join::None), &format!("X{k}"), &sel, &source);
+                units.push(vec![item(switch)]);
+            }
+        } else {
+            let switch = device(&format!("pcma_sw_b{k}"), nmos(sizes.input_switch, Join::None), COMMON, &sel, &format!("D{k}"));
+            units.push(vec![item(switch)]);
         }
     }
+    units
+}
 
-    // Build the drain amplifier in the same rows, a tap amid every four pMOS fingers
-    let pair = pmos(pair_width, pair_length);
-    units.push(vec![
-        item(dev("pcma_load".into(), nmos(load_width, load_length, Join::Drain), LOAD, LOAD, VSS)),
-        item(dev("pcma_load_out".into(), nmos(load_width, load_length, Join::None), REGULATE, LOAD, VSS)),
-    ]);
+/// Units of the drain amplifier, a tap amid every four pMOS fingers
+fn amplifier_units(design: &Design, sizes: &Sizes) -> Vec<Vec<Item>> {
+    let tap_height = sizes.inverter_pmos.max(sizes.gate_pmos);
+    let pair = pmos(sizes.pair, Join::None);
+    let mut units = vec![vec![
+        item(device("pcma_load", nmos(sizes.load, Join::Drain), LOAD, LOAD, VSS)),
+        item(device("pcma_load_out", nmos(sizes.load, Join::None), REGULATE, LOAD, VSS)),
+    ]];
     let fingers = design.amplifier.pair_fingers as usize;
     let mut pmos_fingers: Vec<Device> = Vec::new();
-    pmos_fingers.extend((0..fingers).map(|_| dev("pcma_mirror".into(), pmos_diode(pair_width, pair_length), MIRROR, MIRROR, VDD)));
-    pmos_fingers.extend((0..2 * fingers).map(|_| dev("pcma_tail".into(), pair, TAIL, MIRROR, VDD)));
+    pmos_fingers.extend((0..fingers).map(|_| device("pcma_mirror", pmos(sizes.pair, Join::Drain), MIRROR, MIRROR, VDD)));
+    pmos_fingers.extend((0..2 * fingers).map(|_| device("pcma_tail", pair, TAIL, MIRROR, VDD)));
+
     // Interleave the pair as gate, common, common, gate for a common centroid
     for index in 0..fingers {
-        let gate = dev("pcma_pair_gate".into(), pair, LOAD, GATE, TAIL);
-        let common = dev("pcma_pair_common".into(), pair, REGULATE, COMMON, TAIL);
+        let gate = device("pcma_pair_gate", pair, LOAD, GATE, TAIL);
+        let common = device("pcma_pair_common", pair, REGULATE, COMMON, TAIL);
         let (first, second) = if index % 2 == 0 { (gate, common) } else { (common, gate) };
         pmos_fingers.push(first);
         pmos_fingers.push(second);
@@ -409,74 +570,210 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
     for chunk in pmos_fingers.chunks(4) {
         let half = chunk.len().div_ceil(2);
         let mut unit: Vec<Item> = chunk[..half].iter().cloned().map(item).collect();
-        unit.push(ntap());
+        unit.push(ntap(tap_height));
         unit.extend(chunk[half..].iter().cloned().map(item));
         units.push(unit);
     }
+    units
+}
 
-    // Place devices along x
-    let pitch = track_pitch(rules);
-    let width = track_width(rules);
-    let left_shield = width / 2;
-    let spine = left_shield + pitch;
-    let right_shield = spine + pitch;
-    let x0 = right_shield + width / 2 + rules.metal.space + rules.via1.size / 2 + rules.metal.via_endcap;
-    let x0 = x0 - x0.rem_euclid(rules.grid);
-    let lay_row = |row: &mut Row| {
-        let mut x = x0;
-        let mut previous: Option<&Item> = None;
-        for item in row.items.iter_mut() {
-            if let Some(p) = previous {
-                x += item_gap(rules, p, item);
-            }
-            item.x = x;
-            x += item.width(rules);
-            previous = Some(item);
-        }
-    };
-    for row in rows.iter_mut() {
-        lay_row(row);
+/// Vertical lines on the left: BIAS between two VSS shields
+struct Spine {
+    left_shield: i64,
+    bias: i64,
+    right_shield: i64,
+    /// Left edge of every row
+    rows_left: i64,
+}
+
+impl Spine {
+    fn new(rules: &Rules) -> Spine {
+        let pitch = track_pitch(rules);
+        let width = track_width(rules);
+        let left_shield = width / 2;
+        let bias = left_shield + pitch;
+        let right_shield = bias + pitch;
+        let rows_left = right_shield + width / 2 + rules.metal.space + rules.via1.size / 2 + rules.metal.via_endcap;
+        Spine { left_shield, bias, right_shield, rows_left: rows_left - rows_left.rem_euclid(rules.grid) }
     }
-    let array_right = rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(x0);
+}
 
-    // Wrap switches, steering and amplifier into rows no wider than the array
-    let mut mixed: Vec<Vec<Item>> = vec![Vec::new()];
+/// Rows of the cell from the bottom up, with the groups that share a frame
+#[derive(Default)]
+struct Floor {
+    groups: Vec<Group>,
+    rows: Vec<Row>,
+}
+
+impl Floor {
+    /// Add rows that share one frame
+    fn add_group(&mut self, kind: GroupKind, items: Vec<Vec<Item>>) {
+        let activ_top = items
+            .iter()
+            .flatten()
+            .map(|i| i.device.as_ref().map_or(i.tap_height, |d| d.spec.width))
+            .max()
+            .unwrap_or(0);
+        self.groups.push(Group { kind, activ_top, frame: None });
+        let group = self.groups.len() - 1;
+        for row in items {
+            self.rows.push(Row { group, items: row, base: 0 });
+        }
+    }
+
+    /// Add rows that each get a frame of their own
+    fn add_each(&mut self, kind: GroupKind, items: Vec<Vec<Item>>) {
+        for row in items {
+            self.add_group(kind, vec![row]);
+        }
+    }
+
+    fn frame(&self, r: usize) -> &Frame {
+        self.groups[self.rows[r].group].frame.as_ref().expect("frame")
+    }
+
+    fn kind(&self, r: usize) -> GroupKind {
+        self.groups[self.rows[r].group].kind
+    }
+
+    /// Place every row's items along x from a left edge, returning the right edge
+    fn lay(&mut self, rules: &Rules, left: i64) -> i64 {
+        for row in self.rows.iter_mut() {
+            lay_row(rules, row, left);
+        }
+        self.rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(left)
+    }
+}
+
+/// Place the items of one row along x from a left edge
+fn lay_row(rules: &Rules, row: &mut Row, left: i64) {
+    let mut x = left;
+    let mut previous: Option<&Item> = None;
+    for item in row.items.iter_mut() {
+        if let Some(p) = previous {
+            x += item_gap(rules, p, item);
+        }
+        item.x = x;
+        x += item.width(rules);
+        previous = Some(item);
+    }
+}
+
+/// Wrap units into rows no wider than the array
+fn wrap_units(rules: &Rules, units: Vec<Vec<Item>>, left: i64, right: i64) -> Vec<Vec<Item>> {
+    let mut rows: Vec<Vec<Item>> = vec![Vec::new()];
     for unit in units {
-        let mut trial = Row { group: 0, items: mixed.last().cloned().unwrap_or_default(), base: 0 };
+        let mut trial = Row { group: 0, items: rows.last().cloned().unwrap_or_default(), base: 0 };
         trial.items.extend(unit.iter().cloned());
-        lay_row(&mut trial);
-        let current = mixed.last_mut().expect("row");
-        if row_right(rules, &trial) > array_right && !current.is_empty() {
-            mixed.push(unit);
+        lay_row(rules, &mut trial, left);
+        let current = rows.last_mut().expect("row");
+        if row_right(rules, &trial) > right && !current.is_empty() {
+            rows.push(unit);
         } else {
             current.extend(unit);
         }
     }
-    add_rows(&mut groups, &mut rows, GroupKind::Switches, mixed);
-    add_rows(&mut groups, &mut rows, GroupKind::InputArray, items(q12_rows));
-    for row in rows.iter_mut() {
-        lay_row(row);
+    rows
+}
+
+/// Place and route the cell with a given number of array columns
+pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<Placed> {
+    if columns == 0 {
+        bail!("an array needs at least one column");
+    }
+    let sizes = Sizes::read(design, rules)?;
+    let spine = Spine::new(rules);
+
+    // Stack the output array, the switches and amplifier, and the input array
+    let mut floor = Floor::default();
+    floor.add_group(GroupKind::OutputArray, output_array(design, &sizes, columns)?);
+    let array_right = floor.lay(rules, spine.rows_left);
+    let mut units = switch_units(design, &sizes);
+    units.extend(amplifier_units(design, &sizes));
+    floor.add_each(GroupKind::Switches, wrap_units(rules, units, spine.rows_left, array_right));
+    floor.add_group(GroupKind::InputArray, input_array(design, &sizes, columns)?);
+    floor.lay(rules, spine.rows_left);
+
+    // Route every net on row tracks and vertical buses
+    let port_list = ports(design);
+    let bias_rows = bias_rows(rules, &floor);
+    let mut segments = gather_segments(rules, &floor, &bias_rows);
+    let mut buses = plan_buses(&floor, &segments, &port_list)?;
+    let channel = assign_bus_slots(rules, &floor, &segments, &mut buses, &spine, array_right)?;
+    let bus_x: BTreeMap<String, i64> = buses.iter().map(|b| (b.net.clone(), b.x)).collect();
+    let edges = ring_edges_x(rules, &floor, &bus_x, &spine, channel);
+    let shields = stretch_segments(rules, &floor, &mut segments, &bus_x, &bias_rows, &spine, &edges);
+    let counts = pack_tracks(rules, &mut segments, &bias_rows);
+    segments.extend(shields);
+    give_frames(rules, &mut floor, &counts);
+
+    // Stack the rows, with substrate ties where the latch-up reach needs them
+    let ties = stack_rows(rules, &mut floor, &segments);
+    let ring_width = ring::width(rules);
+    let (inner_bottom, inner_top) = ring_edges_y(rules, &floor, &segments);
+    let ring_rect = Rect::new(edges.inner_left - ring_width, inner_bottom - ring_width, edges.inner_right + ring_width, inner_top + ring_width);
+    let outer = ring_rect.grown(rules.psd.pwell_activ_enclosure);
+
+    // Draw devices, wells, ring and ties
+    name_frame_variants(&mut floor);
+    let mut library = Library { structures: finger_structures(rules, &floor) };
+    library.structures.push(ring::guard_ring(rules, "pcma_guard", &ring_rect, ring_width));
+    let mut top = Structure::new(CELL);
+    top.instances.push(Instance { structure: "pcma_guard".into(), x: 0, y: 0 });
+    for row in &floor.rows {
+        for item in &row.items {
+            top.instances.push(Instance { structure: item.structure.clone(), x: item.x, y: row.base });
+        }
+    }
+    draw_wells(rules, &floor, &mut top);
+    for &bottom in &ties {
+        ring::tie_row(rules, &mut top, &ring_rect, bottom, ring_width);
     }
 
-    // Collect terminals of every row
-    let terminals: Vec<Vec<Terminal>> = rows.iter().map(|row| row_terminals(rules, row)).collect();
-    let bias_rows: BTreeSet<usize> = terminals
-        .iter()
-        .enumerate()
-        .filter(|(_, ts)| ts.iter().any(|t| t.net == BIAS))
-        .map(|(r, _)| r)
-        .collect();
-    let output_rows: Vec<usize> =
-        (0..rows.len()).filter(|&r| groups[rows[r].group].kind == GroupKind::OutputArray).collect();
-    let last_output_row = *output_rows.last().context("no output array row")?;
+    // Draw tracks, buses and the Miller capacitor
+    draw_tracks(rules, &floor, &segments, &edges, &mut top);
+    let mut pins: Vec<Pin> = Vec::new();
+    let bus_lines = draw_buses(rules, &floor, &segments, &buses, &outer, (inner_bottom, inner_top), &mut top, &mut pins);
+    let miller = place_miller(rules, design, &bus_lines, &outer)?;
+    library.structures.push(miller.structure);
+    top.instances.push(Instance { structure: "pcma_miller".into(), x: miller.x, y: miller.y });
+    for shape in miller.shapes {
+        top.rect(shape.layer, shape.rect);
+    }
 
-    // Gather segments per row, band and net
-    let mut segments: Vec<Segment> = Vec::new();
-    for (r, ts) in terminals.iter().enumerate() {
+    // Draw the BIAS spine and the pins
+    draw_bias_spine(rules, &floor, &segments, &bias_rows, &spine, &ring_rect, &outer, inner_bottom, &mut top, &mut pins);
+    let vss_pin = Rect::new(ring_rect.x0, ring_rect.y0, ring_rect.x0 + 4 * ring_width, ring_rect.y0 + ring_width);
+    pins.push(Pin { net: VSS.into(), layer: Layer::Metal1, rect: vss_pin });
+    for port in &port_list {
+        if !pins.iter().any(|p| &p.net == port) {
+            bail!("port {port} has no pin");
+        }
+    }
+    top.pins = pins;
+
+    // Move the lower left corner to the origin
+    move_to_origin(&mut top, outer.x0, outer.y0);
+    library.structures.push(top);
+    let floorplan = measure(design, rules, &floor, &library, columns, ties.len())?;
+    Ok(Placed { library, floorplan })
+}
+
+/// Rows whose terminals hold BIAS
+fn bias_rows(rules: &Rules, floor: &Floor) -> BTreeSet<usize> {
+    (0..floor.rows.len())
+        .filter(|&r| row_terminals(rules, &floor.rows[r]).iter().any(|t| t.net == BIAS))
+        .collect()
+}
+
+/// Gather the segments of every row, one for each band and net
+fn gather_segments(rules: &Rules, floor: &Floor, bias_rows: &BTreeSet<usize>) -> Vec<Segment> {
+    let mut segments = Vec::new();
+    for (r, row) in floor.rows.iter().enumerate() {
+        let ts = row_terminals(rules, row);
         let mut map: BTreeMap<(Band, String), Vec<i64>> = BTreeMap::new();
-        let gate_nets: BTreeSet<&str> =
-            ts.iter().filter(|t| t.reach == Reach::Gate).map(|t| t.net.as_str()).collect();
-        for t in ts {
+        let gate_nets: BTreeSet<&str> = ts.iter().filter(|t| t.reach == Reach::Gate).map(|t| t.net.as_str()).collect();
+        for t in &ts {
             let (band, x) = match t.reach {
                 Reach::SourceDrain => (Band::SourceDrain, t.strip),
                 Reach::Gate => (Band::Gate, t.gate),
@@ -494,130 +791,160 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             segments.push(Segment { row: r, band, net, vias, low: 0, high: 0, track: 0, bus: None });
         }
     }
+    segments
+}
 
-    // Decide which nets need a bus and where it reaches
-    let port_list = ports(design);
-    let mut nets: BTreeMap<String, Vec<usize>> = BTreeMap::new();
-    for (k, seg) in segments.iter().enumerate() {
-        nets.entry(seg.net.clone()).or_default().push(k);
+/// Decide which nets need a bus, and whether a port's bus reaches the top or bottom edge
+fn plan_buses(floor: &Floor, segments: &[Segment], port_list: &[String]) -> anyhow::Result<Vec<Bus>> {
+    let mut nets: BTreeMap<&str, Vec<usize>> = BTreeMap::new();
+    for seg in segments {
+        nets.entry(seg.net.as_str()).or_default().push(seg.row);
     }
-    let last_row = rows.len() - 1;
-    let mut buses: Vec<Bus> = Vec::new();
-    for (net, ks) in &nets {
-        if net == VSS || net == BIAS {
+    let last_row = floor.rows.len() - 1;
+    let last_output_row = (0..floor.rows.len())
+        .filter(|&r| floor.kind(r) == GroupKind::OutputArray)
+        .max()
+        .context("no output array row")?;
+    let mut buses = Vec::new();
+    for (net, rows) in nets {
+        let is_port = port_list.iter().any(|p| p == net);
+        if net == VSS || net == BIAS || (rows.len() < 2 && !is_port) {
             continue;
         }
-        let is_port = port_list.contains(net);
-        if ks.len() < 2 {
-            continue;
-        }
-        let first_row = ks.iter().map(|&k| segments[k].row).min().unwrap_or(0);
-        let last = ks.iter().map(|&k| segments[k].row).max().unwrap_or(0);
-        let to_bottom = is_port && first_row <= last_row - last;
-        buses.push(Bus { net: net.clone(), x: 0, first_row, last_row: last, to_top: is_port && !to_bottom, to_bottom });
-    }
+        let first_row = rows.iter().copied().min().unwrap_or(0);
+        let last = rows.iter().copied().max().unwrap_or(0);
 
-    // Assign bus slots, output array nets in the channel first
+        // Take a port clear of the output array up through the input array, on a short track
+        let to_bottom = is_port && first_row <= last_output_row && first_row <= last_row - last;
+        buses.push(Bus { net: net.to_string(), x: 0, first_row, last_row: last, to_top: is_port && !to_bottom, to_bottom });
+    }
+    Ok(buses)
+}
+
+/// Give every bus a slot, output array nets in the channel right of the rows, returning the channel's left slot
+fn assign_bus_slots(
+    rules: &Rules,
+    floor: &Floor,
+    segments: &[Segment],
+    buses: &mut [Bus],
+    spine: &Spine,
+    array_right: i64,
+) -> anyhow::Result<i64> {
+    let pitch = track_pitch(rules);
+    let width = track_width(rules);
+    let last_output_row = (0..floor.rows.len()).filter(|&r| floor.kind(r) == GroupKind::OutputArray).max().unwrap_or(0);
     let channel = array_right + rules.metal.wide_space + width / 2;
     let channel = channel + (rules.grid - channel.rem_euclid(rules.grid)) % rules.grid;
+
+    // Keep nets of the output array in the channel, clear of the BIAS plates
     let touches_output = |b: &Bus| b.first_row <= last_output_row || b.to_bottom;
     let channel_count = buses.iter().filter(|b| touches_output(b)).count() as i64;
-    let device_right = rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(x0);
+    let device_right = floor.rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(spine.rows_left);
     let slot_right = (channel + (channel_count - 1).max(0) * pitch).max(device_right - width);
-    let slot_left = left_shield;
+    let slot_left = spine.left_shield;
+
     // Prefer the x that adds the least track length over all segments of a net
     let median = |net: &str| -> i64 {
-        let spans: Vec<(i64, i64)> = nets[net]
+        let spans: Vec<(i64, i64)> = segments
             .iter()
-            .filter_map(|&k| Some((*segments[k].vias.first()?, *segments[k].vias.last()?)))
+            .filter(|s| s.net == net)
+            .filter_map(|s| Some((*s.vias.first()?, *s.vias.last()?)))
             .collect();
         let cost = |x: i64| -> i64 { spans.iter().map(|&(a, b)| (a - x).max(0) + (x - b).max(0)).sum() };
-        spans
-            .iter()
-            .flat_map(|&(a, b)| [a, b])
-            .min_by_key(|&x| (cost(x), x))
-            .unwrap_or(channel)
+        spans.iter().flat_map(|&(a, b)| [a, b]).min_by_key(|&x| (cost(x), x)).unwrap_or(channel)
     };
     let mut order: Vec<usize> = (0..buses.len()).collect();
     order.sort_by_key(|&b| (!touches_output(&buses[b]), buses[b].first_row, buses[b].net.clone()));
     let mut taken: BTreeMap<i64, Vec<(i64, i64)>> = BTreeMap::new();
-    let span_of = |b: &Bus| -> (i64, i64) {
-        let low = if b.to_bottom { i64::MIN / 4 } else { b.first_row as i64 };
-        let high = if b.to_top { i64::MAX / 4 } else { b.last_row as i64 };
-        (low, high)
-    };
     for &b in &order {
-        let (low, high) = span_of(&buses[b]);
-        let (min_slot, want) = if touches_output(&buses[b]) {
+        let bus = &buses[b];
+        let low = if bus.to_bottom { i64::MIN / 4 } else { bus.first_row as i64 };
+        let high = if bus.to_top { i64::MAX / 4 } else { bus.last_row as i64 };
+        let (min_slot, want) = if touches_output(bus) {
             (0, 0)
         } else {
-            let lowest = -((channel - slot_left) / pitch);
-            let want = (median(&buses[b].net) - channel).div_euclid(pitch);
-            (lowest, want)
+            (-((channel - slot_left) / pitch), (median(&bus.net) - channel).div_euclid(pitch))
         };
         let max_slot = (slot_right - channel).div_euclid(pitch);
         let mut chosen = None;
-        for distance in 0..=(max_slot - min_slot + 1) {
+        'search: for distance in 0..=(max_slot - min_slot + 1) {
             for slot in [want + distance, want - distance] {
-                if slot < min_slot || slot > max_slot || chosen.is_some() {
+                if slot < min_slot || slot > max_slot {
                     continue;
                 }
-                let free = taken
-                    .get(&slot)
-                    .is_none_or(|spans| spans.iter().all(|&(l, h)| high + 2 <= l || h + 2 <= low));
+                let free = taken.get(&slot).is_none_or(|spans| spans.iter().all(|&(l, h)| high + 2 <= l || h + 2 <= low));
                 if free {
                     chosen = Some(slot);
+                    break 'search;
                 }
             }
-            if chosen.is_some() {
-                break;
-            }
         }
-        let slot = chosen.with_context(|| format!("no room for the bus of {}", buses[b].net))?;
+        let slot = chosen.with_context(|| format!("no room for the bus of {}", bus.net))?;
         taken.entry(slot).or_default().push((low, high));
         buses[b].x = channel + slot * pitch;
     }
-    let bus_x: BTreeMap<String, i64> = buses.iter().map(|b| (b.net.clone(), b.x)).collect();
+    Ok(slot_right)
+}
 
-    // Find the inner edge of the guard ring in x
-    let clearances = ring_clearances(rules);
-    let mut inner_left = slot_left - width / 2;
+/// Inner edges of the ring in x and the x of the vias that land VSS on it
+struct Edges {
+    inner_left: i64,
+    inner_right: i64,
+    ring_left_via: i64,
+    ring_right_via: i64,
+}
+
+/// Find the inner edge of the guard ring in x
+fn ring_edges_x(rules: &Rules, floor: &Floor, bus_x: &BTreeMap<String, i64>, spine: &Spine, slot_right: i64) -> Edges {
+    let width = track_width(rules);
+    let clearances = ring::clearances(rules);
+    let mut inner_left = spine.left_shield - width / 2;
     let mut inner_right = bus_x.values().map(|x| x + width / 2).max().unwrap_or(0).max(slot_right + width / 2);
-    for row in rows.iter() {
+    for row in &floor.rows {
         let (left, right) = row_extent_x(rules, row, &clearances);
         inner_left = inner_left.min(left);
         inner_right = inner_right.max(right);
     }
     inner_left -= inner_left.rem_euclid(rules.grid);
     inner_right += (rules.grid - inner_right.rem_euclid(rules.grid)) % rules.grid;
-    let ring_width = ring_width(rules);
-    let ring_left_via = inner_left - ring_width / 2;
-    let ring_right_via = inner_right + ring_width / 2;
-    let outer_right = inner_right + ring_width + rules.psd.pwell_activ_enclosure;
+    let ring_width = ring::width(rules);
+    Edges {
+        inner_left,
+        inner_right,
+        ring_left_via: inner_left - ring_width / 2,
+        ring_right_via: inner_right + ring_width / 2,
+    }
+}
 
-    // Stretch every segment over its vias, bus and ends
+/// Stretch every segment over its vias, bus and ends, returning the VSS shields of BIAS
+#[allow(clippy::too_many_arguments)]
+fn stretch_segments(
+    rules: &Rules,
+    floor: &Floor,
+    segments: &mut [Segment],
+    bus_x: &BTreeMap<String, i64>,
+    bias_rows: &BTreeSet<usize>,
+    spine: &Spine,
+    edges: &Edges,
+) -> Vec<Segment> {
+    let width = track_width(rules);
     let via_reach = rules.via1.size / 2 + rules.metal.via_endcap;
     let min_length = ceil_div(rules.metal.area, width);
-    let top_bias = bias_rows.iter().max().copied();
-    let mut shields: Vec<Segment> = Vec::new();
     for seg in segments.iter_mut() {
         let mut xs = seg.vias.clone();
         if let Some(&x) = bus_x.get(&seg.net) {
             xs.push(x);
             seg.bus = Some(x);
         }
-        let in_output = groups[rows[seg.row].group].kind == GroupKind::OutputArray;
+        let in_output = floor.kind(seg.row) == GroupKind::OutputArray;
         if seg.net == VSS {
-            xs.push(if in_output { ring_right_via } else { ring_left_via });
+            xs.push(if in_output { edges.ring_right_via } else { edges.ring_left_via });
             if bias_rows.contains(&seg.row) {
-                xs.push(right_shield);
+                xs.push(spine.right_shield);
             }
         }
         if seg.net == BIAS {
-            xs.push(spine);
-        }
-        if port_list.contains(&seg.net) && seg.net != VSS && seg.net != BIAS && !bus_x.contains_key(&seg.net) {
-            xs.push(outer_right - via_reach);
+            xs.push(spine.bias);
         }
         let low = xs.iter().min().copied().unwrap_or(0) - via_reach;
         let high = xs.iter().max().copied().unwrap_or(0) + via_reach;
@@ -627,37 +954,40 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
 
         // End BIAS on the spine and its shields on the right shield
         if seg.net == BIAS {
-            seg.low = spine - width / 2;
+            seg.low = spine.bias - width / 2;
         }
         if seg.net == VSS && bias_rows.contains(&seg.row) {
-            seg.low = right_shield - width / 2;
+            seg.low = spine.right_shield - width / 2;
         }
     }
-    for &r in &bias_rows {
+
+    // Copy the VSS track of each BIAS row to the track above BIAS
+    let top_bias = bias_rows.iter().max().copied();
+    let mut shields = Vec::new();
+    for &r in bias_rows {
         let base = segments.iter().find(|s| s.row == r && s.net == VSS && s.band == Band::SourceDrain).cloned();
         if let Some(mut shield) = base {
             shield.vias.clear();
             shield.track = 2;
             if Some(r) == top_bias {
-                shield.low = left_shield - width / 2;
+                shield.low = spine.left_shield - width / 2;
             }
             shields.push(shield);
         }
     }
+    shields
+}
 
-    // Pack segments onto tracks, BIAS and its shields first
-    let mut counts: BTreeMap<(usize, Band), usize> = BTreeMap::new();
+/// Pack segments onto tracks, BIAS and its shields first, returning the tracks of each row and band
+fn pack_tracks(rules: &Rules, segments: &mut [Segment], bias_rows: &BTreeSet<usize>) -> BTreeMap<(usize, Band), usize> {
+    let mut counts = BTreeMap::new();
     let mut by_row: BTreeMap<(usize, Band), Vec<usize>> = BTreeMap::new();
     for (k, seg) in segments.iter().enumerate() {
         by_row.entry((seg.row, seg.band)).or_default().push(k);
     }
-    for ((r, band), ks) in by_row {
-        let mut ends: Vec<i64> = Vec::new();
+    for ((r, band), mut ks) in by_row {
         let reserved = band == Band::SourceDrain && bias_rows.contains(&r);
-        if reserved {
-            ends = vec![i64::MAX; 3];
-        }
-        let mut ks = ks;
+        let mut ends: Vec<i64> = if reserved { vec![i64::MAX; 3] } else { Vec::new() };
         ks.sort_by_key(|&k| (segments[k].low, segments[k].net.clone()));
         for k in ks {
             let seg = &mut segments[k];
@@ -682,96 +1012,202 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         }
         counts.insert((r, band), ends.len());
     }
-    segments.extend(shields);
+    counts
+}
 
-    // Give each group its frame
-    for (g, group) in groups.iter_mut().enumerate() {
-        let members: Vec<usize> = (0..rows.len()).filter(|&r| rows[r].group == g).collect();
-        let sd = members.iter().map(|&r| counts.get(&(r, Band::SourceDrain)).copied().unwrap_or(0)).max().unwrap_or(0);
-        let gate = members.iter().map(|&r| counts.get(&(r, Band::Gate)).copied().unwrap_or(0)).max().unwrap_or(0);
-        group.frame = Some(Frame::new(rules, group.activ_top, sd, gate));
+/// Give each group the frame of its most tracks
+fn give_frames(rules: &Rules, floor: &mut Floor, counts: &BTreeMap<(usize, Band), usize>) {
+    for g in 0..floor.groups.len() {
+        let members: Vec<usize> = (0..floor.rows.len()).filter(|&r| floor.rows[r].group == g).collect();
+        let most = |band| members.iter().map(|&r| counts.get(&(r, band)).copied().unwrap_or(0)).max().unwrap_or(0);
+        let frame = Frame::new(rules, floor.groups[g].activ_top, most(Band::SourceDrain), most(Band::Gate));
+        floor.groups[g].frame = Some(frame);
+    }
+}
+
+/// Height of a segment's track above its row's baseline
+fn track_offset(floor: &Floor, seg: &Segment) -> i64 {
+    let frame = floor.frame(seg.row);
+    match seg.band {
+        Band::SourceDrain => frame.sd_tracks[seg.track],
+        Band::Gate => frame.gate_tracks[seg.track],
+    }
+}
+
+/// Height of a segment's track
+fn track_y(floor: &Floor, seg: &Segment) -> i64 {
+    floor.rows[seg.row].base + track_offset(floor, seg)
+}
+
+/// Lowest and highest reach of a row above its baseline that a substrate tie must keep clear of
+fn row_clearance(rules: &Rules, floor: &Floor, segments: &[Segment], r: usize) -> (i64, i64) {
+    let row = &floor.rows[r];
+    let frame = floor.frame(r);
+    let clearances = ring::clearances(rules);
+    let mut bottom = (-rules.gatpoly.endcap - clearances.gatpoly).min(-clearances.activ);
+    let mut top = (frame.poly_top(rules) + clearances.gatpoly)
+        .max(frame.metal1_top(rules) + clearances.metal1)
+        .max(frame.activ_top + clearances.activ);
+    if row.items.iter().any(|i| i.is_nwell()) {
+        bottom = bottom.min(-rules.nwell.pactiv_enclosure - clearances.nwell);
+        top = top.max(nwell_top(rules, row) + clearances.nwell);
     }
 
-    // Stack the rows
-    let mut base = 0;
-    for r in 0..rows.len() {
-        if r > 0 {
-            base += row_step(rules, &groups[rows[r - 1].group], &groups[rows[r].group], &rows[r - 1], &rows[r]);
+    // Keep the pSD of the pMOS one pSD space from the ring's pSD
+    let psd_reach = rules.psd.pfet_gate_enclosure + rules.psd.space + rules.psd.pwell_activ_enclosure;
+    let pmos_top = row.items.iter().filter(|i| i.is_pmos()).filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max();
+    if let Some(height) = pmos_top {
+        bottom = bottom.min(-psd_reach);
+        top = top.max(height + psd_reach);
+    }
+
+    // Keep the tracks one metal space inside
+    let width = track_width(rules);
+    for seg in segments.iter().filter(|s| s.row == r) {
+        let y = track_offset(floor, seg);
+        bottom = bottom.min(y - width / 2 - rules.metal.space);
+        top = top.max(y + width / 2 + rules.metal.space);
+    }
+    (bottom, top)
+}
+
+/// Stack the rows from the bottom up, returning the bottom of each substrate tie between rows
+///
+/// Every n+ point must lie within the latch-up reach of a p+ tie, the ring or
+/// a tie row (SG13G2 Layout Rules, section 7.2.2). A first pass puts a tie
+/// under each row with nMOS whose top would lie further than twice the reach
+/// above the last tie. Ties are then dropped from the top down wherever the
+/// rows stay within reach without them, because the first pass cannot know
+/// where the ring's top side will fall. Rows of pMOS and n+ taps alone sit in
+/// NWell and need no tie.
+fn stack_rows(rules: &Rules, floor: &mut Floor, segments: &[Segment]) -> Vec<i64> {
+    let reaches: Vec<(i64, i64)> = (0..floor.rows.len()).map(|r| row_clearance(rules, floor, segments, r)).collect();
+    let span = 2 * rules.latchup.substrate_tie_reach;
+    let ring_width = ring::width(rules);
+
+    // Put a tie under every row that would leave twice the reach
+    let mut under: Vec<usize> = Vec::new();
+    let (mut base, mut tie_top) = (0, reaches.first().map_or(0, |reach| reach.0));
+    for r in 1..floor.rows.len() {
+        let next = base + row_step(rules, floor, r - 1, r);
+        base = next;
+        if has_nmos(&floor.rows[r]) && next + reaches[r].1 - tie_top > span {
+            let bottom = snap_up_grid(bases(rules, floor, &reaches, &under).0[r - 1] + reaches[r - 1].1, rules.grid);
+            under.push(r);
+            tie_top = bottom + ring_width;
+            base = bases(rules, floor, &reaches, &under).0[r];
         }
-        rows[r].base = base;
     }
-    let track_y = |seg: &Segment| -> i64 {
-        let frame = groups[rows[seg.row].group].frame.as_ref().expect("frame");
-        let tracks = match seg.band {
-            Band::SourceDrain => &frame.sd_tracks,
-            Band::Gate => &frame.gate_tracks,
-        };
-        rows[seg.row].base + tracks[seg.track]
-    };
 
-    // Find the inner edge of the guard ring in y
+    // Drop every tie that the rows can do without
+    for k in (0..under.len()).rev() {
+        let mut trial = under.clone();
+        trial.remove(k);
+        if within_reach(rules, floor, &reaches, &trial) {
+            under = trial;
+        }
+    }
+    let (row_bases, ties) = bases(rules, floor, &reaches, &under);
+    for (row, base) in floor.rows.iter_mut().zip(row_bases) {
+        row.base = base;
+    }
+    ties
+}
+
+fn has_nmos(row: &Row) -> bool {
+    row.items.iter().any(|i| !i.is_nwell())
+}
+
+/// Baselines of the rows and bottoms of the ties with a tie under each listed row
+fn bases(rules: &Rules, floor: &Floor, reaches: &[(i64, i64)], under: &[usize]) -> (Vec<i64>, Vec<i64>) {
+    let ring_width = ring::width(rules);
+    let mut row_bases = vec![0];
+    let mut ties = Vec::new();
+    for r in 1..floor.rows.len() {
+        let below = row_bases[r - 1];
+        let mut base = below + row_step(rules, floor, r - 1, r);
+        if under.contains(&r) {
+            let bottom = snap_up_grid(below + reaches[r - 1].1, rules.grid);
+            ties.push(bottom);
+            base = base.max(snap_up_grid(bottom + ring_width - reaches[r].0, rules.grid));
+        }
+        row_bases.push(base);
+    }
+    (row_bases, ties)
+}
+
+/// Tell whether every n+ row lies within the latch-up reach of the ring or a tie
+fn within_reach(rules: &Rules, floor: &Floor, reaches: &[(i64, i64)], under: &[usize]) -> bool {
+    let reach = rules.latchup.substrate_tie_reach;
+    let ring_width = ring::width(rules);
+    let (row_bases, ties) = bases(rules, floor, reaches, under);
+    let ring_bottom = snap_down(row_bases.iter().zip(reaches).map(|(b, r)| b + r.0).min().unwrap_or(0), rules.grid);
+    let ring_top = snap_up_grid(row_bases.iter().zip(reaches).map(|(b, r)| b + r.1).max().unwrap_or(0), rules.grid);
+    (0..floor.rows.len()).filter(|&r| has_nmos(&floor.rows[r])).all(|r| {
+        let low = row_bases[r];
+        let high = low + floor.groups[floor.rows[r].group].activ_top;
+        let below = ties.iter().map(|t| t + ring_width).filter(|&t| t <= low).fold(ring_bottom, i64::max);
+        let above = ties.iter().copied().filter(|&t| t >= high).fold(ring_top, i64::min);
+        low >= above - reach || high <= below + reach
+    })
+}
+
+fn snap_up_grid(value: i64, grid: i64) -> i64 {
+    value + (grid - value.rem_euclid(grid)) % grid
+}
+
+/// Find the inner edge of the guard ring in y
+fn ring_edges_y(rules: &Rules, floor: &Floor, segments: &[Segment]) -> (i64, i64) {
     let mut inner_bottom = i64::MAX;
     let mut inner_top = i64::MIN;
-    for row in rows.iter() {
-        let group = &groups[row.group];
-        let frame = group.frame.as_ref().expect("frame");
-        let mut bottom = row.base - rules.gatpoly.endcap - clearances.gatpoly;
-        bottom = bottom.min(row.base - clearances.activ);
-        let mut top = row.base + frame.poly_top(rules) + clearances.gatpoly;
-        top = top.max(row.base + frame.metal1_top(rules) + clearances.metal1);
-        top = top.max(row.base + frame.activ_top + clearances.activ);
-        if row.items.iter().any(|i| i.is_nwell()) {
-            bottom = bottom.min(row.base - rules.nwell.pactiv_enclosure - clearances.nwell);
-            top = top.max(row.base + nwell_top(rules, row) + clearances.nwell);
-        }
-
-        // Keep the pSD of the pMOS one pSD space from the ring's pSD
-        let psd_reach = rules.psd.pfet_gate_enclosure + rules.psd.space + rules.psd.pwell_activ_enclosure;
-        let pmos_top = row.items.iter().filter(|i| i.is_pmos()).filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max();
-        if let Some(height) = pmos_top {
-            bottom = bottom.min(row.base - psd_reach);
-            top = top.max(row.base + height + psd_reach);
-        }
-        inner_bottom = inner_bottom.min(bottom);
-        inner_top = inner_top.max(top);
-    }
-    for seg in &segments {
-        let y = track_y(seg);
-        inner_bottom = inner_bottom.min(y - width / 2 - rules.metal.space);
-        inner_top = inner_top.max(y + width / 2 + rules.metal.space);
+    for r in 0..floor.rows.len() {
+        let (bottom, top) = row_clearance(rules, floor, segments, r);
+        inner_bottom = inner_bottom.min(floor.rows[r].base + bottom);
+        inner_top = inner_top.max(floor.rows[r].base + top);
     }
     inner_bottom -= inner_bottom.rem_euclid(rules.grid);
     inner_top += (rules.grid - inner_top.rem_euclid(rules.grid)) % rules.grid;
-    let ring = Rect::new(inner_left - ring_width, inner_bottom - ring_width, inner_right + ring_width, inner_top + ring_width);
-    let outer = ring.grown(rules.psd.pwell_activ_enclosure);
+    (inner_bottom, inner_top)
+}
 
-    // Draw the structures of every finger kind
-    let mut library = Library { structures: Vec::new() };
+/// Give a finger or tap kind that rows of several frames hold its own structure in each frame
+///
+/// A structure is drawn in the frame of its row, so the rows of a second frame
+/// take a copy named with that frame's group, such as pcma_sw_b6_f3.
+fn name_frame_variants(floor: &mut Floor) {
+    let mut first_group: BTreeMap<String, usize> = BTreeMap::new();
+    for row in floor.rows.iter_mut() {
+        for item in row.items.iter_mut() {
+            let group = *first_group.entry(item.structure.clone()).or_insert(row.group);
+            if group != row.group {
+                item.structure = format!("{}_f{}", item.structure, row.group);
+            }
+        }
+    }
+}
+
+/// Draw the structure of every finger and tap kind once
+fn finger_structures(rules: &Rules, floor: &Floor) -> Vec<Structure> {
+    let mut structures = Vec::new();
     let mut drawn: BTreeSet<String> = BTreeSet::new();
-    for row in &rows {
-        let frame = groups[row.group].frame.as_ref().expect("frame");
+    for (r, row) in floor.rows.iter().enumerate() {
+        let frame = floor.frame(r);
         for item in &row.items {
             if !drawn.insert(item.structure.clone()) {
                 continue;
             }
-            let structure = match &item.device {
-                Some(d) => device::finger(rules, &d.structure, &d.spec, frame),
+            structures.push(match &item.device {
+                Some(d) => device::finger(rules, &item.structure, &d.spec, frame),
                 None => device::tap(rules, &item.structure, item.tap_height, frame),
-            };
-            library.structures.push(structure);
+            });
         }
     }
-    library.structures.push(guard_ring(rules, &ring, ring_width));
-    let mut top = Structure::new(CELL);
-    top.instances.push(Instance { structure: "pcma_guard".into(), x: 0, y: 0 });
-    for row in &rows {
-        for item in &row.items {
-            top.instances.push(Instance { structure: item.structure.clone(), x: item.x, y: row.base });
-        }
-    }
+    structures
+}
 
-    // Draw NWell and pSD over each island of pMOS and taps
-    for row in &rows {
+/// Draw NWell and pSD over each island of pMOS and taps
+fn draw_wells(rules: &Rules, floor: &Floor, top: &mut Structure) {
+    for row in &floor.rows {
         for island in islands(row) {
             let members = &row.items[island.0..island.1];
             let first = &members[0];
@@ -784,6 +1220,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
                 row.base + nwell_top(rules, row),
             );
             top.rect(Layer::Nwell, well);
+
             // Draw pSD over each run of pMOS, so that a tap between runs stays n+
             for run in members.split(|i| !i.is_pmos()).filter(|run| !run.is_empty()) {
                 let (a, b) = (&run[0], &run[run.len() - 1]);
@@ -794,19 +1231,21 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
             }
         }
     }
+}
 
-    // Draw tracks, vias and gate columns
+/// Draw the row tracks with their vias, gate columns and VSS landings on the ring
+fn draw_tracks(rules: &Rules, floor: &Floor, segments: &[Segment], edges: &Edges, top: &mut Structure) {
+    let width = track_width(rules);
     let via1 = rules.via1.size;
     let via2 = rules.via2.size;
-    for seg in &segments {
-        let y = track_y(seg);
+    for seg in segments {
+        let y = track_y(floor, seg);
         top.rect(Layer::Metal2, Rect::new(seg.low, y - width / 2, seg.high, y - width / 2 + width));
         for &x in &seg.vias {
             top.rect(Layer::Via1, Rect::centred(x, y, via1, via1));
             if seg.band == Band::Gate {
-                let frame = groups[rows[seg.row].group].frame.as_ref().expect("frame");
                 let column = gate_column_width(rules);
-                let bottom = rows[seg.row].base + frame.pad_bottom(rules);
+                let bottom = floor.rows[seg.row].base + floor.frame(seg.row).pad_bottom(rules);
                 let top_y = y + via1 / 2 + rules.via1.metal1_endcap;
                 top.rect(Layer::Metal1, Rect::new(x - column / 2, bottom, x - column / 2 + column, top_y));
             }
@@ -814,115 +1253,11 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<L
         if let Some(x) = seg.bus {
             top.rect(Layer::Via2, Rect::centred(x, y, via2, via2));
         }
-        let in_output = groups[rows[seg.row].group].kind == GroupKind::OutputArray;
         if seg.net == VSS {
-            let x = if in_output { ring_right_via } else { ring_left_via };
+            let x = if floor.kind(seg.row) == GroupKind::OutputArray { edges.ring_right_via } else { edges.ring_left_via };
             top.rect(Layer::Via1, Rect::centred(x, y, via1, via1));
         }
     }
-
-    // Draw buses
-    let bus_reach = via2 / 2 + rules.via2.metal_endcap;
-    let mut pins: Vec<Pin> = Vec::new();
-    let mut bus_lines: BTreeMap<String, BusLine> = BTreeMap::new();
-    for bus in &buses {
-        let ys: Vec<i64> = segments.iter().filter(|s| s.net == bus.net).map(&track_y).collect();
-        let mut low = ys.iter().min().copied().unwrap_or(0) - bus_reach;
-        let mut high = ys.iter().max().copied().unwrap_or(0) + bus_reach;
-        if bus.to_top {
-            high = outer.y1;
-            pins.push(Pin { net: bus.net.clone(), layer: Layer::Metal3, rect: Rect::new(bus.x - width / 2, inner_top, bus.x - width / 2 + width, outer.y1) });
-        }
-        if bus.to_bottom {
-            low = outer.y0;
-            pins.push(Pin { net: bus.net.clone(), layer: Layer::Metal3, rect: Rect::new(bus.x - width / 2, outer.y0, bus.x - width / 2 + width, inner_bottom) });
-        }
-        let rect = Rect::new(bus.x - width / 2, low, bus.x - width / 2 + width, high).with_area(rules.metal.area, rules.grid);
-        top.rect(Layer::Metal3, rect);
-        bus_lines.insert(bus.net.clone(), BusLine { x: bus.x, low: rect.y0, high: rect.y1, vias: ys });
-    }
-
-    // Draw the Miller capacitor over the array
-    let miller = miller(rules, design, &bus_lines, &outer)?;
-    library.structures.push(miller.structure);
-    top.instances.push(Instance { structure: "pcma_miller".into(), x: miller.x, y: miller.y });
-    for shape in miller.shapes {
-        top.rect(shape.layer, shape.rect);
-    }
-
-    // Bring single-track ports to the right edge
-    for seg in &segments {
-        if port_list.contains(&seg.net) && seg.net != VSS && seg.net != BIAS && seg.bus.is_none() {
-            let y = track_y(seg);
-            pins.push(Pin { net: seg.net.clone(), layer: Layer::Metal2, rect: Rect::new(inner_right, y - width / 2, outer.x1, y - width / 2 + width) });
-        }
-    }
-
-    // Draw the BIAS spine between its shields under a VSS plate
-    if let Some(top_row) = top_bias {
-        let y_of = |r: usize, track: usize| {
-            let frame = groups[rows[r].group].frame.as_ref().expect("frame");
-            rows[r].base + frame.sd_tracks[track]
-        };
-        let spine_top = y_of(top_row, 1) + width / 2;
-        let cap_top = y_of(top_row, 2) + width / 2;
-        let line = |x: i64, y0: i64, y1: i64| Rect::new(x - width / 2, y0, x - width / 2 + width, y1);
-        top.rect(Layer::Metal2, line(spine, outer.y0, spine_top));
-        top.rect(Layer::Metal2, line(left_shield, outer.y0, cap_top));
-        pins.push(Pin { net: BIAS.into(), layer: Layer::Metal2, rect: line(spine, outer.y0, inner_bottom) });
-        let mut below = outer.y0;
-        for &r in &bias_rows {
-            top.rect(Layer::Metal2, line(right_shield, below, y_of(r, 0) + width / 2));
-            below = y_of(r, 2) - width / 2;
-        }
-        for x in [left_shield, right_shield] {
-            top.rect(Layer::Via1, Rect::centred(x, ring.y0 + ring_width / 2, via1, via1));
-        }
-        let plate_left = left_shield - width / 2;
-        let plate_right = right_shield + width / 2;
-        top.rect(Layer::Metal3, Rect::new(plate_left, outer.y0, plate_right, cap_top));
-        for &r in &bias_rows {
-            let bias_end = segments
-                .iter()
-                .filter(|s| s.row == r && s.net == BIAS)
-                .map(|s| s.high)
-                .max()
-                .unwrap_or(plate_right);
-            let plate = Rect::new(plate_left, y_of(r, 0) - width / 2, bias_end, y_of(r, 2) + width / 2);
-            top.rect(Layer::Metal3, plate);
-            top.rect(Layer::Via2, Rect::centred(left_shield, y_of(r, 1), via2, via2));
-            for track in [0, 2] {
-                for x in [right_shield + pitch, bias_end - bus_reach] {
-                    top.rect(Layer::Via2, Rect::centred(x, y_of(r, track), via2, via2));
-                }
-            }
-        }
-    }
-
-    // Label VSS on the guard ring
-    let vss_pin = Rect::new(ring.x0, ring.y0, ring.x0 + 4 * ring_width, ring.y0 + ring_width);
-    pins.push(Pin { net: VSS.into(), layer: Layer::Metal1, rect: vss_pin });
-    for port in &port_list {
-        if !pins.iter().any(|p| &p.net == port) {
-            bail!("port {port} has no pin");
-        }
-    }
-    top.pins = pins;
-
-    // Move the lower left corner to the origin
-    let (dx, dy) = (-outer.x0, -outer.y0);
-    for shape in top.shapes.iter_mut() {
-        shape.rect = shape.rect.shifted(dx, dy);
-    }
-    for instance in top.instances.iter_mut() {
-        instance.x += dx;
-        instance.y += dy;
-    }
-    for pin in top.pins.iter_mut() {
-        pin.rect = pin.rect.shifted(dx, dy);
-    }
-    library.structures.push(top);
-    Ok(library)
 }
 
 /// Drawn Metal3 line of a bus and the heights of its Via2
@@ -933,49 +1268,207 @@ struct BusLine {
     vias: Vec<i64>,
 }
 
-/// Placed Miller capacitor and the straps and stacks that join it to its buses
-struct Miller {
-    structure: Structure,
-    x: i64,
-    y: i64,
-    shapes: Vec<Shape>,
+/// Draw the buses, with the pins of those that reach an edge
+#[allow(clippy::too_many_arguments)]
+fn draw_buses(
+    rules: &Rules,
+    floor: &Floor,
+    segments: &[Segment],
+    buses: &[Bus],
+    outer: &Rect,
+    inner: (i64, i64),
+    top: &mut Structure,
+    pins: &mut Vec<Pin>,
+) -> BTreeMap<String, BusLine> {
+    let width = track_width(rules);
+    let bus_reach = rules.via2.size / 2 + rules.via2.metal_endcap;
+    let mut lines = BTreeMap::new();
+    for bus in buses {
+        let ys: Vec<i64> = segments.iter().filter(|s| s.net == bus.net).map(|s| track_y(floor, s)).collect();
+        let mut low = ys.iter().min().copied().unwrap_or(0) - bus_reach;
+        let mut high = ys.iter().max().copied().unwrap_or(0) + bus_reach;
+        let line = |y0: i64, y1: i64| Rect::new(bus.x - width / 2, y0, bus.x - width / 2 + width, y1);
+        if bus.to_top {
+            high = outer.y1;
+            pins.push(Pin { net: bus.net.clone(), layer: Layer::Metal3, rect: line(inner.1, outer.y1) });
+        }
+        if bus.to_bottom {
+            low = outer.y0;
+            pins.push(Pin { net: bus.net.clone(), layer: Layer::Metal3, rect: line(outer.y0, inner.0) });
+        }
+        let rect = line(low, high).with_area(rules.metal.area, rules.grid);
+        top.rect(Layer::Metal3, rect);
+        lines.insert(bus.net.clone(), BusLine { x: bus.x, low: rect.y0, high: rect.y1, vias: ys });
+    }
+    lines
+}
+
+/// Draw the BIAS spine between its shields under a VSS plate
+#[allow(clippy::too_many_arguments)]
+fn draw_bias_spine(
+    rules: &Rules,
+    floor: &Floor,
+    segments: &[Segment],
+    bias_rows: &BTreeSet<usize>,
+    spine: &Spine,
+    ring_rect: &Rect,
+    outer: &Rect,
+    inner_bottom: i64,
+    top: &mut Structure,
+    pins: &mut Vec<Pin>,
+) {
+    let Some(&top_row) = bias_rows.iter().max() else { return };
+    let width = track_width(rules);
+    let pitch = track_pitch(rules);
+    let ring_width = ring::width(rules);
+    let via1 = rules.via1.size;
+    let via2 = rules.via2.size;
+    let bus_reach = via2 / 2 + rules.via2.metal_endcap;
+    let y_of = |r: usize, track: usize| floor.rows[r].base + floor.frame(r).sd_tracks[track];
+    let spine_top = y_of(top_row, 1) + width / 2;
+    let cap_top = y_of(top_row, 2) + width / 2;
+    let line = |x: i64, y0: i64, y1: i64| Rect::new(x - width / 2, y0, x - width / 2 + width, y1);
+    top.rect(Layer::Metal2, line(spine.bias, outer.y0, spine_top));
+    top.rect(Layer::Metal2, line(spine.left_shield, outer.y0, cap_top));
+    pins.push(Pin { net: BIAS.into(), layer: Layer::Metal2, rect: line(spine.bias, outer.y0, inner_bottom) });
+    let mut below = outer.y0;
+    for &r in bias_rows {
+        top.rect(Layer::Metal2, line(spine.right_shield, below, y_of(r, 0) + width / 2));
+        below = y_of(r, 2) - width / 2;
+    }
+    for x in [spine.left_shield, spine.right_shield] {
+        top.rect(Layer::Via1, Rect::centred(x, ring_rect.y0 + ring_width / 2, via1, via1));
+    }
+    let plate_left = spine.left_shield - width / 2;
+    let plate_right = spine.right_shield + width / 2;
+    top.rect(Layer::Metal3, Rect::new(plate_left, outer.y0, plate_right, cap_top));
+    for &r in bias_rows {
+        let bias_end = segments.iter().filter(|s| s.row == r && s.net == BIAS).map(|s| s.high).max().unwrap_or(plate_right);
+        top.rect(Layer::Metal3, Rect::new(plate_left, y_of(r, 0) - width / 2, bias_end, y_of(r, 2) + width / 2));
+        top.rect(Layer::Via2, Rect::centred(spine.left_shield, y_of(r, 1), via2, via2));
+        for track in [0, 2] {
+            for x in [spine.right_shield + pitch, bias_end - bus_reach] {
+                top.rect(Layer::Via2, Rect::centred(x, y_of(r, track), via2, via2));
+            }
+        }
+    }
+}
+
+/// Shift every shape, instance and pin so that a corner lands on the origin
+fn move_to_origin(top: &mut Structure, x0: i64, y0: i64) {
+    let (dx, dy) = (-x0, -y0);
+    for shape in top.shapes.iter_mut() {
+        shape.rect = shape.rect.shifted(dx, dy);
+    }
+    for instance in top.instances.iter_mut() {
+        instance.x += dx;
+        instance.y += dy;
+    }
+    for pin in top.pins.iter_mut() {
+        pin.rect = pin.rect.shifted(dx, dy);
+    }
+}
+
+/// Measure the box, the gate area and the centroid of every branch
+fn measure(design: &Design, rules: &Rules, floor: &Floor, library: &Library, columns: usize, ties: usize) -> anyhow::Result<Floorplan> {
+    let bbox = library.bounding_box().context("the cell has no shapes")?;
+    let fingers: u64 = design.inputs.iter().map(|b| (b.q1 + b.q4) as u64).chain(design.outputs.iter().map(|b| (b.q2 + b.q3) as u64)).sum();
+    let (width, length) = (rules.nanometres("finger.width", design.finger.width)?, rules.nanometres("finger.length", design.finger.length)?);
+    let mut centroids = Vec::new();
+    let mut array_rows = (0, 0);
+    for kind in [GroupKind::OutputArray, GroupKind::InputArray] {
+        let rows: Vec<&Row> = floor.rows.iter().filter(|r| floor.groups[r.group].kind == kind).collect();
+        if kind == GroupKind::OutputArray {
+            array_rows.0 = rows.len();
+        } else {
+            array_rows.1 = rows.len();
+        }
+        let centre = |row: &Row, item: &Item| (item.x + item.width(rules) / 2, row.base + floor.groups[row.group].activ_top / 2);
+        let points: Vec<(String, i64, i64)> = rows
+            .iter()
+            .flat_map(|row| row.items.iter().map(move |item| (item.structure.clone(), centre(row, item))))
+            .map(|(name, (x, y))| (name, x, y))
+            .collect();
+        let (x0, x1) = (points.iter().map(|p| p.1).min().unwrap_or(0), points.iter().map(|p| p.1).max().unwrap_or(0));
+        let (y0, y1) = (points.iter().map(|p| p.2).min().unwrap_or(0), points.iter().map(|p| p.2).max().unwrap_or(0));
+        let pitch_x = rows.first().and_then(|row| row.items.get(1).map(|b| b.x - row.items[0].x)).unwrap_or(0);
+        let pitch_y = if rows.len() > 1 { (y1 - y0) / (rows.len() as i64 - 1) } else { 0 };
+        let names: BTreeSet<&str> = points.iter().map(|p| p.0.as_str()).filter(|name| !name.contains("dummy")).collect();
+        for name in names {
+            let own: Vec<&(String, i64, i64)> = points.iter().filter(|p| p.0 == name).collect();
+            let count = own.len() as i64;
+            let sum_x: i64 = own.iter().map(|p| p.1).sum();
+            let sum_y: i64 = own.iter().map(|p| p.2).sum();
+            centroids.push(Centroid {
+                branch: name.to_string(),
+                fingers: own.len(),
+                dx: (2 * sum_x - count * (x0 + x1)) / (2 * count),
+                dy: (2 * sum_y - count * (y0 + y1)) / (2 * count),
+                pitch_x,
+                pitch_y,
+            });
+        }
+    }
+    Ok(Floorplan {
+        columns,
+        array_rows,
+        ties,
+        width: bbox.width(),
+        height: bbox.height(),
+        gate_area: fingers as i64 * width * length,
+        centroids,
+    })
 }
 
 /// Place the Miller capacitor left of the INJCT and REGULATE buses, its straps on free heights
-fn miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, outer: &Rect) -> anyhow::Result<Miller> {
-    let width = rules.nanometres("miller.width", design.miller.width)?;
-    let length = rules.nanometres("miller.length", design.miller.length)?;
-    let drawn = capacitor::capacitor(rules, "pcma_miller", width, length)?;
+///
+/// The capacitor sits as near the middle of the box as its straps allow: it
+/// moves up or down until both plates overlap their buses at a height clear of
+/// the buses' Via2, so that it fits an array of any size.
+fn place_miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, outer: &Rect) -> anyhow::Result<Miller> {
+    let drawn = miller_capacitor(rules, design)?;
     let straps = capacitor::strap_rules(rules);
     let injct = buses.get(INJCT).context("INJCT has no bus for the Miller capacitor")?;
     let regulate = buses.get(REGULATE).context("REGULATE has no bus for the Miller capacitor")?;
 
-    // Put the bottom plate one pad and one space left of the nearer bus, centred in y
+    // Put the bottom plate one pad and one space left of the nearer bus
     let pad = capacitor::metal5_pad_size(rules, true);
     let right = injct.x.min(regulate.x) - pad / 2 - straps.pad_plate_space - rules.grid;
     let dx = snap_down(right - drawn.bottom_plate.x1, rules.grid);
-    let dy = snap_down((outer.y0 + outer.y1) / 2 - (drawn.bottom_plate.y0 + drawn.bottom_plate.y1) / 2, rules.grid);
-    let bottom_plate = drawn.bottom_plate.shifted(dx, dy);
-    let top_plate = drawn.top_plate.shifted(dx, dy);
 
     // Find a height on a bus away from its Via2 and inside a plate
     let via = rules.upper_via.size;
     let clear = via / 2 + rules.via2.size / 2 + rules.upper_via.space;
     let endcap = via / 2 + rules.upper_via.metal_endcap;
-    let fits = |line: &BusLine, y: i64| {
-        y - endcap >= line.low && y + endcap <= line.high && line.vias.iter().all(|&v| (v - y).abs() >= clear)
-    };
+    let fits = |line: &BusLine, y: i64| y - endcap >= line.low && y + endcap <= line.high && line.vias.iter().all(|&v| (v - y).abs() >= clear);
     let heights = |low: i64, high: i64| (0..).map(move |k| low + k * rules.grid).take_while(move |&y| y <= high);
     let strap_half = straps.topmetal1_width / 2;
-    let regulate_y = heights(top_plate.y0 + strap_half, top_plate.y1 - strap_half)
-        .find(|&y| fits(regulate, y))
-        .context("no height on the REGULATE bus beside the Miller capacitor's top plate")?;
-    // Keep the INJCT strap clear of the Metal5 pad of the REGULATE stack
-    let apart = straps.metal5_width / 2 + straps.metal5_space + pad / 2;
     let metal5_half = straps.metal5_width / 2;
-    let injct_y = heights(bottom_plate.y0 + metal5_half, bottom_plate.y1 - metal5_half)
-        .find(|&y| (y - regulate_y).abs() >= apart && fits(injct, y))
-        .context("no height on the INJCT bus beside the Miller capacitor's bottom plate")?;
+    let apart = straps.metal5_width / 2 + straps.metal5_space + pad / 2;
+    let straps_at = |dy: i64| -> Option<(i64, i64)> {
+        let top_plate = drawn.top_plate.shifted(dx, dy);
+        let bottom_plate = drawn.bottom_plate.shifted(dx, dy);
+        let regulate_y = heights(top_plate.y0 + strap_half, top_plate.y1 - strap_half).find(|&y| fits(regulate, y))?;
+        // Keep the INJCT strap clear of the Metal5 pad of the REGULATE stack
+        let injct_y = heights(bottom_plate.y0 + metal5_half, bottom_plate.y1 - metal5_half)
+            .find(|&y| (y - regulate_y).abs() >= apart && fits(injct, y))?;
+        Some((regulate_y, injct_y))
+    };
+
+    // Try the middle of the box first, then heights ever further from it
+    let plate = drawn.bottom_plate;
+    let middle = snap_down((outer.y0 + outer.y1) / 2 - (plate.y0 + plate.y1) / 2, rules.grid);
+    let low = injct.low.max(regulate.low) - plate.y1;
+    let high = injct.high.min(regulate.high) - plate.y0;
+    let step = track_pitch(rules);
+    let candidates = (0..).map(|k: i64| [middle + k * step, middle - k * step]).take_while(|pair| pair[0] <= high || pair[1] >= low);
+    let (dy, (regulate_y, injct_y)) = candidates
+        .flatten()
+        .filter(|&dy| dy >= low && dy <= high)
+        .find_map(|dy| straps_at(dy).map(|found| (dy, found)))
+        .context("no height on the INJCT and REGULATE buses where the Miller capacitor's plates reach them")?;
+    let top_plate = drawn.top_plate.shifted(dx, dy);
+    let bottom_plate = drawn.bottom_plate.shifted(dx, dy);
 
     // Draw the stacks on the buses, which are wide enough for a Via3
     let mut shapes: Vec<Shape> = Vec::new();
@@ -992,6 +1485,21 @@ fn miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine>, out
         rect: Rect::new(bottom_plate.x1 - straps.metal5_width, injct_y - metal5_half, injct.x, injct_y + metal5_half),
     });
     Ok(Miller { structure: drawn.structure, x: dx, y: dy, shapes })
+}
+
+/// Draw the Miller capacitor of a design, refusing one that the MIM rules do not allow
+fn miller_capacitor(rules: &Rules, design: &Design) -> anyhow::Result<capacitor::Capacitor> {
+    let width = rules.nanometres("miller.width", design.miller.width)?;
+    let length = rules.nanometres("miller.length", design.miller.length)?;
+    capacitor::capacitor(rules, "pcma_miller", width, length).context("the Miller capacitor cannot be drawn")
+}
+
+/// Placed Miller capacitor and the straps and stacks that join it to its buses
+struct Miller {
+    structure: Structure,
+    x: i64,
+    y: i64,
+    shapes: Vec<Shape>,
 }
 
 /// Right edge of the Activ of a row
@@ -1077,33 +1585,8 @@ fn row_terminals(rules: &Rules, row: &Row) -> Vec<Terminal> {
     terminals
 }
 
-/// Spaces from the guard ring Activ to what it surrounds
-struct Clearances {
-    activ: i64,
-    gatpoly: i64,
-    nwell: i64,
-    metal1: i64,
-}
-
-fn ring_clearances(rules: &Rules) -> Clearances {
-    let psd = rules.psd.pwell_activ_enclosure;
-    Clearances {
-        activ: rules.activ.space.max(rules.psd.nactiv_space + psd).max(rules.psd.nfet_gate_space + psd),
-        gatpoly: rules.gatpoly.activ_space,
-        nwell: rules.nwell.substrate_tie_space,
-        metal1: rules.metal1.wide_space,
-    }
-}
-
-/// Width of the guard ring
-fn ring_width(rules: &Rules) -> i64 {
-    (rules.cont.size + 2 * rules.cont.activ_enclosure)
-        .max(rules.via1.size + 2 * rules.metal.via_endcap)
-        .max(rules.via1.size + 2 * rules.via1.metal1_enclosure)
-}
-
 /// Inner ring edges in x that a row asks for
-fn row_extent_x(rules: &Rules, row: &Row, c: &Clearances) -> (i64, i64) {
+fn row_extent_x(rules: &Rules, row: &Row, c: &ring::Clearances) -> (i64, i64) {
     let left = row.items.iter().map(|i| i.x).min().unwrap_or(0);
     let right = row_right(rules, row);
     let strip_overhang = (strip_width(rules) / 2 - rules.cont.size / 2 - rules.cont.activ_enclosure).max(0);
@@ -1120,62 +1603,36 @@ fn row_extent_x(rules: &Rules, row: &Row, c: &Clearances) -> (i64, i64) {
 }
 
 /// Distance between the baselines of two stacked rows
-fn row_step(rules: &Rules, below: &Group, above: &Group, below_row: &Row, above_row: &Row) -> i64 {
+fn row_step(rules: &Rules, floor: &Floor, below: usize, above: usize) -> i64 {
+    let (below_row, above_row) = (&floor.rows[below], &floor.rows[above]);
     let above_wells = above_row.items.iter().any(|i| i.is_nwell());
     let below_wells = below_row.items.iter().any(|i| i.is_nwell());
     let below_well_top = nwell_top(rules, below_row);
-    let a = below.frame.as_ref().expect("frame");
-    let b = above.frame.as_ref().expect("frame");
+    let a = floor.frame(below);
+    let b = floor.frame(above);
     let width = track_width(rules);
     let mut step = a.poly_top(rules) + rules.gatpoly.space + rules.gatpoly.endcap;
     step = step.max(a.poly_top(rules) + rules.gatpoly.activ_space);
     step = step.max(a.metal1_top(rules) + rules.metal1.space - b.strip_bottom);
     step = step.max(a.top_track() + width / 2 + rules.metal.space + width / 2 - b.sd_tracks[0]);
     step = step.max(a.activ_top + rules.activ.space);
+
     // Keep NWell islands and their pSD clear of the nMOS of the other row
-    let well_margin = (rules.nwell.nactiv_space + rules.nwell.pactiv_enclosure)
-        .max(rules.psd.nfet_gate_space + rules.psd.pfet_gate_enclosure);
+    let well_margin = (rules.nwell.nactiv_space + rules.nwell.pactiv_enclosure).max(rules.psd.nfet_gate_space + rules.psd.pfet_gate_enclosure);
     if above_wells {
         step = step.max(a.activ_top + well_margin);
     }
     if below_wells {
         step = step.max(below_well_top + rules.nwell.nactiv_space);
     }
-    step + (rules.grid - step.rem_euclid(rules.grid)) % rules.grid
-}
 
-/// Draw the contacted p+ guard ring inside an outline
-fn guard_ring(rules: &Rules, outer: &Rect, ring_width: i64) -> Structure {
-    let mut ring = Structure::new("pcma_guard");
-    let sides = [
-        Rect::new(outer.x0, outer.y0, outer.x1, outer.y0 + ring_width),
-        Rect::new(outer.x0, outer.y1 - ring_width, outer.x1, outer.y1),
-        Rect::new(outer.x0, outer.y0, outer.x0 + ring_width, outer.y1),
-        Rect::new(outer.x1 - ring_width, outer.y0, outer.x1, outer.y1),
-    ];
-    for side in sides {
-        ring.rect(Layer::Activ, side);
-        ring.rect(Layer::Psd, side.grown(rules.psd.pwell_activ_enclosure));
-        ring.rect(Layer::Metal1, side);
+    // Keep the NWell islands and the pSD of two rows of switches apart
+    if above_wells && below_wells {
+        step = step.max(below_well_top + rules.nwell.space + rules.nwell.pactiv_enclosure);
     }
-
-    // Contact the ring along each side
-    let cont = &rules.cont;
-    let pitch = cont.size + cont.space;
-    let inset = rules.cont.activ_enclosure;
-    let mut place = |x0: i64, y0: i64, x1: i64, y1: i64, along_x: bool| {
-        let length = if along_x { x1 - x0 } else { y1 - y0 };
-        let count = (length - cont.size) / pitch + 1;
-        for k in 0..count {
-            let (x, y) = if along_x { (x0 + k * pitch, y0) } else { (x0, y0 + k * pitch) };
-            ring.rect(Layer::Cont, Rect::new(x, y, x + cont.size, y + cont.size));
-        }
-    };
-    place(outer.x0 + inset, outer.y0 + inset, outer.x1 - inset, outer.y0 + inset, true);
-    place(outer.x0 + inset, outer.y1 - inset - cont.size, outer.x1 - inset, outer.y1 - inset, true);
-    let low = outer.y0 + inset + pitch;
-    let high = outer.y1 - inset - pitch;
-    place(outer.x0 + inset, low, outer.x0 + inset, high, false);
-    place(outer.x1 - inset - cont.size, low, outer.x1 - inset, high, false);
-    ring
+    let pmos_height = |row: &Row| row.items.iter().filter(|i| i.is_pmos()).filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max();
+    if let (Some(height), Some(_)) = (pmos_height(below_row), pmos_height(above_row)) {
+        step = step.max(height + 2 * rules.psd.pfet_gate_enclosure + rules.psd.space);
+    }
+    step + (rules.grid - step.rem_euclid(rules.grid)) % rules.grid
 }

@@ -70,6 +70,7 @@ space = 0.31                 # SG13G2 Layout Rules, section 5.10, rule pSD.b
 
 [nwell]
 width = 0.62                 # SG13G2 Layout Rules, section 5.1, rule NW.a
+space = 0.62                 # SG13G2 Layout Rules, section 5.1, rule NW.b
 pactiv_enclosure = 0.31      # SG13G2 Layout Rules, section 5.1, rule NW.c
 nactiv_space = 0.31          # SG13G2 Layout Rules, section 5.1, rule NW.d
 tie_enclosure = 0.24         # SG13G2 Layout Rules, section 5.1, rule NW.e
