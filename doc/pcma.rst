@@ -234,6 +234,204 @@ The sweep and the gain bench measure the same current in two ways. At tt and 0.6
 5 uA sweep gives 1.00219, an error of +0.22 %, and the gain bench on the extracted
 netlist (``signoff run signoff/core.toml``) gives +0.22 % for state ``100011`` at 5 uA.
 
+Layout
+------
+
+``dubiq tile`` draws the pcma from the design file and ``rules/sg13g2.toml``.
+``dubiq floorplan DESIGN`` draws it in memory only and prints the box, the gate share
+of the Q1 to Q4 fingers, the centroid of every branch and the time it took, so that
+you, or the sizer, can judge a design without writing GDS.
+
+Floorplan
+~~~~~~~~~
+
+The cell is a stack of rows of fingers inside a guard ring. From the bottom up you
+find these parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - Q3 and Q4 array
+     - the Q3 fingers of every output branch and the fingers of the common Q4, in
+       common centroid, with a dummy at each row end
+   * - Rows of switches
+     - the series switches, gate steering, Q3 steering and Q3 pull-up of each branch,
+       branch by branch, then the drain amplifier, each pMOS run in an NWell island
+       with its own tap
+   * - Q1 and Q2 array
+     - the Q1 and Q2 fingers of every branch and the amplifier's replica, in common
+       centroid, with a dummy at each row end
+   * - BIAS spine
+     - on the left edge, BIAS between two VSS shields under a VSS plate on Metal3
+   * - Bus channel
+     - right of the rows, the Metal3 buses of the nets that the output array holds,
+       which cannot cross the VSS plates over BIAS
+   * - Other buses
+     - Metal3, at the x that keeps their row tracks shortest
+   * - Miller capacitor
+     - cap_cmim over the rows, left of the INJCT and REGULATE buses
+   * - Guard ring and tie rows
+     - contacted p+ ring on VSS around everything, and p+ rows across it where the
+       latch-up reach needs them
+
+Every row carries horizontal Metal2 tracks, one for each net that it holds, and the
+tracks set the row's height. The rows of an array share one height, so that its
+fingers see the same surroundings, and every other row gets its own. INJCT, BIAS and
+VSS have their pins at the bottom edge, the select inputs and VDD at the top.
+
+Common centroid
+~~~~~~~~~~~~~~~
+
+The fingers of each array fill a grid of rows and columns. Each branch takes pairs of
+slots that mirror through the grid's centre. An odd branch puts its last finger on the
+centre slot, if the grid has one, or shares the mirrored pair nearest the centre with
+another odd branch, the smallest branch first and the replica last, because a finger
+off the centre moves the centroid of a small branch most. The other pairs fill from the
+outer rows in, largest branch first, so that a large branch takes whole rows and a row
+holds few nets and few tracks. Free slots become dummies.
+
+The tiler tries every number of columns and keeps the least box among the widths whose
+branches all lie within one finger pitch of their array's centre in both axes. It tries
+the widths in order of a lower bound of their box, both arrays' fingers and row end
+dummies at the least row pitch, and stops once that bound exceeds the least box drawn.
+The bound only prunes. A test holds it under the drawn box of every width.
+
+``dubiq floorplan`` takes about 25 ms for a design of 10 input and 11 output fingers,
+about 100 ms for the demonstrator and 0.6 s for 40 fingers in every branch, on one core
+of this project's machine. A sizer that judges 1,000 designs of the first size so
+spends about half a minute.
+
+Guard ring and tie rows
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every n+ point of an nMOS must lie within 20 um of a p+ substrate tie (SG13G2 Layout
+Rules, section 7.2.2, rule LU.b). The ring ties the substrate around the cell. Where a
+row of nMOS would lie further than twice the reach from the ring's bottom and from the
+last tie, the tiler puts a tie row under it, a contacted p+ strip across the ring that
+joins both of its sides, and it then drops every tie that the rows can do without. The
+demonstrator needs none. A design of 40 fingers in every branch, 79.4 um high, needs one.
+
+The ring is also the VSS of the cell. Each row's VSS track ends on the ring by a Via1,
+the shields of BIAS end on it, and the VSS pin lies on it, so the ring is what joins the
+VSS of the rows. Without it the rows' VSS and the substrate fall apart, and LVS fails.
+The planted fault ``guard_ring_deleted`` draws no ring and must fail ``lvs``.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures after come from ``dubiq floorplan designs/demonstrator.toml`` and
+``dubiq floorplan tests/cases/tile/least_usable.toml``. The second design has the
+demonstrator's devices with inputs of 1, 4 and 5 and outputs of 2, 4 and 5 fingers, the
+least that the sizer can use. The figures before come from the GDS that ``dubiq tile``
+of the previous commit (d569443) writes for the same design files, measured outside the
+repository with a KLayout script that is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Demonstrator, before
+     - Demonstrator, after
+     - 10 and 11 fingers, before
+     - 10 and 11 fingers, after
+   * - Columns and rows
+     - 20, 3 and 3 rows
+     - 11, 5 and 5 rows
+     - 8, 3 and 3 rows
+     - 8, 3 and 3 rows
+   * - Box
+     - 245.1 um by 32.6 um, 8,001 um2
+     - 147.1 um by 41.2 um, 6,061 um2
+     - 114.9 um by 37.6 um, 4,314 um2
+     - 114.4 um by 31.1 um, 3,557 um2
+   * - Q1 to Q4 gate share
+     - 25.0 %
+     - 33.0 %
+     - 19.5 %
+     - 23.6 %
+   * - Branch farthest from its centre
+     - Q1 of SEL2, 19.97 um in x
+     - Q2 of SEL4, 0.59 um in y
+     - Q1 of SEL1, 16.34 um in x
+     - Q1 of SEL1, 5.45 um in x
+   * - The same in finger pitches
+     - 1.83
+     - 0.20
+     - 1.50
+     - 0.50
+
+The demonstrator got denser because the ring no longer holds the array in one strip of
+at most about 41 um, and the second design because the rows of switches and of the
+amplifier get heights of their own and the select inputs leave by buses to the top edge
+instead of by tracks to the right edge. The replica, which is not a branch, lies one row
+pitch from the centre in both designs. A single finger, as Q1 of SEL1 in the second
+design, can only come within half a pitch of a centre that lies between two columns.
+
+Where the area goes
+~~~~~~~~~~~~~~~~~~~
+
+The plan's target is a gate share of 45 % or more, and neither design reaches it. The
+demonstrator's box divides as follows (``dubiq floorplan designs/demonstrator.toml``,
+rows read from its GDS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Height
+     - Area
+     - Share of the box
+   * - Q3 and Q4 array, 5 rows at 3.40 um
+     - 17.00 um
+     - 2,407 um2
+     - 40 %
+   * - Q1 and Q2 array, 5 rows at 2.95 um
+     - 14.75 um
+     - 2,088 um2
+     - 34 %
+   * - Rows of switches and amplifier
+     - 8.40 um
+     - 1,189 um2
+     - 20 %
+   * - Spine, bus channel, ring and clearances
+     -
+     - 377 um2
+     - 6 %
+
+The two arrays hold the 2,000 um2 of gate in 4,495 um2, a share of 44.5 % on their own.
+A finger of 2 um by 10 um takes a slot of 10.89 um, and a row is 2.95 um high with four
+nets and 3.40 um with six, because each branch that a row holds needs a track of its
+own. Of the 130 slots of the demonstrator's arrays, 20 are row end dummies and 9 are free.
+So the target needs more than a denser floorplan: rows with fewer branches, which
+weakens the interdigitation, or Q1 and Q2 fingers that share their VSS source diffusion,
+about 5 % less width. The row of switches of the second design carries 11 tracks, 9 of
+them for nets that run to the bus channel. Buses on Metal4 over the VSS plates of BIAS
+would let those nets leave near their devices, and would save an estimated 250 um2 of
+the second design, not yet enough for its budget of 3,300 um2 (design review, row 78).
+
+Gain on the new layout
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/core.toml`` on the new layout passes DRC, LVS, extraction and the
+LEF check, and catches both planted faults that can be caught. Its gain errors at the nine
+corners lie within 0.00001 % of the strip's, value by value, and its INJCT headroom is the
+same (section Results). The 40 mismatch samples at tt now span -3.18 % to +4.15 %, against
+-3.16 % to +3.21 % before. As the nominal figures agree, the difference lies in the
+samples. The extracted netlist lists the devices in the order of the new placement, and
+the fixed seeds then give each device another draw. ``make crossings`` on the new layout
+gives the figures of the crossings table in section Results unchanged.
+
+The tiler draws every design of three and three branches from 1 to 40 fingers a branch
+that the reader accepts. The test ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan``
+draws 13 such designs, small, odd, unequal, with one branch of one finger, at Q3 to Q2
+ratios of 0.5, 1 and 2, and at 40 fingers in every branch. DRC, LVS and LEF of those 13
+designs and of 47 more, 40 drawn at random with seed 20261223 and 7 edge cases, passed in
+runs of ``signoff run signoff/core.toml --only drc,lvs,lef`` on copies of the repository,
+made outside the repository and not kept. The 40 random designs drew gate shares of 30.0 %
+to 44.2 %, and 40 fingers in every branch 49.3 %.
+
 Results
 -------
 
@@ -248,7 +446,7 @@ study's 2 um by 10 um finger at ratio 1.
      - Value
      - Limit
    * - pcma bounding box
-     - 245.1 um by 32.6 um, 8001 um2, with 2000 um2 of unit-finger gate
+     - 147.1 um by 41.2 um, 6,061 um2, with 2,000 um2 of unit-finger gate
      - 3,300 um2 budget
    * - gain error at tt
      - +0.06 % to +0.37 %
@@ -263,7 +461,7 @@ study's 2 um by 10 um finger at ratio 1.
      - -3.03 % to +4.83 %, the greatest at ff_hot in state ``001100`` at 200 nA
      - -5 % to 5 %
    * - gain error, 40 mismatch samples at tt
-     - -3.16 % to +3.21 %, none of 1200 values outside
+     - -3.18 % to +4.15 %, none of 1200 values outside
      - -5 % to 5 %
    * - VDD minus INJCT, least
      - -485.6 mV at ss_cold, state ``100011`` at 5 uA, 17 of 270 values under 100 mV

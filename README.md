@@ -30,12 +30,13 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | `dubiq states DESIGN` | design file | every state with its gain, used states marked |
 | `dubiq netlist DESIGN [--out build]` | design file | `build/pcma/pcma.spice`, `build/cut/cut.spice`, `build/switches/switches.spice`, the gain bench `build/benches/gain.sp` and the currents decks in `build/benches/currents/` |
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
+| `dubiq floorplan DESIGN [--rules RULES]` | design file, layout rules | no file, it prints the box, gate share and branch centroids of the pcma that `tile` would draw, and the time it took |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
 | `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--most-fingers N] [--out build/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch | the sized design file, after printing testability, the search's progress and the gate area |
 | `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
-For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
+For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile`, `floorplan` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
 
 A design file that is missing a field, has an unknown or garbled field, or a value out of range is refused with the field's name and line, and nothing is written. So is a design whose branches do not all share the Q4 to Q1 ratio of the first input branch, with the Q3 to Q2 ratio of every output branch equal to it.
 
