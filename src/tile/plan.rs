@@ -13,7 +13,7 @@ use super::device::{
     self, finger_ports, gate_column_width, strip_width, tap_width, track_pitch, track_width, FingerSpec,
     Frame, Join, Polarity,
 };
-use super::geometry::{ceil_div, snap_down, Instance, Layer, Library, Pin, Rect, Shape, Structure};
+use super::geometry::{ceil_div, snap_down, snap_up, Instance, Layer, Library, Pin, Rect, Shape, Structure};
 use super::ring;
 
 const VSS: &str = "VSS";
@@ -1092,7 +1092,7 @@ fn stack_rows(rules: &Rules, floor: &mut Floor, segments: &[Segment]) -> Vec<i64
         let next = base + row_step(rules, floor, r - 1, r);
         base = next;
         if has_nmos(&floor.rows[r]) && next + reaches[r].1 - tie_top > span {
-            let bottom = snap_up_grid(bases(rules, floor, &reaches, &under).0[r - 1] + reaches[r - 1].1, rules.grid);
+            let bottom = snap_up(bases(rules, floor, &reaches, &under).0[r - 1] + reaches[r - 1].1, rules.grid);
             under.push(r);
             tie_top = bottom + ring_width;
             base = bases(rules, floor, &reaches, &under).0[r];
@@ -1127,9 +1127,9 @@ fn bases(rules: &Rules, floor: &Floor, reaches: &[(i64, i64)], under: &[usize]) 
         let below = row_bases[r - 1];
         let mut base = below + row_step(rules, floor, r - 1, r);
         if under.contains(&r) {
-            let bottom = snap_up_grid(below + reaches[r - 1].1, rules.grid);
+            let bottom = snap_up(below + reaches[r - 1].1, rules.grid);
             ties.push(bottom);
-            base = base.max(snap_up_grid(bottom + ring_width - reaches[r].0, rules.grid));
+            base = base.max(snap_up(bottom + ring_width - reaches[r].0, rules.grid));
         }
         row_bases.push(base);
     }
@@ -1142,7 +1142,7 @@ fn within_reach(rules: &Rules, floor: &Floor, reaches: &[(i64, i64)], under: &[u
     let ring_width = ring::width(rules);
     let (row_bases, ties) = bases(rules, floor, reaches, under);
     let ring_bottom = snap_down(row_bases.iter().zip(reaches).map(|(b, r)| b + r.0).min().unwrap_or(0), rules.grid);
-    let ring_top = snap_up_grid(row_bases.iter().zip(reaches).map(|(b, r)| b + r.1).max().unwrap_or(0), rules.grid);
+    let ring_top = snap_up(row_bases.iter().zip(reaches).map(|(b, r)| b + r.1).max().unwrap_or(0), rules.grid);
     (0..floor.rows.len()).filter(|&r| has_nmos(&floor.rows[r])).all(|r| {
         let low = row_bases[r];
         let high = low + floor.groups[floor.rows[r].group].activ_top;
@@ -1150,10 +1150,6 @@ fn within_reach(rules: &Rules, floor: &Floor, reaches: &[(i64, i64)], under: &[u
         let above = ties.iter().copied().filter(|&t| t >= high).fold(ring_top, i64::min);
         low >= above - reach || high <= below + reach
     })
-}
-
-fn snap_up_grid(value: i64, grid: i64) -> i64 {
-    value + (grid - value.rem_euclid(grid)) % grid
 }
 
 /// Find the inner edge of the guard ring in y
