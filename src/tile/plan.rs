@@ -821,7 +821,7 @@ fn plan_buses(floor: &Floor, segments: &[Segment], port_list: &[String]) -> anyh
     Ok(buses)
 }
 
-/// Give every bus a slot, output array nets in the channel right of the rows, returning the channel's left slot
+/// Give every bus a slot, output array nets in the channel right of the rows, returning the x of the rightmost slot
 fn assign_bus_slots(
     rules: &Rules,
     floor: &Floor,
