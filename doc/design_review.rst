@@ -375,7 +375,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 73
      - The guard ring was the only substrate tie, so every device had to lie within the 20 um latch-up reach of it (SG13G2 Layout Rules, section 7.2.2, rule LU.b). The tiler kept only boxes no taller than about 41 um, and the demonstrator became one strip of 245.1 um by 32.6 um, 8,001 um2 with 2,000 um2 of gate, a share of 25.0 %.
      - blocks the area goal
-     - The tiler puts a p+ tie row across the ring between two rows wherever an n+ row would lie further than the reach from the ring and every other tie, and drops every tie that the rows can do without. It tries every array width and keeps the least box. The demonstrator is now 147.1 um by 41.2 um, 6,061 um2, a share of 33.0 %, with no tie row needed.
+     - The tiler puts a p+ tie row across the ring between two rows wherever an n+ row would lie further than the reach from the ring and every other tie, and drops every tie that the rows can do without. It tries every array width and keeps the least box. Each row gets the height of its own tracks. The demonstrator is now 136.2 um by 42.9 um, 5,850 um2, a share of 34.2 %, with no tie row needed.
      - Tests in ``tests/floorplan.rs``, ``dubiq floorplan designs/demonstrator.toml``, and ``signoff run signoff/core.toml``, whose DRC runs LU.b.
    * - 74
      - The tiler refused designs that the sizer may write. Of 36 splits of 10 input and 11 output fingers into three and three branches, tried outside the repository with the tiler of the previous commit, 32 stopped with "no height on the INJCT bus beside the Miller capacitor's bottom plate", among them 4, 4, 4 and 4, 4, 4 and 3, 3, 4 and 3, 4, 4, because the capacitor sat at the middle of the box whether or not its buses reached there.
@@ -385,7 +385,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 75
      - Odd branches sat far from the centre of their array. In the demonstrator the centroid of Q1 of SEL2 (3 fingers) lay 19.97 um, 1.8 finger pitches, and Q2 of SEL4 11.98 um from the centre, and in the design of 1, 4, 5 and 2, 4, 5 fingers the single Q1 finger of SEL1 lay 16.34 um off.
      - costs margin
-     - The odd finger of the smallest odd branch takes the centre slot, the others share the mirrored pairs nearest the centre, the amplifier's replica last, and a width whose branches do not all lie within one finger pitch of the centre in both axes loses to one whose branches do. The demonstrator's worst branch is now 0.59 um, 0.20 of a row pitch, off.
+     - The odd finger of the smallest odd branch takes the centre slot, the others share the mirrored pairs nearest the centre, the amplifier's replica last, and a width whose branches do not all lie within one finger pitch of the centre in both axes loses to one whose branches do. The demonstrator's farthest branch, Q1 of SEL2, now lies 1.82 um in x and 0.60 um in y off, 0.17 of a finger pitch and 0.21 of a row pitch.
      - Tests ``every_branch_centroid_lies_within_one_finger_pitch`` in ``tests/floorplan.rs`` and the common-centroid tests in ``src/tile/centroid.rs``.
    * - 76
      - Once each row of switches had a frame of its own, a finger kind that two such rows hold was drawn once, in the frame of the first, and placed in the second. In a design of 3, 5, 7 and 9, 11, 13 fingers DRC found contacts on gates over Activ and LVS found VDD and VSS shorted.
@@ -398,7 +398,7 @@ This table holds the findings of the review of the plan made before any design w
      - The row step keeps the NWell space (rule NW.b, now in ``rules/sg13g2.toml``) and the pSD space between two rows with wells.
      - The same DRC and LVS runs as row 76.
    * - 78
-     - The plan's target of a 45 % gate share is not reached. The demonstrator draws 33.0 % and the design of 1, 4, 5 and 2, 4, 5 fingers 23.6 %, 3,557 um2 against the pcma's 3,300 um2 budget. Each row carries a track for every branch that it holds, because the branches are interdigitated, so a row of 2 um fingers is 2.95 um to 4.22 um high. Each row has a dummy at both ends. The row of switches of that design carries 11 tracks, 9 of them for nets that run to the channel right of the rows, where the nets of the output array have their buses.
+     - The plan's target of a 45 % gate share is not reached. The demonstrator draws 34.2 % and the design of 1, 4, 5 and 2, 4, 5 fingers 24.0 %, 3,501 um2 against the pcma's 3,300 um2 budget. Each row carries a track for every branch that it holds, because the branches are interdigitated, so a row of 2 um fingers is 2.73 um to 4.22 um high. Each row has a dummy at both ends. The row of switches of that design carries 11 tracks, 9 of them for nets that run to the channel right of the rows, where the nets of the output array have their buses.
      - blocks the area goal
      - Open. The tiler puts the largest branches in whole outer rows, which keeps a row's tracks few. The guide *Programmable current-mirror amplifier*, section Layout, gives the breakdown and the levers that are left.
      - ``dubiq floorplan`` and ``core:goals:core_area_um2`` in ``signoff/pending``.

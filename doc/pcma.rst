@@ -277,9 +277,11 @@ find these parts.
        latch-up reach needs them
 
 Every row carries horizontal Metal2 tracks, one for each net that it holds, and the
-tracks set the row's height. The rows of an array share one height, so that its
-fingers see the same surroundings, and every other row gets its own. INJCT, BIAS and
-VSS have their pins at the bottom edge, the select inputs and VDD at the top.
+tracks set the row's height, so each row gets the height that its own tracks need. The
+fingers of an array are all alike, and rows of another height differ only in the tracks
+over their fingers and in the space to the next row. A branch's centroid moves with the
+heights, by at most 0.22 of a row pitch in the demonstrator. INJCT, BIAS and VSS have
+their pins at the bottom edge, the select inputs and VDD at the top.
 
 Common centroid
 ~~~~~~~~~~~~~~~
@@ -338,34 +340,34 @@ repository with a KLayout script that is not kept.
      - 10 and 11 fingers, after
    * - Columns and rows
      - 20, 3 and 3 rows
-     - 11, 5 and 5 rows
+     - 10, 5 and 6 rows
      - 8, 3 and 3 rows
      - 8, 3 and 3 rows
    * - Box
      - 245.1 um by 32.6 um, 8,001 um2
-     - 147.1 um by 41.2 um, 6,061 um2
+     - 136.2 um by 42.9 um, 5,850 um2
      - 114.9 um by 37.6 um, 4,314 um2
-     - 114.4 um by 31.1 um, 3,557 um2
+     - 114.4 um by 30.6 um, 3,501 um2
    * - Q1 to Q4 gate share
      - 25.0 %
-     - 33.0 %
+     - 34.2 %
      - 19.5 %
-     - 23.6 %
+     - 24.0 %
    * - Branch farthest from its centre
      - Q1 of SEL2, 19.97 um in x
-     - Q2 of SEL4, 0.59 um in y
+     - Q1 of SEL2, 1.82 um in x and 0.60 um in y
      - Q1 of SEL1, 16.34 um in x
      - Q1 of SEL1, 5.45 um in x
-   * - The same in finger pitches
+   * - The same in pitches
      - 1.83
-     - 0.20
+     - 0.17 and 0.21
      - 1.50
      - 0.50
 
 The demonstrator got denser because the ring no longer holds the array in one strip of
-at most about 41 um, and the second design because the rows of switches and of the
-amplifier get heights of their own and the select inputs leave by buses to the top edge
-instead of by tracks to the right edge. The replica, which is not a branch, lies one row
+at most about 41 um, and both designs because every row gets the height of its own
+tracks and the select inputs leave by buses to the top edge instead of by tracks to the
+right edge. The replica, which is not a branch, lies one row
 pitch from the centre in both designs. A single finger, as Q1 of SEL1 in the second
 design, can only come within half a pitch of a centre that lies between two columns.
 
@@ -383,33 +385,40 @@ rows read from its GDS).
      - Height
      - Area
      - Share of the box
-   * - Q3 and Q4 array, 5 rows at 3.40 um
-     - 17.00 um
-     - 2,407 um2
-     - 40 %
-   * - Q1 and Q2 array, 5 rows at 2.95 um
-     - 14.75 um
-     - 2,088 um2
-     - 34 %
+   * - Q3 and Q4 array, 5 rows of 2.73 um to 4.22 um
+     - 16.48 um
+     - 2,245 um2
+     - 38 %
    * - Rows of switches and amplifier
-     - 8.40 um
-     - 1,189 um2
-     - 20 %
-   * - Spine, bus channel, ring and clearances
-     -
-     - 377 um2
-     - 6 %
+     - 8.81 um
+     - 1,200 um2
+     - 21 %
+   * - Q1 and Q2 array, 6 rows of 2.73 um to 2.95 um
+     - 16.33 um
+     - 2,225 um2
+     - 38 %
+   * - Ring and clearances below and above the rows
+     - 1.32 um
+     - 180 um2
+     - 3 %
 
-The two arrays hold the 2,000 um2 of gate in 4,495 um2, a share of 44.5 % on their own.
-A finger of 2 um by 10 um takes a slot of 10.89 um, and a row is 2.95 um high with four
-nets and 3.40 um with six, because each branch that a row holds needs a track of its
-own. Of the 130 slots of the demonstrator's arrays, 20 are row end dummies and 9 are free.
-So the target needs more than a denser floorplan: rows with fewer branches, which
-weakens the interdigitation, or Q1 and Q2 fingers that share their VSS source diffusion,
-about 5 % less width. The row of switches of the second design carries 11 tracks, 9 of
-them for nets that run to the bus channel. Buses on Metal4 over the VSS plates of BIAS
-would let those nets leave near their devices, and would save an estimated 250 um2 of
-the second design, not yet enough for its budget of 3,300 um2 (design review, row 78).
+Each band takes the box's whole width of 136.2 um, of which the BIAS spine, the bus
+channel and the ring's sides take 5.5 um. The two array bands hold the 2,000 um2 of gate
+in 4,470 um2, a share of 44.7 % on their own. A finger of 2 um by 10 um takes a slot of
+10.89 um, and a row is 2.73 um high with a single branch and up to 4.22 um with three
+branches and BIAS, because each branch that a row holds needs a track of its own. Of the
+132 slots of the demonstrator's arrays, 101 hold fingers, 22 are row end dummies and 9
+are free.
+
+So the target needs more than a denser floorplan. Rows with fewer branches weaken the
+interdigitation. Q1 and Q2 fingers that share their VSS source diffusion save about 2.5 %
+of a row's width, and only if the fingers of the Q3 and Q4 array can share theirs too.
+The row of switches of the second design carries 11 tracks, 9 of them for nets that run
+to the bus channel, which is 3.7 um wide there. Buses on Metal4 over the VSS plates of
+BIAS would let those nets leave near their devices. If that freed four of the 11 tracks
+and the channel, the second design would shrink by about 290 um2, to about 3,210 um2,
+just inside the pcma's 3,300 um2. This estimate is a count of tracks, not a drawn layout
+(design review, row 78).
 
 Gain on the new layout
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -417,7 +426,7 @@ Gain on the new layout
 ``signoff run signoff/core.toml`` on the new layout passes DRC, LVS, extraction and the
 LEF check, and catches both planted faults that can be caught. Its gain errors at the nine
 corners lie within 0.00001 % of the strip's, value by value, and its INJCT headroom is the
-same (section Results). The 40 mismatch samples at tt now span -3.18 % to +4.15 %, against
+same (section Results). The 40 mismatch samples at tt now span -3.27 % to +3.52 %, against
 -3.16 % to +3.21 % before. As the nominal figures agree, the difference lies in the
 samples. The extracted netlist lists the devices in the order of the new placement, and
 the fixed seeds then give each device another draw. ``make crossings`` on the new layout
@@ -429,8 +438,8 @@ draws 13 such designs, small, odd, unequal, with one branch of one finger, at Q3
 ratios of 0.5, 1 and 2, and at 40 fingers in every branch. DRC, LVS and LEF of those 13
 designs and of 47 more, 40 drawn at random with seed 20261223 and 7 edge cases, passed in
 runs of ``signoff run signoff/core.toml --only drc,lvs,lef`` on copies of the repository,
-made outside the repository and not kept. The 40 random designs drew gate shares of 30.0 %
-to 44.2 %, and 40 fingers in every branch 49.3 %.
+made outside the repository and not kept. The 40 random designs drew gate shares of 36.1 %
+to 47.0 %, and 40 fingers in every branch 49.3 %.
 
 Results
 -------
@@ -446,7 +455,7 @@ study's 2 um by 10 um finger at ratio 1.
      - Value
      - Limit
    * - pcma bounding box
-     - 147.1 um by 41.2 um, 6,061 um2, with 2,000 um2 of unit-finger gate
+     - 136.2 um by 42.9 um, 5,850 um2, with 2,000 um2 of unit-finger gate
      - 3,300 um2 budget
    * - gain error at tt
      - +0.06 % to +0.37 %
@@ -461,7 +470,7 @@ study's 2 um by 10 um finger at ratio 1.
      - -3.03 % to +4.83 %, the greatest at ff_hot in state ``001100`` at 200 nA
      - -5 % to 5 %
    * - gain error, 40 mismatch samples at tt
-     - -3.18 % to +4.15 %, none of 1200 values outside
+     - -3.27 % to +3.52 %, none of 1200 values outside
      - -5 % to 5 %
    * - VDD minus INJCT, least
      - -485.6 mV at ss_cold, state ``100011`` at 5 uA, 17 of 270 values under 100 mV

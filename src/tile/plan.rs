@@ -686,12 +686,12 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
 
     // Stack the output array, the switches and amplifier, and the input array
     let mut floor = Floor::default();
-    floor.add_group(GroupKind::OutputArray, output_array(design, &sizes, columns)?);
+    floor.add_each(GroupKind::OutputArray, output_array(design, &sizes, columns)?);
     let array_right = floor.lay(rules, spine.rows_left);
     let mut units = switch_units(design, &sizes);
     units.extend(amplifier_units(design, &sizes));
     floor.add_each(GroupKind::Switches, wrap_units(rules, units, spine.rows_left, array_right));
-    floor.add_group(GroupKind::InputArray, input_array(design, &sizes, columns)?);
+    floor.add_each(GroupKind::InputArray, input_array(design, &sizes, columns)?);
     floor.lay(rules, spine.rows_left);
 
     // Route every net on row tracks and vertical buses
@@ -1380,9 +1380,10 @@ fn measure(design: &Design, rules: &Rules, floor: &Floor, library: &Library, col
             array_rows.1 = rows.len();
         }
         let centre = |row: &Row, item: &Item| (item.x + item.width(rules) / 2, row.base + floor.groups[row.group].activ_top / 2);
+        let kind = |item: &Item| item.device.as_ref().map_or(item.structure.clone(), |d| d.structure.clone());
         let points: Vec<(String, i64, i64)> = rows
             .iter()
-            .flat_map(|row| row.items.iter().map(move |item| (item.structure.clone(), centre(row, item))))
+            .flat_map(|row| row.items.iter().map(move |item| (kind(item), centre(row, item))))
             .map(|(name, (x, y))| (name, x, y))
             .collect();
         let (x0, x1) = (points.iter().map(|p| p.1).min().unwrap_or(0), points.iter().map(|p| p.1).max().unwrap_or(0));
