@@ -265,11 +265,12 @@ find these parts.
        centroid, with a dummy at each row end
    * - BIAS spine
      - on the left edge, BIAS between two VSS shields under a VSS plate on Metal3
-   * - Bus channel
-     - right of the rows, the Metal3 buses of the nets that the output array holds,
-       which cannot cross the VSS plates over BIAS
-   * - Other buses
-     - Metal3, at the x that keeps their row tracks shortest
+   * - BIAS plates
+     - in each row of the output array, a Metal3 strip on VSS over the BIAS track, with
+       a pad at each end that lands it on the two VSS shield tracks
+   * - Buses
+     - vertical Metal3 lines, each at the x that keeps its row tracks shortest, and
+       Metal4 bridges where a bus of the output array crosses a BIAS plate
    * - Miller capacitor
      - cap_cmim over the rows, left of the INJCT and REGULATE buses
    * - Guard ring and tie rows
@@ -280,8 +281,17 @@ Every row carries horizontal Metal2 tracks, one for each net that it holds, and 
 tracks set the row's height, so each row gets the height that its own tracks need. The
 fingers of an array are all alike, and rows of another height differ only in the tracks
 over their fingers and in the space to the next row. A branch's centroid moves with the
-heights, by at most 0.22 of a row pitch in the demonstrator. INJCT, BIAS and VSS have
-their pins at the bottom edge, the select inputs and VDD at the top.
+heights, by at most 0.25 of a row pitch in the demonstrator. INJCT, BIAS and VSS have
+their pins at the bottom edge, the select inputs and VDD at the top. INJCT has its pin on
+Metal4 when too little Metal3 fits between the bottom edge and the first BIAS plate.
+
+A bus of the output array leaves Metal3 one metal space before a BIAS plate, passes over
+the plate on Metal4 and comes back through a Via3 on each side, so that the plate stays
+whole and BIAS stays shielded from the bus. Two such buses keep an empty slot between
+them. Magic, which extracts the layout for LVS, closes the Via3 layer as it reads it
+(the kit's Magic input rules grow and shrink it), so two Via3 at the least space of
+0.22 um become one contact, and buses on neighbouring slots would be shorted in the
+extracted netlist. With a slot between them the cuts lie 0.63 um apart.
 
 Common centroid
 ~~~~~~~~~~~~~~~

@@ -340,3 +340,57 @@ fn a_design_without_rows_is_refused() {
     let error = plan::place(&design, &rules, 0).err().expect("refused");
     assert!(format!("{error:#}").contains("column"));
 }
+
+#[test]
+fn every_nmos_finger_lies_within_the_latch_up_reach_of_a_tie() {
+    println!("checking from the written GDS that every n+ point lies within 20 um of the ring or a tie row");
+    let rules = rules();
+    let reach = 20_000;
+    let nmos = ["pcma_q1", "pcma_q2", "pcma_q3", "pcma_q4", "pcma_replica", "pcma_dummy", "pcma_sw", "pcma_inv_n", "pcma_pd", "pcma_tg_n", "pcma_cg_n", "pcma_cpd", "pcma_load"];
+    for design in [
+        design("demonstrator", &ratio_one(&[2, 3, 10]), &ratio_one(&[5, 10, 20])),
+        design("pmos_in_the_middle", &ratio_one(&[26, 38, 36]), &ratio_one(&[7, 40, 20])),
+        design("largest", &ratio_one(&[40, 40, 40]), &ratio_one(&[40, 40, 40])),
+    ] {
+        let (_, out) = write(&design, &rules);
+        let gds = GdsLibrary::load(out.join("pcma/pcma.gds")).expect("GDS reads back");
+
+        // Collect the ring's sides and the tie rows, the p+ Activ outside the fingers
+        let mut ties: Vec<(i64, i64)> = Vec::new();
+        let top = gds.structs.iter().find(|s| s.name == "pcma").expect("top cell");
+        let ring_y = top
+            .elems
+            .iter()
+            .find_map(|e| match e {
+                GdsElement::GdsStructRef(r) if r.name == "pcma_guard" => Some(r.xy.y as i64),
+                _ => None,
+            })
+            .expect("the ring");
+        for structure in gds.structs.iter().filter(|s| s.name == "pcma" || s.name == "pcma_guard") {
+            let dy = if structure.name == "pcma_guard" { ring_y } else { 0 };
+            for elem in &structure.elems {
+                if let GdsElement::GdsBoundary(b) = elem {
+                    let ys: Vec<i64> = b.xy.iter().map(|p| p.y as i64 + dy).collect();
+                    let xs: Vec<i64> = b.xy.iter().map(|p| p.x as i64).collect();
+                    let wide = xs.iter().max().unwrap() - xs.iter().min().unwrap() > ys.iter().max().unwrap() - ys.iter().min().unwrap();
+                    if b.layer == 1 && wide {
+                        ties.push((*ys.iter().min().unwrap(), *ys.iter().max().unwrap()));
+                    }
+                }
+            }
+        }
+        let written = read_back(&out.join("pcma/pcma.gds"));
+        let mut worst = 0;
+        for (name, boxes) in written.activ.iter().filter(|(name, _)| nmos.iter().any(|n| name.starts_with(n))) {
+            for &(_, y0, _, y1) in boxes {
+                let below = ties.iter().map(|t| t.1).filter(|&t| t <= y0).max().expect("a tie below");
+                let above = ties.iter().map(|t| t.0).filter(|&t| t >= y1).min().expect("a tie above");
+                let within = y1 - below <= reach || above - y0 <= reach || above - below <= 2 * reach;
+                worst = worst.max((y1 - below).min(above - y0));
+                assert!(within, "{}: {name} from {y0} to {y1} nm lies between ties at {below} and {above} nm", design.name);
+            }
+        }
+        println!("  {}: {} ties and ring sides, farthest finger edge {} nm from its nearer tie", design.name, ties.len(), worst);
+        let _ = std::fs::remove_dir_all(&out);
+    }
+}

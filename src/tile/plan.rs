@@ -699,7 +699,9 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
     let bias_rows = bias_rows(rules, &floor);
     let mut segments = gather_segments(rules, &floor, &bias_rows);
     let mut buses = plan_buses(&floor, &segments, &port_list)?;
-    let channel = assign_bus_slots(rules, &floor, &segments, &mut buses, &spine, array_right)?;
+    let ends = bias_ends(rules, &segments, &bias_rows);
+    let pads = plate_ends(rules, &spine, &ends);
+    let channel = assign_bus_slots(rules, &floor, &segments, &mut buses, &spine, &pads, array_right)?;
     let bus_x: BTreeMap<String, i64> = buses.iter().map(|b| (b.net.clone(), b.x)).collect();
     let edges = ring_edges_x(rules, &floor, &bus_x, &spine, channel);
     let shields = stretch_segments(rules, &floor, &mut segments, &bus_x, &bias_rows, &spine, &edges);
@@ -708,7 +710,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
     give_frames(rules, &mut floor, &counts);
 
     // Stack the rows, with substrate ties where the latch-up reach needs them
-    let ties = stack_rows(rules, &mut floor, &segments);
+    let ties = stack_rows(rules, &mut floor, &segments)?;
     let ring_width = ring::width(rules);
     let (inner_bottom, inner_top) = ring_edges_y(rules, &floor, &segments);
     let ring_rect = Rect::new(edges.inner_left - ring_width, inner_bottom - ring_width, edges.inner_right + ring_width, inner_top + ring_width);
@@ -731,9 +733,13 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
     }
 
     // Draw tracks, buses and the Miller capacitor
+    let plates: Vec<Plate> = pads
+        .iter()
+        .map(|(&r, &(left, centres))| Plate { left, right: ends[&r], bias_y: floor.rows[r].base + floor.frame(r).sd_tracks[1], pads: centres })
+        .collect();
     draw_tracks(rules, &floor, &segments, &edges, &mut top);
     let mut pins: Vec<Pin> = Vec::new();
-    let bus_lines = draw_buses(rules, &floor, &segments, &buses, &outer, (inner_bottom, inner_top), &mut top, &mut pins);
+    let bus_lines = draw_buses(rules, &floor, &segments, &buses, &plates, &outer, (inner_bottom, inner_top), &mut top, &mut pins);
     let miller = place_miller(rules, design, &bus_lines, &outer)?;
     library.structures.push(miller.structure);
     top.instances.push(Instance { structure: "pcma_miller".into(), x: miller.x, y: miller.y });
@@ -742,7 +748,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
     }
 
     // Draw the BIAS spine and the pins
-    draw_bias_spine(rules, &floor, &segments, &bias_rows, &spine, &ring_rect, &outer, inner_bottom, &mut top, &mut pins);
+    draw_bias_spine(rules, &floor, &bias_rows, &plates, &spine, &ring_rect, &outer, inner_bottom, &mut top, &mut pins);
     let vss_pin = Rect::new(ring_rect.x0, ring_rect.y0, ring_rect.x0 + 4 * ring_width, ring_rect.y0 + ring_width);
     pins.push(Pin { net: VSS.into(), layer: Layer::Metal1, rect: vss_pin });
     for port in &port_list {
@@ -821,13 +827,64 @@ fn plan_buses(floor: &Floor, segments: &[Segment], port_list: &[String]) -> anyh
     Ok(buses)
 }
 
-/// Give every bus a slot, output array nets in the channel right of the rows, returning the x of the rightmost slot
+/// Right end of the BIAS track of every row that holds BIAS
+fn bias_ends(rules: &Rules, segments: &[Segment], bias_rows: &BTreeSet<usize>) -> BTreeMap<usize, i64> {
+    let via_reach = rules.via1.size / 2 + rules.metal.via_endcap;
+    bias_rows
+        .iter()
+        .filter_map(|&r| {
+            let last = segments.iter().filter(|s| s.row == r && s.net == BIAS).filter_map(|s| s.vias.last()).max()?;
+            Some((r, last + via_reach))
+        })
+        .collect()
+}
+
+/// Heights and ends of the VSS plate over the BIAS track of one row
+///
+/// The plate is a strip over BIAS, one metal space wider than the track on
+/// each side, and a pad at each end lands it on both VSS shields by Via2. A
+/// bus of the output array crosses the strip on a Metal4 bridge, and keeps
+/// clear of the pads.
+#[derive(Debug, Clone, Copy)]
+struct Plate {
+    left: i64,
+    right: i64,
+    bias_y: i64,
+    pads: [i64; 2],
+}
+
+impl Plate {
+    /// Half the height of the strip
+    fn half(rules: &Rules) -> i64 {
+        track_width(rules) / 2 + rules.metal.space
+    }
+
+    /// Half the width of a pad that holds a Via2 with its end caps
+    fn pad_half(rules: &Rules) -> i64 {
+        rules.via2.size / 2 + rules.via2.metal_endcap
+    }
+}
+
+/// Left end and pad centres of the plate of each BIAS row, before the rows have heights
+fn plate_ends(rules: &Rules, spine: &Spine, ends: &BTreeMap<usize, i64>) -> BTreeMap<usize, (i64, [i64; 2])> {
+    let width = track_width(rules);
+    let pad_half = Plate::pad_half(rules);
+    ends.iter()
+        .map(|(&r, &end)| (r, (spine.left_shield - width / 2, [spine.right_shield + track_pitch(rules), end - pad_half])))
+        .collect()
+}
+
+/// Give every bus a slot, at the x that keeps its row tracks shortest, returning the x of the rightmost slot
+///
+/// A bus of a net of the output array stays right of the BIAS spine and clear
+/// of the pads of the VSS plates over BIAS in the rows that it spans.
 fn assign_bus_slots(
     rules: &Rules,
     floor: &Floor,
     segments: &[Segment],
     buses: &mut [Bus],
     spine: &Spine,
+    pads: &BTreeMap<usize, (i64, [i64; 2])>,
     array_right: i64,
 ) -> anyhow::Result<i64> {
     let pitch = track_pitch(rules);
@@ -835,13 +892,11 @@ fn assign_bus_slots(
     let last_output_row = (0..floor.rows.len()).filter(|&r| floor.kind(r) == GroupKind::OutputArray).max().unwrap_or(0);
     let channel = array_right + rules.metal.wide_space + width / 2;
     let channel = channel + (rules.grid - channel.rem_euclid(rules.grid)) % rules.grid;
-
-    // Keep nets of the output array in the channel, clear of the BIAS plates
     let touches_output = |b: &Bus| b.first_row <= last_output_row || b.to_bottom;
-    let channel_count = buses.iter().filter(|b| touches_output(b)).count() as i64;
     let device_right = floor.rows.iter().map(|r| row_right(rules, r)).max().unwrap_or(spine.rows_left);
-    let slot_right = (channel + (channel_count - 1).max(0) * pitch).max(device_right - width);
+    let slot_right = (channel - pitch).max(device_right - width);
     let slot_left = spine.left_shield;
+    let clear_of_pad = Plate::pad_half(rules) + rules.metal.space + width / 2;
 
     // Prefer the x that adds the least track length over all segments of a net
     let median = |net: &str| -> i64 {
@@ -856,24 +911,38 @@ fn assign_bus_slots(
     let mut order: Vec<usize> = (0..buses.len()).collect();
     order.sort_by_key(|&b| (!touches_output(&buses[b]), buses[b].first_row, buses[b].net.clone()));
     let mut taken: BTreeMap<i64, Vec<(i64, i64)>> = BTreeMap::new();
+    let mut bridged: BTreeMap<i64, Vec<(i64, i64)>> = BTreeMap::new();
+    let max_slot = (slot_right - channel).div_euclid(pitch) + buses.len() as i64;
     for &b in &order {
         let bus = &buses[b];
         let low = if bus.to_bottom { i64::MIN / 4 } else { bus.first_row as i64 };
         let high = if bus.to_top { i64::MAX / 4 } else { bus.last_row as i64 };
-        let (min_slot, want) = if touches_output(bus) {
-            (0, 0)
+        let output = touches_output(bus);
+        let min_slot = if output {
+            ceil_div(spine.right_shield + pitch - channel, pitch)
         } else {
-            (-((channel - slot_left) / pitch), (median(&bus.net) - channel).div_euclid(pitch))
+            -((channel - slot_left) / pitch)
         };
-        let max_slot = (slot_right - channel).div_euclid(pitch);
+        let crossed: Vec<i64> = pads
+            .iter()
+            .filter(|(&r, _)| output && (r as i64) >= low && (r as i64) <= high)
+            .flat_map(|(_, (_, centres))| *centres)
+            .collect();
+        let want = (median(&bus.net) - channel).div_euclid(pitch);
         let mut chosen = None;
         'search: for distance in 0..=(max_slot - min_slot + 1) {
             for slot in [want + distance, want - distance] {
                 if slot < min_slot || slot > max_slot {
                     continue;
                 }
-                let free = taken.get(&slot).is_none_or(|spans| spans.iter().all(|&(l, h)| high + 2 <= l || h + 2 <= low));
-                if free {
+                let x = channel + slot * pitch;
+                let apart = |map: &BTreeMap<i64, Vec<(i64, i64)>>, at: i64, gap: i64| {
+                    map.get(&at).is_none_or(|spans| spans.iter().all(|&(l, h)| high + gap <= l || h + gap <= low))
+                };
+                let free = apart(&taken, slot, 2);
+                // Keep a slot between two bridged buses, whose Via3 Magic merges at the least space
+                let spaced = !output || (apart(&bridged, slot - 1, 1) && apart(&bridged, slot + 1, 1));
+                if free && spaced && crossed.iter().all(|&pad| (pad - x).abs() >= clear_of_pad) {
                     chosen = Some(slot);
                     break 'search;
                 }
@@ -881,6 +950,9 @@ fn assign_bus_slots(
         }
         let slot = chosen.with_context(|| format!("no room for the bus of {}", bus.net))?;
         taken.entry(slot).or_default().push((low, high));
+        if output {
+            bridged.entry(slot).or_default().push((low, high));
+        }
         buses[b].x = channel + slot * pitch;
     }
     Ok(slot_right)
@@ -1075,23 +1147,23 @@ fn row_clearance(rules: &Rules, floor: &Floor, segments: &[Segment], r: usize) -
 ///
 /// Every n+ point must lie within the latch-up reach of a p+ tie, the ring or
 /// a tie row (SG13G2 Layout Rules, section 7.2.2). A first pass puts a tie
-/// under each row with nMOS whose top would lie further than twice the reach
-/// above the last tie. Ties are then dropped from the top down wherever the
-/// rows stay within reach without them, because the first pass cannot know
-/// where the ring's top side will fall. Rows of pMOS and n+ taps alone sit in
-/// NWell and need no tie.
-fn stack_rows(rules: &Rules, floor: &mut Floor, segments: &[Segment]) -> Vec<i64> {
+/// under each row whose top would lie further than twice the reach above the
+/// last tie, so that no two ties lie further apart. Ties are then dropped from
+/// the top down wherever every row with nMOS stays within reach without them,
+/// because the first pass cannot know where the ring's top side will fall.
+/// Rows of pMOS and n+ taps alone sit in NWell and need no tie of their own.
+fn stack_rows(rules: &Rules, floor: &mut Floor, segments: &[Segment]) -> anyhow::Result<Vec<i64>> {
     let reaches: Vec<(i64, i64)> = (0..floor.rows.len()).map(|r| row_clearance(rules, floor, segments, r)).collect();
     let span = 2 * rules.latchup.substrate_tie_reach;
     let ring_width = ring::width(rules);
 
-    // Put a tie under every row that would leave twice the reach
+    // Put a tie under every row that would leave twice the reach, so that no two ties lie further apart
     let mut under: Vec<usize> = Vec::new();
     let (mut base, mut tie_top) = (0, reaches.first().map_or(0, |reach| reach.0));
     for r in 1..floor.rows.len() {
         let next = base + row_step(rules, floor, r - 1, r);
         base = next;
-        if has_nmos(&floor.rows[r]) && next + reaches[r].1 - tie_top > span {
+        if next + reaches[r].1 - tie_top > span {
             let bottom = snap_up(bases(rules, floor, &reaches, &under).0[r - 1] + reaches[r - 1].1, rules.grid);
             under.push(r);
             tie_top = bottom + ring_width;
@@ -1107,11 +1179,14 @@ fn stack_rows(rules: &Rules, floor: &mut Floor, segments: &[Segment]) -> Vec<i64
             under = trial;
         }
     }
+    if !within_reach(rules, floor, &reaches, &under) {
+        bail!("the tie rows leave an n+ row beyond the latch-up reach");
+    }
     let (row_bases, ties) = bases(rules, floor, &reaches, &under);
     for (row, base) in floor.rows.iter_mut().zip(row_bases) {
         row.base = base;
     }
-    ties
+    Ok(ties)
 }
 
 fn has_nmos(row: &Row) -> bool {
@@ -1256,29 +1331,41 @@ fn draw_tracks(rules: &Rules, floor: &Floor, segments: &[Segment], edges: &Edges
     }
 }
 
-/// Drawn Metal3 line of a bus and the heights of its Via2
+/// Drawn Metal3 line of a bus, the heights of its Via2 and the Metal4 bridges of every bus
 struct BusLine {
     x: i64,
     low: i64,
     high: i64,
     vias: Vec<i64>,
+    bridges: Vec<Rect>,
 }
 
 /// Draw the buses, with the pins of those that reach an edge
+///
+/// A bus that crosses the VSS plate over BIAS leaves Metal3 one metal space
+/// before the plate and passes over it on Metal4, so that the plate stays whole.
 #[allow(clippy::too_many_arguments)]
 fn draw_buses(
     rules: &Rules,
     floor: &Floor,
     segments: &[Segment],
     buses: &[Bus],
+    plates: &[Plate],
     outer: &Rect,
     inner: (i64, i64),
     top: &mut Structure,
     pins: &mut Vec<Pin>,
 ) -> BTreeMap<String, BusLine> {
     let width = track_width(rules);
+    let space = rules.metal.space;
     let bus_reach = rules.via2.size / 2 + rules.via2.metal_endcap;
+    let via3 = rules.upper_via.size;
+    let via3_reach = via3 / 2 + rules.upper_via.metal_endcap;
+    let bridge_reach = via3 / 2 + rules.upper_metal.via_endcap;
+    let least_length = snap_up(ceil_div(rules.metal.area, width), rules.grid);
+    let half = Plate::half(rules);
     let mut lines = BTreeMap::new();
+    let mut bridges: Vec<Rect> = Vec::new();
     for bus in buses {
         let ys: Vec<i64> = segments.iter().filter(|s| s.net == bus.net).map(|s| track_y(floor, s)).collect();
         let mut low = ys.iter().min().copied().unwrap_or(0) - bus_reach;
@@ -1290,11 +1377,69 @@ fn draw_buses(
         }
         if bus.to_bottom {
             low = outer.y0;
-            pins.push(Pin { net: bus.net.clone(), layer: Layer::Metal3, rect: line(outer.y0, inner.0) });
         }
-        let rect = line(low, high).with_area(rules.metal.area, rules.grid);
-        top.rect(Layer::Metal3, rect);
-        lines.insert(bus.net.clone(), BusLine { x: bus.x, low: rect.y0, high: rect.y1, vias: ys });
+
+        // Cut the line where it crosses a plate
+        let mut cuts: Vec<(i64, i64)> = plates
+            .iter()
+            .filter(|p| bus.x - width / 2 < p.right + space && bus.x + width / 2 > p.left - space)
+            .map(|p| (p.bias_y - half - space, p.bias_y + half + space))
+            .filter(|&(a, b)| low < a && high > b)
+            .collect();
+        cuts.sort();
+
+        // Start a bus at the bottom edge on Metal4 where too little Metal3 fits under the first plate
+        let from_edge = bus.to_bottom && cuts.first().is_some_and(|&(a, _)| a - low < least_length);
+        let pin_layer = if from_edge { Layer::Metal4 } else { Layer::Metal3 };
+        if bus.to_bottom {
+            pins.push(Pin { net: bus.net.clone(), layer: pin_layer, rect: line(outer.y0, inner.0) });
+        }
+        let mut pieces: Vec<(i64, i64)> = Vec::new();
+        let mut start = low;
+        for (k, &(a, b)) in cuts.iter().enumerate() {
+            if !(k == 0 && from_edge) {
+                pieces.push((start, a));
+            }
+            start = b;
+        }
+        pieces.push((start, high));
+
+        // Lengthen a short end piece away from its plate to the least Metal3 area
+        let last = pieces.len() - 1;
+        let below_plate = !cuts.is_empty() && !from_edge;
+        for (k, piece) in pieces.iter_mut().enumerate() {
+            if piece.1 - piece.0 >= least_length || (k > 0 && k < last) {
+                continue;
+            }
+            if k == 0 && below_plate {
+                piece.0 = piece.1 - least_length;
+            } else if k == last && !cuts.is_empty() {
+                piece.1 = piece.0 + least_length;
+            }
+        }
+        for &(a, b) in &pieces {
+            top.rect(Layer::Metal3, line(a, b).with_area(rules.metal.area, rules.grid));
+        }
+
+        // Bridge each cut on Metal4
+        for (k, &(a, b)) in cuts.iter().enumerate() {
+            let (below, above) = (a - via3_reach, b + via3_reach);
+            let bottom = if k == 0 && from_edge {
+                outer.y0
+            } else {
+                top.rect(Layer::Via3, Rect::centred(bus.x, below, via3, via3));
+                below - bridge_reach
+            };
+            top.rect(Layer::Via3, Rect::centred(bus.x, above, via3, via3));
+            let bridge = line(bottom, above + bridge_reach);
+            top.rect(Layer::Metal4, bridge);
+            bridges.push(bridge);
+        }
+        let (y0, y1) = (pieces.first().map_or(low, |p| p.0), pieces.last().map_or(high, |p| p.1));
+        lines.insert(bus.net.clone(), BusLine { x: bus.x, low: y0, high: y1, vias: ys, bridges: Vec::new() });
+    }
+    for line in lines.values_mut() {
+        line.bridges = bridges.clone();
     }
     lines
 }
@@ -1304,8 +1449,8 @@ fn draw_buses(
 fn draw_bias_spine(
     rules: &Rules,
     floor: &Floor,
-    segments: &[Segment],
     bias_rows: &BTreeSet<usize>,
+    plates: &[Plate],
     spine: &Spine,
     ring_rect: &Rect,
     outer: &Rect,
@@ -1315,11 +1460,9 @@ fn draw_bias_spine(
 ) {
     let Some(&top_row) = bias_rows.iter().max() else { return };
     let width = track_width(rules);
-    let pitch = track_pitch(rules);
     let ring_width = ring::width(rules);
     let via1 = rules.via1.size;
     let via2 = rules.via2.size;
-    let bus_reach = via2 / 2 + rules.via2.metal_endcap;
     let y_of = |r: usize, track: usize| floor.rows[r].base + floor.frame(r).sd_tracks[track];
     let spine_top = y_of(top_row, 1) + width / 2;
     let cap_top = y_of(top_row, 2) + width / 2;
@@ -1335,15 +1478,20 @@ fn draw_bias_spine(
     for x in [spine.left_shield, spine.right_shield] {
         top.rect(Layer::Via1, Rect::centred(x, ring_rect.y0 + ring_width / 2, via1, via1));
     }
-    let plate_left = spine.left_shield - width / 2;
     let plate_right = spine.right_shield + width / 2;
-    top.rect(Layer::Metal3, Rect::new(plate_left, outer.y0, plate_right, cap_top));
-    for &r in bias_rows {
-        let bias_end = segments.iter().filter(|s| s.row == r && s.net == BIAS).map(|s| s.high).max().unwrap_or(plate_right);
-        top.rect(Layer::Metal3, Rect::new(plate_left, y_of(r, 0) - width / 2, bias_end, y_of(r, 2) + width / 2));
+    top.rect(Layer::Metal3, Rect::new(spine.left_shield - width / 2, outer.y0, plate_right, cap_top));
+
+    // Draw each row's plate and land its pads on both shields
+    let half = Plate::half(rules);
+    let pad_half = Plate::pad_half(rules);
+    for (&r, plate) in bias_rows.iter().zip(plates) {
+        top.rect(Layer::Metal3, Rect::new(plate.left, plate.bias_y - half, plate.right, plate.bias_y + half));
         top.rect(Layer::Via2, Rect::centred(spine.left_shield, y_of(r, 1), via2, via2));
-        for track in [0, 2] {
-            for x in [spine.right_shield + pitch, bias_end - bus_reach] {
+        for (k, x) in plate.pads.into_iter().enumerate() {
+            // Run the first pad from the spine's plate, so that no notch is left between them
+            let from = if k == 0 { plate.left } else { x - pad_half };
+            top.rect(Layer::Metal3, Rect::new(from, y_of(r, 0) - pad_half, x + pad_half, y_of(r, 2) + pad_half));
+            for track in [0, 2] {
                 top.rect(Layer::Via2, Rect::centred(x, y_of(r, track), via2, via2));
             }
         }
@@ -1437,7 +1585,14 @@ fn place_miller(rules: &Rules, design: &Design, buses: &BTreeMap<String, BusLine
     let via = rules.upper_via.size;
     let clear = via / 2 + rules.via2.size / 2 + rules.upper_via.space;
     let endcap = via / 2 + rules.upper_via.metal_endcap;
-    let fits = |line: &BusLine, y: i64| y - endcap >= line.low && y + endcap <= line.high && line.vias.iter().all(|&v| (v - y).abs() >= clear);
+    let pad4 = capacitor::metal4_pad_size(rules);
+    let off_bridges = |line: &BusLine, y: i64| {
+        let pad = Rect::centred(line.x, y, pad4, pad4).grown(rules.upper_metal.space);
+        line.bridges.iter().all(|b| b.x1 <= pad.x0 || b.x0 >= pad.x1 || b.y1 <= pad.y0 || b.y0 >= pad.y1)
+    };
+    let fits = |line: &BusLine, y: i64| {
+        y - endcap >= line.low && y + endcap <= line.high && line.vias.iter().all(|&v| (v - y).abs() >= clear) && off_bridges(line, y)
+    };
     let heights = |low: i64, high: i64| (0..).map(move |k| low + k * rules.grid).take_while(move |&y| y <= high);
     let strap_half = straps.topmetal1_width / 2;
     let metal5_half = straps.metal5_width / 2;
