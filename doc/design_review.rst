@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 78). That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80). That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 73
      - The guard ring was the only substrate tie, so every device had to lie within the 20 um latch-up reach of it (SG13G2 Layout Rules, section 7.2.2, rule LU.b). The tiler kept only boxes no taller than about 41 um, and the demonstrator became one strip of 245.1 um by 32.6 um, 8,001 um2 with 2,000 um2 of gate, a share of 25.0 %.
      - blocks the area goal
-     - The tiler puts a p+ tie row across the ring between two rows wherever an n+ row would lie further than the reach from the ring and every other tie, and drops every tie that the rows can do without. It tries every array width and keeps the least box. Each row gets the height of its own tracks. The demonstrator is now 136.2 um by 42.9 um, 5,850 um2, a share of 34.2 %, with no tie row needed.
+     - The tiler puts a p+ tie row across the ring between two rows wherever an n+ row would lie further than the reach from the ring and every other tie, and drops every tie that the rows can do without. It tries every array width and keeps the least box. Each row gets the height of its own tracks. The demonstrator is now 143.7 um by 37.7 um, 5,414 um2, a share of 36.9 %, with no tie row needed.
      - Tests in ``tests/floorplan.rs``, ``dubiq floorplan designs/demonstrator.toml``, and ``signoff run signoff/core.toml``, whose DRC runs LU.b.
    * - 74
      - The tiler refused designs that the sizer may write. Of 36 splits of 10 input and 11 output fingers into three and three branches, tried outside the repository with the tiler of the previous commit, 32 stopped with "no height on the INJCT bus beside the Miller capacitor's bottom plate", among them 4, 4, 4 and 4, 4, 4 and 3, 3, 4 and 3, 4, 4, because the capacitor sat at the middle of the box whether or not its buses reached there.
@@ -385,7 +385,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 75
      - Odd branches sat far from the centre of their array. In the demonstrator the centroid of Q1 of SEL2 (3 fingers) lay 19.97 um, 1.8 finger pitches, and Q2 of SEL4 11.98 um from the centre, and in the design of 1, 4, 5 and 2, 4, 5 fingers the single Q1 finger of SEL1 lay 16.34 um off.
      - costs margin
-     - The odd finger of the smallest odd branch takes the centre slot, the others share the mirrored pairs nearest the centre, the amplifier's replica last, and a width whose branches do not all lie within one finger pitch of the centre in both axes loses to one whose branches do. The demonstrator's farthest branch, Q1 of SEL2, now lies 1.82 um in x and 0.60 um in y off, 0.17 of a finger pitch and 0.21 of a row pitch.
+     - The odd finger of the smallest odd branch takes the centre slot, the others share the mirrored pairs nearest the centre, the amplifier's replica last, and a width whose branches do not all lie within one finger pitch of the centre in both axes loses to one whose branches do. The demonstrator's farthest branch, Q2 of SEL4, now lies 0.72 um off in y, 0.25 of a row pitch.
      - Tests ``every_branch_centroid_lies_within_one_finger_pitch`` in ``tests/floorplan.rs`` and the common-centroid tests in ``src/tile/centroid.rs``.
    * - 76
      - Once each row of switches had a frame of its own, a finger kind that two such rows hold was drawn once, in the frame of the first, and placed in the second. In a design of 3, 5, 7 and 9, 11, 13 fingers DRC found contacts on gates over Activ and LVS found VDD and VSS shorted.
@@ -398,7 +398,17 @@ This table holds the findings of the review of the plan made before any design w
      - The row step keeps the NWell space (rule NW.b, now in ``rules/sg13g2.toml``) and the pSD space between two rows with wells.
      - The same DRC and LVS runs as row 76.
    * - 78
-     - The plan's target of a 45 % gate share is not reached. The demonstrator draws 34.2 % and the design of 1, 4, 5 and 2, 4, 5 fingers 24.0 %, 3,501 um2 against the pcma's 3,300 um2 budget. Each row carries a track for every branch that it holds, because the branches are interdigitated, so a row of 2 um fingers is 2.73 um to 4.22 um high. Each row has a dummy at both ends. The row of switches of that design carries 11 tracks, 9 of them for nets that run to the channel right of the rows, where the nets of the output array have their buses.
+     - The plan's target of a 45 % gate share is not reached by the demonstrator, 36.9 %, or by the design of 1, 4, 5 and 2, 4, 5 fingers, 26.6 %. Each row carries a track for every branch that it holds, because the branches are interdigitated, so a row of 2 um fingers is 2.73 um to 3.40 um high, each row has a dummy at both ends, and the rows of switches and the amplifier take 18 % of the demonstrator's box. The second design first drew 3,557 um2 against the pcma's 3,300 um2 budget, because its row of switches carried 11 tracks, 9 of them for nets that ran to a bus channel right of the rows.
      - blocks the area goal
-     - Open. The tiler puts the largest branches in whole outer rows, which keeps a row's tracks few. The guide *Programmable current-mirror amplifier*, section Layout, gives the breakdown and the levers that are left.
+     - The nets of the output array have their buses at their devices and cross the VSS plates over BIAS on Metal4 bridges, so the second design draws 3,159 um2, inside the budget, and the demonstrator 5,414 um2. The rest of the target is open. The guide *Programmable current-mirror amplifier*, section Layout, gives the breakdown and the levers that are left.
      - ``dubiq floorplan`` and ``core:goals:core_area_um2`` in ``signoff/pending``.
+   * - 79
+     - Buses of the output array on neighbouring slots put their bridge Via3 0.22 um apart, the least space, and LVS found them shorted, INJCT to the Q3 gates of SEL4 in a design of 4, 4, 4 and 4, 4, 4 fingers. Magic closes the Via3 layer as it reads it, so the two cuts become one contact. KLayout's DRC passes the same layout.
+     - breaks a row
+     - Two buses that both cross BIAS plates keep an empty slot between them, so that their Via3 lie 0.63 um apart.
+     - DRC and LVS of the 13 designs of ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan`` and of 47 more, run outside the repository and not kept.
+   * - 80
+     - The first pass of the tie rows skipped rows of pMOS alone, so a tie could land more than twice the reach above the last one. In a design of 26, 38, 36 and 7, 40, 20 fingers the ring's bottom and the first tie row lay 42.5 um apart, and DRC found 12 fingers of the output array beyond the 20 um reach of rule LU.b.
+     - breaks a row
+     - The first pass counts every row, and the tiler refuses a placement in which a row with nMOS lies beyond the reach once ties are dropped.
+     - Test ``every_nmos_finger_lies_within_the_latch_up_reach_of_a_tie`` in ``tests/floorplan.rs``, which reads the ring and the tie rows from the written GDS and fails on the first pass as it was.

@@ -310,10 +310,10 @@ the widths in order of a lower bound of their box, both arrays' fingers and row 
 dummies at the least row pitch, and stops once that bound exceeds the least box drawn.
 The bound only prunes. A test holds it under the drawn box of every width.
 
-``dubiq floorplan`` takes about 25 ms for a design of 10 input and 11 output fingers,
-about 100 ms for the demonstrator and 0.6 s for 40 fingers in every branch, on one core
-of this project's machine. A sizer that judges 1,000 designs of the first size so
-spends about half a minute.
+``dubiq floorplan`` takes 16 ms to 26 ms for a design of 10 input and 11 output fingers,
+57 ms to 61 ms for the demonstrator and 0.61 s to 0.65 s for 40 fingers in every branch,
+in three runs each on one core of this project's machine. A sizer that judges 1,000
+designs of the first size so spends about 20 seconds.
 
 Guard ring and tie rows
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -323,7 +323,7 @@ Rules, section 7.2.2, rule LU.b). The ring ties the substrate around the cell. W
 row of nMOS would lie further than twice the reach from the ring's bottom and from the
 last tie, the tiler puts a tie row under it, a contacted p+ strip across the ring that
 joins both of its sides, and it then drops every tie that the rows can do without. The
-demonstrator needs none. A design of 40 fingers in every branch, 79.4 um high, needs one.
+demonstrator needs none. A design of 40 fingers in every branch, 78.5 um high, needs one.
 
 The ring is also the VSS of the cell. Each row's VSS track ends on the ring by a Via1,
 the shields of BIAS end on it, and the VSS pin lies on it, so the ring is what joins the
@@ -350,43 +350,48 @@ repository with a KLayout script that is not kept.
      - 10 and 11 fingers, after
    * - Columns and rows
      - 20, 3 and 3 rows
-     - 10, 5 and 6 rows
+     - 11, 5 and 5 rows
      - 8, 3 and 3 rows
-     - 8, 3 and 3 rows
+     - 6, 4 and 4 rows
    * - Box
      - 245.1 um by 32.6 um, 8,001 um2
-     - 136.2 um by 42.9 um, 5,850 um2
+     - 143.7 um by 37.7 um, 5,414 um2
      - 114.9 um by 37.6 um, 4,314 um2
-     - 114.4 um by 30.6 um, 3,501 um2
+     - 89.3 um by 35.4 um, 3,159 um2
    * - Q1 to Q4 gate share
      - 25.0 %
-     - 34.2 %
+     - 36.9 %
      - 19.5 %
-     - 24.0 %
+     - 26.6 %
    * - Branch farthest from its centre
      - Q1 of SEL2, 19.97 um in x
-     - Q1 of SEL2, 1.82 um in x and 0.60 um in y
+     - Q2 of SEL4, 0.72 um in y
      - Q1 of SEL1, 16.34 um in x
-     - Q1 of SEL1, 5.45 um in x
+     - Q1 of SEL1, 5.45 um in x and 1.37 um in y
    * - The same in pitches
      - 1.83
-     - 0.17 and 0.21
+     - 0.25
      - 1.50
-     - 0.50
+     - 0.50 and 0.47
 
 The demonstrator got denser because the ring no longer holds the array in one strip of
-at most about 41 um, and both designs because every row gets the height of its own
-tracks and the select inputs leave by buses to the top edge instead of by tracks to the
-right edge. The replica, which is not a branch, lies one row
-pitch from the centre in both designs. A single finger, as Q1 of SEL1 in the second
-design, can only come within half a pitch of a centre that lies between two columns.
+at most about 41 um. Both designs got denser because every row gets the height of its
+own tracks, the select inputs leave by buses to the top edge instead of by tracks to the
+right edge, and the nets of the output array have their buses at their devices instead
+of in a channel right of the rows. The channel had made their tracks in the row of
+switches run to the right edge, 9 of the 11 tracks of that row in the second design.
+
+The replica, which is not a branch, may lie further off, up to one row pitch in the
+demonstrator. A single finger, as Q1 of SEL1 in the second design, can only come within
+half a pitch of a centre that lies between two columns or two rows.
 
 Where the area goes
 ~~~~~~~~~~~~~~~~~~~
 
-The plan's target is a gate share of 45 % or more, and neither design reaches it. The
-demonstrator's box divides as follows (``dubiq floorplan designs/demonstrator.toml``,
-rows read from its GDS).
+The plan's target is a gate share of 45 % or more, and neither design reaches it, while
+designs with more fingers do (section Gain on the new layout). The demonstrator's box
+divides as follows (``dubiq floorplan designs/demonstrator.toml``, rows read from the GDS
+that ``make views`` writes).
 
 .. list-table::
    :header-rows: 1
@@ -395,40 +400,35 @@ rows read from its GDS).
      - Height
      - Area
      - Share of the box
-   * - Q3 and Q4 array, 5 rows of 2.73 um to 4.22 um
-     - 16.48 um
-     - 2,245 um2
-     - 38 %
+   * - Q3 and Q4 array, 5 rows of 2.77 um to 3.40 um
+     - 15.96 um
+     - 2,294 um2
+     - 42 %
    * - Rows of switches and amplifier
-     - 8.81 um
-     - 1,200 um2
-     - 21 %
-   * - Q1 and Q2 array, 6 rows of 2.73 um to 2.95 um
-     - 16.33 um
-     - 2,225 um2
-     - 38 %
+     - 6.76 um
+     - 972 um2
+     - 18 %
+   * - Q1 and Q2 array, 5 rows of 2.73 um to 2.95 um
+     - 13.63 um
+     - 1,959 um2
+     - 36 %
    * - Ring and clearances below and above the rows
      - 1.32 um
-     - 180 um2
-     - 3 %
+     - 190 um2
+     - 4 %
 
-Each band takes the box's whole width of 136.2 um, of which the BIAS spine, the bus
-channel and the ring's sides take 5.5 um. The two array bands hold the 2,000 um2 of gate
-in 4,470 um2, a share of 44.7 % on their own. A finger of 2 um by 10 um takes a slot of
-10.89 um, and a row is 2.73 um high with a single branch and up to 4.22 um with three
-branches and BIAS, because each branch that a row holds needs a track of its own. Of the
-132 slots of the demonstrator's arrays, 101 hold fingers, 22 are row end dummies and 9
-are free.
+Each band takes the box's whole width of 143.7 um, of which the BIAS spine and the ring's
+sides take 2.2 um. The two array bands hold the 2,000 um2 of gate in 4,253 um2, a share
+of 47.0 % on their own. A finger of 2 um by 10 um takes a slot of 10.89 um, and a row is
+2.73 um high with a single branch and up to 3.40 um with two branches and BIAS, because
+each branch that a row holds needs a track of its own. Of the 130 slots of the
+demonstrator's arrays, 101 hold fingers, 20 are row end dummies and 9 are free.
 
-So the target needs more than a denser floorplan. Rows with fewer branches weaken the
-interdigitation. Q1 and Q2 fingers that share their VSS source diffusion save about 2.5 %
-of a row's width, and only if the fingers of the Q3 and Q4 array can share theirs too.
-The row of switches of the second design carries 11 tracks, 9 of them for nets that run
-to the bus channel, which is 3.7 um wide there. Buses on Metal4 over the VSS plates of
-BIAS would let those nets leave near their devices. If that freed four of the 11 tracks
-and the channel, the second design would shrink by about 290 um2, to about 3,210 um2,
-just inside the pcma's 3,300 um2. This estimate is a count of tracks, not a drawn layout
-(design review, row 78).
+So the rest of the way to the target lies in the rows themselves, and the rows of
+switches and the amplifier, which hold 18 % of the box, do not shrink with the arrays.
+Rows with fewer branches weaken the interdigitation. Q1 and Q2 fingers that share their
+VSS source diffusion save about 2.5 % of a row's width, and only if the fingers of the
+Q3 and Q4 array can share theirs too (design review, row 78).
 
 Gain on the new layout
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -436,7 +436,7 @@ Gain on the new layout
 ``signoff run signoff/core.toml`` on the new layout passes DRC, LVS, extraction and the
 LEF check, and catches both planted faults that can be caught. Its gain errors at the nine
 corners lie within 0.00001 % of the strip's, value by value, and its INJCT headroom is the
-same (section Results). The 40 mismatch samples at tt now span -3.27 % to +3.52 %, against
+same (section Results). The 40 mismatch samples at tt now span -3.55 % to +2.91 %, against
 -3.16 % to +3.21 % before. As the nominal figures agree, the difference lies in the
 samples. The extracted netlist lists the devices in the order of the new placement, and
 the fixed seeds then give each device another draw. ``make crossings`` on the new layout
@@ -448,8 +448,8 @@ draws 13 such designs, small, odd, unequal, with one branch of one finger, at Q3
 ratios of 0.5, 1 and 2, and at 40 fingers in every branch. DRC, LVS and LEF of those 13
 designs and of 47 more, 40 drawn at random with seed 20261223 and 7 edge cases, passed in
 runs of ``signoff run signoff/core.toml --only drc,lvs,lef`` on copies of the repository,
-made outside the repository and not kept. The 40 random designs drew gate shares of 36.1 %
-to 47.0 %, and 40 fingers in every branch 49.3 %.
+made outside the repository and not kept. The 40 random designs drew gate shares of 38.3 %
+to 48.9 %, and 40 fingers in every branch 50.6 %.
 
 Results
 -------
@@ -465,7 +465,7 @@ study's 2 um by 10 um finger at ratio 1.
      - Value
      - Limit
    * - pcma bounding box
-     - 136.2 um by 42.9 um, 5,850 um2, with 2,000 um2 of unit-finger gate
+     - 143.7 um by 37.7 um, 5,414 um2, with 2,000 um2 of unit-finger gate
      - 3,300 um2 budget
    * - gain error at tt
      - +0.06 % to +0.37 %
@@ -480,7 +480,7 @@ study's 2 um by 10 um finger at ratio 1.
      - -3.03 % to +4.83 %, the greatest at ff_hot in state ``001100`` at 200 nA
      - -5 % to 5 %
    * - gain error, 40 mismatch samples at tt
-     - -3.27 % to +3.52 %, none of 1200 values outside
+     - -3.55 % to +2.91 %, none of 1200 values outside
      - -5 % to 5 %
    * - VDD minus INJCT, least
      - -485.6 mV at ss_cold, state ``100011`` at 5 uA, 17 of 270 values under 100 mV
