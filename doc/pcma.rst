@@ -374,6 +374,68 @@ repository with a KLayout script that is not kept.
      - 1.50
      - 0.50 and 0.47
 
+The next table gives the centroid of every branch against the centre of its array, dx
+and dy in um, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fingers
+     - Demonstrator, before
+     - Demonstrator, after
+     - 10 and 11 fingers, before
+     - 10 and 11 fingers, after
+   * - Q3 of SEL4
+     - 11.98, 0.00
+     - 0.00, 0.52
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Q3 of SEL5
+     - 0.00, 0.00
+     - 0.00, 0.36
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Q3 of SEL6
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - -3.27, 0.00
+     - -1.09, -0.38
+   * - common Q4
+     - -3.99, 0.00
+     - 0.00, 0.06
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Q1 of SEL1
+     - 0.00, 0.00
+     - 0.00, -0.22
+     - -16.34, 0.00
+     - -5.45, -1.37
+   * - Q1 of SEL2
+     - 19.97, 0.00
+     - 0.00, -0.22
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Q1 of SEL3
+     - 0.00, 0.00
+     - 0.00, -0.09
+     - -5.45, 0.00
+     - 1.09, 0.27
+   * - Q2 of SEL4
+     - -11.98, 0.00
+     - 0.00, -0.72
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Q2 of SEL5
+     - 0.00, 0.00
+     - 0.00, -0.11
+     - 0.00, 0.00
+     - 0.00, 0.00
+   * - Q2 of SEL6
+     - 0.00, 0.00
+     - 0.00, 0.00
+     - 5.45, 0.00
+     - 1.09, -0.27
+
 The demonstrator got denser because the ring no longer holds the array in one strip of
 at most about 41 um. Both designs got denser because every row gets the height of its
 own tracks, the select inputs leave by buses to the top edge instead of by tracks to the
