@@ -293,6 +293,11 @@ them. Magic, which extracts the layout for LVS, closes the Via3 layer as it read
 0.22 um become one contact, and buses on neighbouring slots would be shorted in the
 extracted netlist. With a slot between them the cuts lie 0.63 um apart.
 
+The bridges do not open BIAS to the buses. In the netlist that Magic extracts for
+``signoff run signoff/core.toml``, BIAS of the demonstrator couples 5.55 fF to B6,
+4.41 fF to H6 and 0.43 fF to INJCT, against 6.46 fF, 4.76 fF and 0.50 fF in the strip
+of the previous commit, and 286 fF to VSS, against 342 fF.
+
 Common centroid
 ~~~~~~~~~~~~~~~
 
