@@ -313,7 +313,11 @@ The tiler tries every number of columns and keeps the least box among the widths
 branches all lie within one finger pitch of their array's centre in both axes. It tries
 the widths in order of a lower bound of their box, both arrays' fingers and row end
 dummies at the least row pitch, and stops once that bound exceeds the least box drawn.
-The bound only prunes. A test holds it under the drawn box of every width.
+The bound only prunes. A test holds it under the drawn box of every width. Since tie rows
+lift the latch-up limit on the box, no design is too large for every width. The tiler
+refuses a design before it draws any width only where a part of it cannot be drawn at
+all, such as a Miller capacitor over the MIM's largest area (SG13G2 Layout Rules, section
+6.11, rule MIM.g), and names the reason.
 
 ``dubiq floorplan`` takes 16 ms to 26 ms for a design of 10 input and 11 output fingers,
 57 ms to 61 ms for the demonstrator and 0.61 s to 0.65 s for 40 fingers in every branch,
@@ -503,7 +507,69 @@ Gain on the new layout
 ``signoff run signoff/core.toml`` on the new layout passes DRC, LVS, extraction and the
 LEF check, and catches both planted faults that can be caught. Its gain errors at the nine
 corners lie within 0.00001 % of the strip's, value by value, and its INJCT headroom is the
-same (section Results). The 40 mismatch samples at tt now span -3.55 % to +2.91 %, against
+same. The table gives both runs, the strip's at the previous commit (d569443) and the new
+layout's at this one, each over the 30 values of a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain error, strip
+     - Gain error, new layout
+     - Least VDD minus INJCT, strip
+     - Least VDD minus INJCT, new layout
+   * - tt
+     - +0.06 % to +0.37 %
+     - +0.06 % to +0.37 %
+     - 136.8 mV
+     - 136.8 mV
+   * - tt_cold
+     - +0.16 % to +0.43 %
+     - +0.16 % to +0.43 %
+     - 194.2 mV
+     - 194.2 mV
+   * - tt_hot
+     - -0.56 % to +2.57 %
+     - -0.56 % to +2.57 %
+     - -34.7 mV
+     - -34.7 mV
+   * - ss_cold
+     - -11.52 % to +1.24 %
+     - -11.52 % to +1.24 %
+     - -485.6 mV
+     - -485.6 mV
+   * - ss_room
+     - -3.34 % to +0.85 %
+     - -3.34 % to +0.85 %
+     - -399.5 mV
+     - -399.5 mV
+   * - ss_hot
+     - -9.95 % to +0.75 %
+     - -9.95 % to +0.75 %
+     - -360.0 mV
+     - -360.0 mV
+   * - ff_cold
+     - -0.48 % to +0.31 %
+     - -0.48 % to +0.31 %
+     - 407.9 mV
+     - 407.9 mV
+   * - ff_room
+     - -1.13 % to +0.28 %
+     - -1.13 % to +0.28 %
+     - 373.6 mV
+     - 373.6 mV
+   * - ff_hot
+     - -3.03 % to +4.83 %
+     - -3.03 % to +4.83 %
+     - 272.7 mV
+     - 272.7 mV
+   * - tt, 40 samples
+     - -3.16 % to +3.21 %
+     - -3.55 % to +2.91 %
+     -
+     -
+
+ The 40 mismatch samples at tt now span -3.55 % to +2.91 %, against
 -3.16 % to +3.21 % before. As the nominal figures agree, the difference lies in the
 samples. The extracted netlist lists the devices in the order of the new placement, and
 the fixed seeds then give each device another draw. ``make crossings`` on the new layout
