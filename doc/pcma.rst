@@ -508,7 +508,7 @@ Gain on the new layout
 LEF check, and catches both planted faults that can be caught. Its gain errors at the nine
 corners lie within 0.00001 % of the strip's, value by value, and its INJCT headroom is the
 same. The table gives both runs, the strip's at the previous commit (d569443) and the new
-layout's at this one, each over the 30 values of a corner.
+layout's at this one, with the gain error over the 30 values of each corner.
 
 .. list-table::
    :header-rows: 1
