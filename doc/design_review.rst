@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80). That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -412,3 +412,33 @@ This table holds the findings of the review of the plan made before any design w
      - breaks a row
      - The first pass counts every row, and the tiler refuses a placement in which a row with nMOS lies beyond the reach once ties are dropped.
      - Test ``every_nmos_finger_lies_within_the_latch_up_reach_of_a_tie`` in ``tests/floorplan.rs``, which reads the ring and the tie rows from the written GDS and fails on the first pass as it was.
+   * - 81
+     - The tiler does not always find the least box. Inputs 3, 7, 7 and outputs 1, 3, 4 draw 3,698.6 um2, while one Q2 finger more, outputs 2, 3, 4, draws 3,190.1 um2 on the same grid of 9 columns. The odd fingers of six branches meet near the middle of the Q1 and Q2 array, whose rows then hold up to six branches and are 3.36 um and 4.22 um high instead of 2.73 um and 2.99 um. Of 7,056 designs of 1 to 7 fingers a branch, 3,496 have a neighbour with one finger more and a smaller box, and 243 of them are over the 3,300 um2 budget while that neighbour fits.
+     - costs margin
+     - Open. Placing the shared pairs of odd fingers in one row first was tried on 8,232 designs and drew a mean box of 3,338.6 um2 against 3,327.9 um2 (a run outside the repository, not kept). The fill needs to weigh the tracks of each row.
+     - The listed miss ``one_more_finger_never_gives_a_smaller_box`` in ``tests/floorplan.rs``.
+   * - 82
+     - The best gate share within the pcma's 3,300 um2 budget is 33.6 %, over the same 7,056 designs, and the least box with a share of 45 % or more among 600 random designs is 9,178 um2. The guide said that neither of its two designs reaches the target, not that no design within the budget does.
+     - costs margin
+     - The guide says it now. The target stays open with row 78.
+     - ``dubiq floorplan``.
+   * - 83
+     - Sign-off extracts no wiring resistance, and the resistance moves the gain. With Magic's resistance extraction the demonstrator's state ``100001`` moves by -0.50 points at 1 uA and -1.22 points at 5 uA at tt, and by -0.93 points at 5 uA at ff_hot. The VSS resistance alone gives -0.19 and -0.50 points at tt. All VSS current returns through the 0.3 um Metal1 ring, each Q1 and Q2 row lands its VSS on the ring by one Via1 at its left end, and the VSS pin is 1.2 um by 0.3 um. The design of 1, 4, 5 and 2, 4, 5 fingers moves by at most -0.14 points within the finger's range.
+     - costs margin
+     - Open. The remedy is to land each row's VSS on both sides of the ring with several Via1, to strap the ring on Metal2 where no other Metal2 crosses it, and to sign the gain rows off on an extraction with resistance once its run time is known.
+     - Not covered by a row yet. The closing note of this work names it.
+   * - 84
+     - The outer rows of an array hold some branches and not others, and no dummy row lies above or below an array. All 20 fingers of Q2 of SEL6 of the demonstrator lie in the two outer Q1 and Q2 rows, while Q1 of SEL1 and SEL2 have none there, and in the design of 1, 4, 5 and 2, 4, 5 fingers all of Q1 of SEL2 and none of Q2 of SEL5, both of state ``010010``, lie in outer rows. A tie row can split an array, with a gap of 3.64 um in a design of 40, 40, 40 and 1, 1, 1 fingers.
+     - costs margin
+     - Open. A dummy row at the top and bottom of each array would add four rows, about a third of the demonstrator's box, and balancing the outer rows and second moments between the branches of each used state needs a fill that weighs them. Whether the outer rows need either is not measured, and the gain rows over corners and 40 samples judge the layout as drawn.
+     - Rows ``gain_error`` and ``gain_error_mc`` of ``signoff/core.toml``.
+   * - 85
+     - The Metal2 tracks over the gates cover the branches unequally, 40 % of the gate of Q1 of SEL1 against 21.6 % of Q2 of SEL4 in the demonstrator, and the VSS plates over BIAS cover 31 % of the Q3 gates against 17.5 % of the Q4 gates on average.
+     - costs margin
+     - Open. The effect on gain is not measured. Equal cover needs dummy metal or tracks that run over every finger alike.
+     - Not covered by a row yet. The closing note of this work names it.
+   * - 86
+     - The centroid check measures each branch against the middle of its array's outer rows, which with rows of unequal height differs from the mean of the slots (7.94 um against 8.17 um in the demonstrator's Q3 and Q4 array), and it lets a Q1 branch and a Q2 branch of one state lie up to two pitches apart. Over 600 random designs such pairs reach 11.5 um, only for branches of one finger.
+     - costs margin
+     - Open. A check of the distance between the Q1 and Q2 branches of every used state would judge what the gain depends on.
+     - Test ``every_branch_centroid_lies_within_one_finger_pitch`` in ``tests/floorplan.rs`` holds the present check.

@@ -246,7 +246,9 @@ Floorplan
 ~~~~~~~~~
 
 The cell is a stack of rows of fingers inside a guard ring. From the bottom up you
-find these parts.
+find these parts. The Q1 and Q2 fingers, whose ratio is the gain, form one array, and the
+Q3 and Q4 fingers, which set only the drain voltages, form another. One array of all four
+would give every row the nets of both and so about twice the tracks.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +297,9 @@ extracted netlist. With a slot between them the cuts lie 0.63 um apart.
 
 The bridges do not open BIAS to the buses. In the netlist that Magic extracts for
 ``signoff run signoff/core.toml``, BIAS of the demonstrator couples 5.55 fF to B6,
-4.41 fF to H6 and 0.43 fF to INJCT, against 6.46 fF, 4.76 fF and 0.50 fF in the strip
-of the previous commit, and 286 fF to VSS, against 342 fF.
+4.41 fF to H6, 1.15 fF to REGULATE, 0.78 fF to COMMON and 0.43 fF to INJCT, against
+6.46 fF, 4.76 fF, 1.71 fF, 1.47 fF and 0.50 fF in the strip of the previous commit, and
+286 fF to VSS, against 342 fF.
 
 Common centroid
 ~~~~~~~~~~~~~~~
@@ -321,7 +324,8 @@ all, such as a Miller capacitor over the MIM's largest area (SG13G2 Layout Rules
 
 ``dubiq floorplan`` takes 16 ms to 26 ms for a design of 10 input and 11 output fingers,
 57 ms to 61 ms for the demonstrator and 0.61 s to 0.65 s for 40 fingers in every branch,
-in three runs each on one core of this project's machine. A sizer that judges 1,000
+in three runs each on one core of this project's machine. A reviewer's run on a busier
+machine took 2.3 s for 40 fingers in every branch at a Q3 to Q2 ratio of 2. A sizer that judges 1,000
 designs of the first size so spends about 20 seconds.
 
 Guard ring and tie rows
@@ -460,7 +464,9 @@ Where the area goes
 ~~~~~~~~~~~~~~~~~~~
 
 The plan's target is a gate share of 45 % or more, and neither design reaches it, while
-designs with more fingers do (section Gain on the new layout). The demonstrator's box
+designs with more fingers do (section Gain on the new layout). No design within the
+pcma's budget of 3,300 um2 does: over 7,056 designs of 1 to 7 fingers a branch the best
+share within it is 33.6 %, in a review run outside the repository (design review, row 82). The demonstrator's box
 divides as follows (``dubiq floorplan designs/demonstrator.toml``, rows read from the GDS
 that ``make views`` writes).
 
@@ -575,8 +581,8 @@ samples. The extracted netlist lists the devices in the order of the new placeme
 the fixed seeds then give each device another draw. ``make crossings`` on the new layout
 gives the figures of the crossings table in section Results unchanged.
 
-The tiler draws every design of three and three branches from 1 to 40 fingers a branch
-that the reader accepts. The test ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan``
+The tiler draws every design of three and three branches that the reader accepts. Those
+that were tried have 1 to 41 fingers a branch. The test ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan``
 draws 13 such designs, small, odd, unequal, with one branch of one finger, at Q3 to Q2
 ratios of 0.5, 1 and 2, and at 40 fingers in every branch. DRC, LVS and LEF of those 13
 designs and of 47 more, 40 drawn at random with seed 20261223 and 7 edge cases, passed in

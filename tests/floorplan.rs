@@ -394,3 +394,14 @@ fn every_nmos_finger_lies_within_the_latch_up_reach_of_a_tie() {
         let _ = std::fs::remove_dir_all(&out);
     }
 }
+
+#[test]
+#[ignore = "listed miss: inputs 3, 7, 7 and outputs 1, 3, 4 draw 3,698.6 um2, while one Q2 finger more (outputs 2, 3, 4) draws 3,190.1 um2, because the odd fingers of six branches meet in the middle Q1 and Q2 row and give it a track each (design review, row 81)"]
+fn one_more_finger_never_gives_a_smaller_box() {
+    println!("checking that a design with one Q2 finger more draws no smaller box");
+    let rules = rules();
+    let fewer = plan::floorplan(&design("fewer", &ratio_one(&[3, 7, 7]), &ratio_one(&[1, 3, 4])), &rules).expect("floorplan");
+    let more = plan::floorplan(&design("more", &ratio_one(&[3, 7, 7]), &ratio_one(&[2, 3, 4])), &rules).expect("floorplan");
+    println!("  {:.1} um2 with outputs 1, 3, 4 and {:.1} um2 with outputs 2, 3, 4", fewer.area_um2(), more.area_um2());
+    assert!(more.width * more.height >= fewer.width * fewer.height);
+}
