@@ -425,7 +425,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 83
      - Sign-off extracts no wiring resistance, and the resistance moves the gain. With Magic's resistance extraction the demonstrator's state ``100001`` moves by -0.50 points at 1 uA and -1.22 points at 5 uA at tt, and by -0.93 points at 5 uA at ff_hot. The VSS resistance alone gives -0.19 and -0.50 points at tt. All VSS current returns through the 0.3 um Metal1 ring, each Q1 and Q2 row lands its VSS on the ring by one Via1 at its left end, and the VSS pin is 1.2 um by 0.3 um. The design of 1, 4, 5 and 2, 4, 5 fingers moves by at most -0.14 points within the finger's range.
      - costs margin
-     - Open. The remedy is to land each row's VSS on both sides of the ring with several Via1, to strap the ring on Metal2 where no other Metal2 crosses it, and to sign the gain rows off on an extraction with resistance once its run time is known.
+     - Partly fixed. Every row above the output array now lands its VSS on both sides of the ring. With the reviewer's resistance extraction, run outside the repository on the new layout and not kept, the shift of state ``100001`` at 5 uA falls from -1.22 to -0.92 points at tt and from -0.93 to -0.71 points at ff_hot, and at 1 uA from -0.50 to -0.35 points at tt. Open are a Metal2 strap on the ring where no other Metal2 crosses it, more Via1 at each landing, the other nets, and signing the gain rows off on an extraction with resistance once its run time is known.
      - Not covered by a row yet. The closing note of this work names it.
    * - 84
      - The outer rows of an array hold some branches and not others, and no dummy row lies above or below an array. All 20 fingers of Q2 of SEL6 of the demonstrator lie in the two outer Q1 and Q2 rows, while Q1 of SEL1 and SEL2 have none there, and in the design of 1, 4, 5 and 2, 4, 5 fingers all of Q1 of SEL2 and none of Q2 of SEL5, both of state ``010010``, lie in outer rows. A tie row can split an array, with a gap of 3.64 um in a design of 40, 40, 40 and 1, 1, 1 fingers.

@@ -338,9 +338,10 @@ last tie, the tiler puts a tie row under it, a contacted p+ strip across the rin
 joins both of its sides, and it then drops every tie that the rows can do without. The
 demonstrator needs none. A design of 40 fingers in every branch, 78.5 um high, needs one.
 
-The ring is also the VSS of the cell. Each row's VSS track ends on the ring by a Via1,
-the shields of BIAS end on it, and the VSS pin lies on it, so the ring is what joins the
-VSS of the rows. Without it the rows' VSS and the substrate fall apart, and LVS fails.
+The ring is also the VSS of the cell. Each row's VSS track ends on the ring by a Via1, on
+both of its sides above the output array and on its right side in the output array,
+where the BIAS spine runs up the left. The shields of BIAS end on the ring, and the VSS
+pin lies on it, so the ring is what joins the VSS of the rows. Without it the rows' VSS and the substrate fall apart, and LVS fails.
 The planted fault ``guard_ring_deleted`` draws no ring and must fail ``lvs``.
 
 Figures before and after

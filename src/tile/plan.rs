@@ -1010,7 +1010,7 @@ fn stretch_segments(
         }
         let in_output = floor.kind(seg.row) == GroupKind::OutputArray;
         if seg.net == VSS {
-            xs.push(if in_output { edges.ring_right_via } else { edges.ring_left_via });
+            xs.extend(vss_landings(in_output, edges));
             if bias_rows.contains(&seg.row) {
                 xs.push(spine.right_shield);
             }
@@ -1325,9 +1325,23 @@ fn draw_tracks(rules: &Rules, floor: &Floor, segments: &[Segment], edges: &Edges
             top.rect(Layer::Via2, Rect::centred(x, y, via2, via2));
         }
         if seg.net == VSS {
-            let x = if floor.kind(seg.row) == GroupKind::OutputArray { edges.ring_right_via } else { edges.ring_left_via };
-            top.rect(Layer::Via1, Rect::centred(x, y, via1, via1));
+            for x in vss_landings(floor.kind(seg.row) == GroupKind::OutputArray, edges) {
+                top.rect(Layer::Via1, Rect::centred(x, y, via1, via1));
+            }
         }
+    }
+}
+
+/// Where a row's VSS track lands on the ring
+///
+/// A row above the output array lands on both sides of the ring, so that its
+/// sources' current has half the way to go. A row of the output array lands on
+/// the right side only, because the BIAS spine runs up the left.
+fn vss_landings(in_output: bool, edges: &Edges) -> Vec<i64> {
+    if in_output {
+        vec![edges.ring_right_via]
+    } else {
+        vec![edges.ring_left_via, edges.ring_right_via]
     }
 }
 
