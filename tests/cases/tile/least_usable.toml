@@ -1,13 +1,9 @@
-# Demonstrator programmable mirror
+# Least usable design of three and three branches
 #
-# The branch finger counts keep the ratios of the published branch widths
-# (A Built-In I_DDQ Testing Circuit, section 3.1): inputs 20, 30 and 100 um
-# become 2, 3 and 10 fingers, outputs 50, 100 and 200 um become 5, 10 and 20.
-# Q4 and Q3 get as many fingers as Q1 and Q2, the ratio 1 of the finger study's
-# chosen candidate. No fraction below one keeps the proportion to every branch
-# with whole fingers. The Q4 fingers of all input branches form one common Q4
-# whose gate the drain amplifier drives. The unit finger is the study's chosen
-# 2 um/10 um finger (PCMA guide, section Finger study).
+# The demonstrator's devices with 10 input and 11 output fingers at Q3 to Q2
+# ratio 1, the least that the sizer can use (PCMA guide, section Layout). The
+# PCMA guide takes its box and gate share from this file. Everything but the
+# branch finger counts is copied from designs/demonstrator.toml.
 
 kit = "ihp-sg13g2"
 vdd = 1.2
@@ -98,9 +94,7 @@ load_length = 10.0
 width = 18.3
 length = 18.3
 
-# Used states as activation words, SEL1 first. These are the ten gains of the
-# published Table I (A Built-In I_DDQ Testing Circuit, section 3.2) recomputed
-# from the branch widths above.
+# Used states as activation words, SEL1 first, as in the demonstrator
 [states]
 used = [
     "100001",
