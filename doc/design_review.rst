@@ -408,7 +408,7 @@ This table holds the findings of the review of the plan made before any design w
      - Two buses that both cross BIAS plates keep an empty slot between them, so that their Via3 lie 0.63 um apart.
      - DRC and LVS of the 13 designs of ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan`` and of 47 more, run outside the repository and not kept.
    * - 80
-     - The first pass of the tie rows skipped rows of pMOS alone, so a tie could land more than twice the reach above the last one. In a design of 26, 38, 36 and 7, 40, 20 fingers the ring's bottom and the first tie row lay 42.5 um apart, and DRC found 12 fingers of the output array beyond the 20 um reach of rule LU.b.
+     - The first pass of the tie rows left out rows of pMOS alone, so a tie could land more than twice the reach above the last one. In a design of 26, 38, 36 and 7, 40, 20 fingers the ring's bottom and the first tie row lay 42.5 um apart, and DRC found 12 fingers of the output array beyond the 20 um reach of rule LU.b.
      - breaks a row
      - The first pass counts every row, and the tiler refuses a placement in which a row with nMOS lies beyond the reach once ties are dropped.
      - Test ``every_nmos_finger_lies_within_the_latch_up_reach_of_a_tie`` in ``tests/floorplan.rs``, which reads the ring and the tie rows from the written GDS and fails on the first pass as it was.
