@@ -433,7 +433,7 @@ This table holds the findings of the review of the plan made before any design w
      - Open. A dummy row at the top and bottom of each array would add four rows, about a third of the demonstrator's box, and balancing the outer rows and second moments between the branches of each used state needs a fill that weighs them. Whether the outer rows need either is not measured, and the gain rows over corners and 40 samples judge the layout as drawn.
      - Rows ``gain_error`` and ``gain_error_mc`` of ``signoff/core.toml``.
    * - 85
-     - The Metal2 tracks over the gates cover the branches unequally, 40 % of the gate of Q1 of SEL1 against 21.6 % of Q2 of SEL4 in the demonstrator, and the VSS plates over BIAS cover 31 % of the Q3 gates against 17.5 % of the Q4 gates on average.
+     - The Metal2 tracks over the gates cover the branches unequally, measured on the layout before the VSS landings of row 83, 40 % of the gate of Q1 of SEL1 against 21.6 % of Q2 of SEL4 in the demonstrator, and the VSS plates over BIAS cover 31 % of the Q3 gates against 17.5 % of the Q4 gates on average.
      - costs margin
      - Open. The effect on gain is not measured. Equal cover needs dummy metal or tracks that run over every finger alike.
      - Not covered by a row yet. The closing note of this work names it.
