@@ -123,9 +123,12 @@ fn read_back(path: &Path) -> Written {
     Written { width: bbox.2 - bbox.0, height: bbox.3 - bbox.1, activ }
 }
 
-/// Write the GDS of a design into a fresh folder and read it back
-fn write(design: &Design, rules: &Rules) -> (Written, PathBuf) {
-    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("floorplan-{}", design.name));
+/// Write the GDS of a design into a fresh folder of the test and read it back
+///
+/// Each test writes under its own folder, because the tests of this file run
+/// at once and would otherwise remove each other's files.
+fn write(test: &str, design: &Design, rules: &Rules) -> (Written, PathBuf) {
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("floorplan-{test}-{}", design.name));
     let _ = std::fs::remove_dir_all(&out);
     dubiq::tile::write(design, rules, &out).expect("tiler writes");
     (read_back(&out.join("pcma/pcma.gds")), out)
@@ -166,7 +169,7 @@ fn every_design_of_the_sweep_is_drawn_and_matches_its_floorplan() {
         let start = std::time::Instant::now();
         let floorplan = plan::floorplan(&design, &rules).unwrap_or_else(|e| panic!("{}: {e:#}", design.name));
         let took = start.elapsed();
-        let (written, out) = write(&design, &rules);
+        let (written, out) = write("sweep", &design, &rules);
         println!(
             "  {}: {} columns, rows {:?}, {} ties, box {:.3} by {:.3} um, share {:.1} %, floorplan in {} ms",
             design.name,
@@ -352,7 +355,7 @@ fn every_nmos_finger_lies_within_the_latch_up_reach_of_a_tie() {
         design("pmos_in_the_middle", &ratio_one(&[26, 38, 36]), &ratio_one(&[7, 40, 20])),
         design("largest", &ratio_one(&[40, 40, 40]), &ratio_one(&[40, 40, 40])),
     ] {
-        let (_, out) = write(&design, &rules);
+        let (_, out) = write("reach", &design, &rules);
         let gds = GdsLibrary::load(out.join("pcma/pcma.gds")).expect("GDS reads back");
 
         // Collect the ring's sides and the tie rows, the p+ Activ outside the fingers
