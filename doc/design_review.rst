@@ -390,7 +390,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 76
      - Once each row of switches had a frame of its own, a finger kind that two such rows hold was drawn once, in the frame of the first, and placed in the second. In a design of 3, 5, 7 and 9, 11, 13 fingers DRC found contacts on gates over Activ and LVS found VDD and VSS shorted.
      - breaks a row
-     - A kind that rows of several frames hold gets a copy for each frame, named with the frame's group, such as ``pcma_sw_b6_f3``.
+     - A kind that rows of several frames hold gets a copy for each frame, named with the first row of that frame, such as ``pcma_sw_b6_f3``. Rows of equal frames share one structure.
      - Test ``every_design_of_the_sweep_is_drawn_and_matches_its_floorplan`` counts the fingers of every kind in the written GDS. DRC and LVS of the 13 designs of that test, run outside the repository and not kept, pass.
    * - 77
      - Two rows of switches with NWell islands came 0.62 um closer than rule NW.b allows, and their pSD closer than rule pSD.b. In a design of 5, 5, 5 and 5, 5, 5 fingers LVS found COMMON shorted to VDD.

@@ -37,23 +37,15 @@ struct Device {
     gate: String,
 }
 
-/// Kind of a row group
+/// Part of the cell that a row belongs to
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
-enum GroupKind {
+enum Part {
     /// Q3 and Q4 array, holds BIAS
     OutputArray,
     /// Switches and gate steering with NWell islands
     Switches,
     /// Q1 and Q2 array
     InputArray,
-}
-
-/// Rows that share one frame
-#[derive(Debug, Clone)]
-struct Group {
-    kind: GroupKind,
-    activ_top: i64,
-    frame: Option<Frame>,
 }
 
 /// Placed finger or tap
@@ -83,12 +75,22 @@ impl Item {
     }
 }
 
-/// Row of fingers on one baseline
+/// Row of fingers on one baseline, with the frame of its own tracks
 #[derive(Debug, Clone)]
 struct Row {
-    group: usize,
+    part: Part,
     items: Vec<Item>,
     base: i64,
+    /// Widest channel of the row
+    activ_top: i64,
+    frame: Option<Frame>,
+}
+
+impl Row {
+    fn new(part: Part, items: Vec<Item>) -> Row {
+        let activ_top = items.iter().map(|i| i.device.as_ref().map_or(i.tap_height, |d| d.spec.width)).max().unwrap_or(0);
+        Row { part, items, base: 0, activ_top, frame: None }
+    }
 }
 
 /// Band of tracks over a row
@@ -598,42 +600,24 @@ impl Spine {
     }
 }
 
-/// Rows of the cell from the bottom up, with the groups that share a frame
+/// Rows of the cell from the bottom up
 #[derive(Default)]
 struct Floor {
-    groups: Vec<Group>,
     rows: Vec<Row>,
 }
 
 impl Floor {
-    /// Add rows that share one frame
-    fn add_group(&mut self, kind: GroupKind, items: Vec<Vec<Item>>) {
-        let activ_top = items
-            .iter()
-            .flatten()
-            .map(|i| i.device.as_ref().map_or(i.tap_height, |d| d.spec.width))
-            .max()
-            .unwrap_or(0);
-        self.groups.push(Group { kind, activ_top, frame: None });
-        let group = self.groups.len() - 1;
-        for row in items {
-            self.rows.push(Row { group, items: row, base: 0 });
-        }
-    }
-
-    /// Add rows that each get a frame of their own
-    fn add_each(&mut self, kind: GroupKind, items: Vec<Vec<Item>>) {
-        for row in items {
-            self.add_group(kind, vec![row]);
-        }
+    /// Add rows of one part of the cell
+    fn add(&mut self, part: Part, items: Vec<Vec<Item>>) {
+        self.rows.extend(items.into_iter().map(|row| Row::new(part, row)));
     }
 
     fn frame(&self, r: usize) -> &Frame {
-        self.groups[self.rows[r].group].frame.as_ref().expect("frame")
+        self.rows[r].frame.as_ref().expect("frame")
     }
 
-    fn kind(&self, r: usize) -> GroupKind {
-        self.groups[self.rows[r].group].kind
+    fn part(&self, r: usize) -> Part {
+        self.rows[r].part
     }
 
     /// Place every row's items along x from a left edge, returning the right edge
@@ -663,7 +647,7 @@ fn lay_row(rules: &Rules, row: &mut Row, left: i64) {
 fn wrap_units(rules: &Rules, units: Vec<Vec<Item>>, left: i64, right: i64) -> Vec<Vec<Item>> {
     let mut rows: Vec<Vec<Item>> = vec![Vec::new()];
     for unit in units {
-        let mut trial = Row { group: 0, items: rows.last().cloned().unwrap_or_default(), base: 0 };
+        let mut trial = Row::new(Part::Switches, rows.last().cloned().unwrap_or_default());
         trial.items.extend(unit.iter().cloned());
         lay_row(rules, &mut trial, left);
         let current = rows.last_mut().expect("row");
@@ -686,12 +670,12 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
 
     // Stack the output array, the switches and amplifier, and the input array
     let mut floor = Floor::default();
-    floor.add_each(GroupKind::OutputArray, output_array(design, &sizes, columns)?);
+    floor.add(Part::OutputArray, output_array(design, &sizes, columns)?);
     let array_right = floor.lay(rules, spine.rows_left);
     let mut units = switch_units(design, &sizes);
     units.extend(amplifier_units(design, &sizes));
-    floor.add_each(GroupKind::Switches, wrap_units(rules, units, spine.rows_left, array_right));
-    floor.add_each(GroupKind::InputArray, input_array(design, &sizes, columns)?);
+    floor.add(Part::Switches, wrap_units(rules, units, spine.rows_left, array_right));
+    floor.add(Part::InputArray, input_array(design, &sizes, columns)?);
     floor.lay(rules, spine.rows_left);
 
     // Route every net on row tracks and vertical buses
@@ -808,7 +792,7 @@ fn plan_buses(floor: &Floor, segments: &[Segment], port_list: &[String]) -> anyh
     }
     let last_row = floor.rows.len() - 1;
     let last_output_row = (0..floor.rows.len())
-        .filter(|&r| floor.kind(r) == GroupKind::OutputArray)
+        .filter(|&r| floor.part(r) == Part::OutputArray)
         .max()
         .context("no output array row")?;
     let mut buses = Vec::new();
@@ -889,7 +873,7 @@ fn assign_bus_slots(
 ) -> anyhow::Result<i64> {
     let pitch = track_pitch(rules);
     let width = track_width(rules);
-    let last_output_row = (0..floor.rows.len()).filter(|&r| floor.kind(r) == GroupKind::OutputArray).max().unwrap_or(0);
+    let last_output_row = (0..floor.rows.len()).filter(|&r| floor.part(r) == Part::OutputArray).max().unwrap_or(0);
     let channel = array_right + rules.metal.wide_space + width / 2;
     let channel = channel + (rules.grid - channel.rem_euclid(rules.grid)) % rules.grid;
     let touches_output = |b: &Bus| b.first_row <= last_output_row || b.to_bottom;
@@ -1008,7 +992,7 @@ fn stretch_segments(
             xs.push(x);
             seg.bus = Some(x);
         }
-        let in_output = floor.kind(seg.row) == GroupKind::OutputArray;
+        let in_output = floor.part(seg.row) == Part::OutputArray;
         if seg.net == VSS {
             xs.extend(vss_landings(in_output, edges));
             if bias_rows.contains(&seg.row) {
@@ -1087,13 +1071,11 @@ fn pack_tracks(rules: &Rules, segments: &mut [Segment], bias_rows: &BTreeSet<usi
     counts
 }
 
-/// Give each group the frame of its most tracks
+/// Give each row the frame of its own tracks
 fn give_frames(rules: &Rules, floor: &mut Floor, counts: &BTreeMap<(usize, Band), usize>) {
-    for g in 0..floor.groups.len() {
-        let members: Vec<usize> = (0..floor.rows.len()).filter(|&r| floor.rows[r].group == g).collect();
-        let most = |band| members.iter().map(|&r| counts.get(&(r, band)).copied().unwrap_or(0)).max().unwrap_or(0);
-        let frame = Frame::new(rules, floor.groups[g].activ_top, most(Band::SourceDrain), most(Band::Gate));
-        floor.groups[g].frame = Some(frame);
+    for (r, row) in floor.rows.iter_mut().enumerate() {
+        let tracks = |band| counts.get(&(r, band)).copied().unwrap_or(0);
+        row.frame = Some(Frame::new(rules, row.activ_top, tracks(Band::SourceDrain), tracks(Band::Gate)));
     }
 }
 
@@ -1220,7 +1202,7 @@ fn within_reach(rules: &Rules, floor: &Floor, reaches: &[(i64, i64)], under: &[u
     let ring_top = snap_up(row_bases.iter().zip(reaches).map(|(b, r)| b + r.1).max().unwrap_or(0), rules.grid);
     (0..floor.rows.len()).filter(|&r| has_nmos(&floor.rows[r])).all(|r| {
         let low = row_bases[r];
-        let high = low + floor.groups[floor.rows[r].group].activ_top;
+        let high = low + floor.rows[r].activ_top;
         let below = ties.iter().map(|t| t + ring_width).filter(|&t| t <= low).fold(ring_bottom, i64::max);
         let above = ties.iter().copied().filter(|&t| t >= high).fold(ring_top, i64::min);
         low >= above - reach || high <= below + reach
@@ -1243,15 +1225,23 @@ fn ring_edges_y(rules: &Rules, floor: &Floor, segments: &[Segment]) -> (i64, i64
 
 /// Give a finger or tap kind that rows of several frames hold its own structure in each frame
 ///
-/// A structure is drawn in the frame of its row, so the rows of a second frame
-/// take a copy named with that frame's group, such as pcma_sw_b6_f3.
+/// A structure is drawn in the frame of its row, so the rows of another frame
+/// take a copy named with the first row of that frame, such as pcma_sw_b6_f3.
 fn name_frame_variants(floor: &mut Floor) {
-    let mut first_group: BTreeMap<String, usize> = BTreeMap::new();
-    for row in floor.rows.iter_mut() {
-        for item in row.items.iter_mut() {
-            let group = *first_group.entry(item.structure.clone()).or_insert(row.group);
-            if group != row.group {
-                item.structure = format!("{}_f{}", item.structure, row.group);
+    let mut frames: BTreeMap<String, Vec<(Frame, usize)>> = BTreeMap::new();
+    for r in 0..floor.rows.len() {
+        let frame = floor.frame(r).clone();
+        for item in floor.rows[r].items.iter_mut() {
+            let known = frames.entry(item.structure.clone()).or_default();
+            let first = match known.iter().find(|(f, _)| *f == frame) {
+                Some(&(_, first)) => first,
+                None => {
+                    known.push((frame.clone(), r));
+                    r
+                }
+            };
+            if known[0].1 != first {
+                item.structure = format!("{}_f{first}", item.structure);
             }
         }
     }
@@ -1325,7 +1315,7 @@ fn draw_tracks(rules: &Rules, floor: &Floor, segments: &[Segment], edges: &Edges
             top.rect(Layer::Via2, Rect::centred(x, y, via2, via2));
         }
         if seg.net == VSS {
-            for x in vss_landings(floor.kind(seg.row) == GroupKind::OutputArray, edges) {
+            for x in vss_landings(floor.part(seg.row) == Part::OutputArray, edges) {
                 top.rect(Layer::Via1, Rect::centred(x, y, via1, via1));
             }
         }
@@ -1534,14 +1524,14 @@ fn measure(design: &Design, rules: &Rules, floor: &Floor, library: &Library, col
     let (width, length) = (rules.nanometres("finger.width", design.finger.width)?, rules.nanometres("finger.length", design.finger.length)?);
     let mut centroids = Vec::new();
     let mut array_rows = (0, 0);
-    for kind in [GroupKind::OutputArray, GroupKind::InputArray] {
-        let rows: Vec<&Row> = floor.rows.iter().filter(|r| floor.groups[r.group].kind == kind).collect();
-        if kind == GroupKind::OutputArray {
+    for kind in [Part::OutputArray, Part::InputArray] {
+        let rows: Vec<&Row> = floor.rows.iter().filter(|r| r.part == kind).collect();
+        if kind == Part::OutputArray {
             array_rows.0 = rows.len();
         } else {
             array_rows.1 = rows.len();
         }
-        let centre = |row: &Row, item: &Item| (item.x + item.width(rules) / 2, row.base + floor.groups[row.group].activ_top / 2);
+        let centre = |row: &Row, item: &Item| (item.x + item.width(rules) / 2, row.base + row.activ_top / 2);
         let kind = |item: &Item| item.device.as_ref().map_or(item.structure.clone(), |d| d.structure.clone());
         let points: Vec<(String, i64, i64)> = rows
             .iter()
