@@ -69,14 +69,6 @@ fn sweep() -> Vec<Design> {
     ]
 }
 
-/// Structure name without the frame suffix of a copy, pcma_sw_b6_f3 as pcma_sw_b6
-fn kind(name: &str) -> &str {
-    match name.rsplit_once("_f") {
-        Some((head, tail)) if !tail.is_empty() && tail.chars().all(|c| c.is_ascii_digit()) => head,
-        _ => name,
-    }
-}
-
 /// Figures read back from a written GDS
 struct Written {
     width: i64,
@@ -116,7 +108,7 @@ fn read_back(path: &Path) -> Written {
                 bbox = (bbox.0.min(x0 + dx), bbox.1.min(y0 + dy), bbox.2.max(x1 + dx), bbox.3.max(y1 + dy));
             }
             if let Some((x0, y0, x1, y1)) = boxes(&r.name, Some(1)) {
-                activ.entry(kind(&r.name).to_string()).or_default().push((x0 + dx, y0 + dy, x1 + dx, y1 + dy));
+                activ.entry(plan::structure_kind(&r.name).to_string()).or_default().push((x0 + dx, y0 + dy, x1 + dx, y1 + dy));
             }
         }
     }

@@ -30,11 +30,7 @@ fn references(gds: &GdsLibrary, top: &str) -> BTreeMap<String, usize> {
     let cell = gds.structs.iter().find(|s| s.name == top).expect("top cell");
     for elem in &cell.elems {
         if let GdsElement::GdsStructRef(r) = elem {
-            let name = match r.name.rsplit_once("_f") {
-                Some((head, tail)) if !tail.is_empty() && tail.chars().all(|c| c.is_ascii_digit()) => head,
-                _ => r.name.as_str(),
-            };
-            *counts.entry(name.to_string()).or_insert(0) += 1;
+            *counts.entry(dubiq::tile::plan::structure_kind(&r.name).to_string()).or_insert(0) += 1;
         }
     }
     counts
@@ -157,4 +153,15 @@ fn kit_rules_load() {
     assert_eq!(rules.grid, 5);
     assert_eq!(rules.metal1.space, 180);
     assert_eq!(rules.metal.area, 144_000);
+}
+
+#[test]
+fn frame_copies_count_under_their_kind() {
+    println!("checking that a frame copy's name gives its kind and other names stay whole");
+    use dubiq::tile::plan::structure_kind;
+    assert_eq!(structure_kind("pcma_sw_b6_f3"), "pcma_sw_b6");
+    assert_eq!(structure_kind("pcma_dummy_q12_f10"), "pcma_dummy_q12");
+    assert_eq!(structure_kind("pcma_tg_n_b4"), "pcma_tg_n_b4");
+    assert_eq!(structure_kind("pcma_q4_f"), "pcma_q4_f");
+    assert_eq!(structure_kind("pcma_f2x"), "pcma_f2x");
 }

@@ -685,9 +685,9 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
     let mut buses = plan_buses(&floor, &segments, &port_list)?;
     let ends = bias_ends(rules, &segments, &bias_rows);
     let pads = plate_ends(rules, &spine, &ends);
-    let channel = assign_bus_slots(rules, &floor, &segments, &mut buses, &spine, &pads, array_right)?;
+    let slot_right = assign_bus_slots(rules, &floor, &segments, &mut buses, &spine, &pads, array_right)?;
     let bus_x: BTreeMap<String, i64> = buses.iter().map(|b| (b.net.clone(), b.x)).collect();
-    let edges = ring_edges_x(rules, &floor, &bus_x, &spine, channel);
+    let edges = ring_edges_x(rules, &floor, &bus_x, &spine, slot_right);
     let shields = stretch_segments(rules, &floor, &mut segments, &bus_x, &bias_rows, &spine, &edges);
     let counts = pack_tracks(rules, &mut segments, &bias_rows);
     segments.extend(shields);
@@ -1244,6 +1244,16 @@ fn name_frame_variants(floor: &mut Floor) {
                 item.structure = format!("{}_f{first}", item.structure);
             }
         }
+    }
+}
+
+/// Finger or tap kind of a structure name, without the frame suffix of a copy
+///
+/// pcma_sw_b6_f3 is a copy of pcma_sw_b6 in another frame.
+pub fn structure_kind(name: &str) -> &str {
+    match name.rsplit_once("_f") {
+        Some((head, tail)) if !tail.is_empty() && tail.chars().all(|c| c.is_ascii_digit()) => head,
+        _ => name,
     }
 }
 
