@@ -5,8 +5,7 @@ use std::path::Path;
 
 use anyhow::Context;
 
-pub use crate::design::{ports, CELL};
-use crate::design::{Design, Finger};
+use crate::design::{ports, Design, Finger, CELL};
 use crate::states::format_gain;
 
 /// Cell name of the circuit under test

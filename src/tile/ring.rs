@@ -84,5 +84,5 @@ pub fn tie_row(rules: &Rules, top: &mut Structure, ring: &Rect, bottom: i64, rin
     let cont = &rules.cont;
     let start = ring.x0 + ring_width + cont.space - cont.activ_enclosure;
     let end = ring.x1 - ring_width - cont.space + cont.activ_enclosure;
-    contact_along(rules, &mut *top, start, bottom + cont.activ_enclosure, end - start, true);
+    contact_along(rules, top, start, bottom + cont.activ_enclosure, end - start, true);
 }
