@@ -30,7 +30,10 @@ pub const STATE_LOW_A: f64 = 200e-9;
 pub const STATE_HIGH_A: f64 = 5e-6;
 
 /// Header of a samples file as benches/finger/study.sh writes it
-pub const SAMPLES_HEADER: &str = "candidate,seed,current_a,sink_a";
+pub const SAMPLES_HEADER: &str = "candidate,corner,seed,current_a,sink_a";
+
+/// Header of mismatch.csv, which the sizer reads
+pub const MISMATCH_HEADER: &str = "candidate,corner,current_a,samples,mean_error_pct,sigma_pct,worst_error_pct,worst_seed,c_pct2_um2";
 
 /// Unit fingers that the bench selects in the input branch and in the output branch
 pub const SELECTED_FINGERS: u32 = 4;
@@ -138,6 +141,14 @@ pub struct SampledCandidate {
     pub name: String,
     /// Gate area of the selected fingers of one branch, in um2
     pub area_um2: f64,
+    /// Sampled corners in order of first appearance
+    pub corners: Vec<SampledCorner>,
+}
+
+/// Mismatch samples of one candidate at one corner
+#[derive(Debug, Clone, PartialEq)]
+pub struct SampledCorner {
+    pub corner: String,
     /// Seeds in order of first appearance
     pub seeds: Vec<u64>,
     /// Samples at every current, in increasing current
@@ -402,9 +413,15 @@ impl Samples {
 }
 
 impl SampledCandidate {
-    /// Spread of the samples at every current, in increasing current
-    pub fn spreads(&self) -> Vec<Spread> {
-        self.currents
+    /// Sampled corner by name
+    pub fn corner(&self, name: &str) -> Option<&SampledCorner> {
+        self.corners.iter().find(|corner| corner.corner == name)
+    }
+
+    /// Spread of the samples of one corner at every current, in increasing current
+    pub fn spreads(&self, corner: &SampledCorner) -> Vec<Spread> {
+        corner
+            .currents
             .iter()
             .map(|current| current.spread(self.area_um2))
             .collect()
@@ -634,6 +651,7 @@ pub fn finger_csv(study: &Study, candidate: &Candidate) -> String {
 pub fn mismatch_report(samples: &Samples) -> String {
     let mut rows = vec![[
         "candidate",
+        "corner",
         "current",
         "samples",
         "mean",
@@ -643,44 +661,54 @@ pub fn mismatch_report(samples: &Samples) -> String {
     ]
     .map(String::from)
     .to_vec()];
-    for candidate in &samples.candidates {
-        for spread in candidate.spreads() {
-            rows.push(vec![
-                candidate.name.clone(),
-                format!("{:.4e} A", spread.current),
-                spread.samples.to_string(),
-                format!("{:+.3} %", spread.mean_pct),
-                format!("{:.3} %", spread.sigma_pct),
-                format!("{:+.3} % seed {}", spread.worst_pct, spread.worst_seed),
-                format!("{:.1} %2 um2", spread.coefficient),
-            ]);
-        }
+    for (candidate, corner, spread) in every_spread(samples) {
+        rows.push(vec![
+            candidate.name.clone(),
+            corner.corner.clone(),
+            format!("{:.4e} A", spread.current),
+            spread.samples.to_string(),
+            format!("{:+.3} %", spread.mean_pct),
+            format!("{:.3} %", spread.sigma_pct),
+            format!("{:+.3} % seed {}", spread.worst_pct, spread.worst_seed),
+            format!("{:.1} %2 um2", spread.coefficient),
+        ]);
     }
     table(&rows)
+}
+
+/// Spread at every current of every sampled candidate and corner, in file order
+fn every_spread(samples: &Samples) -> Vec<(&SampledCandidate, &SampledCorner, Spread)> {
+    let mut spreads = Vec::new();
+    for candidate in &samples.candidates {
+        for corner in &candidate.corners {
+            for spread in candidate.spreads(corner) {
+                spreads.push((candidate, corner, spread));
+            }
+        }
+    }
+    spreads
 }
 
 /// Text of mismatch.csv
 pub fn mismatch_csv(samples: &Samples) -> String {
     let mut text = format!(
-        "# dubiq finger wrote this file from {}\n\
-         candidate,current_a,samples,mean_error_pct,sigma_pct,worst_error_pct,worst_seed,c_pct2_um2\n",
+        "# dubiq finger wrote this file from {}\n{MISMATCH_HEADER}\n",
         samples.file
     );
-    for candidate in &samples.candidates {
-        for spread in candidate.spreads() {
-            let _ = writeln!(
-                text,
-                "{},{:e},{},{:.3},{:.3},{:.3},{},{:.1}",
-                candidate.name,
-                spread.current,
-                spread.samples,
-                spread.mean_pct,
-                spread.sigma_pct,
-                spread.worst_pct,
-                spread.worst_seed,
-                spread.coefficient
-            );
-        }
+    for (candidate, corner, spread) in every_spread(samples) {
+        let _ = writeln!(
+            text,
+            "{},{},{:e},{},{:.3},{:.3},{:.3},{},{:.1}",
+            candidate.name,
+            corner.corner,
+            spread.current,
+            spread.samples,
+            spread.mean_pct,
+            spread.sigma_pct,
+            spread.worst_pct,
+            spread.worst_seed,
+            spread.coefficient
+        );
     }
     text
 }
@@ -1255,13 +1283,23 @@ struct SampleRow {
 /// Sample rows of one candidate gathered so far
 struct GatheredSamples {
     name: String,
-    line: usize,
     area_um2: f64,
+    /// Corners in order of first appearance
+    corners: Vec<GatheredCorner>,
+}
+
+/// Sample rows of one candidate at one corner gathered so far
+struct GatheredCorner {
+    corner: String,
+    line: usize,
     /// Seeds in order of first appearance, with their first line
     seeds: Vec<(u64, usize)>,
     /// Rows in file order
     rows: Vec<SampleRow>,
 }
+
+/// Sample identity for the duplicate check, with the current as bits
+type SampleKey = (String, String, u64, u64);
 
 /// Checks of one samples file against the study of its points file
 struct SamplesReader<'a> {
@@ -1277,23 +1315,40 @@ impl SamplesReader<'_> {
 
         // Gather rows, checking each against the rows before it
         let mut gathered: Vec<GatheredSamples> = Vec::new();
-        let mut seen: HashMap<(String, u64, u64), usize> = HashMap::new();
+        let mut seen: HashMap<SampleKey, usize> = HashMap::new();
         for (index, content) in lines.iter().enumerate().skip(2) {
             let line = index + 1;
-            let (candidate, row) = self.row(line, content)?;
+            let (candidate, corner, row) = self.row(line, content)?;
 
             // Refuse a duplicate row
-            let key = (candidate.to_string(), row.seed, row.current.to_bits());
+            let key = (
+                candidate.to_string(),
+                corner.to_string(),
+                row.seed,
+                row.current.to_bits(),
+            );
             if let Some(first) = seen.get(&key) {
                 return Err(self.refuse(
                     line,
                     format!(
-                        "duplicate of line {first}, candidate {candidate} seed {} current {:e} A",
+                        "duplicate of line {first}, candidate {candidate} corner {corner} seed {} current {:e} A",
                         row.seed, row.current
                     ),
                 ));
             }
             seen.insert(key, line);
+
+            // Refuse a corner that the study did not run
+            if !self.study.corners.iter().any(|name| name == corner) {
+                return Err(self.refuse(
+                    line,
+                    format!(
+                        "corner {corner} is not a corner of {}, which has {}",
+                        self.study.file,
+                        self.study.corners.join(", ")
+                    ),
+                ));
+            }
 
             // Find the candidate in the points file
             let position = match gathered.iter().position(|other| other.name == candidate) {
@@ -1322,30 +1377,49 @@ impl SamplesReader<'_> {
                         })?;
                     gathered.push(GatheredSamples {
                         name: candidate.to_string(),
-                        line,
                         area_um2: sized.selected_area_um2(),
-                        seeds: Vec::new(),
-                        rows: Vec::new(),
+                        corners: Vec::new(),
                     });
                     gathered.len() - 1
                 }
             };
 
-            // Keep the row
-            let candidate = &mut gathered[position];
-            if !candidate.seeds.iter().any(|(seed, _)| *seed == row.seed) {
-                candidate.seeds.push((row.seed, line));
+            // Keep the row under its corner
+            let corners = &mut gathered[position].corners;
+            let sampled = match corners.iter().position(|other| other.corner == corner) {
+                Some(sampled) => sampled,
+                None => {
+                    corners.push(GatheredCorner {
+                        corner: corner.to_string(),
+                        line,
+                        seeds: Vec::new(),
+                        rows: Vec::new(),
+                    });
+                    corners.len() - 1
+                }
+            };
+            let sampled = &mut corners[sampled];
+            if !sampled.seeds.iter().any(|(seed, _)| *seed == row.seed) {
+                sampled.seeds.push((row.seed, line));
             }
-            candidate.rows.push(row);
+            sampled.rows.push(row);
         }
         if gathered.is_empty() {
             return Err(self.refuse(3, "the file holds no rows after the header".into()));
         }
 
-        // Check seeds and currents of every candidate
+        // Check seeds and currents of every candidate and corner
         let mut candidates = Vec::new();
         for candidate in &gathered {
-            candidates.push(self.candidate(candidate)?);
+            let mut corners = Vec::new();
+            for corner in &candidate.corners {
+                corners.push(self.corner(&candidate.name, corner)?);
+            }
+            candidates.push(SampledCandidate {
+                name: candidate.name.clone(),
+                area_um2: candidate.area_um2,
+                corners,
+            });
         }
         Ok(Samples {
             file: self.file.to_string(),
@@ -1354,30 +1428,24 @@ impl SamplesReader<'_> {
         })
     }
 
-    /// Check the seeds and currents of one candidate and build it
-    fn candidate(&self, candidate: &GatheredSamples) -> Result<SampledCandidate, PointsError> {
+    /// Check the seeds and currents of one candidate at one corner and build it
+    fn corner(&self, name: &str, corner: &GatheredCorner) -> Result<SampledCorner, PointsError> {
         // Refuse a single seed, which has no sigma
-        if candidate.seeds.len() < 2 {
+        let at = &corner.corner;
+        if corner.seeds.len() < 2 {
             return Err(self.refuse(
-                candidate.line,
-                format!(
-                    "candidate {} has 1 seed, a sigma needs 2 at least",
-                    candidate.name
-                ),
+                corner.line,
+                format!("candidate {name} has 1 seed at corner {at}, a sigma needs 2 at least"),
             ));
         }
 
         // Refuse a seed whose currents differ from the first seed
         let rows_of = |seed: u64| -> Vec<&SampleRow> {
-            candidate
-                .rows
-                .iter()
-                .filter(|row| row.seed == seed)
-                .collect()
+            corner.rows.iter().filter(|row| row.seed == seed).collect()
         };
-        let (reference, _) = candidate.seeds[0];
+        let (reference, _) = corner.seeds[0];
         let reference_rows = rows_of(reference);
-        for (seed, first) in &candidate.seeds[1..] {
+        for (seed, first) in &corner.seeds[1..] {
             let rows = rows_of(*seed);
             for row in &rows {
                 if !reference_rows
@@ -1387,8 +1455,8 @@ impl SamplesReader<'_> {
                     return Err(self.refuse(
                         row.line,
                         format!(
-                            "candidate {} samples {:e} A at seed {seed} but not at seed {reference}",
-                            candidate.name, row.current
+                            "candidate {name} at corner {at} samples {:e} A at seed {seed} but not at seed {reference}",
+                            row.current
                         ),
                     ));
                 }
@@ -1398,8 +1466,8 @@ impl SamplesReader<'_> {
                     return Err(self.refuse(
                         *first,
                         format!(
-                            "candidate {} at seed {seed} lacks {:e} A, which seed {reference} samples on line {}",
-                            candidate.name, row.current, row.line
+                            "candidate {name} at corner {at} and seed {seed} lacks {:e} A, which seed {reference} samples on line {}",
+                            row.current, row.line
                         ),
                     ));
                 }
@@ -1413,7 +1481,7 @@ impl SamplesReader<'_> {
             .into_iter()
             .map(|current| SampledCurrent {
                 current,
-                samples: candidate
+                samples: corner
                     .rows
                     .iter()
                     .filter(|row| row.current == current)
@@ -1424,44 +1492,49 @@ impl SamplesReader<'_> {
                     .collect(),
             })
             .collect();
-        Ok(SampledCandidate {
-            name: candidate.name.clone(),
-            area_um2: candidate.area_um2,
-            seeds: candidate.seeds.iter().map(|(seed, _)| *seed).collect(),
+        Ok(SampledCorner {
+            corner: corner.corner.clone(),
+            seeds: corner.seeds.iter().map(|(seed, _)| *seed).collect(),
             currents,
         })
     }
 
     /// Split and check one sample row
-    fn row<'a>(&self, line: usize, content: &'a str) -> Result<(&'a str, SampleRow), PointsError> {
+    fn row<'a>(
+        &self,
+        line: usize,
+        content: &'a str,
+    ) -> Result<(&'a str, &'a str, SampleRow), PointsError> {
         // Check the fields in column order
         let fields = Fields::split(self.file, line, SAMPLES_HEADER, content)?;
         let candidate = fields.text(0)?;
-        let seed = match fields.text(1)?.parse::<u64>() {
+        let corner = fields.text(1)?;
+        let seed = match fields.text(2)?.parse::<u64>() {
             Ok(seed) if seed >= 1 => seed,
             _ => {
                 return Err(self.refuse(
                     line,
                     format!(
                         "seed `{}` must be a whole number of at least 1",
-                        fields.fields[1]
+                        fields.fields[2]
                     ),
                 ))
             }
         };
-        let current = fields.number(2)?;
-        let sink = fields.number(3)?;
+        let current = fields.number(3)?;
+        let sink = fields.number(4)?;
 
         // Check the current
         if current <= 0.0 {
             return Err(self.refuse(
                 line,
-                format!("current_a `{}` must be above 0", fields.fields[2]),
+                format!("current_a `{}` must be above 0", fields.fields[3]),
             ));
         }
 
         Ok((
             candidate,
+            corner,
             SampleRow {
                 line,
                 seed,

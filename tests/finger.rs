@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::Output;
 
 use dubiq::finger::{
-    CurrentRange, Edge, PointsError, Samples, Spread, Study, GAIN_LIMIT_PCT, HEADROOM_MV,
-    MARGIN_LIMIT_PCT, SELECTED_FINGERS,
+    mismatch_csv, CurrentRange, Edge, PointsError, Samples, Spread, Study, GAIN_LIMIT_PCT,
+    HEADROOM_MV, MARGIN_LIMIT_PCT, MISMATCH_HEADER, SELECTED_FINGERS,
 };
 
 /// Path of a finger case
@@ -560,41 +560,96 @@ fn assert_spread(
 #[test]
 fn samples_against_hand_calculation() {
     let samples = load_samples("samples_clean");
-    println!("check: samples_clean reads 6 rows, candidate alpha, seeds 1 to 3");
-    assert_eq!(samples.rows, 6);
+    println!(
+        "check: samples_clean reads 12 rows, candidate alpha, corners tt and ss, seeds 1 to 3"
+    );
+    assert_eq!(samples.rows, 12);
     assert_eq!(samples.candidates.len(), 1);
     let alpha = &samples.candidates[0];
     assert_eq!(alpha.name, "alpha");
-    assert_eq!(alpha.seeds, [1, 2, 3]);
-
-    println!("check: currents come out increasing, though seed 1 is written 2e-8 A first");
-    let currents: Vec<f64> = alpha
-        .currents
+    let corners: Vec<&str> = alpha
+        .corners
         .iter()
-        .map(|current| current.current)
+        .map(|corner| corner.corner.as_str())
         .collect();
-    assert_eq!(currents, [1e-8, 2e-8]);
+    assert_eq!(corners, ["tt", "ss"]);
+    let tt = alpha.corner("tt").expect("corner tt");
+    let ss = alpha.corner("ss").expect("corner ss");
+    assert_eq!(tt.seeds, [1, 2, 3]);
+    assert_eq!(ss.seeds, [1, 2, 3]);
+
+    println!("check: currents come out increasing, though seed 1 at tt is written 2e-8 A first");
+    for corner in [tt, ss] {
+        let currents: Vec<f64> = corner
+            .currents
+            .iter()
+            .map(|current| current.current)
+            .collect();
+        assert_eq!(currents, [1e-8, 2e-8]);
+    }
 
     // The bench selects 4 fingers of 2 um by 5 um on each side, A = 40 um2
     println!("check: {SELECTED_FINGERS} selected fingers of alpha have 40 um2");
     assert_eq!(SELECTED_FINGERS, 4);
     assert_close(alpha.area_um2, 40.0, "area");
 
-    // Errors at 1e-8 A are +1, +2, +6 %, mean 3
+    // Errors at tt and 1e-8 A are +1, +2, +6 %, mean 3
     // Deviations -2, -1, +3 square to 14, sigma2 = 14 / 2 = 7, sigma = 2.6458
     // c = sigma2 / (2 / 40) = 140 %2 um2, worst +6 % at seed 3
-    let spreads = alpha.spreads();
+    let spreads = alpha.spreads(tt);
     assert_eq!(spreads.len(), 2);
-    println!("check: 1e-8 A has mean +3 %, sigma 2.646 %, worst +6 % at seed 3, c 140");
+    println!("check: tt at 1e-8 A has mean +3 %, sigma 2.646 %, worst +6 % at seed 3, c 140");
     assert_eq!(spreads[0].samples, 3);
     assert_spread(&spreads[0], 1e-8, 3.0, 7f64.sqrt(), (6.0, 3), 140.0);
 
-    // Errors at 2e-8 A are -3, -1, -2 %, mean -2
+    // Errors at tt and 2e-8 A are -3, -1, -2 %, mean -2
     // Deviations -1, +1, 0 square to 2, sigma2 = 2 / 2 = 1, sigma = 1
     // c = 1 / (2 / 40) = 20 %2 um2, worst -3 % at seed 1
-    println!("check: 2e-8 A has mean -2 %, sigma 1 %, worst -3 % at seed 1, c 20");
+    println!("check: tt at 2e-8 A has mean -2 %, sigma 1 %, worst -3 % at seed 1, c 20");
     assert_eq!(spreads[1].samples, 3);
     assert_spread(&spreads[1], 2e-8, -2.0, 1.0, (-3.0, 1), 20.0);
+
+    // Errors at ss and 1e-8 A are -1, +1, +3 %, mean 1
+    // Deviations -2, 0, +2 square to 8, sigma2 = 8 / 2 = 4, sigma = 2
+    // c = 4 / (2 / 40) = 80 %2 um2, worst +3 % at seed 3
+    let spreads = alpha.spreads(ss);
+    assert_eq!(spreads.len(), 2);
+    println!("check: ss at 1e-8 A has mean +1 %, sigma 2 %, worst +3 % at seed 3, c 80");
+    assert_spread(&spreads[0], 1e-8, 1.0, 2.0, (3.0, 3), 80.0);
+
+    // Errors at ss and 2e-8 A are +5, +1, +3 %, mean 3
+    // Deviations +2, -2, 0 square to 8, sigma2 = 4, sigma = 2, c = 80, worst +5 % at seed 1
+    println!("check: ss at 2e-8 A has mean +3 %, sigma 2 %, worst +5 % at seed 1, c 80");
+    assert_spread(&spreads[1], 2e-8, 3.0, 2.0, (5.0, 1), 80.0);
+}
+
+#[test]
+fn mismatch_blocks_follow_the_file() {
+    // Move the ss rows of samples_clean in front of the tt rows
+    println!("check: samples_clean with ss written first gives the ss block first in mismatch.csv");
+    let text = std::fs::read_to_string(case_path("samples_clean")).expect("samples_clean reads");
+    let lines: Vec<&str> = text.lines().collect();
+    let (tt, ss): (Vec<&str>, Vec<&str>) = lines[2..]
+        .iter()
+        .partition(|line| line.starts_with("alpha,tt,"));
+    let reordered = [&lines[..2], &ss[..], &tt[..]].concat().join("\n") + "\n";
+    let samples =
+        Samples::parse("reordered.csv", &reordered, &load("clean")).expect("reordered loads");
+    let mismatch = mismatch_csv(&samples);
+    println!("{mismatch}");
+    let corners: Vec<&str> = mismatch
+        .lines()
+        .skip(2)
+        .map(|line| line.split(',').nth(1).expect("corner"))
+        .collect();
+    assert_eq!(corners, ["ss", "ss", "tt", "tt"]);
+
+    println!("check: the header of mismatch.csv is the one the sizer reads");
+    assert_eq!(
+        MISMATCH_HEADER,
+        "candidate,corner,current_a,samples,mean_error_pct,sigma_pct,worst_error_pct,worst_seed,c_pct2_um2"
+    );
+    assert_eq!(mismatch.lines().nth(1), Some(MISMATCH_HEADER));
 }
 
 #[test]
@@ -604,8 +659,9 @@ fn worst_sample_in_both_orders() {
     for (case, tie_seed) in [("samples_worst_order_12", 1), ("samples_worst_order_21", 2)] {
         let samples = load_samples(case);
         let alpha = &samples.candidates[0];
-        let spreads = alpha.spreads();
-        println!("check: {case} reads seeds {:?}", alpha.seeds);
+        let tt = alpha.corner("tt").expect("corner tt");
+        let spreads = alpha.spreads(tt);
+        println!("check: {case} reads seeds {:?}", tt.seeds);
         assert_eq!(spreads.len(), 3);
 
         println!("check: {case} picks -4 % at seed 2 for 1e-8 A");
@@ -648,17 +704,22 @@ fn samples_files() {
     let mismatch = std::fs::read_to_string(out.join("mismatch.csv")).expect("mismatch.csv");
     let expected = format!(
         "# dubiq finger wrote this file from {samples}\n\
-         candidate,current_a,samples,mean_error_pct,sigma_pct,worst_error_pct,worst_seed,c_pct2_um2\n\
-         alpha,1e-8,3,3.000,2.646,6.000,3,140.0\n\
-         alpha,2e-8,3,-2.000,1.000,-3.000,1,20.0\n"
+         candidate,corner,current_a,samples,mean_error_pct,sigma_pct,worst_error_pct,worst_seed,c_pct2_um2\n\
+         alpha,tt,1e-8,3,3.000,2.646,6.000,3,140.0\n\
+         alpha,tt,2e-8,3,-2.000,1.000,-3.000,1,20.0\n\
+         alpha,ss,1e-8,3,1.000,2.000,3.000,3,80.0\n\
+         alpha,ss,2e-8,3,3.000,2.000,5.000,1,80.0\n"
     );
     assert_eq!(mismatch, expected);
 
-    println!("check: stdout holds the mismatch table and names mismatch.csv");
-    assert!(stdout.contains(&format!("finger: read {samples}, rows 6, candidates 1")));
+    println!("check: stdout holds the mismatch table with its corners and names mismatch.csv");
+    assert!(stdout.contains(&format!("finger: read {samples}, rows 12, candidates 1")));
     for line in [
-        "alpha      1.0000e-8 A  3        +3.000 %  2.646 %  +6.000 % seed 3  140.0 %2 um2",
-        "alpha      2.0000e-8 A  3        -2.000 %  1.000 %  -3.000 % seed 1  20.0 %2 um2",
+        "candidate  corner  current      samples  mean      sigma    worst            c",
+        "alpha      tt      1.0000e-8 A  3        +3.000 %  2.646 %  +6.000 % seed 3  140.0 %2 um2",
+        "alpha      tt      2.0000e-8 A  3        -2.000 %  1.000 %  -3.000 % seed 1  20.0 %2 um2",
+        "alpha      ss      1.0000e-8 A  3        +1.000 %  2.000 %  +3.000 % seed 3  80.0 %2 um2",
+        "alpha      ss      2.0000e-8 A  3        +3.000 %  2.000 %  +5.000 % seed 1  80.0 %2 um2",
     ] {
         assert!(stdout.contains(line), "stdout lacks `{line}`");
     }
@@ -697,7 +758,8 @@ fn samples_refusals_name_the_line() {
         ("samples_no_comment", 1, "generator comment"),
         ("samples_wrong_header", 2, "wrong header"),
         ("samples_header_only", 3, "no rows"),
-        ("samples_field_count", 5, "3 fields, expected 4"),
+        ("samples_no_corner", 2, "wrong header"),
+        ("samples_field_count", 5, "4 fields, expected 5"),
         ("samples_field_empty", 4, "sink_a is empty"),
         (
             "samples_number_garbled",
@@ -741,9 +803,29 @@ fn samples_refusals_name_the_line() {
         (
             "samples_currents_missing",
             5,
-            "at seed 2 lacks 2e-8 A, which seed 1 samples on line 4",
+            "at corner tt and seed 2 lacks 2e-8 A, which seed 1 samples on line 4",
         ),
-        ("samples_one_seed", 7, "candidate beta has 1 seed"),
+        (
+            "samples_one_seed",
+            7,
+            "candidate beta has 1 seed at corner tt",
+        ),
+        (
+            "samples_corner_unknown",
+            7,
+            "corner ff_cold is not a corner of",
+        ),
+        ("samples_corner_unknown", 7, "clean.csv, which has tt, ss"),
+        (
+            "samples_corner_one_seed",
+            7,
+            "candidate alpha has 1 seed at corner ss",
+        ),
+        (
+            "samples_corner_currents_missing",
+            9,
+            "candidate alpha at corner ss and seed 2 lacks 2e-8 A, which seed 1 samples on line 8",
+        ),
     ];
     assert_refusals(&cases, samples_refusal);
 }

@@ -7,7 +7,10 @@
 # one ngspice thread a run, the runs shared over the cores (JOBS, default all).
 # Writes BUILD/finger/points.csv with every floor and sweep point, then the
 # ranges, the floors and the per-finger table of the candidate that the line
-# `chosen NAME` of CANDIDATES names, with dubiq finger. The run is outside CI.
+# `chosen NAME` of CANDIDATES names, with dubiq finger. The chosen candidate
+# also runs 40 mismatch samples at tt, ss_cold and ff_hot into
+# BUILD/finger/samples.csv, which dubiq finger turns into mismatch.csv. The run
+# is outside CI.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 candidates=${1:-benches/finger/candidates}
@@ -43,18 +46,26 @@ while read -r name variant width length ratio rest; do
     [ "$name" = "$chosen" ] && chosen_line="$name $variant $width $length $ratio"
 done < "$candidates"
 
-# Write the mismatch samples of the chosen candidate at tt
+# Write the mismatch samples of the chosen candidate at three corners
+# Each corner takes its own process library with mismatch and the same seeds.
 samples=40
+sample_corners="tt ss_cold ff_hot"
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib
 if [ -n "$chosen" ]; then
     [ -z "$chosen_line" ] && chosen_line=$(awk -v name="$chosen" '$1 == name' "$candidates" | head -n 1)
     [ -n "$chosen_line" ] || { echo "finger: chosen candidate $chosen is not in $candidates"; exit 1; }
     read -r name variant width length ratio <<< "$chosen_line"
-    read -r corner process temp vdd <<< "$(echo "$corners" | awk '$1 == "tt"')"
-    [ -n "${corner:-}" ] || { echo "finger: the mismatch samples need a corner named tt"; exit 1; }
-    for seed in $(seq 1 "$samples"); do
-        folder=$build/runs/$name/tt_sample_$seed
-        write_deck benches/finger/finger.sp "$folder" "benches/finger/variants/$variant.sp" mos_tt_mismatch "$temp" "$vdd" "$width" "$length" "$ratio" "$seed"
-        echo "$folder $name $variant $width $length $ratio tt $vdd sample $seed" >> "$queue"
+    for sample_corner in $sample_corners; do
+        read -r corner process temp vdd <<< "$(echo "$corners" | awk -v name="$sample_corner" '$1 == name')"
+        [ -n "${corner:-}" ] || { echo "finger: the mismatch samples need a corner named $sample_corner"; exit 1; }
+        library=mos_${process}_mismatch
+        grep -q -i -E "^\.lib +$library\s*$" "$models" || { echo "finger: $models has no library $library"; exit 1; }
+        echo "finger: $samples mismatch samples of $name at $corner, $library, $temp C, $vdd V"
+        for seed in $(seq 1 "$samples"); do
+            folder=$build/runs/$name/${corner}_sample_$seed
+            write_deck benches/finger/finger.sp "$folder" "benches/finger/variants/$variant.sp" "$library" "$temp" "$vdd" "$width" "$length" "$ratio" "$seed"
+            echo "$folder $name $variant $width $length $ratio $corner $vdd sample $seed" >> "$queue"
+        done
     done
 fi
 
@@ -69,8 +80,8 @@ sample_points=$build/samples.csv
     echo "candidate,variant,width_um,length_um,ratio,corner,vdd_v,record,state,current_a,sink_a,injct_v,drain_in_v,drain_out_v"
 } > "$points"
 {
-    echo "# benches/finger/study.sh wrote this file from $candidates, mos_tt_mismatch at tt, state A/A"
-    echo "candidate,seed,current_a,sink_a"
+    echo "# benches/finger/study.sh wrote this file from $candidates, the mismatch library of each corner at $sample_corners, state A/A"
+    echo "candidate,corner,seed,current_a,sink_a"
 } > "$sample_points"
 failed=0
 
@@ -89,7 +100,7 @@ while read -r folder name variant width length ratio corner vdd kind seed; do
     fi
     # Match states in either case, because ngspice lowercases strings set in its control language
     if [ "$kind" = sample ]; then
-        grep -i -E '^point,A/A,' "$log" | awk -F, -v prefix="$name,$seed" '{ print prefix "," $3 "," $4 }' >> "$sample_points"
+        grep -i -E '^point,A/A,' "$log" | awk -F, -v prefix="$name,$corner,$seed" '{ print prefix "," $3 "," $4 }' >> "$sample_points"
         continue
     fi
     grep -E '^(point|floor),' "$log" | awk -F, -v prefix="$name,$variant,$width,$length,$ratio,$corner,$vdd" '
