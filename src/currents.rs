@@ -456,6 +456,14 @@ impl Reader<'_> {
         }
         let last_line = lines.len();
 
+        // Refuse a file cut short
+        if !text.ends_with('\n') {
+            return Err(self.refuse(
+                last_line,
+                "the last line has no newline, so the file may be cut short".into(),
+            ));
+        }
+
         // Gather rows after the header
         let mut positions: Option<[usize; 6]> = None;
         let mut curves: HashMap<CurveKey, Gathered> = HashMap::new();

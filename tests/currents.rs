@@ -106,7 +106,7 @@ fn columns_in_any_order_are_accepted() {
         })
         .collect();
     let currents =
-        Currents::parse("swapped.csv", &swapped.join("\n"), &design()).expect("swapped loads");
+        Currents::parse("swapped.csv", &(swapped.join("\n") + "\n"), &design()).expect("swapped loads");
     let current = currents
         .current(Half::Right, Role::Tested, "1111", "tt", 0.05)
         .unwrap();
@@ -139,6 +139,7 @@ fn refusals_name_the_line() {
             "right half has no tested rows for combination 0101 at corner tt, so no vector with it can be formed",
         ),
         ("combination_missing", 284, "neither half has injecting rows for combination 1111"),
+        ("last_line_cut", 290, "the last line has no newline"),
     ];
     for (case, line, reason) in cases {
         println!("check: {case} is refused at line {line}");
@@ -157,6 +158,21 @@ fn refusals_name_the_line() {
             "{case}: `{error}`"
         );
     }
+}
+
+#[test]
+fn last_line_needs_its_newline() {
+    // The cut current 1.6000e-0 still reads as a number, so only the missing newline tells
+    println!("check: last_line_cut.csv is refused at its line 290, and read once its newline is back");
+    let path = case_path("last_line_cut");
+    let text = std::fs::read_to_string(&path).expect("last_line_cut.csv reads");
+    let file = path.display().to_string();
+    let error = Currents::parse(&file, &text, &design()).expect_err("refused");
+    println!("  dubiq: {error}");
+    assert_eq!(error.line, 290);
+    assert!(error.to_string().contains(&format!("{file} line 290: the last line has no newline")));
+    let currents = Currents::parse(&file, &(text + "\n"), &design()).expect("read with its newline");
+    assert_eq!(currents.rows, 288);
 }
 
 #[test]

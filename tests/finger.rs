@@ -388,6 +388,7 @@ fn refusals_name_the_line() {
             7,
             "floor current_a `1e-12` must be 0",
         ),
+        ("last_line_cut", 24, "the last line has no newline"),
     ];
     assert_refusals(&cases, refusal);
 }
@@ -826,8 +827,39 @@ fn samples_refusals_name_the_line() {
             9,
             "candidate alpha at corner ss and seed 2 lacks 2e-8 A, which seed 1 samples on line 8",
         ),
+        ("samples_last_line_cut", 8, "the last line has no newline"),
     ];
     assert_refusals(&cases, samples_refusal);
+}
+
+#[test]
+fn last_line_needs_its_newline() {
+    // Both cut numbers still read as numbers, so only the missing newline tells
+    let study = load("clean");
+    for (case, line) in [("last_line_cut", 24), ("samples_last_line_cut", 8)] {
+        println!("check: {case} is refused at its line {line}, and read once its newline is back");
+        let path = case_path(case);
+        let text = std::fs::read_to_string(&path).expect("case reads");
+        let file = path.display().to_string();
+        let (refused, read) = if case.starts_with("samples_") {
+            (
+                Samples::parse(&file, &text, &study).map(|_| ()),
+                Samples::parse(&file, &(text.clone() + "\n"), &study).map(|samples| samples.rows),
+            )
+        } else {
+            (
+                Study::parse(&file, &text).map(|_| ()),
+                Study::parse(&file, &(text.clone() + "\n")).map(|study| study.rows),
+            )
+        };
+        let error = refused.expect_err("refused without its newline");
+        println!("  dubiq: {error}");
+        assert!(error
+            .to_string()
+            .starts_with(&format!("{file} line {line}: the last line has no newline")));
+        let rows = read.unwrap_or_else(|error| panic!("{case} with its newline: {error}"));
+        assert_eq!(rows, line - 2);
+    }
 }
 
 #[test]

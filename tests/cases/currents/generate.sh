@@ -80,3 +80,8 @@ refused sweep_end "right tested 1000 without 50 mV, its 25 mV row is line 124" '
 # Write the completeness cases
 refused half_missing "no right tested 0101, left tested 0101 starts on line 18" '114,116d'
 refused combination_missing "no injecting 1111 in either half, last line 284" '96,98d;192,194d'
+
+# Write the cut case
+# Drop the newline after the last line as well, as a run stopped while writing leaves it.
+refused last_line_cut "the last line 290 cut inside its current and without a newline" '$s/e-08$/e-0/'
+truncate -s -1 last_line_cut.csv
