@@ -717,6 +717,9 @@ pub fn mismatch_csv(samples: &Samples) -> String {
 }
 
 /// Write ranges.csv, floors.csv, the table of a chosen candidate and mismatch.csv under out
+///
+/// The files are written into a folder beside out and then moved into place, so
+/// that out keeps its earlier files when any file of the set cannot be written.
 pub fn write(
     study: &Study,
     out: &Path,
@@ -726,27 +729,128 @@ pub fn write(
     // Find the chosen candidate before writing anything
     let chosen = chosen.map(|name| study.candidate(name)).transpose()?;
 
-    // Write the files
-    std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
+    // Gather the texts of the set
     let mut files = vec![
-        (out.join("ranges.csv"), ranges_csv(study)),
-        (out.join("floors.csv"), floors_csv(study)),
+        ("ranges.csv".to_string(), ranges_csv(study)),
+        ("floors.csv".to_string(), floors_csv(study)),
     ];
     if let Some(candidate) = chosen {
         files.push((
-            out.join(format!("{}.csv", candidate.name)),
+            format!("{}.csv", candidate.name),
             finger_csv(study, candidate),
         ));
     }
     if let Some(samples) = samples {
-        files.push((out.join("mismatch.csv"), mismatch_csv(samples)));
+        files.push(("mismatch.csv".to_string(), mismatch_csv(samples)));
     }
-    let mut written = Vec::new();
-    for (path, text) in files {
+
+    // Write the set into a staging folder beside out and move it into place
+    std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
+    let staging = staging_folder(out)?;
+    let result = write_set(&staging, out, &files);
+
+    // Keep the staging folder only when it still holds earlier files that could not be put back
+    if !staging.join(PREVIOUS).exists() {
+        let _ = std::fs::remove_dir_all(&staging);
+    }
+    result
+}
+
+/// Folder inside the staging folder that holds the files that the set replaces
+const PREVIOUS: &str = "previous";
+
+/// Create an empty staging folder beside out, on the same file system
+fn staging_folder(out: &Path) -> anyhow::Result<PathBuf> {
+    let absolute =
+        std::fs::canonicalize(out).with_context(|| format!("cannot find {}", out.display()))?;
+    let (Some(parent), Some(name)) = (absolute.parent(), absolute.file_name()) else {
+        anyhow::bail!(
+            "cannot write beside {}, which has no parent folder",
+            absolute.display()
+        );
+    };
+    let staging = parent.join(format!(
+        ".{}.writing.{}",
+        name.to_string_lossy(),
+        std::process::id()
+    ));
+
+    // Refuse a staging folder left by an earlier run, because it may hold the only copy of earlier files
+    std::fs::create_dir(&staging).with_context(|| {
+        format!(
+            "cannot create {}, look into a folder left there by an earlier run and remove it",
+            staging.display()
+        )
+    })?;
+    Ok(staging)
+}
+
+/// Write every file into staging, then move each into out, putting the earlier files back on a failure
+fn write_set(
+    staging: &Path,
+    out: &Path,
+    files: &[(String, String)],
+) -> anyhow::Result<Vec<PathBuf>> {
+    // Write the set
+    for (name, text) in files {
+        let path = staging.join(name);
         std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-        written.push(path);
     }
-    Ok(written)
+
+    // Move the files into place, moving each earlier file aside
+    // Leave a folder in the place of a file where it is, so that the move fails on it
+    // instead of carrying the folder off with the earlier files.
+    let previous = staging.join(PREVIOUS);
+    let mut placed: Vec<&str> = Vec::new();
+    let mut kept: Vec<&str> = Vec::new();
+    for (name, _) in files {
+        let target = out.join(name);
+        let step = (|| -> anyhow::Result<()> {
+            if std::fs::symlink_metadata(&target).is_ok_and(|metadata| !metadata.is_dir()) {
+                std::fs::create_dir_all(&previous)
+                    .with_context(|| format!("cannot create {}", previous.display()))?;
+                std::fs::rename(&target, previous.join(name))
+                    .with_context(|| format!("cannot move {} aside", target.display()))?;
+                kept.push(name);
+            }
+            std::fs::rename(staging.join(name), &target)
+                .with_context(|| format!("cannot write {}", target.display()))?;
+            placed.push(name);
+            Ok(())
+        })();
+        if let Err(error) = step {
+            return Err(match put_back(&previous, out, &placed, &kept) {
+                Ok(()) => error.context(format!("{} keeps its earlier files", out.display())),
+                Err(undo) => undo.context(error),
+            });
+        }
+    }
+
+    // Drop the earlier files
+    if previous.exists() {
+        std::fs::remove_dir_all(&previous)
+            .with_context(|| format!("cannot remove {}", previous.display()))?;
+    }
+    Ok(files.iter().map(|(name, _)| out.join(name)).collect())
+}
+
+/// Remove the placed files of a failed set and put the earlier files back
+fn put_back(previous: &Path, out: &Path, placed: &[&str], kept: &[&str]) -> anyhow::Result<()> {
+    for name in placed {
+        let path = out.join(name);
+        std::fs::remove_file(&path).with_context(|| format!("cannot remove {}", path.display()))?;
+    }
+    for name in kept {
+        std::fs::rename(previous.join(name), out.join(name)).with_context(|| {
+            format!(
+                "cannot put back {}, it is in {}",
+                out.join(name).display(),
+                previous.display()
+            )
+        })?;
+    }
+    std::fs::remove_dir(previous).ok();
+    Ok(())
 }
 
 /// Kind of a measurement row

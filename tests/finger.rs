@@ -863,6 +863,76 @@ fn last_line_needs_its_newline() {
 }
 
 #[test]
+fn failed_set_keeps_the_earlier_files() {
+    // Put earlier files in place and a folder where mismatch.csv goes, the last file of the set
+    let out = out_folder("failed_set_keeps_the_earlier_files");
+    std::fs::create_dir_all(out.join("mismatch.csv")).expect("folder in the place of mismatch.csv");
+    std::fs::write(out.join("mismatch.csv").join("notes.txt"), "notes\n").expect("notes");
+    std::fs::write(out.join("ranges.csv"), "# earlier ranges\n").expect("earlier ranges");
+    std::fs::write(out.join("floors.csv"), "# earlier floors\n").expect("earlier floors");
+    let points = case_path("clean").display().to_string();
+    let samples = case_path("samples_clean").display().to_string();
+    let arguments = [
+        points.as_str(),
+        "--out",
+        &out.display().to_string(),
+        "--chosen",
+        "alpha",
+        "--samples",
+        &samples,
+    ];
+
+    println!("check: dubiq finger fails on the folder in the place of mismatch.csv and names it");
+    let output = dubiq(&arguments);
+    let message = String::from_utf8_lossy(&output.stderr);
+    println!("  {}", message.trim());
+    assert!(!output.status.success());
+    assert!(message.contains(&format!(
+        "cannot write {}",
+        out.join("mismatch.csv").display()
+    )));
+
+    println!("check: ranges.csv and floors.csv hold the earlier text, alpha.csv is not written");
+    let read = |name: &str| std::fs::read_to_string(out.join(name)).expect(name);
+    assert_eq!(read("ranges.csv"), "# earlier ranges\n");
+    assert_eq!(read("floors.csv"), "# earlier floors\n");
+    assert!(!out.join("alpha.csv").exists(), "alpha.csv was written");
+    assert_eq!(read("mismatch.csv/notes.txt"), "notes\n");
+
+    println!("check: no staging folder is left beside the output folder");
+    let parent = out.parent().expect("a parent folder");
+    let prefix = format!(
+        ".{}.writing.",
+        out.file_name().expect("a name").to_string_lossy()
+    );
+    let left: Vec<String> = std::fs::read_dir(parent)
+        .expect("parent folder reads")
+        .map(|entry| {
+            entry
+                .expect("entry")
+                .file_name()
+                .to_string_lossy()
+                .into_owned()
+        })
+        .filter(|name| name.starts_with(&prefix))
+        .collect();
+    assert!(left.is_empty(), "left {left:?}");
+
+    println!("check: with the folder gone the set replaces the earlier files");
+    std::fs::remove_dir_all(out.join("mismatch.csv")).expect("folder removed");
+    let output = dubiq(&arguments);
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    assert!(read("ranges.csv").starts_with("# dubiq finger wrote this file from "));
+    assert!(read("floors.csv").starts_with("# dubiq finger wrote this file from "));
+    assert!(read("alpha.csv").starts_with("# dubiq finger wrote this table from "));
+    assert!(read("mismatch.csv").starts_with("# dubiq finger wrote this file from "));
+}
+
+#[test]
 fn refused_samples_write_nothing() {
     println!("check: dubiq finger with a refused samples file exits non-zero and writes no folder");
     let out = out_folder("refused_samples_write_nothing");
