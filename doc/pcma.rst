@@ -673,7 +673,7 @@ Finger study
 The finger study measures how far one Wilson mirror of unit fingers reaches over the
 nine corners with its branch circuit in place, tries the remedies for the hot corners,
 and writes the per-finger table that the sizer and the picker read. It runs outside CI.
-You start it with ``make finger-study``, which takes about 17 minutes on 8 cores, and
+You start it with ``make finger-study``, which takes about 18 minutes with ``JOBS=6``, and
 copy its results into ``designs/finger/`` with ``make commit-finger``.
 
 The bench
@@ -718,11 +718,35 @@ is not (design review, row 23).
 and length in um, and the ratio of Q3 to Q2 and of Q4 to Q1 fingers. The runner
 ``benches/finger/study.sh`` writes ``build/finger/points.csv``. ``dubiq finger`` reads
 it and writes ``ranges.csv``, ``floors.csv`` and the per-finger table of the candidate
-that the line ``chosen`` names. The runner also simulates the chosen candidate with 40
-mismatch samples at tt (``mos_tt_mismatch``, seeds 1 to 40) in state A/A, and
-``dubiq finger`` writes their spread to ``mismatch.csv``. ``benches/finger/leak.sh``
-runs ``benches/finger/leak.sp``, which sweeps INJCT from 0 V to VDD - 0.1 V with every
+that the line ``chosen`` names. ``benches/finger/leak.sh`` runs
+``benches/finger/leak.sp``, which sweeps INJCT from 0 V to VDD - 0.1 V with every
 branch unselected, on 2 um by 5 um fingers at ratio 1, into ``build/finger/leak.csv``.
+
+The runner also simulates the chosen candidate in state A/A with 40 mismatch samples,
+seeds 1 to 40, at each of tt, ss_cold and ff_hot. Each corner takes the mismatch library
+of its process and its own temperature and supply, as the next table shows.
+``dubiq finger`` writes the spread to ``mismatch.csv``, one block of rows for each
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Library of ``cornerMOSlv.lib``
+     - Temperature
+     - VDD
+   * - tt
+     - ``mos_tt_mismatch``
+     - 27 C
+     - 1.2 V
+   * - ss_cold
+     - ``mos_ss_mismatch``
+     - -40 C
+     - 1.08 V
+   * - ff_hot
+     - ``mos_ff_mismatch``
+     - 125 C
+     - 1.32 V
 
 Attempts
 ~~~~~~~~
@@ -957,7 +981,8 @@ The chosen finger is ``regulated_gain_2x10_r1``, 2 um by 10 um at ratio 1. Ratio
 more but doubles the Q3 gate area. Its per-finger table
 ``designs/finger/regulated_gain_2x10_r1.csv`` gives, for every corner and both states,
 the current sunk per output finger and INJCT against the current per input finger
-from 1 pA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40 samples.
+from 1 pA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40 samples
+at each of tt, ss_cold and ff_hot.
 The sweep starts at 1 pA because the circuit under test injects picoamperes at
 ss_cold, and the sizer never extrapolates below the table. The points under 10 nA
 fall outside every range and leave the ranges as they were.
@@ -1005,6 +1030,60 @@ mismatch costs about 1 % of gain per mV at ff_hot, which the tt samples cannot s
 (row 31). Four selected inputs of this finger give a gain sigma of 1.315 % at tt, over
 the budget's 1.2 % (row 32). The amplifier and its capacitor are not yet in the area
 budget (row 33).
+
+Mismatch at three corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The samples at tt, ss_cold and ff_hot come from one run of ``make finger-study``,
+copied into ``designs/finger/mismatch.csv`` with ``make commit-finger``. The table gives
+c = sigma^2 / (1 / A_in + 1 / A_out) of the chosen finger in %2 um2, with A_in and A_out
+of 80 um2, at the sweep point nearest to each current per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current per finger
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 pA
+     - 926468
+     - 182
+     - 1.26e9
+   * - 10 pA
+     - 9688
+     - 698
+     - 1.26e7
+   * - 100 pA
+     - 156
+     - 302
+     - 126958
+   * - 1 nA
+     - 206
+     - 297
+     - 1365
+   * - 10 nA
+     - 164
+     - 266
+     - 88
+   * - 20.5 nA
+     - 148
+     - 237
+     - 141
+   * - 48.7 nA
+     - 119
+     - 187
+     - 90
+   * - 205 nA
+     - 62
+     - 94
+     - 37
+
+From 10 nA to 205 nA, ss_cold gives the largest c at every listed current and ff_hot
+the smallest, so the gain sigma at ss_cold is 1.23 to 1.27 times the one that the tt
+samples give. At lower currents the floor outweighs the injection, with a mean error
+of +644 % or more at ff_hot up to 1 nA and of +23 % or more at tt up to 100 pA, so c
+there gives the spread of the floor and not of the gain.
 
 Checks of the study
 ~~~~~~~~~~~~~~~~~~~

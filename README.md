@@ -13,7 +13,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
 
-`make finger-study` runs the finger study outside CI, in about 17 minutes on 8 cores. It simulates every candidate of `benches/finger/candidates` at the nine corners, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
+`make finger-study` runs the finger study outside CI, in about 18 minutes with `JOBS=6`. It simulates every candidate of `benches/finger/candidates` at the nine corners and the chosen candidate with mismatch samples at tt, ss_cold and ff_hot, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
 `make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results. `make size` runs the sizer on the committed currents and keeps its report, described in the guide *Sizer*.
 
