@@ -8,6 +8,8 @@ VIEW_FILES = $(BUILD)/pcma/pcma.spice $(BUILD)/pcma/pcma.gds $(BUILD)/pcma/pcma.
 	$(BUILD)/cut/cut.spice $(BUILD)/switches/switches.spice \
 	$(BUILD)/benches/gain.sp $(BUILD)/benches/currents/left_tested_tt.sp $(BUILD)/benches/.spiceinit
 
+SHELL = /bin/bash
+
 export PDK_ROOT ?= /opt/pdk
 export PDK = ihp-sg13g2
 
@@ -84,19 +86,23 @@ switches: views
 bias-load: views
 	bash benches/each_corner.sh bias_load $(BUILD)/pcma/pcma.spice $(BUILD)
 
-# Size the mirror for the committed currents outside CI, keeping the report when it stops
+# Size the mirror for the committed currents outside CI, keeping the report and failing when the sizer fails
 FINGER ?= designs/finger/regulated_gain_2x10_r1.csv
 TOLERANCE ?= 0.1
+SIZE_COMMAND = $(DUBIQ) size designs/currents/$(notdir $(DESIGN:.toml=.csv)) $(DESIGN) --finger $(FINGER) --tolerance $(TOLERANCE) --rules $(RULES) --out $(BUILD)/size/sized.toml
 size: tool
 	mkdir -p $(BUILD)/size
-	{ echo "# make size wrote this report: $(DUBIQ) size designs/currents/$(notdir $(DESIGN:.toml=.csv)) $(DESIGN) --finger $(FINGER) --tolerance $(TOLERANCE)"; \
-	    $(DUBIQ) size designs/currents/$(notdir $(DESIGN:.toml=.csv)) $(DESIGN) --finger $(FINGER) --tolerance $(TOLERANCE) \
-	    --out $(BUILD)/size/sized.toml 2>&1; echo "size: exit $$?"; } | tee $(BUILD)/size/report.txt
+	set -o pipefail; { echo "# make size wrote this report: $(SIZE_COMMAND)"; \
+	    $(SIZE_COMMAND) 2>&1; } | tee $(BUILD)/size/report.txt
 
 # Refresh the committed sizing report after a size run
 commit-size:
 	mkdir -p designs/size
 	cp $(BUILD)/size/report.txt designs/size/$(notdir $(DESIGN:.toml=.txt))
+	if [ -f $(BUILD)/size/sized.toml ]; then \
+	    cp $(BUILD)/size/sized.toml designs/size/$(notdir $(DESIGN)); \
+	    cp $(BUILD)/size/sized.words.csv designs/size/$(notdir $(DESIGN:.toml=.words.csv)); \
+	fi
 
 # Time one operating point of one half for several gate counts
 cut-cost: tool

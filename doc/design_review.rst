@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +285,8 @@ This table holds the findings of the review of the plan made before any design w
    * - 55
      - A vector whose injecting half draws nothing or less at its input voltage gets no sink from any state but the mirror's floor. The injecting curves of 0000, 0100 and 1000 cross zero at 0.10 V to 0.28 V at tt. With a stand-in Wilson of gain 15 (the reviewer's, not the pcma), injecting 0000 and tested 1100 settle at INJCT 0.076 V with 0.72 nA injected and 12.2 nA sunk at tt, while the tested half gives 13.5 nA, so BIAS sits at 0.657 V and a defect-free vector flags. At ff_hot the same pair needs a gain of about 94. Such a pair is a false flag, not an untestable case as the guide first said.
      - blocks the design
-     - Open. The guide now says so. No word helps, so the sizer's rule that a fallback state sinks more than the defect-free half at every corner stops on such a vector with an error. The plan has to give the mirror a least sink, for example a fixed reference current into INJCT that the picker adds to the injection, or a larger circuit under test.
-     - ``make size`` (``designs/size/demonstrator.txt``) confirms it with the pcma's own per-finger table. Eighteen cases, injecting half 0000 or 1000 with tested half 0101 or 1100 to 1111, have no state free of false flags at ff_cold even at a gain of 250, and the sizer stops on them. Tracked by ``unbuilt:tool:size`` and row ``no_false_flag`` under ``sensor:*``. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
+     - Open. The guide first blamed an injecting half that draws nothing. The sizer's own per-finger table shows the cause at ff_cold is the mirror's low sink, 2 % to 5 % of its injection from about 100 pA to 240 pA per input finger, because gate tunnelling fills the Q2 node without passing Q3 (PCMA guide, section Finger study, and the issue on the mirror's low end). The sizer no longer stops on such a case. It gives it the state closest to safe as its word and counts it as a predicted false flag (row 88).
+     - ``make size`` (``designs/size/demonstrator.txt``) lists every predicted false flag by name. Tracked by row ``no_false_flag`` under ``sensor:*`` and by the issue on the mirror's low end. The evaluation must include a vector whose injecting half is 0000 at tt and ff_hot.
    * - 56
      - The tested-role decks held INJCT at VDD, which row ``injct_headroom`` forbids. At ff_hot and VREF the switches then feed -244 nA into the tested half against -357 nA with INJCT at 1.22 V and -368 nA at or below 1.0 V, so the table read the tested current 124 nA high. A defect at ff_hot on tested 0011 with a 1.89 uA sink and a 667 kOhm defect resistor was detected with INJCT at 1.32 V and missed at 1.22 V and 0.8 V.
      - breaks a row
@@ -356,7 +356,7 @@ This table holds the findings of the review of the plan made before any design w
      - The search had no area limit. Its best design had 134 fingers with Q3 and Q4, a box of 4,467 um2 against the 3,300 um2 budget, and the failure message gave no area.
      - blocks the area goal
      - The default limit of Q1 and Q2 fingers is what the budget holds at a gate share of 0.6 with Q3 and Q4, 49 for this finger, and ``--most-fingers`` overrides it. The sizer prints the gate area of the limit.
-     - ``make size``, whose report gives 49 fingers and 1,960 um2.
+     - Replaced by row 87. The sizer now accepts a design only on the tiler's drawn box. ``make size``.
    * - 70
      - Four selected inputs were reported usable, but c at 50 nA per finger gives a sigma of 1.214 % or more with any output count. The usable counts are 5 to 11, and 5 inputs need 36 outputs.
      - costs area
@@ -365,8 +365,8 @@ This table holds the findings of the review of the plan made before any design w
    * - 71
      - The mismatch constant comes from samples at tt and 27 C only. The reviewer's 100 samples of a 4:4 pair at 18.2 nA per finger gave a sigma of 2.02 % at 27 C and 2.58 % at -40 C, so a state sized to 1.2 % sits near 1.53 % at -40 C.
      - costs margin
-     - Open. The mirror bench of the sized pcma must run its samples at the cold corners too, and the sizer take the largest c over the corners.
-     - Row ``gain_error_mc`` on the sized pcma and ``unbuilt:bench:mirror``.
+     - The finger study now samples tt, ss_cold and ff_hot, and the sigma bound takes the largest c of the three at 200 nA / k. At 18.2 nA per finger ss_cold gives about 245 %2 um2 against 148 %2 um2 at tt, which is why no usable design fits the budget (row 90).
+     - ``make finger-study`` (``designs/finger/mismatch.csv``), ``make size``, and row ``gain_error_mc`` once a sized pcma exists.
    * - 72
      - Almost every verdict rests on the model below 200 nA, which no row checks. Every solved injection lies below 200 nA at tt, tt_cold, ss_room and ff_cold and below 1 nA at ss_cold, while the only comparison with a simulation was one point at tt, and the 5 % error is taken from the specification there.
      - costs margin
@@ -442,3 +442,23 @@ This table holds the findings of the review of the plan made before any design w
      - costs margin
      - Open. A check of the distance between the Q1 and Q2 branches of every used state would judge what the gain depends on.
      - Test ``every_branch_centroid_lies_within_one_finger_pitch`` in ``tests/floorplan.rs`` holds the present check.
+   * - 87
+     - Finding 18 of the review of the changed plan. The sizer accepted a design when a lower bound of its box fitted 3,300 um2, so the maximiser took the largest admitted design, whose drawn box was over budget. A tie-break on Q1 and Q2 fingers alone preferred a design with more Q1 to Q4 fingers.
+     - breaks a row
+     - The sizer accepts a design only on the box that the tiler's floorplan draws for it. Two lower bounds only prune, and a test holds them under the drawn box. Ties go to the least box, then the fewest Q1 to Q4 fingers, then the first in a fixed order. When nothing fits, the sizer names the least box that it drew.
+     - Tests in ``tests/size.rs`` of a design just past the budget, of the tie-break in both orders and of the stop that names the least box, the bound test in ``tests/size_search.rs``, and ``make size``, which names 4,833 um2.
+   * - 88
+     - Finding 19 of the review of the changed plan. A case with no safe state was left without a word, so it would run only the first steps of the evaluation and never reach the no-false-flag row, and a smaller mirror would skip more cases.
+     - breaks a row
+     - Every case gets a word at every test temperature. Where no usable state is safe it takes the state whose least sink over what no false flag needs is greatest, and it counts as a predicted false flag. The sizer first minimises predicted false flags, then maximises coverage.
+     - Tests in ``tests/size.rs`` of the fallback word in both orders and of fewer predicted false flags beating more coverage, and ``make size``, which lists every predicted false flag. The evaluate bench with the case 1100 over 0000 is not built yet (``unbuilt:bench:evaluate_all``).
+   * - 89
+     - Finding 22 of the review of the changed plan. The twin gates that cure the cold tunnelling raise the ff_hot low end from 17.8 nA to 31.6 nA per finger, which in the reviewer's model cuts coverage from 1,984 to 508 of 4,608 cases and corners.
+     - costs margin
+     - A mirror change is kept only when the sizer's coverage on the committed currents rises with the change's own measured tables. The sizer prints the coverage of each corner for both policies and the ceiling of every usable state within the same fingers, so a change can be judged by one run of ``make size``.
+     - ``make size`` before and after each mirror change, from the committed currents. No mirror change was made in this work.
+   * - 90
+     - With the largest c of the three sampled corners, the sigma bound needs 37 outputs for 11 inputs and 48 for 10, and 4 to 8 inputs have no usable state. The least usable design, inputs 1, 2, 8 and outputs 1, 6, 30, draws 4,833 um2, 1,533 um2 over the budget, and would detect 316 of 4,608 cases and corners with a word per temperature.
+     - blocks the design
+     - Open. The sizer stops by its rule and names the least box, and ``signoff/core.toml`` keeps judging the demonstrator. Less mismatch per unit of area at the cold corner, a finger whose range allows more inputs, or a denser array are the levers, each to be judged by the sizer's coverage.
+     - ``make size`` (``designs/size/demonstrator.txt``). Tracked by ``unbuilt:tool:size``.

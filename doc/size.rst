@@ -2,15 +2,15 @@ Sizer
 =====
 
 ``dubiq size`` chooses the finger counts of the pcma's input and output branches from
-the background currents of the circuit under test. For every vector and tested half,
-which dubiq calls a case, it forms the window of gains that avoids a false flag at
-every corner and catches a defect at each corner. It then searches the fewest Q1 and
-Q2 fingers whose states cover those windows, and writes a design file that
-``dubiq compile`` reads. The architecture's sections Gain window of a vector, Finger
-range, Mismatch budget and The tool are the plan.
+the background currents of the circuit under test. A case is one vector with one tested
+half. The sizer gives every case a word for each test temperature, counts the cases and
+corners that the words detect, and keeps the design that detects most within the
+pcma's area budget of 3,300 um2, measured on the box that the tiler draws. It writes
+a design file that ``dubiq compile`` reads, and a words file beside it.
 
-The sizer does not finish yet on the demonstrator's currents. It stops with an error,
-and the section Result on the demonstrator says why.
+On the demonstrator's currents no usable design fits the budget today, so the sizer
+stops and names the least box. The section Result on the demonstrator gives the
+figures and the cause.
 
 Running the sizer
 -----------------
@@ -18,11 +18,13 @@ Running the sizer
 .. code-block:: sh
 
    target/release/dubiq size designs/currents/demonstrator.csv designs/demonstrator.toml \
-       --finger designs/finger/regulated_gain_2x10_r1.csv --tolerance 0.1 --out build/sized.toml
+       --finger designs/finger/regulated_gain_2x10_r1.csv --tolerance 0.1 \
+       --rules rules/sg13g2.toml --out build/size/sized.toml
 
 ``make size`` runs the same command and keeps what it prints in
-``build/size/report.txt``, even when it stops. ``make commit-size`` copies the report to
-``designs/size/demonstrator.txt``.
+``build/size/report.txt``. It fails when the sizer fails, and the report is kept all the
+same. ``make commit-size`` copies the report to ``designs/size/demonstrator.txt``, and
+the sized design and its words file beside it when the sizer wrote them.
 
 .. list-table::
    :header-rows: 1
@@ -33,36 +35,61 @@ Running the sizer
      - each half's tested current at VREF, its injecting curve, and its background at
        0 V alone (guide *Circuit under test and switches*)
    * - design file
-     - the unit finger, VREF, the corners, the number of input and output branches, and
-       every other cell, which the sized design keeps
+     - the unit finger, VREF, the corners with their temperatures, the number of input
+       and output branches, and every other cell, which the sized design keeps
    * - ``--finger`` per-finger table
      - INJCT and the current sunk per output finger against the current per input
-       finger at every corner, state A/A of the finger study, from 1 pA to 10 uA
+       finger at every corner, states A/A and AB/AB of the finger study, 1 pA to 10 uA
    * - ``ranges.csv`` beside it
      - the finger's range within the specification's 5 %, its size and its ratio of Q3
        to Q2 and Q4 to Q1
    * - ``mismatch.csv`` beside it
-     - the mismatch constant c against the current per finger
+     - the mismatch constant c against the current per finger at each sampled corner
+       (tt, ss_cold and ff_hot)
    * - ``--tolerance``
-     - the ratio tolerance t of the windows, from 0 up to 1
+     - the ratio tolerance t of the windows, at least 0 and less than 1
+   * - ``--rules``
+     - the tiler's layout rules, by default the nearest ``rules/sg13g2.toml`` above the
+       design file
 
-The sizer refuses a finger whose size differs from the design's, a candidate with no
-range or with two, a table without a corner of the design, and any missing, garbled or
-non-finite value, with the file and line.
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - What it limits
+   * - ``--out``
+     - ``build/size/sized.toml``
+     - the design file; the words file is the same name ending in ``.words.csv``
+   * - ``--most-fingers``
+     - what the tiler's lower bound of the box allows within the budget
+     - Q1 and Q2 fingers of a design, at least one a branch
+   * - ``--most-branch-fingers``
+     - 40
+     - Q1 or Q2 fingers of one branch, at least 1
+
+The sizer refuses, with the file and line, a finger whose size differs from the
+design's, a candidate with no range or with two, a table without a corner of the
+design, a mismatch file without samples at a temperature of the design's corners, a
+duplicate row of the per-finger table or of the mismatch file (naming both lines), a
+file whose last line has no newline, and any missing, garbled or non-finite value. It
+refuses an ``--out`` whose design or words file is one of its inputs.
+
+A case is written as eight bits and the tested half, for example
+``00001100 right tested``. The first four bits are the inputs A, B, C and D of the
+left half, the last four those of the right half.
 
 Windows
 -------
 
 A state with k selected input fingers and o selected output fingers sinks S from the
 tested half. The injection is the fixed point I = I_L(V_in(I / k)), where I_L is the
-injecting half's curve and V_in the per-finger table's INJCT. The sizer solves it by
-bisection. It takes the injecting half as drawing nothing where V_in would lie above
-VDD, and otherwise never extrapolates. A fixed point under the table's lowest current
-per finger is "below the table", and the state then cannot be shown safe at that
-corner. Inside 200 nA to 5 uA, S is o / k times the injection. Outside, S lies between
-o times the table's sink per output finger with every finger selected (state AB/AB)
-and o times the sink beside unselected fingers (state A/A), both at I / k, because the
-unselected fingers leak into BIAS. The mirror's error e is 0.05 on both sides.
+injecting half's curve and V_in the per-finger table's INJCT. The sizer solves it on the
+INJCT of both table states, A/A with unselected neighbours and AB/AB with every finger
+selected, and bounds S over both. It takes the injecting half as drawing nothing where
+V_in would lie above VDD, and otherwise never extrapolates. Inside 200 nA to 5 uA, S is
+o / k times the injection. Outside, S lies between o times the AB/AB sink per output
+finger and o times the A/A sink, both at I / k.
 
 .. list-table::
    :header-rows: 1
@@ -72,118 +99,191 @@ unselected fingers leak into BIAS. The mirror's error e is 0.05 on both sides.
      - Where it must hold
    * - no false flag
      - least S (1 - e) > I_test(VREF - 10 mV) (1 + t)
-     - every corner, because the word is programmed without knowing the corner
+     - every corner of the word's test temperature
    * - detection
      - greatest S (1 + e) < (I_test + I_def)(VREF + 10 mV) (1 - t)
      - each corner on its own
 
-The 10 mV on either side of VREF is the specification's comparator offset, because the
-tested half's current is steep near VREF. A tested half that draws nothing or less
-keeps the first inequality with any sink. The defect draws the half's background
-alone at 0 V and falls linearly to zero at VDD. The tolerance t then covers what the
-model leaves out, such as the steering's drop and the idle bridge cell.
+The 10 mV on either side of VREF is the specification's comparator offset. The defect
+draws the half's background alone at 0 V and falls linearly to zero at VDD. Inside the
+gain range e is the specification's 0.05. Below 200 nA e is the larger of 0.05 and
+three times the gain sigma of the state at its current per finger, with c from the
+samples of the corner of the same temperature (tt for 27 C, ss_cold for -40 C, ff_hot
+for 125 C).
 
-Constraints and search
-----------------------
+Usable states
+-------------
 
 A state may be used only when its k keeps 200 nA / k to 5 uA / k per finger inside the
-finger's range and its gain sigma, the square root of c (1 / A_in + 1 / A_out) with c
-at 200 nA / k, is 1.2 % or less. The sizer prints, for each k of the range, the fewest
-outputs that meet the bound. For ``regulated_gain_2x10_r1`` the range gives 4 to 11
-selected inputs, but 4 inputs have no usable state, and 5 inputs need 36 outputs or
-more.
+finger's range and its gain sigma, the square root of c (1 / A_in + 1 / A_out), is
+1.2 % or less. For this bound c is the largest of the three sampled corners at
+200 nA / k, because the gain rows start at 200 nA. A state with k inputs in a design of
+N fingers has at most N - k outputs.
 
-Testability comes first. For every case the sizer tries every usable k with up to
-1,000 output fingers and keeps the most corners that one state detects while free of
-false flags at every corner. That is the case's target. A case whose target is zero
-corners is untestable and listed.
+Words and coverage
+------------------
 
-The search has limits. Unless you give ``--most-fingers``, the design may have as many
-Q1 and Q2 fingers as the area budget of 3,300 um2 holds at a gate share of 0.6 with Q3
-and Q4, 49 for this finger. ``--most-branch-fingers`` limits a branch, 40 by default.
-Before it searches, the sizer computes the targets again with the outputs that the
-limits allow. It stops, naming the first case and the outputs that it needs, when a
-case then reaches fewer corners, because only a larger mirror covers it.
+For each case and test temperature the sizer takes, among the design's usable states
+that keep no false flag at every corner of that temperature, the first in word order
+that detects at the most corners of it. Coverage is the number of cases and corners
+that these words detect, summed over the design's corners. Where no usable state is
+safe, the case still gets a word, the state whose least sink over what no false flag
+needs is greatest over the temperature's corners, and it counts as a predicted false
+flag. The published method, one word safe at all nine corners, is computed and printed
+beside it.
 
-The search tries totals of Q1 and Q2 fingers from the least up, with each branch's
-fingers sorted, and in each total every split in a fixed order, so the same inputs
-give the same design. The first design whose usable states give every case its target
-wins, and each case takes the first state in word order that reaches it. Q3 and Q4
-follow from the ratio. A case that no state keeps free of false flags has no fallback
-word, so the sizer stops on it after the search. It prints the gate area and a box of
-the gate area over 0.6 against the budget.
+Every case and corner that a word does not detect gets one reason, tried in this
+order.
 
-The plan calls a case testable when one ratio detects it at every corner. No case of
-the demonstrator's currents reaches all nine corners, so the sizer takes the most
-corners one state reaches instead. It also sizes with the one finger given by
-``--finger`` and its ratio, while the plan has the sizer choose among fingers.
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Reason
+   * - zero
+     - the tested half and its defect draw nothing above zero
+   * - below
+     - the injection lies below the least current of the per-finger table for every
+       usable state
+   * - ratio
+     - some usable state detects at this corner alone, but none that is safe at every
+       corner of the word
+   * - sink
+     - a usable state's gain o / k lies inside the window, but the mirror sinks too
+       little at that injection
+   * - gain
+     - the gain that the window needs lies outside the usable states
+
+Objective and area
+------------------
+
+Among the designs whose box fits 3,300 um2, the sizer first takes the fewest
+predicted false flags, then the greatest coverage, then the least box, then the
+fewest Q1 to Q4 fingers, then the first in a fixed order. The order tries totals of Q1
+and Q2 fingers from the least up, then the input fingers, then every sorted split of
+each side. The same inputs therefore give the same design.
+
+The box is the one that the tiler's floorplan draws, without writing GDS. Two lower
+bounds only prune. The first takes the rows of the arrays, the switches and the
+amplifier before routing, stacked at the spaces that hold whatever their tracks, and
+the ring around them. The second applies it to a whole total of fingers with one
+output finger a branch, and sets how many fingers the search scores. A test holds
+both under the drawn box for every design of 6 to 12 fingers. The search scores every
+design within that total, then draws designs in order of their score and stops at
+the first score with a design inside the budget.
+
+When no usable design fits, the sizer draws every usable design of the fewest fingers
+that has any, prints what the least of them would cover, and stops with an error that
+names its box. It also stops when no state is usable at all.
+
+The report and the words file
+-----------------------------
+
+The report prints the fingers that the box allows, the outputs that each input count
+needs for the sigma bound, the search's progress, the design with its box and gate
+share, the coverage of each corner for both policies beside the ceiling of every
+usable state within the same fingers, the predicted false flags, the missed cases of
+each corner by reason, and every predicted false flag by name. The words file has one
+row for each case and test temperature and one for each case under one word, with the
+word (SEL1 first), whether it is a predicted false flag, and each corner's outcome.
 
 Result on the demonstrator
 --------------------------
 
-``make size`` with tolerance 0.1 on ``designs/currents/demonstrator.csv`` and the
-extended per-finger table took 7 s. Its report is ``designs/size/demonstrator.txt``.
+``make size`` with tolerance 0.1 took 29 s on 8 cores. Its report is
+``designs/size/demonstrator.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - fingers that the bound allows within 3,300 um2
+     - 41 Q1 and Q2 fingers
+   * - outputs that the sigma bound needs
+     - 37 for 11 inputs, 48 for 10, 81 for 9, none up to 120 for 4 to 8
+   * - least usable design
+     - inputs 1, 2, 8 and outputs 1, 6, 30, one usable state (11 inputs, 37 outputs)
+   * - its box
+     - 132.84 um by 36.38 um, 4,833 um2, gate share 39.7 %
+
+No usable design fits, so the sizer writes no design and ``signoff/core.toml`` keeps
+judging the demonstrator. The cause is the mismatch bound. At 18.2 nA per finger
+(200 nA over 11 inputs) the ss_cold samples give c of about 245 %2 um2 against about
+148 %2 um2 at tt (PCMA guide, section Finger study). With c from tt alone, 10 inputs
+needed 11 outputs, and that design draws 3,159 um2.
+
+What the least usable design would cover, from the same report:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Cases detected by a state safe at every corner
-     - Cases that some state keeps safe at this corner alone
+     - A word per test temperature
+     - One word
    * - tt
-     - 92
-     - 512
+     - 8
+     - 0
    * - tt_cold
-     - 234
-     - 512
+     - 42
+     - 34
    * - tt_hot
-     - 250
-     - 512
+     - 32
+     - 32
    * - ss_cold
-     - 156
-     - 512
+     - 12
+     - 8
    * - ss_room
      - 0
-     - 512
+     - 0
    * - ss_hot
-     - 22
-     - 512
+     - 0
+     - 0
    * - ff_cold
-     - 270
-     - 494
+     - 74
+     - 50
    * - ff_room
-     - 194
-     - 512
+     - 56
+     - 32
    * - ff_hot
-     - 282
-     - 512
+     - 92
+     - 76
+   * - nine corners, of 4,608
+     - 316
+     - 232
+   * - predicted false flags
+     - 216 cases and temperatures
+     - 100 cases
 
-Of the 512 cases, 132 are untestable at every corner, and 18 have no state that keeps
-them free of false flags at ff_cold, because their injecting half draws almost
-nothing (design review, row 55). No fixed point lies below the table. The sizer stops
-before the search. Within 49 fingers a design has at most 46 selected outputs, and 70
-cases need more to reach their targets. The first, tested half 0001 against injecting
-half 0000, needs 961 outputs over 5 inputs, a gain of 192, for its one corner.
+Most misses are "gain". Its one usable state has a gain of 3.4, while most windows at
+27 C lie under 1. The detection gap against the specification's detection row, which
+asks for every case and corner, is 4,292 of 4,608 cases and corners for this design.
 
-Earlier runs with the A/A sink alone, without the offset and with 120 fingers, searched
-61 million designs and reached at most 416 to 428 of about 500 cases with three or
-four branches a side (design review, rows 65 to 67).
+Before the model repairs of this version the sizer's model gave, with states of up to
+46 outputs and no box, one word: tt 92, ss_cold 144, ff_hot 250 and 1,380 over nine
+corners, and a word per temperature: 198, 220, 266 and 1,826. That run used the
+sigma bound of the tt samples, an e of 0.05 below 200 nA and the A/A INJCT alone. It
+was a program outside the repository on the sizer at the previous version, and it is
+not kept. The same counts follow from the words of that model at the same states, so
+the figures above differ by the repairs, not by the counting.
 
-The sized design, the move of ``signoff/core.toml`` to it and its gain rows wait for a
-plan that gives the mirror a least sink, and for a target of fewer corners than the
-ideal (``unbuilt:tool:size``).
+The 18 cases that had no state free of false flags at ff_cold before (design review,
+row 55) come from the mirror's low sink at ff_cold. There the chosen finger sinks 2 %
+to 5 % of its injection from about 100 pA to 240 pA per input finger, because gate
+tunnelling fills the Q2 node without passing Q3 (PCMA guide, section Finger study).
+They are not caused by an injecting half that draws nothing.
 
 Checks
 ------
 
-``tests/size.rs`` holds the sizer's tests. They build fingers and cases in the test code. They
-work a window of one vector for both tested halves with a state just past each edge,
-and compare the search with a plain enumeration of every finger count on three cases.
-A vector that no usable ratio reaches is listed while the others are sized. A vector
-that only a larger mirror covers stops a tight search by name and fits a loose one. A
-case with no safe state stops the search by name. Targets keep the greatest count in
-both orders of two cases, the fixed point is checked below, at and above the table,
-and a garbled finger of every kind above is refused.
+``tests/size.rs`` and ``tests/size_search.rs`` hold the sizer's tests. They build
+fingers, cases and boxes in the test code. They check a window of one vector for both
+tested halves with a state just past each edge, a coverage problem against an
+enumeration of every finger count, both word policies on a case where they differ,
+each rule of the objective in both orders, a budget just past a design's box, the stop
+that names the least box, each miss reason, every refusal above, and the coverage of
+one corner against a second count of the same model. A test draws every design of 6
+to 12 fingers and holds both lower bounds under its box.
 
 The tests in ``tests/size_simulation.rs`` compare the predicted sink with a
 simulation of the demonstrator's pcma in state ``001100``, five output over ten input

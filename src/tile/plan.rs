@@ -247,9 +247,66 @@ fn array_bound(rules: &Rules, sizes: &Sizes, q34: usize, q12: usize, columns: us
     width * rows * pitch
 }
 
+/// Least lower bound of the box of a design over every width, in nm2
+///
+/// The bound counts the fingers of both arrays only, so it is the same for
+/// every design of the same Q1 and Q2 fingers and ratio, and grows with them.
+pub fn least_bound(design: &Design, rules: &Rules) -> anyhow::Result<i64> {
+    let sizes = Sizes::read(design, rules)?;
+    let (q34, q12) = array_counts(design);
+    Ok((1..=q34.max(q12)).map(|columns| array_bound(rules, &sizes, q34, q12, columns)).min().unwrap_or(0))
+}
+
 /// Box and figures of the least box of a design, without writing any file
 pub fn floorplan(design: &Design, rules: &Rules) -> anyhow::Result<Floorplan> {
     Ok(draw(design, rules)?.floorplan)
+}
+
+/// Floorplan of a design when its box is at most an area in nm2, none when it is larger
+///
+/// It gives the box that floorplan() gives whenever that box is within the
+/// area, but it draws only the widths whose bound is within the area. When
+/// none of them is centred it draws every width as floorplan() does, because
+/// a centred box beyond the area would then be the one that floorplan() keeps.
+pub fn fitted(design: &Design, rules: &Rules, area: i64) -> anyhow::Result<Option<Floorplan>> {
+    if design.inputs.is_empty() || design.outputs.is_empty() {
+        bail!("pcma needs at least one input and one output branch");
+    }
+    let sizes = Sizes::read(design, rules)?;
+    miller_capacitor(rules, design)?;
+
+    // Draw the widths whose bound is within the area
+    let (q34, q12) = array_counts(design);
+    let mut widths: Vec<(i64, usize)> = Vec::new();
+    for columns in 1..=q34.max(q12) {
+        if array_bound(rules, &sizes, q34, q12, columns) > area {
+            continue;
+        }
+        let bound = floor_bound(design, rules, &sizes, columns).unwrap_or(0);
+        if bound <= area {
+            widths.push((bound, columns));
+        }
+    }
+    if widths.is_empty() {
+        return Ok(None);
+    }
+    widths.sort();
+    let mut best: Option<Placed> = None;
+    for (bound, columns) in widths {
+        if best.as_ref().is_some_and(|held| held.floorplan.centred() && bound > held.floorplan.width * held.floorplan.height) {
+            break;
+        }
+        if let Ok(placed) = place(design, rules, columns) {
+            best = least_box(best.into_iter().chain(std::iter::once(placed)).collect());
+        }
+    }
+
+    // Fall back to every width when no centred box is within the area
+    let floorplan = match best {
+        Some(placed) if placed.floorplan.centred() => placed.floorplan,
+        _ => floorplan(design, rules)?,
+    };
+    Ok((floorplan.width * floorplan.height <= area).then_some(floorplan))
 }
 
 /// Report the box, gate share and centroids of a floorplan
@@ -660,6 +717,84 @@ fn wrap_units(rules: &Rules, units: Vec<Vec<Item>>, left: i64, right: i64) -> Ve
     rows
 }
 
+/// Rows of the output array, the switches and amplifier, and the input array, laid out in x
+fn stack_parts(design: &Design, rules: &Rules, sizes: &Sizes, spine: &Spine, columns: usize) -> anyhow::Result<(Floor, i64)> {
+    let mut floor = Floor::default();
+    floor.add(Part::OutputArray, output_array(design, sizes, columns)?);
+    let array_right = floor.lay(rules, spine.rows_left);
+    let mut units = switch_units(design, sizes);
+    units.extend(amplifier_units(design, sizes));
+    floor.add(Part::Switches, wrap_units(rules, units, spine.rows_left, array_right));
+    floor.add(Part::InputArray, input_array(design, sizes, columns)?);
+    floor.lay(rules, spine.rows_left);
+    Ok((floor, array_right))
+}
+
+/// Lower bound of the box of a width from its rows before routing, in nm2
+///
+/// The width is the rows' extent and the spine inside the ring. The height
+/// stacks the rows at the spaces that hold whatever their tracks, so tracks,
+/// buses and tie rows only add to it.
+fn floor_bound(design: &Design, rules: &Rules, sizes: &Sizes, columns: usize) -> anyhow::Result<i64> {
+    let spine = Spine::new(rules);
+    let (floor, _) = stack_parts(design, rules, sizes, &spine, columns)?;
+    let clearances = ring::clearances(rules);
+    let outside = 2 * (ring::width(rules) + rules.psd.pwell_activ_enclosure);
+
+    // Take the rows' extent in x
+    let mut left = spine.left_shield - track_width(rules) / 2;
+    let mut right = left;
+    for row in &floor.rows {
+        let (low, high) = row_extent_x(rules, row, &clearances);
+        left = left.min(low);
+        right = right.max(high);
+    }
+
+    // Stack the rows in y
+    let well_margin = (rules.nwell.nactiv_space + rules.nwell.pactiv_enclosure).max(rules.psd.nfet_gate_space + rules.psd.pfet_gate_enclosure);
+    let pmos_height = |row: &Row| row.items.iter().filter(|i| i.is_pmos()).filter_map(|i| i.device.as_ref().map(|d| d.spec.width)).max();
+    let mut height = 0;
+    for pair in floor.rows.windows(2) {
+        let (below, above) = (&pair[0], &pair[1]);
+        let above_wells = above.items.iter().any(|i| i.is_nwell());
+        let below_wells = below.items.iter().any(|i| i.is_nwell());
+        let mut step = below.activ_top + rules.activ.space;
+        if above_wells {
+            step = step.max(below.activ_top + well_margin);
+        }
+        if below_wells {
+            step = step.max(nwell_top(rules, below) + rules.nwell.nactiv_space);
+        }
+        if above_wells && below_wells {
+            step = step.max(nwell_top(rules, below) + rules.nwell.space + rules.nwell.pactiv_enclosure);
+        }
+        if let (Some(tall), Some(_)) = (pmos_height(below), pmos_height(above)) {
+            step = step.max(tall + 2 * rules.psd.pfet_gate_enclosure + rules.psd.space);
+        }
+        height += step;
+    }
+    height += floor.rows.last().map_or(0, |row| row.activ_top) + 2 * clearances.activ;
+    Ok((right - left + outside) * (height + outside))
+}
+
+/// Lower bound of the box of a design from its rows before routing, the least over every width, in nm2
+pub fn rows_bound(design: &Design, rules: &Rules) -> anyhow::Result<i64> {
+    let sizes = Sizes::read(design, rules)?;
+    let (q34, q12) = array_counts(design);
+    let mut least = i64::MAX;
+    for columns in 1..=q34.max(q12) {
+        if let Ok(bound) = floor_bound(design, rules, &sizes, columns) {
+            least = least.min(bound);
+        }
+    }
+    Ok(least)
+}
+
+/// Lower bound of the box of a design at a width from its rows before routing, in nm2
+pub fn rows_bound_at(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<i64> {
+    floor_bound(design, rules, &Sizes::read(design, rules)?, columns)
+}
+
 /// Place and route the cell with a given number of array columns
 pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<Placed> {
     if columns == 0 {
@@ -669,14 +804,7 @@ pub fn place(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<P
     let spine = Spine::new(rules);
 
     // Stack the output array, the switches and amplifier, and the input array
-    let mut floor = Floor::default();
-    floor.add(Part::OutputArray, output_array(design, &sizes, columns)?);
-    let array_right = floor.lay(rules, spine.rows_left);
-    let mut units = switch_units(design, &sizes);
-    units.extend(amplifier_units(design, &sizes));
-    floor.add(Part::Switches, wrap_units(rules, units, spine.rows_left, array_right));
-    floor.add(Part::InputArray, input_array(design, &sizes, columns)?);
-    floor.lay(rules, spine.rows_left);
+    let (mut floor, array_right) = stack_parts(design, rules, &sizes, &spine, columns)?;
 
     // Route every net on row tracks and vertical buses
     let port_list = ports(design);

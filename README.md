@@ -15,7 +15,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 
 `make finger-study` runs the finger study outside CI, in about 18 minutes with `JOBS=6`. It simulates every candidate of `benches/finger/candidates` at the nine corners and the chosen candidate with mismatch samples at tt, ss_cold and ff_hot, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
-`make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results. `make size` runs the sizer on the committed currents and keeps its report, described in the guide *Sizer*.
+`make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results. `make size` runs the sizer on the committed currents and keeps its report in `build/size/report.txt`, and fails when the sizer stops, as it does today on the demonstrator's currents. The guide *Sizer* describes it.
 
 ## Sign-off
 
@@ -33,7 +33,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | `dubiq floorplan DESIGN [--rules RULES]` | design file, layout rules | no file, it prints the box, gate share and branch centroids of the pcma that `tile` would draw, and the time it took |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
-| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--most-fingers N] [--out build/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch | the sized design file, after printing testability, the search's progress and the gate area |
+| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--rules RULES] [--most-fingers N] [--most-branch-fingers N] [--out build/size/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch, layout rules | the sized design file and its words file `sized.words.csv`, after printing the search's progress, the box from the tiler and the coverage of each corner for both word policies. When no usable design fits the area budget it writes nothing and names the least box |
 | `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
 For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile`, `floorplan` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
@@ -54,3 +54,4 @@ A design file that is missing a field, has an unknown or garbled field, or a val
 | `doc/` | user guide and design review table |
 | `designs/currents/` | the background currents of the demonstrator's circuit under test and the cost table, copied from `make currents` and `make cut-cost` |
 | `designs/finger/` | the finger study's ranges, floors, leakage and steps, and the per-finger table and mismatch spread of the chosen finger, copied from `make finger-study` by `make commit-finger` |
+| `designs/size/` | the sizer's report on the demonstrator's currents, copied from `make size` by `make commit-size` |
