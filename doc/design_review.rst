@@ -81,7 +81,7 @@ This table holds the findings of the review of the plan made before any design w
      - The fallback word of an untestable vector can raise a false flag. With a largest gain of 15 and 200 nA from the injecting half, the fallback state sinks 3 uA while the good tested half draws 4 uA at VREF.
      - breaks a row
      - The case holds. The fallback word must also meet the first window inequality at every corner, and the sizer provides such a state for every vector and half or stops with an error.
-     - The sizer stops, naming the case, when no state keeps a case free of false flags at every corner: test ``case_with_no_safe_state_stops_the_search`` in ``tests/size.rs``. On the demonstrator's currents 18 cases have no such state (row 55). The picker's fallback word is not built yet (``unbuilt:tool:pick``), row ``no_false_flag``.
+     - The sizer no longer stops on such a case. It gives it the usable state closest to safe and counts it as a predicted false flag (row 88): test ``fallback_word_takes_the_greatest_least_margin_in_both_orders`` in ``tests/size.rs``. The picker's fallback word is not built yet (``unbuilt:tool:pick``), row ``no_false_flag``.
    * - 15
      - Outside 200 nA to 5 uA the picker keeps no margin for mirror mismatch, because the mirror table has no mismatch samples. A state picked at 1.01 times the window edge sinks only 0.986 times that edge at -2 sigma.
      - costs margin
@@ -91,7 +91,7 @@ This table holds the findings of the review of the plan made before any design w
      - The sizer can drop a vector by making it untestable, and the core rows then judge fewer states. For vectors that need gains 1, 3 and 6 with branches giving 1/3 to 3, the gain-6 vector becomes untestable and leaves the constraints.
      - breaks a row
      - The case holds. Testability is decided before sizing, from whether some finger ratio fits the window at every corner, and the sizer covers all such vectors or stops. Untestable vectors among all 256 count as missed defects.
-     - Tests ``untestable_vector_is_listed_and_others_sized``, ``large_vector_stops_a_tight_search_and_fits_a_loose_one``, ``large_vector_given_first_is_named`` and ``large_vector_reached_by_four_output_branches_is_kept`` in ``tests/size.rs``. Testability takes every usable input count and up to 1,000 output fingers whatever the branch limits, so a case that only a larger mirror covers stops the search by name instead of leaving it. Untestable vectors among all 256 count as missed defects in the evaluation, which is not built yet (``unbuilt:bench:evaluate_all``).
+     - The sizer no longer covers a fixed set of cases. It maximises the cases and corners detected within the budget and lists every missed case and corner with its reason, so a dropped case shows as a miss in the report and the words file: tests ``search_finds_the_best_design_of_an_enumeration`` and ``each_miss_reason_comes_from_one_case`` in ``tests/size.rs``. Untestable vectors among all 256 count as missed defects in the evaluation, which is not built yet (``unbuilt:bench:evaluate_all``).
    * - 17
      - The serial order of the activation word was undefined, and no row ties the picker's words to the scan load. Loaded in the opposite order, 110100 lands as 001011, which in the demonstrator is gain 3 instead of 1.
      - breaks a row
@@ -341,7 +341,7 @@ This table holds the findings of the review of the plan made before any design w
      - The targets took up to 1,000 output fingers, while a design within the search's limits has at most 115. With that cap 60 cases had no safe state and 170 were untestable, so no design could succeed, and the search tried 61 million designs and named a short case instead of the cause.
      - blocks the design
      - The sizer computes the targets again with the outputs that the limits allow and stops before the search, naming the first case that only a larger mirror covers and the outputs it needs. On the demonstrator's currents 70 cases need more than 46 outputs, the first 961 over 5 inputs.
-     - Test ``large_vector_stops_a_tight_search_and_fits_a_loose_one`` in ``tests/size.rs`` and ``make size``.
+     - Replaced by the coverage objective (rows 87 and 88). A state with k inputs in a design of N fingers has at most N - k outputs, and the search scores every design within the fingers that the box allows. ``make size``.
    * - 67
      - Below 200 nA the sink was the A/A sink per output finger times o, although the table's AB/AB state sinks less per finger, 0.53 times at ff_cold and 1 pA. The reviewer found a state of the best design that the sizer took as safe at ff_cold, 371 pA against 242 pA needed, which sinks 214 pA with the AB/AB figure.
      - breaks a row

@@ -267,6 +267,16 @@ was a program outside the repository on the sizer at the previous version, and i
 not kept. The same counts follow from the words of that model at the same states, so
 the figures above differ by the repairs, not by the counting.
 
+When a design fits, the sizer writes it. ``tests/size_run.rs`` shows this with the
+tt constants standing for all three sampled corners, a mismatch file that the test
+writes from the committed one. With ``--most-fingers 22`` the sizer then scores 4,653
+designs and chooses inputs 1, 1, 6 and outputs 1, 1, 12 in a box of 2,885 um2 within a
+second. The same stand-in without the limit, run once by hand outside the repository's
+targets, scored 192,955 designs, drew 53,437 in 4 minutes on 8 cores, and chose inputs
+1, 1, 4 and outputs 4, 4, 12 in a box of 3,072 um2, with 276 predicted false flags and
+328 cases and corners detected. That stand-in is not the committed input, so neither
+design is signed off.
+
 The 18 cases that had no state free of false flags at ff_cold before (design review,
 row 55) come from the mirror's low sink at ff_cold. There the chosen finger sinks 2 %
 to 5 % of its injection from about 100 pA to 240 pA per input finger, because gate
@@ -276,14 +286,19 @@ They are not caused by an injecting half that draws nothing.
 Checks
 ------
 
-``tests/size.rs`` and ``tests/size_search.rs`` hold the sizer's tests. They build
+``tests/size.rs``, ``tests/size_search.rs`` and ``tests/size_run.rs`` hold the sizer's tests. They build
 fingers, cases and boxes in the test code. They check a window of one vector for both
 tested halves with a state just past each edge, a coverage problem against an
 enumeration of every finger count, both word policies on a case where they differ,
 each rule of the objective in both orders, a budget just past a design's box, the stop
 that names the least box, each miss reason, every refusal above, and the coverage of
 one corner against a second count of the same model. A test draws every design of 6
-to 12 fingers and holds both lower bounds under its box.
+to 12 fingers and holds both lower bounds under its box. A run on the demonstrator's
+currents checks the written design, its box, its used states and its words file.
+
+Two cases are listed misses. The box that the stop names is the least of the
+usable designs of the fewest fingers, not of every usable design. The lower bound of
+a total falls from 6 to 7 fingers, far under the budget.
 
 The tests in ``tests/size_simulation.rs`` compare the predicted sink with a
 simulation of the demonstrator's pcma in state ``001100``, five output over ten input
