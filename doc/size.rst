@@ -213,6 +213,34 @@ judging the demonstrator. The cause is the mismatch bound. At 18.2 nA per finger
 148 %2 um2 at tt (PCMA guide, section Finger study). With c from tt alone, 10 inputs
 needed 11 outputs, and that design draws 3,159 um2.
 
+Fewer branches do not help, because the one usable state needs 48 Q1 and Q2 fingers
+whatever the branches. Three runs of ``dubiq size`` with the same inputs and tolerance
+0.1 and the templates below give these least boxes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Template
+     - Least usable design
+     - Box
+     - Gate share
+   * - ``designs/demonstrator.toml``, 3 and 3 branches
+     - inputs 1, 2, 8, outputs 1, 6, 30
+     - 4,833 um2
+     - 39.7 %
+   * - ``tests/cases/size/two_branches_a_side.toml``
+     - inputs 1, 10, outputs 1, 36
+     - 4,828 um2
+     - 39.8 %
+   * - ``tests/cases/size/one_branch_a_side.toml``
+     - inputs 11, outputs 37
+     - 4,661 um2
+     - 41.2 %
+
+The 96 unit fingers of Q1 to Q4 hold 1,920 um2 of gate, so they fit 3,300 um2 only
+at a gate share of 58 % or more, against 41.2 % at best here and the 45 % target of the
+denser array. With this finger and this bound the area budget is out of reach.
+
 What the least usable design would cover, from the same report:
 
 .. list-table::
