@@ -365,7 +365,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 71
      - The mismatch constant comes from samples at tt and 27 C only. The reviewer's 100 samples of a 4:4 pair at 18.2 nA per finger gave a sigma of 2.02 % at 27 C and 2.58 % at -40 C, so a state sized to 1.2 % sits near 1.53 % at -40 C.
      - costs margin
-     - The finger study now samples tt, ss_cold and ff_hot, and the sigma bound takes the largest c of the three at 200 nA / k. At 18.2 nA per finger ss_cold gives about 245 %2 um2 against 148 %2 um2 at tt, which is why no usable design fits the budget (row 90).
+     - The finger study now samples tt, ss_cold and ff_hot, and the sigma bound takes the largest c of the three at 200 nA / k. At 18.2 nA per finger ss_cold gives about 243 %2 um2 against 151 %2 um2 at tt, which is why no usable design fits the budget (row 90).
      - ``make finger-study`` (``designs/finger/mismatch.csv``), ``make size``, and row ``gain_error_mc`` once a sized pcma exists.
    * - 72
      - Almost every verdict rests on the model below 200 nA, which no row checks. Every solved injection lies below 200 nA at tt, tt_cold, ss_room and ff_cold and below 1 nA at ss_cold, while the only comparison with a simulation was one point at tt, and the 5 % error is taken from the specification there.

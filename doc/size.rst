@@ -123,6 +123,11 @@ N fingers has at most N - k outputs.
 Words and coverage
 ------------------
 
+The sizer judges each test temperature at its corners only. The plan also asks for
+no false flag at the edges of a band 5 C either side, and the currents and the
+per-finger table do not hold those temperatures yet. They come with the bands of the
+test temperatures, a later version.
+
 For each case and test temperature the sizer takes, among the design's usable states
 that keep no false flag at every corner of that temperature, the first in word order
 that detects at the most corners of it. Coverage is the number of cases and corners
@@ -146,11 +151,11 @@ order.
      - the injection lies below the least current of the per-finger table for every
        usable state
    * - ratio
-     - some usable state detects at this corner alone, but none that is safe at every
-       corner of the word
+     - some usable state detects at this corner alone, but no state that is safe at
+       every corner of the word detects here as well as where the word detects
    * - sink
-     - a usable state's gain o / k lies inside the window, but the mirror sinks too
-       little at that injection
+     - a usable state's gain o / k times the injection keeps the window with its
+       error e, but the state's sink from the per-finger table does not
    * - gain
      - the gain that the window needs lies outside the usable states
 
@@ -166,9 +171,11 @@ each side. The same inputs therefore give the same design.
 The box is the one that the tiler's floorplan draws, without writing GDS. Two lower
 bounds only prune. The first takes the rows of the arrays, the switches and the
 amplifier before routing, stacked at the spaces that hold whatever their tracks, and
-the ring around them. The second applies it to a whole total of fingers with one
-output finger a branch, and sets how many fingers the search scores. A test holds
-both under the drawn box for every design of 6 to 12 fingers. The search scores every
+the ring around them. The second is the lesser first bound of the two designs of a
+total whose fingers sit all but one a branch in the first input or the first output
+branch, and it sets how many fingers the search scores. Tests hold both under the
+drawn box for every design of 6 to 12 fingers and for every 499th design of 13 to 42
+fingers. The search scores every
 design within that total, then draws designs in order of their score and stops at
 the first score with a design inside the budget.
 
@@ -209,8 +216,8 @@ Result on the demonstrator
 
 No usable design fits, so the sizer writes no design and ``signoff/core.toml`` keeps
 judging the demonstrator. The cause is the mismatch bound. At 18.2 nA per finger
-(200 nA over 11 inputs) the ss_cold samples give c of about 245 %2 um2 against about
-148 %2 um2 at tt (PCMA guide, section Finger study). With c from tt alone, 10 inputs
+(200 nA over 11 inputs) the ss_cold samples give c of about 243 %2 um2 against about
+151 %2 um2 at tt (PCMA guide, section Finger study). With c from tt alone, 10 inputs
 needed 11 outputs, and that design draws 3,159 um2.
 
 Fewer branches do not help, because the one usable state needs 48 Q1 and Q2 fingers
@@ -320,9 +327,11 @@ tested halves with a state just past each edge, a coverage problem against an
 enumeration of every finger count, both word policies on a case where they differ,
 each rule of the objective in both orders, a budget just past a design's box, the stop
 that names the least box, each miss reason, every refusal above, and the coverage of
-one corner against a second count of the same model. A test draws every design of 6
-to 12 fingers and holds both lower bounds under its box. A run on the demonstrator's
-currents checks the written design, its box, its used states and its words file.
+one corner against a second count of the same model. Two tests draw every design of 6
+to 12 fingers and a sample up to 42 fingers and hold both lower bounds under the box. A run on the demonstrator's
+currents checks the written design, its box, its used states and its words file, and
+a second run that stops removes them. A mismatch file with two sampled corners at one
+temperature is refused.
 
 Two cases are listed misses. The box that the stop names is the least of the
 usable designs of the fewest fingers, not of every usable design. The lower bound of

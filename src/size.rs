@@ -195,6 +195,13 @@ impl Finger {
             if constant < 0.0 {
                 anyhow::bail!("{} line {line}: mismatch constant {constant} is negative", mismatch.path);
             }
+            if let Some(other) = spreads.iter().find(|spread| spread.corner != corner && spread.temperature == temperature) {
+                anyhow::bail!(
+                    "{} line {line}: corner {corner} is a second sampled corner at {temperature} C beside {}, so the sizer could not tell which to take",
+                    mismatch.path,
+                    other.corner
+                );
+            }
             match spreads.iter_mut().find(|spread| spread.corner == corner) {
                 Some(spread) => spread.points.push((current, constant)),
                 None => spreads.push(Spread { corner: corner.to_string(), temperature, points: vec![(current, constant)] }),
@@ -475,7 +482,7 @@ pub struct Judged {
     pub detects: bool,
     /// The injection lies below the per-finger table
     pub below: bool,
-    /// The gain o / k alone, with no mirror error, would keep the window at this corner
+    /// The gain o / k times the injection, with the state's error, would keep the window at this corner
     pub gain_fits: bool,
     /// Least sink with its error over what no false flag needs, infinite when the tested half draws nothing
     pub margin: f64,
@@ -548,12 +555,12 @@ fn judge_injected(
                 bounds = None;
                 continue;
             };
-            gain_fits |= gain * current > needed && gain * current < allowed;
+            let error = finger.error(corner.temperature, inputs, outputs, current)?;
+            gain_fits |= gain * current * (1.0 - error) > needed && gain * current * (1.0 + error) < allowed;
             let (Some((least, greatest)), Some(held)) = (sink(per_finger, inputs, outputs, current), bounds) else {
                 bounds = None;
                 continue;
             };
-            let error = finger.error(corner.temperature, inputs, outputs, current)?;
             bounds = Some((held.0.min(least), held.1.min(least * (1.0 - error)), held.2.max(greatest * (1.0 + error))));
         }
 

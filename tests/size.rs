@@ -525,8 +525,8 @@ fn each_miss_reason_comes_from_one_case() {
         case("below", same(|name| corner(name, 1e-13, 2e-12, flat(1e-12)))),
         // Move the window from ratio 2 at tt to ratio 3 at ss
         case("ratio", vec![window_corner("tt", 1.9, 2.1), window_corner("ss", 2.9, 3.1)]),
-        // Need 1.95 uA without a false flag and 2.5 uA at most for detection, which ratio 2 keeps only without its error
-        case("sink", same(|name| corner(name, 1.95e-6 / 1.1, 2.5e-6 / 0.9 - 1.95e-6 / 1.1, flat(INJECTED)))),
+        // Inject 100 nA, under the gain range, where ratio 2 with its error keeps 180 nA to 230 nA but the table sinks half
+        case("sink", same(|name| corner(name, 180e-9 / 1.1, 230e-9 / 0.9 - 180e-9 / 1.1, flat(100e-9)))),
         // Put the window at ratio 3.5 to 3.7, above both states
         case("gain", same(|name| window_corner(name, 3.5, 3.7))),
         // Take a defect of nothing below the table, where zero comes before below
@@ -540,7 +540,12 @@ fn each_miss_reason_comes_from_one_case() {
         Reason::GainOutside,
         Reason::NothingAboveZero,
     ];
-    let finger = finger_two_to_four();
+    // Halve the table's sink up to 1 uA per finger, which only the injection of 100 nA reads
+    let mut finger = finger_two_to_four();
+    for table in finger.corners.values_mut() {
+        table.sinks = vec![0.5e-9, 0.5e-6, 1e-5];
+        table.selected_sinks = table.sinks.clone();
+    }
     let verdicts = verdicts_of(&cases, &finger, &[(2, 4), (2, 6)]);
     let states = slices(&verdicts);
     let found = words(&cases, &states, &Policy::per_temperature(&[ROOM, ROOM]));
@@ -550,10 +555,10 @@ fn each_miss_reason_comes_from_one_case() {
         assert_eq!(found[index].outcomes[0], (0, Outcome::Missed(reason_expected)), "{}: {:?}", data.name, found[index]);
     }
 
-    println!("check: ratio detects ss with (2, 6), and below and gain are predicted false flags");
+    println!("check: ratio detects ss with (2, 6), and below, sink and gain are predicted false flags");
     assert_eq!(found[2].outcomes[1], (1, Outcome::Detected));
     let flags: Vec<bool> = found.iter().map(|word| word.false_flag).collect();
-    assert_eq!(flags, [false, true, false, false, true, false]);
+    assert_eq!(flags, [false, true, false, true, true, false]);
 
     println!("check: the counts of misses at tt hold one of each reason and the zero below case");
     assert_eq!(missed(&found, 2)[0], [2, 1, 1, 1, 1]);

@@ -19,6 +19,11 @@ fn crate_path(relative: &str) -> PathBuf {
 /// the run that writes a design needs this stand-in. The test writes it and
 /// keeps it in its own output folder.
 fn finger_folder(out: &Path) -> PathBuf {
+    finger_folder_at(out, &["tt", "ss_cold", "ff_hot"])
+}
+
+/// Finger folder whose listed sampled corners carry the tt constants
+fn finger_folder_at(out: &Path, corners: &[&str]) -> PathBuf {
     std::fs::create_dir_all(out).expect("output folder");
     for file in ["ranges.csv", "regulated_gain_2x10_r1.csv"] {
         std::fs::copy(crate_path(&format!("designs/finger/{file}")), out.join(file)).expect("copy");
@@ -28,7 +33,7 @@ fn finger_folder(out: &Path) -> PathBuf {
     let header = lines.next().expect("header");
     let tt: Vec<&str> = lines.filter(|line| line.split(',').nth(1) == Some("tt")).collect();
     let mut text = format!("# tests/size_run.rs wrote this file from designs/finger/mismatch.csv, the tt rows at every sampled corner\n{header}\n");
-    for corner in ["tt", "ss_cold", "ff_hot"] {
+    for corner in corners {
         for line in &tt {
             let fields: Vec<&str> = line.split(',').collect();
             text.push_str(&format!("{},{corner},{}\n", fields[0], fields[2..].join(",")));
@@ -95,4 +100,32 @@ fn sized_design_fits_its_box_and_uses_only_its_words() {
     let used: BTreeSet<String> = design.used.iter().map(|state| state.word()).collect();
     let worded: BTreeSet<String> = rows.iter().filter(|row| row[0] == "temperature").map(|row| row[3].to_string()).collect();
     assert_eq!(used, worded, "the used states are the words of each test temperature");
+
+    // Stop a second run and leave no design of the first behind
+    println!("size run: a run within 6 fingers stops and removes the earlier design and words");
+    let output = Command::new(env!("CARGO_BIN_EXE_dubiq"))
+        .current_dir(crate_path(""))
+        .args(["size", "designs/currents/demonstrator.csv", "designs/demonstrator.toml", "--tolerance", "0.1"])
+        .arg("--finger")
+        .arg(&table)
+        .args(["--rules", "rules/sg13g2.toml", "--most-fingers", "6", "--out"])
+        .arg(&sized)
+        .output()
+        .expect("run dubiq");
+    let error = String::from_utf8_lossy(&output.stderr);
+    println!("{error}");
+    assert!(!output.status.success());
+    assert!(error.contains("no usable design of up to 6 Q1 and Q2 fingers (--most-fingers)"), "{error}");
+    assert!(!sized.exists() && !out.join("sized.words.csv").exists(), "the first run's files are left");
+}
+
+#[test]
+fn second_sampled_corner_of_one_temperature_is_refused() {
+    let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("size_run_two_cold");
+    let _ = std::fs::remove_dir_all(&out);
+    let table = finger_folder_at(&out, &["tt", "ss_cold", "tt_cold", "ff_hot"]);
+    let template = Design::load(&crate_path("designs/demonstrator.toml")).expect("template");
+    let error = Finger::load(&table, &template).expect_err("two corners at -40 C are refused").to_string();
+    println!("check: {error}");
+    assert!(error.contains("corner tt_cold is a second sampled corner at -40 C beside ss_cold"), "{error}");
 }

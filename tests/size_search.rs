@@ -75,6 +75,38 @@ fn tiler_bounds_hold_under_the_drawn_box() {
 }
 
 #[test]
+fn tiler_bounds_hold_on_a_sample_up_to_the_budget() {
+    let (design, finger, rules) = demonstrator();
+    let mut tiler = Tiler { template: &design, finger: &finger, rules: &rules };
+
+    // Take every 499th design of 13 to 42 fingers, 42 being where the bound of a total passes 3300 um2
+    let mut sample = Vec::new();
+    let mut index = 0usize;
+    for total in 13..=42 {
+        for counts in designs_of(total) {
+            if index.is_multiple_of(499) {
+                sample.push(counts);
+            }
+            index += 1;
+        }
+    }
+    println!("check: {} of {index} designs of 13 to 42 fingers", sample.len());
+
+    // Hold both bounds under the drawn box and fitted to the budget
+    let drawn = tiler.drawn_all(&sample);
+    let fitted = tiler.fitted_all(&sample, 3300.0);
+    for ((counts, drawn), fitted) in sample.iter().zip(drawn).zip(fitted) {
+        let drawn = drawn.expect("drawn");
+        let area = drawn.area_um2();
+        let lower = tiler.lower_bound(counts.total()).expect("lower bound");
+        let bound = tiler.bound(counts).expect("bound");
+        println!("  {:?} / {:?}: lower {lower:.1} um2, bound {bound:.1} um2, drawn {area:.1} um2", counts.inputs, counts.outputs);
+        assert!(lower <= area && bound <= area, "{counts:?}: {lower} and {bound} <= {area}");
+        assert_eq!(fitted.expect("fitted"), (area <= 3300.0).then_some(drawn), "{counts:?} at 3300 um2");
+    }
+}
+
+#[test]
 fn tiler_fits_a_design_at_its_own_box() {
     let (design, finger, rules) = demonstrator();
     let mut tiler = Tiler { template: &design, finger: &finger, rules: &rules };

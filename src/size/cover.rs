@@ -85,11 +85,11 @@ pub fn tally(states: &[&[u8]]) -> Tally {
 /// Why a case is not detected at a corner
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Reason {
-    /// Some state detects at this corner alone, but none that is safe at every corner of the word
+    /// Some state detects at this corner alone, but no state safe at every corner of the word detects here and where the word detects
     Ratio,
     /// No state's gain lies inside the window
     GainOutside,
-    /// A state's gain lies inside the window, but the mirror sinks too little at that injection
+    /// A state's gain times the injection keeps the window with its error, but its sink from the table does not
     SinksTooLittle,
     /// The injection lies below the least current of the per-finger table for every state
     BelowTable,
@@ -121,9 +121,9 @@ impl Reason {
     /// Reason in words
     pub fn text(self) -> &'static str {
         match self {
-            Reason::Ratio => "the ratio moves across the corners of the word by more than one state's window",
+            Reason::Ratio => "the ratio moves across the corners of the word by more than one state's window, so no state safe at all of them detects here as well as where the word detects",
             Reason::GainOutside => "the gain that the window needs lies outside the usable states",
-            Reason::SinksTooLittle => "the mirror sinks too little at that injection",
+            Reason::SinksTooLittle => "a state's gain times the injection keeps the window, but the mirror's sink at that injection does not",
             Reason::BelowTable => "the injection lies below the least current of the per-finger table",
             Reason::NothingAboveZero => "the tested half and its defect draw nothing above zero",
         }

@@ -76,6 +76,16 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
         refuse_input(output, &inputs)?;
     }
 
+    // Remove what an earlier run wrote, so that a stop leaves no design behind
+    for output in [&request.out, &words_file] {
+        match std::fs::remove_file(output) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("cannot remove {}", output.display()))
+            }
+            _ => {}
+        }
+    }
+
     // Read the inputs
     let template = Design::load(&request.design)?;
     let branches = (template.inputs.len() + template.outputs.len()) as u32;
@@ -109,7 +119,7 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
     let most = crate::size::search::most_fingers(&mut tiler, branches, &limits)?;
     println!(
         "size: the pcma's box must fit {AREA_BUDGET_UM2:.0} um2, so a design has at most {most} Q1 and Q2 fingers{}, {} in a branch, and the finger keeps 200 nA to 5 uA with {} to {} selected inputs",
-        if request.most_fingers.is_some() { " by --most-fingers" } else { " by the tiler's lower bound of the box" },
+        if request.most_fingers == Some(most) { " by --most-fingers" } else { " by the tiler's lower bound of the box" },
         request.most_branch_fingers,
         finger.inputs().0,
         finger.inputs().1
@@ -183,7 +193,7 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
             print!("{}", reasons_table(&template, &cases, &least[0]));
             anyhow::bail!(
                 "no usable design of up to {most_fingers} Q1 and Q2 fingers ({}) and {} in a branch (--most-branch-fingers) fits the pcma's area budget of {AREA_BUDGET_UM2:.0} um2. The least box of the usable designs of the fewest fingers is {:.1} um by {:.1} um, {:.0} um2, with inputs {:?} and outputs {:?}",
-                if request.most_fingers.is_some() { "--most-fingers" } else { "the tiler's lower bound within the budget" },
+                if request.most_fingers == Some(most_fingers) { "--most-fingers" } else { "the tiler's lower bound within the budget" },
                 request.most_branch_fingers,
                 drawn.width_um,
                 drawn.height_um,

@@ -30,10 +30,10 @@ pub trait Boxes {
     /// The search stops at the first number whose bound exceeds the budget,
     /// so the bound must not fall again below the budget after that number.
     ///
-    /// The tiler's bound is the rows bound of the design of that total with
-    /// one output finger a branch, since the arrays depend on the total alone
-    /// and every further output finger adds a switch. tests/size_search.rs
-    /// holds it under the bound of every design of several totals.
+    /// The tiler's bound is the lesser rows bound of the two designs of that
+    /// total with every finger but one a branch in the first input or the
+    /// first output branch. tests/size_search.rs holds it under the drawn box
+    /// of every design of 6 to 12 fingers and of a sample up to the budget.
     fn lower_bound(&mut self, total: u32) -> anyhow::Result<f64>;
 
     /// Lower bound of the box of one design, in um2, at least the bound of its total
@@ -77,9 +77,15 @@ impl Boxes for Tiler<'_> {
         let outputs = self.template.outputs.len() as u32;
         let mut first = vec![1; inputs as usize];
         first[0] = total.saturating_sub(inputs + outputs - 1).max(1);
-        let counts = Counts { inputs: first, outputs: vec![1; outputs as usize] };
-        let bound = crate::tile::plan::rows_bound(&self.design(&counts)?, self.rules)?;
-        Ok(bound as f64 * 1e-6)
+        let heavy_inputs = Counts { inputs: first.clone(), outputs: vec![1; outputs as usize] };
+        let mut spread = vec![1; outputs as usize];
+        spread[0] = first[0];
+        let heavy_outputs = Counts { inputs: vec![1; inputs as usize], outputs: spread };
+        let mut least = i64::MAX;
+        for counts in [heavy_inputs, heavy_outputs] {
+            least = least.min(crate::tile::plan::rows_bound(&self.design(&counts)?, self.rules)?);
+        }
+        Ok(least as f64 * 1e-6)
     }
 
     fn bound(&mut self, counts: &Counts) -> anyhow::Result<f64> {
