@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90), and of a review of that sizer by a reviewer who saw only the plan, the guide *Sizer*, its source and its report and ran it outside the repository (rows 91 to 97). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -462,3 +462,38 @@ This table holds the findings of the review of the plan made before any design w
      - blocks the design
      - Open. The sizer stops by its rule and names the least box, and ``signoff/core.toml`` keeps judging the demonstrator. Less mismatch per unit of area at the cold corner, a finger whose range allows more inputs, or a denser array are the levers, each to be judged by the sizer's coverage.
      - ``make size`` (``designs/size/demonstrator.txt``). Tracked by ``unbuilt:tool:size``.
+   * - 91
+     - A run that stops left the design and words file of an earlier run in place, and ``make commit-size`` copies them whenever they exist, so a stale design could be committed beside a report that says nothing was written.
+     - breaks a row
+     - The sizer removes its design and words file before it reads its inputs.
+     - Test ``sized_design_fits_its_box_and_uses_only_its_words`` in ``tests/size_run.rs``, whose second run stops and leaves neither file.
+   * - 92
+     - The sizer judges no false flag at the corners of a test temperature only, while the plan asks for the edges of a band 5 C either side as well, and nothing reports that they are missing.
+     - costs margin
+     - Open. The currents and the per-finger table hold no band-edge temperatures yet. The guide *Sizer* says so, and the bands of the test temperatures come in a later version (finding 21 of the review of the changed plan).
+     - Not covered yet.
+   * - 93
+     - The lower bound of a total, taken with every output branch at one finger, exceeded the own bound of some designs of that total, 2,468.8 um2 against 2,441.3 um2 for inputs 1, 1, 1 and outputs 1, 1, 19 at 24 fingers, because Q1 and Q2 fingers are drawn differently. No design was wrongly pruned, since those designs draw 3,171.8 um2 or more.
+     - costs margin
+     - The bound of a total is now the lesser bound of the two designs with every finger but one a branch in the first input or the first output branch.
+     - Tests ``tiler_bounds_hold_under_the_drawn_box`` and ``tiler_bounds_hold_on_a_sample_up_to_the_budget`` in ``tests/size_search.rs``.
+   * - 94
+     - The guide gave c at tt and 18.2 nA per finger as 148 %2 um2, the figure at 20 nA, and the committed report's last line was older than the code.
+     - cosmetic
+     - The guide gives 151 %2 um2 at tt and 243 %2 um2 at ss_cold, and the report was made again by ``make size``.
+     - ``designs/size/demonstrator.txt``.
+   * - 95
+     - A mismatch file with two sampled corners at one temperature was read, and the first in the file gave c, neither the corner the guide names nor the largest.
+     - costs margin
+     - The sizer refuses a second sampled corner at one temperature, naming both.
+     - Test ``second_sampled_corner_of_one_temperature_is_refused`` in ``tests/size_run.rs``.
+   * - 96
+     - The reason "ratio" was also given when another state safe at every corner of the word detects at the corner but the chosen word detects at more corners elsewhere, and "sink" ignored the error e, so it was given when only the 5 % error failed.
+     - cosmetic
+     - "ratio" now says that no state safe at every corner of the word detects here as well as where the word detects, which holds in both cases. "sink" is judged with the state's error e, and it covers a sink too low or too high.
+     - Test ``each_miss_reason_comes_from_one_case`` in ``tests/size.rs``.
+   * - 97
+     - The report named ``--most-fingers`` as the limit whenever the option was given, also when the tiler's bound stopped the search first.
+     - cosmetic
+     - The report and the stop name the limit that set the fingers.
+     - Test ``sized_design_fits_its_box_and_uses_only_its_words`` in ``tests/size_run.rs`` checks the stop that ``--most-fingers`` sets.
