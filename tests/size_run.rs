@@ -43,6 +43,19 @@ fn finger_folder_at(out: &Path, corners: &[&str]) -> PathBuf {
     out.join("regulated_gain_2x10_r1.csv")
 }
 
+/// Run the sizer on the demonstrator's currents within some fingers
+fn size(table: &Path, most_fingers: u32, sized: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_dubiq"))
+        .current_dir(crate_path(""))
+        .args(["size", "designs/currents/demonstrator.csv", "designs/demonstrator.toml", "--tolerance", "0.1"])
+        .arg("--finger")
+        .arg(table)
+        .args(["--rules", "rules/sg13g2.toml", "--most-fingers", &most_fingers.to_string(), "--out"])
+        .arg(sized)
+        .output()
+        .expect("run dubiq")
+}
+
 #[test]
 fn sized_design_fits_its_box_and_uses_only_its_words() {
     let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("size_run");
@@ -52,15 +65,7 @@ fn sized_design_fits_its_box_and_uses_only_its_words() {
 
     // Run the sizer within 22 fingers
     println!("size run: sizing the demonstrator's currents within 22 Q1 and Q2 fingers");
-    let output = Command::new(env!("CARGO_BIN_EXE_dubiq"))
-        .current_dir(crate_path(""))
-        .args(["size", "designs/currents/demonstrator.csv", "designs/demonstrator.toml", "--tolerance", "0.1"])
-        .arg("--finger")
-        .arg(&table)
-        .args(["--rules", "rules/sg13g2.toml", "--most-fingers", "22", "--out"])
-        .arg(&sized)
-        .output()
-        .expect("run dubiq");
+    let output = size(&table, 22, &sized);
     let report = String::from_utf8_lossy(&output.stdout);
     println!("{report}");
     assert!(output.status.success(), "dubiq size failed: {}", String::from_utf8_lossy(&output.stderr));
@@ -103,15 +108,7 @@ fn sized_design_fits_its_box_and_uses_only_its_words() {
 
     // Stop a second run and leave no design of the first behind
     println!("size run: a run within 6 fingers stops and removes the earlier design and words");
-    let output = Command::new(env!("CARGO_BIN_EXE_dubiq"))
-        .current_dir(crate_path(""))
-        .args(["size", "designs/currents/demonstrator.csv", "designs/demonstrator.toml", "--tolerance", "0.1"])
-        .arg("--finger")
-        .arg(&table)
-        .args(["--rules", "rules/sg13g2.toml", "--most-fingers", "6", "--out"])
-        .arg(&sized)
-        .output()
-        .expect("run dubiq");
+    let output = size(&table, 6, &sized);
     let error = String::from_utf8_lossy(&output.stderr);
     println!("{error}");
     assert!(!output.status.success());
