@@ -23,10 +23,12 @@ struct Cli {
 enum Command {
     /// List every state with its gain
     States {
+        /// Design file, such as designs/demonstrator.toml
         design: PathBuf,
     },
     /// Write the SPICE views and the generated benches
     Netlist {
+        /// Design file, such as designs/demonstrator.toml
         design: PathBuf,
         /// Output folder, relative to the current folder
         #[arg(long, default_value = "build")]
@@ -34,6 +36,7 @@ enum Command {
     },
     /// Write the GDS and LEF views
     Tile {
+        /// Design file, such as designs/demonstrator.toml
         design: PathBuf,
         /// Layout rules [default: the nearest rules/sg13g2.toml at or above the folder of the design file]
         #[arg(long)]
@@ -44,6 +47,7 @@ enum Command {
     },
     /// Print the box, gate share and branch centroids of the drawn pcma, writing no file
     Floorplan {
+        /// Design file, such as designs/demonstrator.toml
         design: PathBuf,
         /// Layout rules [default: the nearest rules/sg13g2.toml at or above the folder of the design file]
         #[arg(long)]
@@ -51,6 +55,7 @@ enum Command {
     },
     /// Write every view of a design in order
     Compile {
+        /// Design file, such as designs/demonstrator.toml
         design: PathBuf,
         /// Layout rules [default: the nearest rules/sg13g2.toml at or above the folder of the design file]
         #[arg(long)]
@@ -61,7 +66,9 @@ enum Command {
     },
     /// Find the current range of every candidate of the finger study
     Finger {
+        /// Points file of the finger study, build/finger/points.csv from make finger-study
         points: PathBuf,
+        /// Folder for ranges.csv, floors.csv, mismatch.csv and the per-finger table, relative to the current folder
         #[arg(long, default_value = "build/finger")]
         out: PathBuf,
         /// Also write the per-finger table of this candidate
@@ -75,7 +82,9 @@ enum Command {
     Size(dubiq::size::run::Request),
     /// Summarize the background currents of the circuit under test at VREF
     Currents {
+        /// Currents file of the circuit under test, from make currents
         currents: PathBuf,
+        /// Design file that names the corners of the currents file and gives VREF
         design: PathBuf,
     },
 }
