@@ -6,7 +6,8 @@ BUILD ?= build
 DUBIQ = target/release/dubiq
 VIEW_FILES = $(BUILD)/pcma/pcma.spice $(BUILD)/pcma/pcma.gds $(BUILD)/pcma/pcma.lef \
 	$(BUILD)/cut/cut.spice $(BUILD)/switches/switches.spice \
-	$(BUILD)/benches/gain.sp $(BUILD)/benches/currents/left_tested_tt.sp $(BUILD)/benches/.spiceinit
+	$(BUILD)/benches/gain.sp $(BUILD)/benches/.spiceinit
+CURRENTS_DECKS = $(BUILD)/benches/currents
 
 SHELL = /bin/bash
 
@@ -30,6 +31,9 @@ views: tool
 	    test -f "$$file" || { echo "views: $$file is missing"; exit 1; }; \
 	    echo "views: wrote $$file"; \
 	done
+	@decks=$$(find $(CURRENTS_DECKS) -maxdepth 1 -type f 2>/dev/null | wc -l); \
+	    test "$$decks" -gt 0 || { echo "views: no currents decks in $(CURRENTS_DECKS)"; exit 1; }; \
+	    echo "views: wrote $$decks currents decks into $(CURRENTS_DECKS)"
 
 # Refresh the committed views after a design change
 commit-views: views
