@@ -160,7 +160,8 @@ Running
 
 ``make views`` writes ``build/pcma/pcma.spice``, ``build/pcma/pcma.gds``,
 ``build/pcma/pcma.lef`` and the gain bench ``build/benches/gain.sp``, copies the kit's
-``.spiceinit`` beside the bench, and lists the files it wrote.
+``.spiceinit`` beside the bench, and lists the files it wrote. It also writes the other
+cells and the currents decks, and says how many currents decks it wrote.
 ``signoff run signoff/core.toml`` runs DRC, LVS, extraction, the LEF check and the
 gain rows on the extracted netlist.
 

@@ -6,9 +6,11 @@ dubiq sizes and compiles the programmable current-mirror amplifier (PCMA) of a b
 
 You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The project also needs `signoff`, the sign-off command on the PATH. It is not part of this repository.
 
+The first build fetches the crates that `Cargo.lock` names, at the versions it names, from the package registry crates.io, so it needs the network once. Later builds use the copies that cargo keeps. `make test` needs ngspice and the kit under `$PDK_ROOT` as well, because some tests simulate the netlists that dubiq writes.
+
 | Command | What it does |
 | --- | --- |
-| `make views` | builds dubiq, writes every view of the demonstrator (`designs/demonstrator.toml`) into `build/` and lists the files it wrote |
+| `make views` | builds dubiq, writes every view of the demonstrator (`designs/demonstrator.toml`) into `build/`, lists the files it wrote and says how many currents decks it wrote into `build/benches/currents/` |
 | `make test` | runs the tool's own tests |
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
@@ -32,7 +34,7 @@ You need Rust (cargo), make, and the tools of the `chip` machine: ngspice, Magic
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq floorplan DESIGN [--rules RULES]` | design file, layout rules | no file, it prints the box, gate share and branch centroids of the pcma that `tile` would draw, and the time it took |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
-| `dubiq finger POINTS --out FOLDER [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv`, `floors.csv`, `mismatch.csv` and the per-finger table `NAME.csv` |
+| `dubiq finger POINTS [--out build/finger] [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv` and `floors.csv`, the per-finger table `NAME.csv` with `--chosen`, and `mismatch.csv` with `--samples` |
 | `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--rules RULES] [--most-fingers N] [--most-branch-fingers N] [--out build/size/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch, layout rules | the sized design file and its words file `sized.words.csv`, after printing the search's progress, the box from the tiler and the coverage of each corner for both word policies. When no usable design fits the area budget it writes nothing and names the least box |
 | `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
@@ -45,7 +47,7 @@ A design file that is missing a field, has an unknown or garbled field, or a val
 | Path | Contents |
 | --- | --- |
 | `src/` | the dubiq crate |
-| `tests/` | cargo tests, `tests/cases/` for inputs written here |
+| `tests/` | cargo tests, `tests/cases/` for inputs written here, `tests/faults/` for the faults that `signoff/core.toml` plants |
 | `designs/demonstrator.toml` | the demonstrator design |
 | `rules/sg13g2.toml` | layout rules used by the tiler, each cited by its section of the SG13G2 layout rules |
 | `benches/` | hand-written ngspice decks and scripts, the finger study in `benches/finger/` |
