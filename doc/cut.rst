@@ -452,7 +452,8 @@ Currents at the crossings
 ``make currents-crossings`` runs the same bench once outside CI at the crossings that
 the nine corners leave out, with a copy of the design whose corners are ff at 125 C
 and 1.08 V and sf and fs at 27 C. ss at -40 C and 1.08 V is the corner ss_cold. The
-table has the columns of the table above.
+run ends with ``dubiq currents`` on ``build/crossings/currents/currents.csv``, and the
+table gives what it printed in the columns of the table above.
 
 .. list-table::
    :header-rows: 1
@@ -489,14 +490,6 @@ table has the columns of the table above.
      - 5.276e-1 to 1.903e0
      - 416
      - 78
-   * - exit
-     -  to 
-     - 
-     -  to 
-     -  to 
-     -  to 
-     - 
-     - 
 
 At fs, 13 of the 16 combinations draw nothing or less at VREF as injecting half,
 against seven at most over the nine corners. The sizer and the
