@@ -259,9 +259,11 @@ The tested half's far side is INJCT, whose voltage depends on the state and the
 injection. Near VDD the off steering feeds current from INJCT into the tested half, so
 the bench holds INJCT at VDD less the specification's 0.1 V of INJCT headroom, the
 highest that a signed-off mirror reaches. That reads the tested current as large as
-it can be, which is the safe side for a false flag. A reviewer's run, which is not
-kept, found the tested current at ff_hot about 11 nA smaller with INJCT below about
-1.0 V (design review, row 56). The injecting half's far
+it can be, which is the safe side for a false flag. A reviewer's run outside the
+repository, not kept, put INJCT at 1.22 V and at 1.0 V and below at ff_hot, with the
+tested virtual ground at VREF. The switches fed -357 nA into the tested half at 1.22 V
+and -368 nA at 1.0 V and below, so there the tested current is about 11 nA smaller
+than the bench reads (design review, row 56). The injecting half's far
 side is BIAS, which sits at VREF when the comparator decides. The off ground switch
 hangs on the virtual ground in both test-mode roles.
 
@@ -272,11 +274,12 @@ committed file, the half alone draws 2.872 uA at 0 V at ff_hot and 2.94 pA at ss
 and the tested half 2.969 uA and 16.0 pA.
 
 Three loads on the virtual ground are not in the bench yet. The idle bridging-fault
-cell and the comparator input are not drawn. The diode between each half's isolated
-p-well and its isolation, which the CUT's layout adds, fed 2.9 pA into the virtual
-ground at ss_cold in a reviewer's run with an assumed size (design review, row 58), so
-its size must come from the drawn rows. All three are
-tracked by ``unbuilt:bench:currents``.
+cell and the comparator input are not drawn. The CUT's layout adds a diode between each
+half's isolated p-well and its isolation. A reviewer's run outside the repository, not
+kept, modelled it with the kit's ``isolbox`` and an assumed size of four row pairs of
+123 um by 7.56 um per half, and it fed 2.88 pA into the virtual ground at 0.6 V at
+ss_cold (design review, row 58). Its size must come from the drawn rows. All three
+loads are tracked by ``unbuilt:bench:currents``.
 
 Running the bench
 ~~~~~~~~~~~~~~~~~

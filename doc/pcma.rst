@@ -228,8 +228,11 @@ The demonstrator sets VREF to 0.6 V, about 0.1 V above the knee at ss_cold. INJC
 0.939 V there at 0.6 V. Without the second argument the sweep runs at 5 uA, which puts
 2.5 uA on each finger, beyond the finger's range. INJCT then sits above VDD at the ss
 corners and the output does not reach its current at any BIAS (0.886 at ss_cold and
-0.6 V), so that sweep no longer sets VREF. The first PCMA, with 2 um by 5 um fingers and
-Q4 diodes, had its knee at about 0.5 V at 5 uA and chose 0.6 V in the same way.
+0.6 V), so that sweep no longer sets VREF. The first PCMA, the demonstrator of commit
+59054a1 with 2 um by 5 um fingers and Q4 diodes, had its knee at about 0.5 V at 5 uA and
+chose 0.6 V in the same way. At that commit, ``make views`` and then
+``bash benches/vref_sweep.sh build`` gave 0.810 of the predicted current at 0.45 V and
+0.990 at 0.50 V at ss_cold.
 
 The sweep and the gain bench measure the same current in two ways. At tt and 0.6 V the
 5 uA sweep gives 1.00219, an error of +0.22 %, and the gain bench on the extracted
@@ -638,10 +641,12 @@ finger's lower end of 17.8 nA, which is why state ``001100`` errs by +4.83 % at 
 The demonstrator keeps the published widths, which need 125 to 1 of one finger, so these
 misses stay until the sizer's design replaces it in sign-off.
 
-The regulated drain removed the hot-corner losses of the first PCMA, whose worst error
-was +167.3 % at ff_hot in state ``001100`` with 2 um by 5 um fingers and Q4 diodes. The
-larger fingers also brought the mismatch samples within the limit, from -6.62 % to
-+5.33 % before.
+The regulated drain removed the hot-corner losses of the first PCMA, the demonstrator of
+commit 59054a1 with 2 um by 5 um fingers and Q4 diodes. At that commit, ``make views``
+and then ``signoff run signoff/core.toml`` on the extracted netlist gave a worst error
+of +167.3 % at ff_hot in state ``001100`` at 200 nA, and -6.62 % to +5.33 % over the 40
+mismatch samples at tt, with 4 of 1,200 values outside. The larger fingers brought the
+mismatch samples within the limit.
 
 ``bash benches/crossings.sh build`` runs the gain bench once on the extracted netlist at the
 crossings, outside CI.
@@ -852,13 +857,15 @@ states, at 50 nA, 200 nA and 1 uA per finger, once as a 10 % step of the injecti
 once as a start from zero, with INJCT fed by an ideal source and nothing else on it.
 ``designs/finger/step.csv`` holds the least and greatest current sunk from 15 us to
 20 us after the step up and from 17 us to 22 us after the step back. The bench
-integrates with Gear. With ngspice's default trapezoidal integration, nine of the 54
-starts from zero kept up to 1.57 % of swing in those windows (ss_cold, AB/AB, 1 uA per
-finger) and the sink swung by up to 197 nA around zero after the injection stopped, but
-that swing alternated at the step limit and is an artefact of the method (design review,
-row 45). With Gear, every step and every start from zero of
-``bash benches/finger/step.sh build`` is flat in both windows, the greatest spread being
-0.19 nA at ss_hot after the injection stops, where the sink falls to the floor.
+integrates with Gear. Its first run, ``bash benches/finger/step.sh build`` at commit
+90d2e94, integrated with ngspice's default trapezoidal method, and
+``designs/finger/step.csv`` of that commit holds it. There nine of the 54 starts from
+zero kept up to 1.57 % of swing in those windows (ss_cold, AB/AB, 1 uA per finger) and
+the sink swung by up to 197 nA around zero after the injection stopped, but that swing
+alternated at the step limit and is an artefact of the method (design review, row 45).
+With Gear, every step and every start from zero of ``bash benches/finger/step.sh build``
+is flat in both windows, the greatest spread being 0.19 nA at ss_hot after the injection
+stops, where the sink falls to the floor.
 
 Unselected branches
 ~~~~~~~~~~~~~~~~~~~
@@ -960,11 +967,14 @@ positive current flows from the INJCT or BIAS source into the mirror.
 
 With every branch unselected, no Q2 holds the gate line, and the drain amplifier of the
 regulated variants works outside its range, so their current at INJCT is not the
-branch leakage alone. Runs before and after the Miller capacitor, which is open at DC,
-gave -0.159 nA and +0.00006 nA at ss_room. ``regulated_gain`` gives a negative current
-out of INJCT at the cold corners, down to -3.13 nA at ff_cold, and this run does not
-separate its sources. No state of the mirror has every branch unselected, so for the regulated
-variants the sweeps of ``finger.sp`` are the figures that count.
+branch leakage alone. Two runs of ``bash benches/finger/leak.sh build``, the leakage
+run of ``make finger-study``, show it for ``regulated_gain`` at ss_room and 0.2 V. The
+run before the Miller capacitor, at commit e75b045, gave -0.159 nA, and the run after
+it, at commit 90d2e94, gave +0.00006 nA, although the capacitor is open at DC. The
+committed ``designs/finger/leak.csv`` is the second run. ``regulated_gain`` gives a
+negative current out of INJCT at the cold corners, down to -3.13 nA at ff_cold, and this
+run does not separate its sources. No state of the mirror has every branch unselected,
+so for the regulated variants the sweeps of ``finger.sp`` are the figures that count.
 
 Output branches can be reverse-biased. An unselected Q3 with its gates steered to VSS
 and its source pulled to VDD is reverse-biased by BIAS whatever INJCT is, and passes
