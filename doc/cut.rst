@@ -440,9 +440,10 @@ once the sizer solves the fixed point.
 A vector whose injecting half draws nothing at its input voltage is worse than
 untestable. The mirror then sinks no more than its floor, so a tested half that draws
 more than the floor raises its ground above VREF although it has no defect, whatever
-the word. The sizer's rule that a fallback state sinks more than the defect-free half
-at every corner stops on such a vector with an error, and the plan has to give the
-mirror a least sink before the sizer can cover it (design review, row 55).
+the word. The sizer gives such a case the usable state closest to safe as its word and
+counts it as a predicted false flag (guide *Sizer*, section Words and coverage, and
+design review, row 55). The mirror would need a least sink of its own, whatever the
+injection, to keep such a case safe.
 
 At ss_cold the tested halves 0000 and 1000 cannot be caught by any word. Their
 background alone at 0 V is 2.9 pA and 3.7 pA, so the defect adds 1.3 pA and 1.6 pA at
@@ -503,9 +504,11 @@ What BIAS draws
 ~~~~~~~~~~~~~~~
 
 Besides the tested half, the comparator's gate and the junctions on BIAS load the
-tested ground (architecture, section Risks). The comparator is not drawn yet.
-``make bias-load`` puts a 2 um by 2 um nMOS, the input type that VREF = 0.6 V needs
-and the size that the comparator's offset needs with margin, with its gate on BIAS at
+tested ground. At ss_cold a half of the circuit under test leaks femtoamperes to
+picoamperes, about as much as these loads take, so they can hide a defect that draws no
+more than the background (*dubiq architecture*, section Risks). The comparator is not
+drawn yet. ``make bias-load`` puts a 2 um by 2 um nMOS, the input type that
+VREF = 0.6 V needs and the size that the comparator's offset needs with margin, with its gate on BIAS at
 VREF and its source at 0.15 V, and reads what the pcma draws from BIAS with no branch
 selected. Both take current out of BIAS, and the table gives them and their sum with
 the sign of the tested half's current, so a negative load adds to the mirror's sink.
@@ -630,17 +633,19 @@ nothing else running.
      - 7.46
      - 1,421
 
-The sensor stage of CI has 30 minutes on 2 cores for DRC, LVS, extraction, the
-evaluation of 16 vectors at three corners and its faults (architecture, section CI
-time budget). The evaluation runs both halves in one deck, so one of its operating
-points costs about as much as one half of twice the gates. Each vector takes seven
-operating points for each tested half, 224 at each corner and 672 for the three
-corners, and the picker fault runs the evaluation a second time. With 512 gates per
-half the sensor holds about 1,024 gates, about 1.1 s for each further ``.op``, and the
-two evaluations take about 25 minutes of one core, about 13 minutes on 2 cores. With
-1,024 gates per half the sensor holds 2,048 gates, about 2.9 s for each ``.op`` when the
-growth between 1,024 and 4,096 gates is followed, and the evaluations alone would take
-about 32 minutes on 2 cores, over the stage's budget before DRC, LVS and extraction. The table times ``.op`` only. The evaluation is a series of ``.op`` (architecture,
-section Benches), but the settle bench is a transient, which is timed when the sensor
-is built. The demonstrator therefore has 256 NAND and 256 NOR gates
-in each half, 512 in all.
+The specification ends CI within 60 minutes. Of these, the sensor stage has 30 minutes
+on 2 cores for DRC, LVS, extraction, the evaluation of 16 vectors at three corners and
+its faults (*dubiq architecture*, section CI time budget). The evaluation runs both
+halves in one deck, so one of its operating points costs about as much as one half of
+twice the gates. Each vector takes seven operating points for each tested half, 224 at
+each corner and 672 for the three corners, and the picker fault runs the evaluation a
+second time. With 512 gates per half the sensor holds about 1,024 gates, about 1.1 s for
+each further ``.op``, and the two evaluations take about 25 minutes of one core, about
+13 minutes on 2 cores. With 1,024 gates per half the sensor holds 2,048 gates, about
+2.9 s for each ``.op`` when the growth between 1,024 and 4,096 gates is followed, and
+the evaluations alone would take about 32 minutes on 2 cores, over the stage's budget
+before DRC, LVS and extraction. The table times ``.op`` only. The evaluation bench runs
+its steps as a series of ``.op`` in one run, but the settle bench, which times step 6,
+is a transient (*dubiq architecture*, section Benches), and it is timed when the sensor
+is built. The demonstrator therefore has 256 NAND and 256 NOR gates in each half,
+512 in all.

@@ -110,7 +110,7 @@ This table holds the findings of the review of the plan made before any design w
    * - 20
      - The kit's latch-up rule LU.b needs every n+ active area within 20 um of a substrate tie. The guard ring is the block's only tie, so the short side of the block can be at most about 40 um, and the tiler picks a flat block of 116.6 um by 27.5 um.
      - costs margin
-     - The tiler searches every array width and keeps the smallest box that meets LU.b. A squarer block would need ties inside the ring, which the architecture does not allow.
+     - The tiler searches every array width and keeps the smallest box that meets LU.b. A squarer block would need ties inside the ring, which the plan of the first PCMA did not allow. The tiler puts tie rows inside the ring since row 73.
      - ``drc`` in ``signoff/core.toml``. The area figure ``pcma.area_um2`` is 3204 um2.
    * - 21
      - Finding 15 of the review of the changed plan. The finger range fixes the current density of a finger and the mismatch bound fixes its gate area, and no listed finger meets both. A 2 um by 5 um finger allows only two selected input fingers, 20 um2 of input gate, where the bound needs about 122 um2.

@@ -468,9 +468,10 @@ half a pitch of a centre that lies between two columns or two rows.
 Where the area goes
 ~~~~~~~~~~~~~~~~~~~
 
-The plan's target is a gate share of 45 % or more, and neither design reaches it, while
-designs with more fingers do (section Gain on the new layout). No design within the
-pcma's budget of 3,300 um2 does: over 7,056 designs of 1 to 7 fingers a branch the best
+The gains that fit the pcma's budget depend on the density of the array, and its
+target is a gate share of 45 % or more (*dubiq architecture*, section Layout). Neither
+design reaches it, while designs with more fingers do (section Gain on the new layout).
+No design within the pcma's budget of 3,300 um2 does: over 7,056 designs of 1 to 7 fingers a branch the best
 share within it is 33.6 %, in a review run outside the repository (design review, row 82). The demonstrator's box
 divides as follows (``dubiq floorplan designs/demonstrator.toml``, rows read from the GDS
 that ``make views`` writes).
@@ -1023,8 +1024,9 @@ fall outside every range and leave the ranges as they were.
 This finger meets both the range of a state and the gate area that the mismatch bound
 asks for, about 122 um2 of input at gain 1.33, which no finger of the plain Wilson does.
 The intersection with the crossings, 31.6 nA to 1.33 uA, still allows 4 to 6 selected
-inputs. The measured c, 164 %2 um2 at 10 nA, is above the plan's 100, because it holds
-the amplifier's own mismatch as well. The sizer must take c from this table at each
+inputs. The measured c, 164 %2 um2 at 10 nA, is above the 100 %2 um2 that the mismatch
+budget assumes (*dubiq architecture*, section Mismatch budget), because it holds the
+amplifier's own mismatch as well. The sizer must take c from this table at each
 state's current per finger.
 
 The aim of 125 to 1, which would let the published widths of the demonstrator pass, is
@@ -1032,7 +1034,8 @@ not reached. The best figures with the branch circuit in place are 100 to 1 with
 (``regulated_gain_2x5_r2``) and 75 to 1 within 3.5 % (``regulated_gain_2x10_r2``). At the low end at ff_hot, Q4 leaves saturation and the
 amplifier loses its loop gain (design review, rows 26 and 29). The next attempts keep
 INJCT above C by about 4 kT/q there, or regulate only by raising C beside a Q4 diode.
-The demonstrator therefore stays the reference, as the plan foresees.
+The demonstrator therefore stays the reference, and sign-off moves to the sizer's design
+once the sizer writes one (*dubiq architecture*, section Two designs).
 
 The review of the proposed circuit also found what this bench does not cover, and each
 item is a row of the design review. States with few output fingers err at ff_hot

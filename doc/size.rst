@@ -123,10 +123,12 @@ N fingers has at most N - k outputs.
 Words and coverage
 ------------------
 
-The sizer judges each test temperature at its corners only. The plan also asks for
-no false flag at the edges of a band 5 C either side, and the currents and the
-per-finger table do not hold those temperatures yet. They come with the bands of the
-test temperatures, a later version.
+The sizer judges each test temperature at its corners only. A test program knows the
+temperature at which it tests, but the die is never exactly at it, so a word should
+also keep no false flag at the edges of a band 5 C either side of each test
+temperature (*dubiq architecture*, section Gain window of a vector). The currents and
+the per-finger table do not hold those temperatures yet. They come with the bands of
+the test temperatures, a later version.
 
 For each case and test temperature the sizer takes, among the design's usable states
 that keep no false flag at every corner of that temperature, the first in word order
