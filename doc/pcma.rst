@@ -581,7 +581,7 @@ layout's at this one, with the gain error over the 30 values of each corner.
      -
      -
 
- The 40 mismatch samples at tt now span -3.55 % to +2.91 %, against
+The 40 mismatch samples at tt now span -3.55 % to +2.91 %, against
 -3.16 % to +3.21 % before. As the nominal figures agree, the difference lies in the
 samples. The extracted netlist lists the devices in the order of the new placement, and
 the fixed seeds then give each device another draw. ``make crossings`` on the new layout
