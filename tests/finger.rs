@@ -305,6 +305,36 @@ fn failing_corner_and_floor_in_both_orders() {
 }
 
 #[test]
+fn headroom_tie_names_the_first_corner_in_both_orders() {
+    // At 1e-8 A both corners keep 5 % but lack headroom, tt 1200 - 1130 = 70 mV and
+    // ss 1080 - 1010 = 70 mV, which are the same number in binary as well
+    for (case, corner, error_pct, drain_offset_mv) in [
+        ("headroom_tie_tt_first", "tt", 1.0, -10.0),
+        ("headroom_tie_ss_first", "ss", -1.0, 10.0),
+    ] {
+        let study = load(case);
+        let alpha = &study.candidates[0];
+        println!("check: {case} has the same headroom at both corners at 1e-8 A, to the last bit");
+        let headrooms: Vec<f64> = alpha
+            .sweeps
+            .iter()
+            .map(|sweep| sweep.points[0].headroom_mv(sweep.vdd))
+            .collect();
+        println!("  {headrooms:?}");
+        assert_eq!(headrooms[0], headrooms[1]);
+
+        println!("check: {case} reads corners {:?} and spans 2e-8 to 2e-7 A", study.corners);
+        let range = alpha.range(GAIN_LIMIT_PCT);
+        assert_range(range.as_ref(), 2e-8, 2e-7, 10.0);
+
+        println!("check: {case} fails below at {corner}, the first of two corners with 70 mV headroom");
+        let below = range.and_then(|range| range.below);
+        println!("  {below:?}");
+        assert_edge(below.as_ref(), 1e-8, corner, error_pct, 70.0, drain_offset_mv);
+    }
+}
+
+#[test]
 fn tie_picks_the_lower_run() {
     // +8 % at tt and 5e-8 A leaves 1e-8 to 2e-8 A and 1e-7 to 2e-7 A
     println!("check: two runs of two points give the lower, 1e-8 to 2e-8 A");
