@@ -3,7 +3,8 @@
 use std::path::{Path, PathBuf};
 
 use dubiq::currents::{
-    corner_summary, summary, Currents, CurrentsError, Curve, Extent, Half, Role, COMBINATIONS,
+    corner_summary, interpolate, summary, Currents, CurrentsError, Curve, Extent, Half, Role,
+    COMBINATIONS,
 };
 use dubiq::design::Design;
 
@@ -176,6 +177,41 @@ fn last_line_needs_its_newline() {
 }
 
 #[test]
+fn sweep_start_at_the_slack_is_accepted() {
+    // Move the 0 V rows of right tested 0110 and 0111, lines 117 and 120 of valid.csv
+    let text = std::fs::read_to_string(case_path("valid")).expect("valid.csv reads");
+    let moved = |first: &str, second: &str| -> String {
+        let lines: Vec<String> = text
+            .lines()
+            .enumerate()
+            .map(|(index, line)| match index + 1 {
+                117 => line.replace(",tt,0,", &format!(",tt,{first},")),
+                120 => line.replace(",tt,0,", &format!(",tt,{second},")),
+                _ => line.to_string(),
+            })
+            .collect();
+        lines.join("\n") + "\n"
+    };
+
+    println!("check: sweeps starting at 1e-9 V and -1e-9 V, exactly at the slack, are read");
+    let currents = Currents::parse("slack.csv", &moved("1e-9", "-1e-9"), &design())
+        .expect("starts at the slack load");
+    for (combination, volts) in [("0110", 1e-9), ("0111", -1e-9)] {
+        let curve = currents
+            .curve(Half::Right, Role::Tested, combination, "tt")
+            .expect("a curve");
+        println!("  right tested {combination} sweeps {:?}", curve.voltages());
+        assert_eq!(curve.voltages(), [volts, 0.025, 0.05]);
+    }
+
+    println!("check: a sweep starting at 2e-9 V, past the slack, is refused at line 117");
+    let error = Currents::parse("slack.csv", &moved("2e-9", "0"), &design()).expect_err("refused");
+    println!("  dubiq: {error}");
+    assert_eq!(error.line, 117);
+    assert!(error.message.contains("right tested 0110 at corner tt starts at"), "{error}");
+}
+
+#[test]
 fn refusals_of_short_texts() {
     // Text, line and a piece of the reason
     let header = "half,role,combination,corner,vgnd_v,current_a";
@@ -240,6 +276,23 @@ fn curve_does_not_extrapolate() {
     assert!(error
         .to_string()
         .contains("right injecting 0011 at corner tt: 0.06 V lies outside"));
+}
+
+#[test]
+fn interpolate_gives_nothing_outside_the_table() {
+    let xs = [0.0, 0.025, 0.05];
+    let ys = [1e-9, 3e-9, 2e-9];
+    for x in [-1e-12, 0.05 + 1e-12, -1.0, 1.0, f64::NAN] {
+        println!("check: interpolate at {x} outside 0 to 0.05 gives nothing");
+        assert_eq!(interpolate(&xs, &ys, x), None);
+    }
+
+    println!("check: interpolate at both ends gives the stored points");
+    assert_eq!(interpolate(&xs, &ys, 0.0), Some(1e-9));
+    assert_eq!(interpolate(&xs, &ys, 0.05), Some(2e-9));
+
+    println!("check: interpolate on an empty table gives nothing");
+    assert_eq!(interpolate(&[], &[], 0.0), None);
 }
 
 #[test]
@@ -362,4 +415,53 @@ fn summary_ratio_by_hand() {
     let cells: Vec<&str> = row.split_whitespace().collect();
     assert_eq!(cells[14..16], ["2.000e-9", "1.000e-9"], "{row}");
     assert_eq!(cells[cells.len() - 2..], ["16", "15"], "{row}");
+}
+
+
+#[test]
+fn tested_half_at_zero_gives_no_ratio() {
+    // Currents at VREF in nA: left tested 2 but 0 for 0011, right tested 1, injecting 4
+    println!("check: left tested 0011 at exactly 0 A counts 16 without background and adds no ratio of 0");
+    let text = text_from(|half, role, combination| {
+        let at_vref = match (half, role, combination) {
+            (Half::Left, Role::Tested, "0011") => 0.0,
+            (Half::Left, Role::Tested, _) => 2e-9,
+            (Half::Right, Role::Tested, _) => 1e-9,
+            _ => 4e-9,
+        };
+        [1e-9, at_vref, 1e-9]
+    });
+    let design = design();
+    let currents = Currents::parse("zero.csv", &text, &design).expect("hand text loads");
+    let corner = corner_summary(&currents, &design, "tt").expect("a summary");
+    println!("  ratio {:?}, no_injection {}, no_background {}", corner.ratio, corner.no_injection, corner.no_background);
+    assert_eq!(corner.no_injection, 0);
+    assert_eq!(corner.no_background, 16);
+    let ratio = corner.ratio.expect("a ratio");
+    assert_close(ratio.least, 0.25, "least ratio");
+    assert_close(ratio.greatest, 0.5, "greatest ratio");
+}
+
+#[test]
+fn least_positive_passes_over_zero() {
+    // Currents at VREF in nA: left tested c + 1 for combination c but 0 for 0000, right tested 3 but 0 for 1111
+    println!("check: one tested combination at exactly 0 A a half leaves the least positive at 2 nA and 3 nA");
+    let text = text_from(|half, role, combination| {
+        let index = COMBINATIONS
+            .iter()
+            .position(|held| *held == combination)
+            .expect("a combination");
+        let at_vref = match (half, role, combination) {
+            (Half::Left, Role::Tested, "0000") | (Half::Right, Role::Tested, "1111") => 0.0,
+            (Half::Left, Role::Tested, _) => (index + 1) as f64 * 1e-9,
+            (Half::Right, Role::Tested, _) => 3e-9,
+            _ => 4e-9,
+        };
+        [1e-9, at_vref, 1e-9]
+    });
+    let design = design();
+    let currents = Currents::parse("zero.csv", &text, &design).expect("hand text loads");
+    let corner = corner_summary(&currents, &design, "tt").expect("a summary");
+    println!("  least positive {:?}", corner.least_positive);
+    assert_eq!(corner.least_positive, [Some(2e-9), Some(3e-9)]);
 }
