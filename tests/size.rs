@@ -610,6 +610,24 @@ fn fallback_word_takes_the_greatest_least_margin_in_both_orders() {
 }
 
 #[test]
+fn fallback_word_keeps_the_first_state_on_a_tied_least_margin_in_both_orders() {
+    // Inject 1 pA at both corners, below the table for either state, so that both have margin 0
+    let cases = [case("below", vec![corner("tt", 1e-13, 2e-12, flat(1e-12)), corner("ss", 1e-13, 2e-12, flat(1e-12))])];
+    let finger = finger_two_to_four();
+    for states in [[(2, 4), (2, 6)], [(2, 6), (2, 4)]] {
+        println!("check: states {states:?} both have least margin 0 and fall back to the first");
+        let verdicts = verdicts_of(&cases, &finger, &states);
+        for (state, verdict) in states.iter().zip(&verdicts) {
+            let margins: Vec<f64> = verdict[0].corners.iter().map(|judged| judged.margin).collect();
+            println!("  {state:?} margins {margins:?}");
+            assert_eq!(margins, [0.0, 0.0]);
+        }
+        let found = words(&cases, &slices(&verdicts), &Policy::one_word(2));
+        assert_eq!((found[0].state, found[0].false_flag), (0, true), "{found:?}");
+    }
+}
+
+#[test]
 fn word_detecting_most_corners_is_chosen_in_both_orders() {
     // Detect both corners with ratio 2 and tt alone with ratio 3, and only tt with either on the second case
     let cases = [
