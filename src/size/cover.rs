@@ -156,7 +156,7 @@ pub struct Word {
 /// detects at the most of them. Where no state is safe, it takes the state
 /// whose least margin over the group's corners is greatest, the state with the
 /// greatest least sink where the case is closest to safe, and is a predicted
-/// false flag.
+/// false flag. On a tie the first state in word order is kept.
 pub fn words(cases: &[Case], states: &[&[Verdict]], policy: &Policy) -> Vec<Word> {
     let mut found = Vec::new();
     for (case, data) in cases.iter().enumerate() {
