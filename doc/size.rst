@@ -308,7 +308,7 @@ When a design fits, the sizer writes it. ``tests/size_run.rs`` shows this with t
 tt constants standing for all three sampled corners, a mismatch file that the test
 writes from the committed one. With ``--most-fingers 22`` the sizer then scores 4,653
 designs and chooses inputs 1, 1, 6 and outputs 1, 1, 12 in a box of 2,885 um2 within a
-second. The same stand-in without the limit, run once by hand outside the repository's
+second. The same stand-in without the limit, run once outside the repository's
 targets, scored 192,955 designs, drew 53,437 in 4 minutes on 8 cores, and chose inputs
 1, 1, 4 and outputs 4, 4, 12 in a box of 3,072 um2, with 276 predicted false flags and
 328 cases and corners detected. That stand-in is not the committed input, so neither

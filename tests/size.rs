@@ -688,10 +688,6 @@ impl Boxes for Squares {
         Ok(50.0 * f64::from(total))
     }
 
-    fn bound(&mut self, counts: &Counts) -> anyhow::Result<f64> {
-        Ok(50.0 * f64::from(counts.total()))
-    }
-
     fn fitted(&mut self, counts: &Counts, area_um2: f64) -> anyhow::Result<Option<Drawn>> {
         let drawn = self.drawn(counts)?;
         Ok((drawn.area_um2() <= area_um2).then_some(drawn))

@@ -31,6 +31,12 @@ fn demonstrator() -> (Design, Finger, Rules) {
     (design, finger, rules)
 }
 
+/// Rows bound of one design, in um2
+fn own_bound(template: &Design, finger: &Finger, rules: &Rules, counts: &Counts) -> f64 {
+    let design = dubiq::size::sized_design(template, finger, counts, &[]).expect("design");
+    dubiq::tile::plan::rows_bound(&design, rules).expect("bound") as f64 * 1e-6
+}
+
 /// Every design of 3 input and 3 output branches of some Q1 and Q2 fingers, splits sorted
 fn designs_of(total: u32) -> Vec<Counts> {
     let mut found = Vec::new();
@@ -59,7 +65,7 @@ fn tiler_bounds_hold_under_the_drawn_box() {
         let lower = tiler.lower_bound(total).expect("lower bound");
         println!("check: {total} fingers have the lower bound {lower:.1} um2");
         for counts in designs_of(total) {
-            let bound = tiler.bound(&counts).expect("bound");
+            let bound = own_bound(&design, &finger, &rules, &counts);
             let drawn = tiler.drawn(&counts).expect("drawn");
             let area = drawn.area_um2();
             let above = tiler.fitted(&counts, area + step).expect("fitted above");
@@ -99,7 +105,7 @@ fn tiler_bounds_hold_on_a_sample_up_to_the_budget() {
         let drawn = drawn.expect("drawn");
         let area = drawn.area_um2();
         let lower = tiler.lower_bound(counts.total()).expect("lower bound");
-        let bound = tiler.bound(counts).expect("bound");
+        let bound = own_bound(&design, &finger, &rules, counts);
         println!("  {:?} / {:?}: lower {lower:.1} um2, bound {bound:.1} um2, drawn {area:.1} um2", counts.inputs, counts.outputs);
         assert!(lower <= area && bound <= area, "{counts:?}: {lower} and {bound} <= {area}");
         assert_eq!(fitted.expect("fitted"), (area <= 3300.0).then_some(drawn), "{counts:?} at 3300 um2");

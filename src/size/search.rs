@@ -36,9 +36,6 @@ pub trait Boxes {
     /// of every design of 6 to 12 fingers and of a sample up to the budget.
     fn lower_bound(&mut self, total: u32) -> anyhow::Result<f64>;
 
-    /// Lower bound of the box of one design, in um2, at least the bound of its total
-    fn bound(&mut self, counts: &Counts) -> anyhow::Result<f64>;
-
     /// Drawn box of a design when it is within an area, none when it is not
     fn fitted(&mut self, counts: &Counts, area_um2: f64) -> anyhow::Result<Option<Drawn>>;
 
@@ -86,10 +83,6 @@ impl Boxes for Tiler<'_> {
             least = least.min(crate::tile::plan::rows_bound(&self.design(&counts)?, self.rules)?);
         }
         Ok(least as f64 * 1e-6)
-    }
-
-    fn bound(&mut self, counts: &Counts) -> anyhow::Result<f64> {
-        Ok(crate::tile::plan::rows_bound(&self.design(counts)?, self.rules)? as f64 * 1e-6)
     }
 
     fn fitted(&mut self, counts: &Counts, area_um2: f64) -> anyhow::Result<Option<Drawn>> {

@@ -247,16 +247,6 @@ fn array_bound(rules: &Rules, sizes: &Sizes, q34: usize, q12: usize, columns: us
     width * rows * pitch
 }
 
-/// Least lower bound of the box of a design over every width, in nm2
-///
-/// The bound counts the fingers of both arrays only, so it is the same for
-/// every design of the same Q1 and Q2 fingers and ratio, and grows with them.
-pub fn least_bound(design: &Design, rules: &Rules) -> anyhow::Result<i64> {
-    let sizes = Sizes::read(design, rules)?;
-    let (q34, q12) = array_counts(design);
-    Ok((1..=q34.max(q12)).map(|columns| array_bound(rules, &sizes, q34, q12, columns)).min().unwrap_or(0))
-}
-
 /// Box and figures of the least box of a design, without writing any file
 pub fn floorplan(design: &Design, rules: &Rules) -> anyhow::Result<Floorplan> {
     Ok(draw(design, rules)?.floorplan)
@@ -788,11 +778,6 @@ pub fn rows_bound(design: &Design, rules: &Rules) -> anyhow::Result<i64> {
         }
     }
     Ok(least)
-}
-
-/// Lower bound of the box of a design at a width from its rows before routing, in nm2
-pub fn rows_bound_at(design: &Design, rules: &Rules, columns: usize) -> anyhow::Result<i64> {
-    floor_bound(design, rules, &Sizes::read(design, rules)?, columns)
 }
 
 /// Place and route the cell with a given number of array columns
