@@ -457,11 +457,8 @@ impl Reader<'_> {
         let last_line = lines.len();
 
         // Refuse a file cut short
-        if !text.ends_with('\n') {
-            return Err(self.refuse(
-                last_line,
-                "the last line has no newline, so the file may be cut short".into(),
-            ));
+        if let Some(line) = crate::report::cut_short(text) {
+            return Err(self.refuse(line, crate::report::CUT_SHORT.into()));
         }
 
         // Gather rows after the header

@@ -38,9 +38,6 @@ pub const MISMATCH_HEADER: &str = "candidate,corner,current_a,samples,mean_error
 /// Unit fingers that the bench selects in the input branch and in the output branch
 pub const SELECTED_FINGERS: u32 = 4;
 
-/// Refusal of a file whose last line has no newline
-const CUT_SHORT: &str = "the last line has no newline, so the file may be cut short";
-
 /// Slack on the limits, so that a value exactly at a limit in decimal passes
 const SLACK: f64 = 1e-9;
 
@@ -915,8 +912,8 @@ fn table_lines<'a>(file: &str, text: &'a str, header: &str) -> Result<Vec<&'a st
     let lines: Vec<&str> = text.lines().collect();
 
     // Refuse a file cut short
-    if !text.ends_with('\n') {
-        return Err(refusal(file, lines.len(), CUT_SHORT.into()));
+    if let Some(line) = crate::report::cut_short(text) {
+        return Err(refusal(file, line, crate::report::CUT_SHORT.into()));
     }
 
     // Check the comment and the header

@@ -1,4 +1,4 @@
-//! Report tables
+//! Report tables and input text
 
 use std::fmt::Write as _;
 
@@ -24,4 +24,14 @@ pub fn table(rows: &[Vec<String>]) -> String {
         text.push('\n');
     }
     text
+}
+
+/// Refusal of a file whose last line has no newline
+pub const CUT_SHORT: &str = "the last line has no newline, so the file may be cut short";
+
+/// Line of a text whose last line has no newline, none for a whole text
+///
+/// A file cut inside its last number would still parse, so the readers refuse it.
+pub fn cut_short(text: &str) -> Option<usize> {
+    (!text.is_empty() && !text.ends_with('\n')).then(|| text.lines().count())
 }

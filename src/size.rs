@@ -37,10 +37,6 @@ pub const COMPARATOR_OFFSET_V: f64 = 0.010;
 /// Header of a per-finger table of the finger study
 const TABLE_HEADER: &str = "corner,state,vdd_v,current_a,sink_a,injct_v";
 
-/// Header of mismatch.csv
-const MISMATCH_HEADER: &str =
-    "candidate,corner,current_a,samples,mean_error_pct,sigma_pct,worst_error_pct,worst_seed,c_pct2_um2";
-
 /// States of the per-finger table, with 8 unselected fingers on either side and with none
 const TABLE_STATE: &str = "A/A";
 const TABLE_STATE_ALL: &str = "AB/AB";
@@ -75,14 +71,6 @@ impl PerFinger {
             sinks,
             inputs,
         }
-    }
-
-    /// Input voltages of both states at a current per input finger, none outside the table
-    pub fn input_voltages(&self, per_finger: f64) -> Option<[f64; 2]> {
-        Some([
-            interpolate(&self.currents, &self.inputs, per_finger)?,
-            interpolate(&self.currents, &self.selected_inputs, per_finger)?,
-        ])
     }
 
     /// Least and greatest sink per output finger at a current per input finger, none outside the table
@@ -175,7 +163,7 @@ impl Finger {
         }
 
         // Read the mismatch constant of every sampled corner
-        let mismatch = Table::read(&folder.join("mismatch.csv"), Some(MISMATCH_HEADER))?;
+        let mismatch = Table::read(&folder.join("mismatch.csv"), Some(crate::finger::MISMATCH_HEADER))?;
         let mut spreads: Vec<Spread> = Vec::new();
         let mut seen: HashMap<(String, u64), usize> = HashMap::new();
         for (line, fields) in rows(&mismatch, 9)? {
@@ -415,12 +403,7 @@ pub enum Injection {
     Above,
 }
 
-/// Solve I = I_L(V_in(I / k)) for a state of k selected input fingers, on the INJCT of state A/A
-pub fn injection(injecting: &Curve, per_finger: &PerFinger, inputs: u32, vdd: f64) -> Injection {
-    solve(injecting, &per_finger.currents, &per_finger.inputs, inputs, vdd)
-}
-
-/// Injections on the INJCT of both table states, A/A first
+/// Solve I = I_L(V_in(I / k)) for a state of k selected input fingers on the INJCT of both table states, A/A first
 pub fn injections(injecting: &Curve, per_finger: &PerFinger, inputs: u32, vdd: f64) -> [Injection; 2] {
     [
         solve(injecting, &per_finger.currents, &per_finger.inputs, inputs, vdd),
@@ -702,15 +685,4 @@ pub fn sized_design(template: &Design, finger: &Finger, counts: &Counts, used: &
         .collect::<anyhow::Result<_>>()?;
     design.used = used.to_vec();
     Ok(design)
-}
-
-/// Q1 to Q4 fingers of a design
-pub fn all_fingers(design: &Design) -> u32 {
-    design.inputs.iter().map(|branch| branch.q1 + branch.q4).sum::<u32>()
-        + design.outputs.iter().map(|branch| branch.q2 + branch.q3).sum::<u32>()
-}
-
-/// Gate area of Q1 to Q4 of a design, in um2
-pub fn gate_area_um2(design: &Design) -> f64 {
-    f64::from(all_fingers(design)) * design.finger.width * design.finger.length
 }

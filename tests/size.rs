@@ -9,7 +9,7 @@ use dubiq::size::cover::{detected, missed, reason, score, scores, tally, words, 
 use dubiq::size::run::{run, words_path, Request};
 use dubiq::size::search::{search, Boxes, Drawn, Found, Limits, Progress, Sizing};
 use dubiq::size::{
-    cases, gate_area_um2, injection, injections, judge, sized_design, usable, Case, CaseCorner, Counts, Finger,
+    cases, injections, judge, sized_design, usable, Case, CaseCorner, Counts, Finger,
     Injection, PerFinger, Spread, Verdict, Verdicts, GAIN_LOW_A, MIRROR_ERROR,
 };
 
@@ -277,7 +277,7 @@ fn cases_swap_the_halves_of_a_vector() {
         // Read detection 10 mV above VREF, where the defect is 0.6 of the background, not 0.8
         assert!(close(case.tested, tested) && close(case.defective, tested + defect / 0.8 * 0.6), "{name}: {case:?}");
         assert_eq!((case.corner.as_str(), case.temperature, case.vdd), ("tt", 27.0, 0.05), "{name}");
-        match injection(&case.injecting, &low, 1, case.vdd) {
+        match injections(&case.injecting, &low, 1, case.vdd)[0] {
             Injection::Solved(current) => assert!(close(current, injecting), "{name}: {current}"),
             other => panic!("{name}: {other:?}"),
         }
@@ -311,7 +311,11 @@ fn injection_below_at_and_above_the_table() {
     let rising = Curve::new(vec![(0.0, 0.0), (VDD, 12e-6)]);
     let [neighbours, selected] = injections(&rising, &split, 1, VDD);
     println!("  A/A settles at {neighbours:?}, AB/AB at {selected:?}");
-    assert_eq!(neighbours, injection(&rising, &split, 1, VDD));
+    // Solve I = 1e-5 (0.1 + 8e4 I) by hand for A/A, which gives 5 uA
+    match neighbours {
+        Injection::Solved(current) => assert!((current / 5e-6 - 1.0).abs() < 1e-8, "{current}"),
+        other => panic!("A/A: {other:?}"),
+    }
     match selected {
         Injection::Solved(current) => assert!((current / 1e-6 - 1.0).abs() < 1e-8, "{current}"),
         other => panic!("AB/AB: {other:?}"),
@@ -447,8 +451,9 @@ fn sized_design_gives_every_branch_the_finger_ratio() {
     let q3: Vec<u32> = design.outputs.iter().map(|branch| branch.q3).collect();
     assert_eq!((q4, q3), (vec![2, 4, 6], vec![3, 5, 8]));
     assert_eq!(design.used, used);
-    let area = gate_area_um2(&design);
-    assert!((area - 2.0 * 28.0 * 20.0).abs() < 1e-9, "{area}");
+    let fingers: u32 = design.inputs.iter().map(|branch| branch.q1 + branch.q4).sum::<u32>()
+        + design.outputs.iter().map(|branch| branch.q2 + branch.q3).sum::<u32>();
+    assert_eq!(fingers, 2 * 28);
 
     println!("check: ratio 0.5 halves Q3 and Q4, and refuses a branch of an odd count");
     let mut half = finger_two_to_four();

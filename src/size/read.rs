@@ -19,12 +19,9 @@ impl Table {
     }
 
     /// Check the text of a file
-    ///
-    /// A file cut inside its last number would still parse, so a last line
-    /// without its newline is refused.
     pub fn parse(path: &str, text: String, header: Option<&str>) -> anyhow::Result<Table> {
-        if !text.is_empty() && !text.ends_with('\n') {
-            anyhow::bail!("{path} line {}: the last line has no newline, so the file may be cut short", text.lines().count());
+        if let Some(line) = crate::report::cut_short(&text) {
+            anyhow::bail!("{path} line {line}: {}", crate::report::CUT_SHORT);
         }
         let mut lines = text.lines();
         match lines.next() {

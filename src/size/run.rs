@@ -173,12 +173,8 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
             println!("size: scored {scored} designs of up to {most_fingers} fingers, and none with a usable state fits");
             let states = usable_states(&finger, &counts);
             let pairs: Vec<(u32, u32)> = states.iter().map(|(inputs, outputs, _)| (*inputs, *outputs)).collect();
-            let mut least = Vec::new();
-            for policy in &policies {
-                let held = judged(&mut verdicts, &pairs)?;
-                least.push(words(&cases, &held, policy));
-            }
-            let ceiling = ceiling(&mut verdicts, &cases, &policies, counts.total())?;
+            let least = policy_words(&mut verdicts, &cases, &policies, &pairs)?;
+            let ceiling = policy_words(&mut verdicts, &cases, &policies, &ideal_states(&finger, counts.total()))?;
             println!(
                 "size: the least usable design, inputs {:?} and outputs {:?}, has {} usable states and a box of {:.2} um by {:.2} um, {:.0} um2, gate share {:.1} %",
                 counts.inputs,
@@ -215,11 +211,7 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
 
     // Take the words of the design
     let pairs: Vec<(u32, u32)> = sizing.states.iter().map(|(inputs, outputs, _)| (*inputs, *outputs)).collect();
-    let mut chosen = Vec::new();
-    for policy in &policies {
-        let held = judged(&mut verdicts, &pairs)?;
-        chosen.push(words(&cases, &held, policy));
-    }
+    let chosen = policy_words(&mut verdicts, &cases, &policies, &pairs)?;
     let mut used: Vec<State> = Vec::new();
     for word in &chosen[0] {
         let state = &sizing.states[word.state].2;
@@ -247,7 +239,7 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
         sizing.drawn.area_um2(),
         100.0 * sizing.drawn.gate_share
     );
-    let ceiling = ceiling(&mut verdicts, &cases, &policies, most)?;
+    let ceiling = policy_words(&mut verdicts, &cases, &policies, &ideal_states(&finger, most))?;
     print!("{}", coverage_table(&template, &cases, &policies, &chosen, &ceiling, most));
     print!("{}", reasons_table(&template, &cases, &chosen[0]));
     for word in chosen[0].iter().filter(|word| word.false_flag) {
@@ -319,24 +311,13 @@ pub fn ideal_states(finger: &Finger, most: u32) -> Vec<(u32, u32)> {
     states
 }
 
-/// Words of both policies from every usable state of at most some Q1 and Q2 fingers
-fn ceiling(verdicts: &mut Verdicts, cases: &[Case], policies: &[Policy], most: u32) -> anyhow::Result<Vec<Vec<Word>>> {
-    let ideal = ideal_states(verdicts.finger, most);
-    let mut found = Vec::new();
-    for policy in policies {
-        let held = judged(verdicts, &ideal)?;
-        found.push(words(cases, &held, policy));
-    }
-    Ok(found)
-}
-
-/// Verdicts of several states, in their order
-fn judged<'a>(verdicts: &'a mut Verdicts, pairs: &[(u32, u32)]) -> anyhow::Result<Vec<&'a [Verdict]>> {
+/// Words of every policy from some states, in their order
+fn policy_words(verdicts: &mut Verdicts, cases: &[Case], policies: &[Policy], pairs: &[(u32, u32)]) -> anyhow::Result<Vec<Vec<Word>>> {
     for (inputs, outputs) in pairs {
         verdicts.of(*inputs, *outputs)?;
     }
-    let verdicts: &'a Verdicts = verdicts;
-    pairs.iter().map(|pair| verdicts.held(pair.0, pair.1)).collect()
+    let held = pairs.iter().map(|pair| verdicts.held(pair.0, pair.1)).collect::<anyhow::Result<Vec<&[Verdict]>>>()?;
+    Ok(policies.iter().map(|policy| words(cases, &held, policy)).collect())
 }
 
 /// Coverage of each corner for both policies, the design's and the model's ceiling
