@@ -215,7 +215,13 @@ pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Placed> {
 
     // Try widths in order of their bound
     let (q34, q12) = array_counts(design);
-    let mut widths: Vec<(i64, usize)> = (1..=q34.max(q12)).map(|columns| (array_bound(rules, &sizes, q34, q12, columns), columns)).collect();
+    let widths: Vec<(i64, usize)> = (1..=q34.max(q12)).map(|columns| (array_bound(rules, &sizes, q34, q12, columns), columns)).collect();
+    let (best, refusals) = draw_widths(design, rules, widths);
+    best.with_context(|| format!("no array width gives a placement: {}", refusals.join("; ")))
+}
+
+/// Draw widths in order of their bound until the bound passes the least centred box, keeping the least box
+fn draw_widths(design: &Design, rules: &Rules, mut widths: Vec<(i64, usize)>) -> (Option<Placed>, Vec<String>) {
     widths.sort();
     let mut refusals = Vec::new();
     let mut best: Option<Placed> = None;
@@ -228,7 +234,7 @@ pub fn draw(design: &Design, rules: &Rules) -> anyhow::Result<Placed> {
             Err(error) => refusals.push(format!("{columns} columns: {error:#}")),
         }
     }
-    best.with_context(|| format!("no array width gives a placement: {}", refusals.join("; ")))
+    (best, refusals)
 }
 
 /// Lower bound of the box of a design at a width, in nm2
@@ -280,16 +286,7 @@ pub fn fitted(design: &Design, rules: &Rules, area: i64) -> anyhow::Result<Optio
     if widths.is_empty() {
         return Ok(None);
     }
-    widths.sort();
-    let mut best: Option<Placed> = None;
-    for (bound, columns) in widths {
-        if best.as_ref().is_some_and(|held| held.floorplan.centred() && bound > held.floorplan.width * held.floorplan.height) {
-            break;
-        }
-        if let Ok(placed) = place(design, rules, columns) {
-            best = least_box(best.into_iter().chain(std::iter::once(placed)).collect());
-        }
-    }
+    let (best, _) = draw_widths(design, rules, widths);
 
     // Fall back to every width when no centred box is within the area
     let floorplan = match best {
