@@ -361,7 +361,7 @@ pub fn corner_summary(
     })
 }
 
-/// Table of the currents and ratios at VREF, one line per corner of the design
+/// Table of the currents and ratios at VREF, one line per corner and band edge of the design
 ///
 /// Each cell gives the least and the greatest value. VREF stands in for the
 /// input voltage of the injecting half until the sizer solves the fixed
@@ -387,7 +387,7 @@ pub fn summary(currents: &Currents, design: &Design) -> String {
     ]
     .map(String::from)
     .to_vec()];
-    for corner in &design.corners {
+    for corner in design.characterised() {
         let mut row = vec![corner.name.clone(), format!("{}", design.vref)];
         match corner_summary(currents, design, &corner.name) {
             Ok(summary) => {
@@ -533,8 +533,7 @@ impl Reader<'_> {
             rows,
             corners: self
                 .design
-                .corners
-                .iter()
+                .characterised()
                 .map(|corner| corner.name.clone())
                 .collect(),
             curves: curves
@@ -621,8 +620,7 @@ impl Reader<'_> {
         if self.design.corner(corner).is_none() {
             let names: Vec<&str> = self
                 .design
-                .corners
-                .iter()
+                .characterised()
                 .map(|corner| corner.name.as_str())
                 .collect();
             return Err(self.refuse(
@@ -709,15 +707,25 @@ impl Reader<'_> {
         curves: &HashMap<CurveKey, Gathered>,
         last_line: usize,
     ) -> Result<(), CurrentsError> {
-        for corner in &self.design.corners {
-            // Refuse a corner without rows
-            let corner = corner.name.as_str();
-            if !curves.keys().any(|key| key.3 == corner) {
-                return Err(self.refuse(
-                    last_line,
-                    format!("corner {corner} of design {} has no rows", self.design.name),
-                ));
+        for corner in self.design.characterised() {
+            // Refuse a corner or band edge without rows, naming the band of an edge
+            let name = corner.name.as_str();
+            if !curves.keys().any(|key| key.3 == name) {
+                let what = match &corner.centre {
+                    None => format!("corner {name}"),
+                    Some(centre) => {
+                        let band = self.design.band(self.design.corner(centre).map_or(f64::NAN, |centre| centre.temperature));
+                        format!(
+                            "band edge {name} at {} C, of the band of {} C on line {} of the design file,",
+                            corner.temperature,
+                            band.map_or(f64::NAN, |band| band.temperature),
+                            band.map_or(0, |band| band.line)
+                        )
+                    }
+                };
+                return Err(self.refuse(last_line, format!("{what} of design {} has no rows", self.design.name)));
             }
+            let corner = name;
 
             for combination in COMBINATIONS {
                 for role in Role::ALL {

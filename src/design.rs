@@ -88,7 +88,39 @@ pub struct Corner {
     pub process: String,
     pub vdd: f64,
     pub temperature: f64,
+    /// Corner at the centre of the band, for a band edge; none for a corner of the design file
+    pub centre: Option<String>,
 }
+
+/// Band of one test temperature, over which every word must hold
+#[derive(Debug, Clone)]
+pub struct Band {
+    pub temperature: f64,
+    /// Distance of each edge from the test temperature, in C
+    pub half_width: f64,
+    /// Line of the band in the design file, or of the first corner at its temperature when the file names no band
+    pub line: usize,
+}
+
+// Compare bands without their line, so that a design written back by to_toml equals the one read
+impl PartialEq for Band {
+    fn eq(&self, other: &Band) -> bool {
+        self.temperature == other.temperature && self.half_width == other.half_width
+    }
+}
+
+impl Band {
+    /// Lowest and highest temperature of the band, in C
+    pub fn edges(&self) -> (f64, f64) {
+        (self.temperature - self.half_width, self.temperature + self.half_width)
+    }
+}
+
+/// Half-width of a band that the design file does not name, in C
+pub const BAND_HALF_WIDTH_C: f64 = 5.0;
+
+/// Name endings of the lower and upper band edge of a corner
+pub const BAND_EDGES: [&str; 2] = ["lower", "upper"];
 
 /// Input branch: Q1 fingers and the Q4 fingers that they add to the common Q4
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -131,6 +163,10 @@ pub struct Design {
     pub cut: Cut,
     pub switches: Switches,
     pub corners: Vec<Corner>,
+    /// Band of every test temperature, in the order of its first corner
+    pub bands: Vec<Band>,
+    /// Band edges of every corner, lower then upper, characterised but not signed off
+    pub edges: Vec<Corner>,
 }
 
 /// Cell name of the programmable mirror
@@ -175,9 +211,19 @@ impl Design {
         Ok(Design::parse(&name, &path.display().to_string(), &text)?)
     }
 
-    /// Corner of a name
+    /// Corner or band edge of a name
     pub fn corner(&self, name: &str) -> Option<&Corner> {
-        self.corners.iter().find(|corner| corner.name == name)
+        self.characterised().find(|corner| corner.name == name)
+    }
+
+    /// Corners of the design file, then their band edges
+    pub fn characterised(&self) -> impl Iterator<Item = &Corner> {
+        self.corners.iter().chain(&self.edges)
+    }
+
+    /// Band of a test temperature
+    pub fn band(&self, temperature: f64) -> Option<&Band> {
+        self.bands.iter().find(|band| band.temperature == temperature)
     }
 
     /// Check the text of a design file, naming the design and the file in refusals
@@ -208,6 +254,15 @@ struct DesignFile {
     cut: CutFile,
     switches: SwitchesFile,
     corner: Spanned<Vec<CornerFile>>,
+    #[serde(default)]
+    band: Vec<BandFile>,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BandFile {
+    temperature: Spanned<f64>,
+    half_width: Spanned<f64>,
 }
 
 #[derive(Deserialize)]
@@ -438,6 +493,8 @@ impl Reader<'_> {
             logic_pmos_width: self.width(&table.logic_pmos_width, "switches.logic_pmos_width")?,
         };
         let corners = self.corners(&raw.corner)?;
+        let bands = self.bands(&raw.band, &raw.corner, &corners)?;
+        let edges = self.edges(&raw.band, &corners, &bands)?;
 
         // Check used states
         let words = raw.states.used.get_ref();
@@ -487,7 +544,127 @@ impl Reader<'_> {
             cut,
             switches,
             corners,
+            bands,
+            edges,
         })
+    }
+
+    /// Check the bands and give every test temperature its band
+    fn bands(&self, raw: &[BandFile], corner_files: &Spanned<Vec<CornerFile>>, corners: &[Corner]) -> Result<Vec<Band>, DesignError> {
+        // Check each band the file names
+        let mut named: Vec<Band> = Vec::new();
+        for (index, file) in raw.iter().enumerate() {
+            let field = format!("band[{}]", index + 1);
+            let temperature = self.finite(&file.temperature, &format!("{field}.temperature"))?;
+            if !corners.iter().any(|corner| corner.temperature == temperature) {
+                return Err(self.refuse(
+                    file.temperature.span(),
+                    &format!("{field}.temperature"),
+                    format!("no corner is at {temperature} C, so it is no test temperature"),
+                ));
+            }
+            if let Some(first) = named.iter().find(|band| band.temperature == temperature) {
+                return Err(self.refuse(
+                    file.temperature.span(),
+                    &format!("{field}.temperature"),
+                    format!("the band of {temperature} C is already named on line {}", first.line),
+                ));
+            }
+            let half_width = self.finite(&file.half_width, &format!("{field}.half_width"))?;
+            if half_width < 0.0 {
+                return Err(self.refuse(
+                    file.half_width.span(),
+                    &format!("{field}.half_width"),
+                    format!("half-width {half_width} C must not be negative"),
+                ));
+            }
+            named.push(Band { temperature, half_width, line: self.line(file.temperature.span().start) });
+        }
+
+        // Give the other test temperatures the default band
+        let mut bands: Vec<Band> = Vec::new();
+        for (corner, file) in corners.iter().zip(corner_files.get_ref()) {
+            if bands.iter().any(|band| band.temperature == corner.temperature) {
+                continue;
+            }
+            bands.push(match named.iter().find(|band| band.temperature == corner.temperature) {
+                Some(band) => band.clone(),
+                None => Band {
+                    temperature: corner.temperature,
+                    half_width: BAND_HALF_WIDTH_C,
+                    line: self.line(file.temperature.span().start),
+                },
+            });
+        }
+
+        // Refuse bands that overlap or touch, since a test there would have two words
+        let mut sorted: Vec<&Band> = bands.iter().collect();
+        sorted.sort_by(|first, second| first.temperature.total_cmp(&second.temperature));
+        for pair in sorted.windows(2) {
+            let (lower, upper) = (pair[0], pair[1]);
+            if lower.edges().1 >= upper.edges().0 {
+                let (later, earlier) = if lower.line > upper.line { (lower, upper) } else { (upper, lower) };
+                let (low, high) = later.edges();
+                let (other_low, other_high) = earlier.edges();
+                return Err(DesignError {
+                    file: self.file.to_string(),
+                    line: later.line,
+                    field: "band".to_string(),
+                    message: format!(
+                        "the band of {} C, {low} C to {high} C, meets the band of {} C on line {}, {other_low} C to {other_high} C",
+                        later.temperature, earlier.temperature, earlier.line
+                    ),
+                });
+            }
+        }
+        Ok(bands)
+    }
+
+    /// Derive the band edges of every corner, none for a band of no width
+    fn edges(&self, raw: &[BandFile], corners: &[Corner], bands: &[Band]) -> Result<Vec<Corner>, DesignError> {
+        let mut edges: Vec<Corner> = Vec::new();
+        for corner in corners {
+            let band = bands
+                .iter()
+                .find(|band| band.temperature == corner.temperature)
+                .expect("every corner temperature has a band");
+            if band.half_width == 0.0 {
+                continue;
+            }
+            let field = raw
+                .iter()
+                .position(|file| *file.temperature.get_ref() == band.temperature)
+                .map_or("band".to_string(), |index| format!("band[{}]", index + 1));
+            let (low, high) = band.edges();
+            for (ending, temperature) in BAND_EDGES.iter().zip([low, high]) {
+                let name = format!("{}_{ending}", corner.name);
+                let refusal = |message: String| DesignError {
+                    file: self.file.to_string(),
+                    line: band.line,
+                    field: field.clone(),
+                    message,
+                };
+                if corners.iter().any(|other| other.name == name) {
+                    return Err(refusal(format!(
+                        "band edge `{name}` of corner {} has the name of a corner of the file",
+                        corner.name
+                    )));
+                }
+                if !(-273.15..=300.0).contains(&temperature) {
+                    return Err(refusal(format!(
+                        "band edge `{name}` at {temperature} C lies outside -273.15 C to 300 C"
+                    )));
+                }
+                edges.push(Corner {
+                    name,
+                    process: corner.process.clone(),
+                    vdd: corner.vdd,
+                    temperature,
+                    centre: Some(corner.name.clone()),
+                });
+            }
+        }
+        Ok(edges)
     }
 
     /// Check the corner list
@@ -555,6 +732,7 @@ impl Reader<'_> {
                 process: process.clone(),
                 vdd,
                 temperature,
+                centre: None,
             });
         }
         Ok(corners)
@@ -924,6 +1102,12 @@ impl Design {
             text.push_str(&format!(
                 "\n[[corner]]\nname = \"{}\"\nprocess = \"{}\"\nvdd = {}\ntemperature = {}\n",
                 corner.name, corner.process, corner.vdd, corner.temperature
+            ));
+        }
+        for band in &self.bands {
+            text.push_str(&format!(
+                "\n[[band]]\ntemperature = {}\nhalf_width = {}\n",
+                band.temperature, band.half_width
             ));
         }
         text

@@ -26,6 +26,14 @@ enum Command {
         /// Design file, such as designs/demonstrator.toml
         design: PathBuf,
     },
+    /// List the corners and band edges of a design, one `name process temperature vdd` a line
+    Corners {
+        /// Design file, such as designs/demonstrator.toml
+        design: PathBuf,
+        /// List the band edges alone
+        #[arg(long)]
+        band_edges: bool,
+    },
     /// Write the SPICE views and the generated benches
     Netlist {
         /// Design file, such as designs/demonstrator.toml
@@ -102,6 +110,13 @@ fn run(cli: Cli) -> anyhow::Result<()> {
         Command::States { design } => {
             let design = Design::load(&design)?;
             print!("{}", dubiq::states::report(&design));
+        }
+        Command::Corners { design, band_edges } => {
+            let design = Design::load(&design)?;
+            let corners: Vec<_> = if band_edges { design.edges.iter().collect() } else { design.characterised().collect() };
+            for corner in corners {
+                println!("{} {} {} {}", corner.name, corner.process, corner.temperature, corner.vdd);
+            }
         }
         Command::Netlist { design, out } => {
             let design = Design::load(&design)?;

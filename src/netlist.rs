@@ -556,7 +556,7 @@ pub struct Deck {
     pub text: String,
 }
 
-/// Currents bench: one deck for each half, role and corner
+/// Currents bench: one deck for each half, role and corner or band edge
 ///
 /// Each deck sweeps the half's virtual ground from 0 V to VDD for the 16
 /// combinations of the half's inputs. A tested or injecting half has the
@@ -564,7 +564,7 @@ pub struct Deck {
 /// held where the other role puts it.
 pub fn currents_decks(design: &Design) -> Vec<Deck> {
     let mut decks = Vec::new();
-    for corner in &design.corners {
+    for corner in design.characterised() {
         for half in HALVES {
             for role in ROLES {
                 decks.push(Deck {

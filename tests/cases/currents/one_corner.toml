@@ -104,3 +104,8 @@ name = "tt"
 process = "tt"
 vdd = 0.05
 temperature = 27
+
+# No band edges, so that the cases hold the corner alone
+[[band]]
+temperature = 27
+half_width = 0
