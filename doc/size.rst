@@ -35,17 +35,19 @@ the sized design and its words file beside it when the sizer wrote them.
      - each half's tested current at VREF, its injecting curve, and its background at
        0 V alone (guide *Circuit under test and switches*)
    * - design file
-     - the unit finger, VREF, the corners with their temperatures, the number of input
-       and output branches, and every other cell, which the sized design keeps
+     - the unit finger, VREF, the corners with their temperatures, the band of each test
+       temperature, the number of input and output branches, and every other cell, which
+       the sized design keeps
    * - ``--finger`` per-finger table
      - INJCT and the current sunk per output finger against the current per input
-       finger at every corner, states A/A and AB/AB of the finger study, 1 pA to 10 uA
+       finger at every corner and band edge, states A/A and AB/AB of the finger study,
+       1 pA to 10 uA
    * - ``ranges.csv`` beside it
      - the finger's range within the specification's 5 %, its size and its ratio of Q3
        to Q2 and Q4 to Q1
    * - ``mismatch.csv`` beside it
      - the mismatch constant c against the current per finger at each sampled corner
-       (tt, ss_cold and ff_hot)
+       (tt, ss_cold and ff_hot) and at their band edges
    * - ``--tolerance``
      - the ratio tolerance t of the windows, at least 0 and less than 1
    * - ``--rules``
@@ -69,8 +71,9 @@ the sized design and its words file beside it when the sizer wrote them.
      - Q1 or Q2 fingers of one branch, at least 1
 
 The sizer refuses, with the file and line, a finger whose size differs from the
-design's, a candidate with no range or with two, a table without a corner of the
-design, a mismatch file without samples at a temperature of the design's corners, a
+design's, a candidate with no range or with two, a table without a corner or band edge
+of the design, a mismatch file without samples at a temperature of the design's corners
+and band edges, a
 duplicate row of the per-finger table or of the mismatch file (naming both lines), a
 file whose last line has no newline, and any missing, garbled or non-finite value. It
 refuses an ``--out`` whose design or words file is one of its inputs.
@@ -123,21 +126,31 @@ N fingers has at most N - k outputs.
 Words and coverage
 ------------------
 
-The sizer judges each test temperature at its corners only. A test program knows the
-temperature at which it tests, but the die is never exactly at it, so a word should
-also keep no false flag at the edges of a band 5 C either side of each test
-temperature (*dubiq architecture*, section Gain window of a vector). The currents and
-the per-finger table do not hold those temperatures yet. They come with the bands of
-the test temperatures, a later version.
+A test program knows the temperature at which it tests, but the die is never exactly
+at it. Each test temperature therefore has a band, 5 C either side unless the design
+file names another half-width in a ``[[band]]`` table, and every word must keep no
+false flag over the whole band (*dubiq architecture*, section Gain window of a vector).
+The design file derives two band edges from each corner, the corner's process and
+supply at the centre less and plus the half-width, named with ``_lower`` and
+``_upper``. The demonstrator has 18, such as ``tt_lower`` at 22 C and
+``ss_cold_upper`` at -35 C. They are characterisation corners of the design, not
+sign-off corners, and ``dubiq corners DESIGN`` lists them. The reader refuses a
+half-width that is negative or not finite, a band of a temperature that no corner has,
+a second band of one temperature, bands that overlap or touch, and an edge whose name
+is a corner's. The currents file and the per-finger table must hold every band edge,
+and the mismatch file a sampled corner at every band-edge temperature of the sampled
+corners.
 
 For each case and test temperature the sizer takes, among the design's usable states
-that keep no false flag at every corner of that temperature, the first in word order
-that detects at the most corners of it. Coverage is the number of cases and corners
-that these words detect, summed over the design's corners. Where no usable state is
-safe, the case still gets a word, the state whose least sink over what no false flag
-needs is greatest over the temperature's corners, and it counts as a predicted false
-flag. The published method, one word safe at all nine corners, is computed and printed
-beside it.
+that keep no false flag at every corner of that temperature and at its band edges, the
+first in word order that detects at the most corners of it. Detection is judged at the
+corners alone, never at a band edge. Coverage is the number of cases and corners that
+these words detect, summed over the design's corners. Where no usable state is safe,
+the case still gets a word, the state whose least sink over what no false flag needs
+is greatest over the temperature's corners and band edges, and it counts as a
+predicted false flag. The published method, one word safe at all nine corners and 18
+band edges, is computed and printed beside it. The report gives both policies once
+more with the band edges left out, so that you see what the bands cost.
 
 Every case and corner that a word does not detect gets one reason, tried in this
 order.
@@ -152,6 +165,9 @@ order.
    * - below
      - the injection lies below the least current of the per-finger table for every
        usable state
+   * - band
+     - a usable state that is safe at every corner of the word detects at this corner,
+       but it false flags at a band edge of the word
    * - ratio
      - some usable state detects at this corner alone, but no state that is safe at
        every corner of the word detects here as well as where the word detects
@@ -190,11 +206,13 @@ The report and the words file
 
 The report prints the fingers that the box allows, the outputs that each input count
 needs for the sigma bound, the search's progress, the design with its box and gate
-share, the coverage of each corner for both policies beside the ceiling of every
-usable state within the same fingers, the predicted false flags, the missed cases of
+share, the bands, the coverage of each corner for both policies beside the ceiling of
+every usable state within the same fingers, over the bands and again at the corners
+alone, the predicted false flags of each, the missed cases of
 each corner by reason, and every predicted false flag by name. The words file has one
 row for each case and test temperature and one for each case under one word, with the
 word (SEL1 first), whether it is a predicted false flag, and each corner's outcome.
+Its words are those that hold over the bands.
 
 Result on the demonstrator
 --------------------------

@@ -201,7 +201,7 @@ impl Finger {
         for spread in &mut spreads {
             spread.points.sort_by(|first, second| first.0.total_cmp(&second.0));
         }
-        for corner in &design.corners {
+        for corner in design.characterised() {
             if !spreads.iter().any(|spread| spread.temperature == corner.temperature) {
                 anyhow::bail!(
                     "{} has no samples of candidate {name} at {} C, which corner {} needs",
@@ -237,7 +237,7 @@ impl Finger {
             ));
         }
         let mut corners = HashMap::new();
-        for corner in &design.corners {
+        for corner in design.characterised() {
             let mut take = |state: &'static str| -> anyhow::Result<Vec<Point>> {
                 let mut points = columns.remove(&(corner.name.clone(), state)).with_context(|| {
                     format!("{} has no {state} rows at corner {}", text.path, corner.name)
@@ -340,12 +340,16 @@ pub struct Case {
     pub corners: Vec<CaseCorner>,
 }
 
-/// Currents of one case at one corner, in A
+/// Currents of one case at one corner or band edge, in A
 #[derive(Debug, Clone)]
 pub struct CaseCorner {
     pub corner: String,
     pub vdd: f64,
     pub temperature: f64,
+    /// Test temperature of the band that holds this corner
+    pub band: f64,
+    /// A band edge, where no false flag is judged and detection is not
+    pub edge: bool,
     /// Tested half at VREF less the comparator offset, where a false flag is judged
     pub tested: f64,
     /// Tested half with its defect at VREF plus the comparator offset, where detection is judged
@@ -356,7 +360,7 @@ pub struct CaseCorner {
     pub injecting: Curve,
 }
 
-/// Every vector and tested half of a currents file, 512 cases
+/// Every vector and tested half of a currents file, 512 cases, at the corners and then at the band edges
 pub fn cases(currents: &Currents, design: &Design) -> anyhow::Result<Vec<Case>> {
     let mut cases = Vec::new();
     for left in COMBINATIONS {
@@ -367,7 +371,11 @@ pub fn cases(currents: &Currents, design: &Design) -> anyhow::Result<Vec<Case>> 
                     Half::Right => (right, left),
                 };
                 let mut corners = Vec::new();
-                for corner in &design.corners {
+                for corner in design.characterised() {
+                    let band = match &corner.centre {
+                        Some(centre) => design.corner(centre).map_or(corner.temperature, |centre| centre.temperature),
+                        None => corner.temperature,
+                    };
                     let background = currents.current(tested, Role::Alone, tested_combination, &corner.name, 0.0)?;
                     let injecting = currents
                         .curve(tested.other(), Role::Injecting, injecting_combination, &corner.name)
@@ -377,6 +385,8 @@ pub fn cases(currents: &Currents, design: &Design) -> anyhow::Result<Vec<Case>> 
                         corner: corner.name.clone(),
                         vdd: corner.vdd,
                         temperature: corner.temperature,
+                        band,
+                        edge: corner.centre.is_some(),
                         tested: currents.current(tested, Role::Tested, tested_combination, &corner.name, low)?,
                         defective: currents.current(tested, Role::Tested, tested_combination, &corner.name, high)?
                             + background * (1.0 - high / corner.vdd),
@@ -456,12 +466,12 @@ pub fn sink(per_finger: &PerFinger, inputs: u32, outputs: u32, injection: f64) -
         .map(|(least, greatest)| (least * f64::from(outputs), greatest * f64::from(outputs)))
 }
 
-/// Verdict of one state on one case at one corner
+/// Verdict of one state on one case at one corner or band edge
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Judged {
     /// No false flag at this corner
     pub safe: bool,
-    /// Detection at this corner, with no false flag here
+    /// Detection at this corner, with no false flag here, never at a band edge
     pub detects: bool,
     /// The injection lies below the per-finger table
     pub below: bool,
@@ -478,7 +488,7 @@ pub struct Verdict {
 }
 
 impl Verdict {
-    /// No false flag at every corner
+    /// No false flag at every corner and band edge
     pub fn safe(&self) -> bool {
         self.corners.iter().all(|judged| judged.safe)
     }
@@ -555,8 +565,9 @@ fn judge_injected(
         };
         let safe = corner.tested <= 0.0 || bounds.is_some_and(|(_, least, _)| least > needed);
 
-        // Detect the defect at this corner with the greatest sink
+        // Detect the defect at this corner with the greatest sink, judged at the corners alone
         let detects = safe
+            && !corner.edge
             && corner.defective > 0.0
             && bounds.is_some_and(|(least, _, greatest)| least > 0.0 && greatest < allowed);
         corners.push(Judged { safe, detects, below, gain_fits, margin });

@@ -212,6 +212,29 @@ fn sweep_start_at_the_slack_is_accepted() {
 }
 
 #[test]
+fn missing_band_edge_is_refused_with_the_band_line() {
+    println!("check: valid.csv holds tt alone, so the design with a band of 5 C at 27 C refuses it at tt_lower");
+    let design = Design::load(&crate_path("tests/cases/currents/one_corner_band.toml")).expect("band design loads");
+    let names: Vec<&str> = design.characterised().map(|corner| corner.name.as_str()).collect();
+    assert_eq!(names, ["tt", "tt_lower", "tt_upper"]);
+    let error = Currents::load(&case_path("valid"), &design).expect_err("a missing band edge must be refused");
+    let error = error.downcast::<CurrentsError>().expect("refused with a line");
+    println!("  dubiq: {error}");
+    assert_eq!(error.line, 290);
+    assert!(
+        error.message.contains("band edge tt_lower at 22 C, of the band of 27 C on line 110 of the design file"),
+        "{}",
+        error.message
+    );
+
+    println!("check: a row at the band edge tt_lower is no longer an unknown corner");
+    let text = std::fs::read_to_string(case_path("valid")).expect("valid.csv reads").replace(",tt,", ",tt_lower,");
+    let error = Currents::parse("edge.csv", &text, &design).expect_err("tt and tt_upper are missing");
+    println!("  dubiq: {error}");
+    assert!(error.message.contains("corner tt of design one_corner_band has no rows"), "{}", error.message);
+}
+
+#[test]
 fn refusals_of_short_texts() {
     // Text, line and a piece of the reason
     let header = "half,role,combination,corner,vgnd_v,current_a";

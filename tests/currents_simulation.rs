@@ -19,11 +19,15 @@ fn crate_path(relative: &str) -> PathBuf {
 const COMBINATION: &str = "1100";
 const CORNER: &str = "tt";
 
+/// Band edges of tt compared, the lower one simulated a second time
+const LOWER_EDGE: &str = "tt_lower";
+const UPPER_EDGE: &str = "tt_upper";
+
 /// Deck with one NAND, one NOR and the switches, each on its own virtual ground
 ///
 /// For a half alone the switches are simulated too, and their current is left out.
-fn deck(design: &Design, half: Half, role: Role) -> String {
-    let corner = design.corner(CORNER).expect("tt is a corner of the demonstrator");
+fn deck(design: &Design, corner: &str, half: Half, role: Role) -> String {
+    let corner = design.corner(corner).expect("corner of the demonstrator");
     let vdd = corner.vdd;
     let vref = design.vref;
 
@@ -82,22 +86,17 @@ fn bench_current_matches_gates_simulated_alone() {
         // Run the gates and the switches alone
         let log = common::ngspice(
             &format!("currents_simulation_{half}_{role}"),
-            &[("switches.spice", netlist::switches(&design)), ("check.sp", deck(&design, half, role))],
+            &[("switches.spice", netlist::switches(&design)), ("check.sp", deck(&design, CORNER, half, role))],
         );
 
         // Add the gates times their counts and the switches
-        let nand = figure(&log, "nand_a");
-        let nor = figure(&log, "nor_a");
-        // A half alone has no switches
-        let switch = if role == Role::Alone { 0.0 } else { figure(&log, "switch_a") };
-        let cut = design.cut;
-        let expected = f64::from(cut.nand_gates) * nand + f64::from(cut.nor_gates) * nor + switch;
+        let (nand, nor, switch, expected) = summed(&design, &log, role);
         let bench = currents
             .current(half, role, COMBINATION, CORNER, design.vref)
             .expect("point in the currents file");
         println!(
             "  nand {nand:.4e} A x {}, nor {nor:.4e} A x {}, switches {switch:.4e} A, sum {expected:.4e} A, bench {bench:.4e} A",
-            cut.nand_gates, cut.nor_gates
+            design.cut.nand_gates, design.cut.nor_gates
         );
 
         // Hold the sum to 1 %, far inside a factor of two or a swapped half
@@ -105,4 +104,42 @@ fn bench_current_matches_gates_simulated_alone() {
         let error = (bench / expected - 1.0).abs();
         assert!(error < 0.01, "bench {bench:e} A against {expected:e} A, {:.2} % apart", 100.0 * error);
     }
+}
+
+/// Currents of one NAND, one NOR and the switches, and their sum for the half, in A
+fn summed(design: &Design, log: &str, role: Role) -> (f64, f64, f64, f64) {
+    let nand = figure(log, "nand_a");
+    let nor = figure(log, "nor_a");
+    // A half alone has no switches
+    let switch = if role == Role::Alone { 0.0 } else { figure(log, "switch_a") };
+    let cut = design.cut;
+    (nand, nor, switch, f64::from(cut.nand_gates) * nand + f64::from(cut.nor_gates) * nor + switch)
+}
+
+#[test]
+fn band_edge_current_matches_a_second_simulation() {
+    let design = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
+    let currents = Currents::load(&crate_path("designs/currents/demonstrator.csv"), &design)
+        .expect("committed currents load");
+    let (half, role) = (Half::Left, Role::Tested);
+    println!("check: {half} half as {role} half, combination {COMBINATION} at {LOWER_EDGE}, VGND at VREF");
+
+    // Run the gates and the switches alone at the lower edge
+    let log = common::ngspice(
+        "currents_simulation_band_edge",
+        &[("switches.spice", netlist::switches(&design)), ("check.sp", deck(&design, LOWER_EDGE, half, role))],
+    );
+    let (nand, nor, switch, expected) = summed(&design, &log, role);
+    let lower = currents.current(half, role, COMBINATION, LOWER_EDGE, design.vref).expect("point at the lower edge");
+    let upper = currents.current(half, role, COMBINATION, UPPER_EDGE, design.vref).expect("point at the upper edge");
+    println!(
+        "  nand {nand:.4e} A, nor {nor:.4e} A, switches {switch:.4e} A, sum {expected:.4e} A, bench {lower:.4e} A at {LOWER_EDGE} and {upper:.4e} A at {UPPER_EDGE}"
+    );
+
+    // Hold the lower edge to 1 % and the upper edge far outside it, so that swapped temperatures fail
+    let error = (lower / expected - 1.0).abs();
+    assert!(error < 0.01, "bench {lower:e} A against {expected:e} A, {:.2} % apart", 100.0 * error);
+    let apart = (upper / expected - 1.0).abs();
+    println!("  the upper edge lies {:.1} % from the second simulation at the lower edge", 100.0 * apart);
+    assert!(apart > 0.05, "the edges differ by {:.2} %, too little to tell them apart", 100.0 * apart);
 }

@@ -48,6 +48,38 @@ fn demonstrator_loads() {
     );
     let ss_cold = design.corner("ss_cold").expect("ss_cold");
     assert_eq!((ss_cold.process.as_str(), ss_cold.vdd, ss_cold.temperature), ("ss", 1.08, -40.0));
+
+    println!("check: the demonstrator has bands of 5 C at 27, -40 and 125 C and 18 band edges after its corners");
+    let bands: Vec<(f64, f64)> = design.bands.iter().map(|band| (band.temperature, band.half_width)).collect();
+    assert_eq!(bands, [(27.0, 5.0), (-40.0, 5.0), (125.0, 5.0)]);
+    assert_eq!(design.edges.len(), 18);
+    assert_eq!(design.characterised().count(), 27);
+    let edge = design.corner("ss_cold_upper").expect("ss_cold_upper");
+    assert_eq!((edge.process.as_str(), edge.vdd, edge.temperature), ("ss", 1.08, -35.0));
+    assert_eq!(edge.centre.as_deref(), Some("ss_cold"));
+    let edge = design.corner("ff_hot_lower").expect("ff_hot_lower");
+    assert_eq!((edge.process.as_str(), edge.vdd, edge.temperature), ("ff", 1.32, 120.0));
+}
+
+#[test]
+fn bands_just_apart_and_by_default_are_accepted() {
+    println!("check: bands of 33.49 C at 27 C and -40 C leave 0.02 C between them and are accepted");
+    let design = Design::load(&crate_path("tests/cases/design/band_apart.toml")).expect("case loads");
+    let edges: Vec<(&str, f64)> = design.edges.iter().map(|edge| (edge.name.as_str(), edge.temperature)).collect();
+    println!("  {edges:?}");
+    assert_eq!(edges.len(), 4);
+    assert_eq!(edges[0].0, "tt_lower");
+    assert!((edges[0].1 + 6.49).abs() < 1e-9 && (edges[3].1 + 6.51).abs() < 1e-9, "{edges:?}");
+
+    println!("check: a design without bands gives each test temperature a band of 5 C");
+    let design = Design::load(&crate_path("tests/cases/design/band_default.toml")).expect("case loads");
+    let edges: Vec<(&str, f64)> = design.edges.iter().map(|edge| (edge.name.as_str(), edge.temperature)).collect();
+    assert_eq!(edges, [("tt_lower", 22.0), ("tt_upper", 32.0), ("ss_cold_lower", -45.0), ("ss_cold_upper", -35.0)]);
+    assert_eq!(design.band(27.0).map(|band| band.line), Some(88));
+
+    println!("check: a band of no width has no edges");
+    let design = Design::load(&crate_path("tests/cases/currents/one_corner.toml")).expect("case loads");
+    assert!(design.edges.is_empty());
 }
 
 #[test]
@@ -122,6 +154,12 @@ fn refusals_name_field_and_line() {
         ("corner_process", "corner[2].process", 92, "unknown process `nokit`"),
         ("corner_duplicate", "corner[2].name", 91, "already named on line 85"),
         ("corner_temperature", "corner[2].temperature", 94, "not a finite number"),
+        ("band_touching", "band", 101, "-73.5 C to -6.5 C, meets the band of 27 C on line 97, -6.5 C to 60.5 C"),
+        ("band_negative", "band[1].half_width", 98, "half-width -1 C must not be negative"),
+        ("band_infinite", "band[1].half_width", 98, "not a finite number"),
+        ("band_no_corner", "band[1].temperature", 97, "no corner is at 125 C"),
+        ("band_duplicate", "band[2].temperature", 101, "already named on line 97"),
+        ("band_edge_name", "band", 88, "band edge `tt_upper` of corner tt has the name of a corner"),
     ];
     for (case, field, line, reason) in cases {
         println!("check: {case} is refused at {field}, line {line}");

@@ -52,7 +52,7 @@ fn spread(corner: &str, constant: f64) -> Spread {
     Spread { corner: corner.to_string(), temperature: temperature_of(corner), points: vec![(GAIN_LOW_A, constant)] }
 }
 
-/// Finger of 2 um x 10 um with the hand table at tt, ss and hot, sampled at tt and hot with one constant
+/// Finger of 2 um x 10 um with the hand table at tt, ss, hot and the band edge tt_lower, sampled at tt and hot with one constant
 fn finger(low: f64, high: f64, constant: f64) -> Finger {
     Finger {
         name: "unit".to_string(),
@@ -62,7 +62,7 @@ fn finger(low: f64, high: f64, constant: f64) -> Finger {
         low,
         high,
         spreads: vec![spread("tt", constant), spread("hot", constant)],
-        corners: ["tt", "ss", "hot"].map(|corner| (corner.to_string(), table())).into_iter().collect(),
+        corners: ["tt", "ss", "hot", "tt_lower"].map(|corner| (corner.to_string(), table())).into_iter().collect(),
     }
 }
 
@@ -82,6 +82,8 @@ fn corner(name: &str, tested: f64, defect: f64, injecting: Curve) -> CaseCorner 
         corner: name.to_string(),
         vdd: VDD,
         temperature: temperature_of(name),
+        band: temperature_of(name),
+        edge: false,
         tested,
         defective: tested + defect,
         injecting,
@@ -97,6 +99,11 @@ fn window_corner(name: &str, low: f64, high: f64) -> CaseCorner {
     let tested = low * INJECTED * (1.0 - MIRROR_ERROR) / (1.0 + TOLERANCE);
     let defective = high * INJECTED * (1.0 + MIRROR_ERROR) / (1.0 - TOLERANCE);
     corner(name, tested, defective - tested, flat(INJECTED))
+}
+
+/// Band edge of 27 C, tt_lower, whose window holds the sink ratios from low to high
+fn edge_corner(low: f64, high: f64) -> CaseCorner {
+    CaseCorner { edge: true, ..window_corner("tt_lower", low, high) }
 }
 
 /// Case of several corners
@@ -439,6 +446,31 @@ fn cut_and_duplicate_finger_files_are_refused() {
 }
 
 #[test]
+fn finger_holds_the_band_edges_of_its_design() {
+    let design = Design::load(&crate_path("tests/cases/currents/one_corner_band.toml")).expect("band design loads");
+    let load_band = |case: &str| Finger::load(&crate_path(&format!("tests/cases/size/{case}/unit.csv")), &design);
+
+    println!("check: band_edges reads tables at tt, tt_lower and tt_upper, and c of 8 at 22 C and 12 at 32 C");
+    let finger = load_band("band_edges").unwrap_or_else(|error| panic!("band_edges loads: {error:#}"));
+    let mut corners: Vec<&str> = finger.corners.keys().map(String::as_str).collect();
+    corners.sort();
+    assert_eq!(corners, ["tt", "tt_lower", "tt_upper"]);
+    assert_eq!(finger.constant(22.0, 5e-8).expect("22 C sampled"), 8.0);
+    assert_eq!(finger.constant(32.0, 5e-8).expect("32 C sampled"), 12.0);
+    assert_eq!(finger.constant(27.0, 5e-8).expect("27 C sampled"), 10.0);
+
+    println!("check: band_edge_missing has no table at tt_upper and is refused");
+    let error = format!("{:#}", load_band("band_edge_missing").expect_err("no table at tt_upper"));
+    println!("  {error}");
+    assert!(error.contains("no A/A rows at corner tt_upper"), "{error}");
+
+    println!("check: valid has no samples at the band edges and is refused for tt_lower");
+    let error = format!("{:#}", load_band("valid").expect_err("no samples at 22 C"));
+    println!("  {error}");
+    assert!(error.contains("no samples of candidate unit at 22 C, which corner tt_lower needs"), "{error}");
+}
+
+#[test]
 fn sized_design_gives_every_branch_the_finger_ratio() {
     let template = Design::load(&crate_path("designs/demonstrator.toml")).expect("demonstrator loads");
     let counts = Counts { inputs: vec![2, 4, 6], outputs: vec![3, 5, 8] };
@@ -483,7 +515,7 @@ fn word_policies_differ_where_the_window_moves_with_temperature() {
     let states = slices(&verdicts);
 
     println!("check: a word per temperature takes (2, 4) at 27 C and (2, 6) at 125 C and detects both corners");
-    let per_temperature = Policy::per_temperature(&[ROOM, HOT]);
+    let per_temperature = Policy::per_temperature(&cases[0].corners);
     assert_eq!(per_temperature.groups.len(), 2);
     let found = words(&cases, &states, &per_temperature);
     println!("  {found:?}");
@@ -491,7 +523,7 @@ fn word_policies_differ_where_the_window_moves_with_temperature() {
     assert_eq!(detected(&found, 2), [1, 1]);
 
     println!("check: one word for both corners must be safe at 125 C, so it takes (2, 6) and misses tt by the ratio");
-    let one_word = Policy::one_word(2);
+    let one_word = Policy::one_word(&cases[0].corners);
     let found = words(&cases, &states, &one_word);
     println!("  {found:?}");
     assert_eq!(found.len(), 1);
@@ -508,7 +540,11 @@ fn word_policies_differ_where_the_window_moves_with_temperature() {
     assert_eq!(tally_of(&one_word), Tally { false_flags: 0, coverage: 1 });
 
     println!("check: the groups follow the first appearance of each temperature");
-    let groups: Vec<(String, Vec<usize>)> = Policy::per_temperature(&[HOT, ROOM, HOT, -40.0, ROOM])
+    let places: Vec<CaseCorner> = [HOT, ROOM, HOT, -40.0, ROOM]
+        .iter()
+        .map(|band| CaseCorner { band: *band, ..corner("tt", 0.0, 0.0, flat(INJECTED)) })
+        .collect();
+    let groups: Vec<(String, Vec<usize>)> = Policy::per_temperature(&places)
         .groups
         .into_iter()
         .map(|group| (group.name, group.corners))
@@ -553,10 +589,11 @@ fn each_miss_reason_comes_from_one_case() {
     }
     let verdicts = verdicts_of(&cases, &finger, &[(2, 4), (2, 6)]);
     let states = slices(&verdicts);
-    let found = words(&cases, &states, &Policy::per_temperature(&[ROOM, ROOM]));
+    let policy = Policy::per_temperature(&cases[0].corners);
+    let found = words(&cases, &states, &policy);
     for (index, (data, reason_expected)) in cases.iter().zip(expected).enumerate() {
         println!("check: {} misses tt for {}", data.name, reason_expected.key());
-        assert_eq!(reason(data, &states, index, 0), reason_expected, "{}", data.name);
+        assert_eq!(reason(data, &states, index, &policy.groups[0], 0), reason_expected, "{}", data.name);
         assert_eq!(found[index].outcomes[0], (0, Outcome::Missed(reason_expected)), "{}: {:?}", data.name, found[index]);
     }
 
@@ -566,8 +603,8 @@ fn each_miss_reason_comes_from_one_case() {
     assert_eq!(flags, [false, true, false, true, true, false]);
 
     println!("check: the counts of misses at tt hold one of each reason and the zero below case");
-    assert_eq!(missed(&found, 2)[0], [2, 1, 1, 1, 1]);
-    assert_eq!(missed(&found, 2)[1], [2, 1, 0, 1, 1]);
+    assert_eq!(missed(&found, 2)[0], [2, 1, 0, 1, 1, 1]);
+    assert_eq!(missed(&found, 2)[1], [2, 1, 0, 0, 1, 1]);
     assert_eq!(detected(&found, 2), [0, 1]);
 }
 
@@ -608,9 +645,70 @@ fn fallback_word_takes_the_greatest_least_margin_in_both_orders() {
                 assert!((margin - wanted).abs() < 1e-6, "{margins:?}");
             }
         }
-        let found = words(&cases, &slices(&verdicts), &Policy::one_word(2));
+        let found = words(&cases, &slices(&verdicts), &Policy::one_word(&cases[0].corners));
         let chosen = order.iter().position(|index| *index == 1).expect("(2, 4) given");
         assert_eq!((found[0].state, found[0].false_flag), (chosen, true), "{found:?}");
+    }
+}
+
+#[test]
+fn case_safe_at_the_centre_and_unsafe_at_a_band_edge_is_unsafe() {
+    // Put the window at ratio 1.9 to 2.1 at tt and at 2.1 to 2.3 at its band edge, so that ratio 2 false flags there
+    let cases = [case("edge", vec![window_corner("tt", 1.9, 2.1), edge_corner(2.1, 2.3)])];
+    let finger = finger_two_to_four();
+    let verdicts = verdicts_of(&cases, &finger, &[(2, 4)]);
+    let judged = &verdicts[0][0].corners;
+    println!("check: ratio 2 is safe and detects at tt, and false flags at tt_lower: {judged:?}");
+    assert!(judged[0].safe && judged[0].detects);
+    assert!(!judged[1].safe && !judged[1].detects);
+    assert!(!verdicts[0][0].safe());
+
+    println!("check: over the band the case scores 0 and is a predicted false flag for both policies");
+    for policy in [Policy::per_temperature(&cases[0].corners), Policy::one_word(&cases[0].corners)] {
+        assert_eq!(policy.groups[0].corners, [0], "{}", policy.name);
+        assert_eq!(policy.groups[0].edges, [1], "{}", policy.name);
+        assert_eq!(scores(&verdicts[0], &policy), [0], "{}", policy.name);
+        let found = words(&cases, &slices(&verdicts), &policy);
+        assert!(found[0].false_flag, "{}: {found:?}", policy.name);
+        assert_eq!(found[0].outcomes, [(0, Outcome::Missed(Reason::Band))], "{}", policy.name);
+        assert_eq!(detected(&found, 2), [0, 0]);
+
+        println!("check: at the corners alone the same word is safe and detects tt, {}", policy.name);
+        let alone = policy.at_corners_alone();
+        assert!(alone.groups[0].edges.is_empty());
+        assert_eq!(scores(&verdicts[0], &alone), [2]);
+        let found = words(&cases, &slices(&verdicts), &alone);
+        assert!(!found[0].false_flag);
+        assert_eq!(detected(&found, 2), [1, 0]);
+    }
+
+    println!("check: a band edge never counts a detection, even inside its window");
+    let inside = [case("inside", vec![window_corner("tt", 1.9, 2.1), edge_corner(1.9, 2.1)])];
+    let verdicts = verdicts_of(&inside, &finger, &[(2, 4)]);
+    assert!(verdicts[0][0].corners[1].safe && !verdicts[0][0].corners[1].detects);
+    assert_eq!(scores(&verdicts[0], &Policy::per_temperature(&inside[0].corners)), [2]);
+}
+
+#[test]
+fn fallback_word_takes_the_least_margin_over_the_band_in_both_orders() {
+    // Let (4, 12) be closer at the window place with margin 3 / 3.5, but below the table at the other with margin 0
+    // Let (2, 4) have margin 2 / 3.5 at the window place and 0.7 at the other, so that it wins only when both count
+    let low_tested = 4.0 * 1.5e-9 * (1.0 - MIRROR_ERROR) / (0.7 * (1.0 + TOLERANCE));
+    let low = |name: &str| corner(name, low_tested, 1e-9, flat(3e-9));
+    let finger = finger_two_to_four();
+    let variants = [
+        ("the band edge holds margin 0", vec![window_corner("tt", 3.5, 4.0), CaseCorner { edge: true, ..low("tt_lower") }]),
+        ("the corner holds margin 0", vec![low("tt"), edge_corner(3.5, 4.0)]),
+    ];
+    for (what, places) in variants {
+        let cases = [case("never safe", places)];
+        for states in [[(4, 12), (2, 4)], [(2, 4), (4, 12)]] {
+            println!("check: {what}, states {states:?} fall back to (2, 4), whose least margin 0.571 beats 0");
+            let verdicts = verdicts_of(&cases, &finger, &states);
+            let found = words(&cases, &slices(&verdicts), &Policy::per_temperature(&cases[0].corners));
+            let chosen = states.iter().position(|state| *state == (2, 4)).expect("(2, 4) given");
+            assert_eq!((found[0].state, found[0].false_flag), (chosen, true), "{found:?}");
+        }
     }
 }
 
@@ -627,7 +725,7 @@ fn fallback_word_keeps_the_first_state_on_a_tied_least_margin_in_both_orders() {
             println!("  {state:?} margins {margins:?}");
             assert_eq!(margins, [0.0, 0.0]);
         }
-        let found = words(&cases, &slices(&verdicts), &Policy::one_word(2));
+        let found = words(&cases, &slices(&verdicts), &Policy::one_word(&cases[0].corners));
         assert_eq!((found[0].state, found[0].false_flag), (0, true), "{found:?}");
     }
 }
@@ -643,12 +741,12 @@ fn word_detecting_most_corners_is_chosen_in_both_orders() {
     for states in [[(2, 4), (2, 6)], [(2, 6), (2, 4)]] {
         println!("check: states {states:?} take (2, 4) for both, and the first for tied");
         let verdicts = verdicts_of(&cases, &finger, &states);
-        let found = words(&cases, &slices(&verdicts), &Policy::per_temperature(&[ROOM, ROOM]));
+        let found = words(&cases, &slices(&verdicts), &Policy::per_temperature(&cases[0].corners));
         let ratio_two = states.iter().position(|state| *state == (2, 4)).expect("(2, 4) given");
         assert_eq!(found[0].state, ratio_two, "{found:?}");
         assert_eq!(found[0].outcomes, [(0, Outcome::Detected), (1, Outcome::Detected)]);
         assert_eq!(found[1].state, 0, "{found:?}");
-        assert_eq!(score(&verdicts[found[1].state][1], &Policy::one_word(2).groups[0]), 2);
+        assert_eq!(score(&verdicts[found[1].state][1], &Policy::one_word(&cases[0].corners).groups[0]), 2);
     }
 }
 
@@ -806,7 +904,7 @@ fn best(designs: &[Enumerated], budget: f64) -> Option<&Enumerated> {
 /// Search of a set of cases, a word for the one temperature, printing its progress
 fn run_search(cases: &[Case], finger: &Finger, branches: (usize, usize), limits: &Limits, boxes: &mut Squares) -> Found {
     let mut verdicts = Verdicts::new(cases, finger, TOLERANCE);
-    let policy = Policy::per_temperature(&[27.0]);
+    let policy = Policy::per_temperature(&cases[0].corners);
     let mut progress = |progress: Progress| match progress {
         Progress::Scored { total, designs } => {
             if total % 5 == 0 {
@@ -1090,10 +1188,11 @@ fn coverage_at_tt_matches_an_independent_count() {
     let all = cases(&currents, &design).expect("cases");
     let tolerance = 0.1;
     let tt = design.corners.iter().position(|corner| corner.name == "tt").expect("corner tt");
-    let room: Vec<usize> = (0..design.corners.len()).filter(|index| design.corners[*index].temperature == 27.0).collect();
-    let temperatures: Vec<f64> = design.corners.iter().map(|corner| corner.temperature).collect();
-    let policy = Policy::per_temperature(&temperatures);
-    println!("check: {} cases, tolerance {tolerance}, corners of 27 C {room:?}", all.len());
+    let places = &all[0].corners;
+    let band: Vec<usize> = (0..places.len()).filter(|index| places[*index].band == 27.0).collect();
+    let room: Vec<usize> = band.iter().copied().filter(|index| !places[*index].edge).collect();
+    let policy = Policy::per_temperature(places);
+    println!("check: {} cases, tolerance {tolerance}, corners of 27 C {room:?}, with the band edges {band:?}", all.len());
     let mut verdicts = Verdicts::new(&all, &finger, tolerance);
 
     for states in [&[(11, 37)][..], &[(11, 40)], &[(11, 44)], &[(11, 37), (11, 40), (11, 44)]] {
@@ -1108,9 +1207,9 @@ fn coverage_at_tt_matches_an_independent_count() {
         let held: Vec<&[Verdict]> =
             states.iter().map(|(inputs, outputs)| verdicts.held(*inputs, *outputs).expect("held")).collect();
         let found = words(&all, &held, &policy);
-        let sizer = detected(&found, design.corners.len())[tt];
+        let sizer = detected(&found, places.len())[tt];
 
-        // Count tt again from judge: the first state safe at every 27 C corner that detects the most of them
+        // Count tt again from judge: the first state safe at every 27 C corner and band edge that detects the most of the corners
         let mut own = 0;
         let mut reachable = 0;
         for data in &all {
@@ -1118,7 +1217,7 @@ fn coverage_at_tt_matches_an_independent_count() {
             let mut any = false;
             for (inputs, outputs) in states {
                 let verdict = judge(data, &finger, *inputs, *outputs, tolerance).expect("judge");
-                if !room.iter().all(|corner| verdict.corners[*corner].safe) {
+                if !band.iter().all(|corner| verdict.corners[*corner].safe) {
                     continue;
                 }
                 let count = room.iter().filter(|corner| verdict.corners[**corner].detects).count();

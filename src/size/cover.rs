@@ -1,46 +1,84 @@
 //! Coverage and words
 
-use crate::size::{Case, Verdict};
+use crate::size::{Case, CaseCorner, Verdict};
 
-/// Corners that share one word
+/// Corners that share one word, with the band edges where the word must also keep from false flags
 #[derive(Debug, Clone, PartialEq)]
 pub struct Group {
     pub name: String,
+    /// Corners where no false flag and detection are judged
     pub corners: Vec<usize>,
+    /// Band edges where no false flag alone is judged
+    pub edges: Vec<usize>,
+}
+
+impl Group {
+    /// Corners and band edges where no false flag is judged
+    pub fn safe_at(&self) -> impl Iterator<Item = &usize> {
+        self.corners.iter().chain(&self.edges)
+    }
 }
 
 /// How words are chosen: the corners that share a word
 #[derive(Debug, Clone, PartialEq)]
 pub struct Policy {
-    pub name: &'static str,
+    pub name: String,
     pub groups: Vec<Group>,
 }
 
 impl Policy {
-    /// One word for each test temperature, the temperatures in the order of their first corner
-    pub fn per_temperature(temperatures: &[f64]) -> Policy {
+    /// One word for each test temperature, safe over its band, the temperatures in the order of their first corner
+    ///
+    /// The places are the corners and band edges of a case, in its order.
+    pub fn per_temperature(places: &[CaseCorner]) -> Policy {
         let mut groups: Vec<(f64, Group)> = Vec::new();
-        for (index, temperature) in temperatures.iter().enumerate() {
-            match groups.iter_mut().find(|(held, _)| held == temperature) {
-                Some((_, group)) => group.corners.push(index),
-                None => groups.push((*temperature, Group { name: format!("{temperature} C"), corners: vec![index] })),
+        for (index, place) in places.iter().enumerate() {
+            let position = match groups.iter().position(|(held, _)| *held == place.band) {
+                Some(position) => position,
+                None => {
+                    let name = format!("{} C", place.band);
+                    groups.push((place.band, Group { name, corners: Vec::new(), edges: Vec::new() }));
+                    groups.len() - 1
+                }
+            };
+            let group = &mut groups[position].1;
+            if place.edge {
+                group.edges.push(index);
+            } else {
+                group.corners.push(index);
             }
         }
-        Policy { name: "a word for each test temperature", groups: groups.into_iter().map(|(_, group)| group).collect() }
+        Policy {
+            name: "a word for each test temperature".to_string(),
+            groups: groups.into_iter().map(|(_, group)| group).collect(),
+        }
     }
 
-    /// One word for every corner, the published method
-    pub fn one_word(corners: usize) -> Policy {
+    /// One word for every corner and band edge, the published method
+    pub fn one_word(places: &[CaseCorner]) -> Policy {
+        let (edges, corners): (Vec<usize>, Vec<usize>) = (0..places.len()).partition(|index| places[*index].edge);
         Policy {
-            name: "one word for every corner",
-            groups: vec![Group { name: "every corner".to_string(), corners: (0..corners).collect() }],
+            name: "one word for every corner".to_string(),
+            groups: vec![Group { name: "every corner".to_string(), corners, edges }],
+        }
+    }
+
+    /// The same groups judged at their corners alone, without the band edges
+    pub fn at_corners_alone(&self) -> Policy {
+        Policy {
+            name: format!("{} at the corners alone", self.name),
+            groups: self
+                .groups
+                .iter()
+                .map(|group| Group { name: group.name.clone(), corners: group.corners.clone(), edges: Vec::new() })
+                .collect(),
         }
     }
 }
 
-/// Score of one state on one case and group: 0 when some corner of the group false flags, else 1 and the corners it detects
+/// Score of one state on one case and group: 0 when some corner or band edge of the group false flags, else 1 and the corners it detects
 pub fn score(verdict: &Verdict, group: &Group) -> u8 {
-    if group.corners.iter().all(|corner| verdict.corners[*corner].safe) {
+    if group.safe_at().all(|corner| verdict.corners[*corner].safe) {
         1 + group.corners.iter().filter(|corner| verdict.corners[**corner].detects).count() as u8
     } else {
         0
@@ -61,7 +99,7 @@ pub fn scores(verdicts: &[Verdict], policy: &Policy) -> Vec<u8> {
 /// Predicted false flags and coverage of the best state of each case and group
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Tally {
-    /// Cases and groups that no state keeps safe at every corner of the group
+    /// Cases and groups that no state keeps safe at every corner and band edge of the group
     pub false_flags: usize,
     /// Cases and corners detected by a state safe at every corner of its group
     pub coverage: usize,
@@ -87,6 +125,8 @@ pub fn tally(states: &[&[u8]]) -> Tally {
 pub enum Reason {
     /// Some state detects at this corner alone, but no state safe at every corner of the word detects here and where the word detects
     Ratio,
+    /// A state safe at every corner of the word detects here, but it false flags at a band edge of the word
+    Band,
     /// No state's gain lies inside the window
     GainOutside,
     /// A state's gain times the injection keeps the window with its error, but its sink from the table does not
@@ -99,9 +139,10 @@ pub enum Reason {
 
 impl Reason {
     /// Every reason, in the order that the sizer tells them apart
-    pub const ALL: [Reason; 5] = [
+    pub const ALL: [Reason; 6] = [
         Reason::NothingAboveZero,
         Reason::BelowTable,
+        Reason::Band,
         Reason::Ratio,
         Reason::SinksTooLittle,
         Reason::GainOutside,
@@ -111,6 +152,7 @@ impl Reason {
     pub fn key(self) -> &'static str {
         match self {
             Reason::Ratio => "ratio",
+            Reason::Band => "band",
             Reason::GainOutside => "gain",
             Reason::SinksTooLittle => "sink",
             Reason::BelowTable => "below",
@@ -122,6 +164,7 @@ impl Reason {
     pub fn text(self) -> &'static str {
         match self {
             Reason::Ratio => "the ratio moves across the corners of the word by more than one state's window, so no state safe at all of them detects here as well as where the word detects",
+            Reason::Band => "a state safe at every corner of the word detects here, but it false flags at a band edge of the word",
             Reason::GainOutside => "the gain that the window needs lies outside the usable states",
             Reason::SinksTooLittle => "a state's gain times the injection keeps the window, but the mirror's sink at that injection does not",
             Reason::BelowTable => "the injection lies below the least current of the per-finger table",
@@ -152,9 +195,10 @@ pub struct Word {
 
 /// Word of every case and group from states in word order, each with its verdicts on every case
 ///
-/// A case takes the first state safe at every corner of the group that
-/// detects at the most of them. Where no state is safe, it takes the state
-/// whose least margin over the group's corners is greatest, the state with the
+/// A case takes the first state safe at every corner and band edge of the
+/// group that detects at the most of its corners. Where no state is safe, it
+/// takes the state whose least margin over the group's corners and band edges
+/// is greatest, the state with the
 /// greatest least sink where the case is closest to safe, and is a predicted
 /// false flag. On a tie the first state in word order is kept.
 pub fn words(cases: &[Case], states: &[&[Verdict]], policy: &Policy) -> Vec<Word> {
@@ -178,8 +222,7 @@ pub fn words(cases: &[Case], states: &[&[Verdict]], policy: &Policy) -> Vec<Word
                     let mut closest: Option<(usize, f64)> = None;
                     for (state, verdicts) in states.iter().enumerate() {
                         let least = group
-                            .corners
-                            .iter()
+                            .safe_at()
                             .map(|corner| verdicts[case].corners[*corner].margin)
                             .fold(f64::INFINITY, f64::min);
                         if closest.is_none_or(|(_, held)| least > held) {
@@ -202,7 +245,7 @@ pub fn words(cases: &[Case], states: &[&[Verdict]], policy: &Policy) -> Vec<Word
                     if !false_flag && judged.detects {
                         (*corner, Outcome::Detected)
                     } else {
-                        (*corner, Outcome::Missed(reason(data, states, case, *corner)))
+                        (*corner, Outcome::Missed(reason(data, states, case, group, *corner)))
                     }
                 })
                 .collect();
@@ -212,13 +255,19 @@ pub fn words(cases: &[Case], states: &[&[Verdict]], policy: &Policy) -> Vec<Word
     found
 }
 
-/// Reason why no word of a case detects at a corner
-pub fn reason(data: &Case, states: &[&[Verdict]], case: usize, corner: usize) -> Reason {
+/// Reason why no word of a case and group detects at a corner
+pub fn reason(data: &Case, states: &[&[Verdict]], case: usize, group: &Group, corner: usize) -> Reason {
     let at = |state: &[Verdict]| state[case].corners[corner];
+    let safe_over = |state: &[Verdict], places: &[usize]| places.iter().all(|place| state[case].corners[*place].safe);
     if data.corners[corner].defective <= 0.0 {
         Reason::NothingAboveZero
     } else if states.iter().all(|state| at(state).below) {
         Reason::BelowTable
+    } else if states
+        .iter()
+        .any(|state| at(state).detects && safe_over(state, &group.corners) && !safe_over(state, &group.edges))
+    {
+        Reason::Band
     } else if states.iter().any(|state| at(state).safe && at(state).detects) {
         Reason::Ratio
     } else if states.iter().any(|state| at(state).gain_fits) {
@@ -242,8 +291,8 @@ pub fn detected(words: &[Word], corners: usize) -> Vec<usize> {
 }
 
 /// Missed cases at each corner for each reason, in the order of Reason::ALL
-pub fn missed(words: &[Word], corners: usize) -> Vec<[usize; 5]> {
-    let mut counts = vec![[0; 5]; corners];
+pub fn missed(words: &[Word], corners: usize) -> Vec<[usize; 6]> {
+    let mut counts = vec![[0; 6]; corners];
     for word in words {
         for (corner, outcome) in &word.outcomes {
             if let Outcome::Missed(reason) = outcome {

@@ -100,14 +100,20 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
     let currents = Currents::load(&request.currents, &template)?;
     let finger = Finger::load(&request.finger, &template)?;
     let cases = cases(&currents, &template)?;
+    let places = &cases.first().context("the currents give no case")?.corners;
     println!(
-        "size: read {}, {} cases at {} corners, finger {}, rules {}",
+        "size: read {}, {} cases at {} corners and {} band edges, finger {}, rules {}",
         currents.file,
         cases.len(),
         template.corners.len(),
+        template.edges.len(),
         finger.name,
         rules_file.display()
     );
+    for band in &template.bands {
+        let (low, high) = band.edges();
+        println!("size:   words for {} C hold from {low} C to {high} C", band.temperature);
+    }
 
     // Bound the search by the box
     let limits = Limits {
@@ -144,9 +150,14 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
         );
     }
 
-    // Judge both policies
-    let temperatures: Vec<f64> = template.corners.iter().map(|corner| corner.temperature).collect();
-    let policies = [Policy::per_temperature(&temperatures), Policy::one_word(temperatures.len())];
+    // Judge both policies over the bands, and at the corners alone for the cost of the bands
+    let over_bands = [Policy::per_temperature(places), Policy::one_word(places)];
+    let policies = [
+        over_bands[0].clone(),
+        over_bands[1].clone(),
+        over_bands[0].at_corners_alone(),
+        over_bands[1].at_corners_alone(),
+    ];
     let mut verdicts = Verdicts::new(&cases, &finger, tolerance);
 
     // Search the design
@@ -257,6 +268,7 @@ pub fn run(request: &Request) -> anyhow::Result<()> {
         "# dubiq size wrote this file: {}\npolicy,case,words_for,word,false_flag,outcomes\n",
         request.command
     );
+    // Write the words over the bands, which the sensor loads
     for (policy, held) in ["temperature", "one"].iter().zip(&chosen) {
         for word in held {
             let _ = writeln!(
@@ -320,7 +332,7 @@ fn policy_words(verdicts: &mut Verdicts, cases: &[Case], policies: &[Policy], pa
     Ok(policies.iter().map(|policy| words(cases, &held, policy)).collect())
 }
 
-/// Coverage of each corner for both policies, the design's and the model's ceiling
+/// Coverage of each corner for both policies over the bands and at the corners alone, the design's and the model's ceiling
 fn coverage_table(
     design: &Design,
     cases: &[Case],
@@ -329,33 +341,41 @@ fn coverage_table(
     ceiling: &[Vec<Word>],
     most: u32,
 ) -> String {
-    let corners = design.corners.len();
-    let counts: Vec<Vec<usize>> =
-        chosen.iter().chain(ceiling).map(|held| detected(held, corners)).collect();
-    let mut rows = vec![vec![
-        "corner".to_string(),
-        "word per temperature".to_string(),
-        "one word".to_string(),
-        format!("ceiling per temperature"),
-        format!("ceiling one word"),
-    ]];
-    for (index, corner) in design.corners.iter().enumerate() {
-        let mut row = vec![corner.name.clone()];
-        row.extend(counts.iter().map(|count| count[index].to_string()));
-        rows.push(row);
-    }
-    let mut total = vec![format!("all {corners}")];
-    total.extend(counts.iter().map(|count| count.iter().sum::<usize>().to_string()));
-    rows.push(total);
-    let mut flags = vec!["predicted false flags".to_string()];
-    flags.extend(chosen.iter().chain(ceiling).map(|held| held.iter().filter(|word| word.false_flag).count().to_string()));
-    rows.push(flags);
-    let mut text = format!(
-        "size: coverage, cases detected of {} at each corner; the ceiling takes every usable state of up to {most} Q1 and Q2 fingers\n",
-        cases.len()
-    );
-    for line in table(&rows).lines() {
-        let _ = writeln!(text, "size:   {line}");
+    let places = design.corners.len() + design.edges.len();
+    let counts: Vec<Vec<usize>> = chosen.iter().chain(ceiling).map(|held| detected(held, places)).collect();
+    let flags: Vec<usize> =
+        chosen.iter().chain(ceiling).map(|held| held.iter().filter(|word| word.false_flag).count()).collect();
+    let mut text = String::new();
+    let titles = ["safe over the bands", "safe at the corners alone, band edges not judged"];
+    for (half, title) in titles.iter().enumerate() {
+        // Take the policies of this half in the order design, ceiling
+        let columns = [2 * half, 2 * half + 1, policies.len() + 2 * half, policies.len() + 2 * half + 1];
+        let mut rows = vec![vec![
+            "corner".to_string(),
+            "word per temperature".to_string(),
+            "one word".to_string(),
+            "ceiling per temperature".to_string(),
+            "ceiling one word".to_string(),
+        ]];
+        for (index, corner) in design.corners.iter().enumerate() {
+            let mut row = vec![corner.name.clone()];
+            row.extend(columns.iter().map(|column| counts[*column][index].to_string()));
+            rows.push(row);
+        }
+        let mut total = vec![format!("all {}", design.corners.len())];
+        total.extend(columns.iter().map(|column| counts[*column].iter().sum::<usize>().to_string()));
+        rows.push(total);
+        let mut flagged = vec!["predicted false flags".to_string()];
+        flagged.extend(columns.iter().map(|column| flags[*column].to_string()));
+        rows.push(flagged);
+        let _ = writeln!(
+            text,
+            "size: coverage {title}, cases detected of {} at each corner; the ceiling takes every usable state of up to {most} Q1 and Q2 fingers",
+            cases.len()
+        );
+        for line in table(&rows).lines() {
+            let _ = writeln!(text, "size:   {line}");
+        }
     }
     let _ = writeln!(
         text,
@@ -367,14 +387,15 @@ fn coverage_table(
 
 /// Missed cases at each corner by reason, for the words of each test temperature
 fn reasons_table(design: &Design, cases: &[Case], words: &[Word]) -> String {
-    let counts = missed(words, design.corners.len());
+    let counts = missed(words, design.corners.len() + design.edges.len());
     let mut rows = vec![std::iter::once("corner".to_string())
         .chain(Reason::ALL.iter().map(|reason| reason.key().to_string()))
         .collect::<Vec<String>>()];
     for (corner, count) in design.corners.iter().zip(&counts) {
         rows.push(std::iter::once(corner.name.clone()).chain(count.iter().map(usize::to_string)).collect());
     }
-    let mut text = format!("size: missed cases of {} at each corner by reason, words per test temperature\n", cases.len());
+    let mut text =
+        format!("size: missed cases of {} at each corner by reason, words per test temperature over its band\n", cases.len());
     for line in table(&rows).lines() {
         let _ = writeln!(text, "size:   {line}");
     }

@@ -30,13 +30,14 @@ The first build fetches the crates that `Cargo.lock` names, at the versions it n
 | Command | Reads | Writes |
 | --- | --- | --- |
 | `dubiq states DESIGN` | design file | every state with its gain, used states marked |
-| `dubiq netlist DESIGN [--out build]` | design file | `build/pcma/pcma.spice`, `build/cut/cut.spice`, `build/switches/switches.spice`, the gain bench `build/benches/gain.sp` and the currents decks in `build/benches/currents/` |
+| `dubiq corners DESIGN [--band-edges]` | design file | no file, it prints the corners and then the band edges of the test temperatures, one `name process temperature vdd` a line, or the band edges alone |
+| `dubiq netlist DESIGN [--out build]` | design file | `build/pcma/pcma.spice`, `build/cut/cut.spice`, `build/switches/switches.spice`, the gain bench `build/benches/gain.sp` and the currents decks of every corner and band edge in `build/benches/currents/` |
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq floorplan DESIGN [--rules RULES]` | design file, layout rules | no file, it prints the box, gate share and branch centroids of the pcma that `tile` would draw, and the time it took |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
 | `dubiq finger POINTS [--out build/finger] [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv` and `floors.csv`, the per-finger table `NAME.csv` with `--chosen`, and `mismatch.csv` with `--samples` |
-| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--rules RULES] [--most-fingers N] [--most-branch-fingers N] [--out build/size/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch, layout rules | the sized design file and its words file `sized.words.csv`, after printing the search's progress, the box from the tiler and the coverage of each corner for both word policies. When no usable design fits the area budget it writes nothing and names the least box |
-| `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
+| `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--rules RULES] [--most-fingers N] [--most-branch-fingers N] [--out build/size/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch, layout rules | the sized design file and its words file `sized.words.csv`, after printing the search's progress, the box from the tiler and the coverage of each corner for both word policies, over the bands and at the corners alone. When no usable design fits the area budget it writes nothing and names the least box |
+| `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner and band edge |
 
 For `netlist`, `tile` and `compile`, `--out` is `build` in the current folder unless you give another folder. Without `--rules`, `tile`, `floorplan` and `compile` take the first `rules/sg13g2.toml` that they find in the folder of the design file or in a folder above it, so you can run them from any folder. When there is none, they stop with an error that names the design file and asks for `--rules`.
 
