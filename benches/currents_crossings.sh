@@ -24,6 +24,11 @@ copy="$out/crossings.toml"
         set -- $corner
         printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemperature = %s\n\n' "$1" "$2" "$3" "$4"
     done
+
+    # Give the bands no width, because the crossings check corners and add no band edges
+    for temperature in 125 27; do
+        printf '[[band]]\ntemperature = %s\nhalf_width = 0\n\n' "$temperature"
+    done
 } > "$copy"
 grep -q '^\[cut\]' "$copy" || { echo "currents_crossings: $design lost its tables before the corners"; exit 1; }
 echo "currents_crossings: wrote $copy"

@@ -13,13 +13,17 @@ fn crate_path(relative: &str) -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join(relative)
 }
 
-/// Finger folder whose three sampled corners all carry the tt constants
+/// Sampled corners of the finger study and their band edges
+const SAMPLED: [&str; 9] =
+    ["tt", "ss_cold", "ff_hot", "tt_lower", "tt_upper", "ss_cold_lower", "ss_cold_upper", "ff_hot_lower", "ff_hot_upper"];
+
+/// Finger folder whose sampled corners and their band edges all carry the tt constants
 ///
 /// With the committed ss_cold constants no usable design fits the budget, so
 /// the run that writes a design needs this stand-in. The test writes it and
 /// keeps it in its own output folder.
 fn finger_folder(out: &Path) -> PathBuf {
-    finger_folder_at(out, &["tt", "ss_cold", "ff_hot"])
+    finger_folder_at(out, &SAMPLED)
 }
 
 /// Finger folder whose listed sampled corners carry the tt constants
@@ -120,7 +124,9 @@ fn sized_design_fits_its_box_and_uses_only_its_words() {
 fn second_sampled_corner_of_one_temperature_is_refused() {
     let out = Path::new(env!("CARGO_TARGET_TMPDIR")).join("size_run_two_cold");
     let _ = std::fs::remove_dir_all(&out);
-    let table = finger_folder_at(&out, &["tt", "ss_cold", "tt_cold", "ff_hot"]);
+    let mut corners = SAMPLED.to_vec();
+    corners.push("tt_cold");
+    let table = finger_folder_at(&out, &corners);
     let template = Design::load(&crate_path("designs/demonstrator.toml")).expect("template");
     let error = Finger::load(&table, &template).expect_err("two corners at -40 C are refused").to_string();
     println!("check: {error}");
