@@ -89,6 +89,8 @@ impl PerFinger {
 pub struct Spread {
     pub corner: String,
     pub temperature: f64,
+    /// A band edge, whose constant serves the error there and not the sigma bound
+    pub edge: bool,
     /// Current per finger in A and c in %2 um2, in increasing current
     pub points: Vec<(f64, f64)>,
 }
@@ -171,10 +173,10 @@ impl Finger {
                 continue;
             }
             let corner = fields[1];
-            let temperature = design
+            let place = design
                 .corner(corner)
-                .with_context(|| format!("{} line {line}: corner `{corner}` is not in design {}", mismatch.path, design.name))?
-                .temperature;
+                .with_context(|| format!("{} line {line}: corner `{corner}` is not in design {}", mismatch.path, design.name))?;
+            let (temperature, edge) = (place.temperature, place.centre.is_some());
             let current = number(&mismatch, line, fields[2])?;
             if let Some(first) = seen.insert((corner.to_string(), current.to_bits()), line) {
                 anyhow::bail!("{} line {line}: duplicate of line {first}, corner {corner} at {current:e} A", mismatch.path);
@@ -192,7 +194,7 @@ impl Finger {
             }
             match spreads.iter_mut().find(|spread| spread.corner == corner) {
                 Some(spread) => spread.points.push((current, constant)),
-                None => spreads.push(Spread { corner: corner.to_string(), temperature, points: vec![(current, constant)] }),
+                None => spreads.push(Spread { corner: corner.to_string(), temperature, edge, points: vec![(current, constant)] }),
             }
         }
         if spreads.is_empty() {
@@ -293,9 +295,13 @@ impl Finger {
     }
 
     /// Largest mismatch constant of the sampled corners at a current per finger, in %2 um2
+    ///
+    /// The band edges are left out, because the bound keeps the Monte Carlo
+    /// gain row at the sign-off corners.
     pub fn largest_constant(&self, per_finger: f64) -> f64 {
         self.spreads
             .iter()
+            .filter(|spread| !spread.edge)
             .map(|spread| spread.constant(per_finger))
             .fold(0.0, f64::max)
     }

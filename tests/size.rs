@@ -49,7 +49,7 @@ fn table() -> PerFinger {
 
 /// Sampled corner of one mismatch constant at every current
 fn spread(corner: &str, constant: f64) -> Spread {
-    Spread { corner: corner.to_string(), temperature: temperature_of(corner), points: vec![(GAIN_LOW_A, constant)] }
+    Spread { corner: corner.to_string(), temperature: temperature_of(corner), edge: false, points: vec![(GAIN_LOW_A, constant)] }
 }
 
 /// Finger of 2 um x 10 um with the hand table at tt, ss, hot and the band edge tt_lower, sampled at tt and hot with one constant
@@ -209,8 +209,8 @@ fn sigma_bound_and_input_range() {
 #[test]
 fn largest_constant_of_the_sampled_corners_in_both_orders() {
     // Give tt the larger c at 50 nA and hot the larger at 100 nA, so that the largest moves with k
-    let tt = Spread { corner: "tt".into(), temperature: ROOM, points: vec![(5e-8, 100.0), (1e-7, 40.0)] };
-    let hot = Spread { corner: "hot".into(), temperature: HOT, points: vec![(5e-8, 50.0), (1e-7, 80.0)] };
+    let tt = Spread { corner: "tt".into(), temperature: ROOM, edge: false, points: vec![(5e-8, 100.0), (1e-7, 40.0)] };
+    let hot = Spread { corner: "hot".into(), temperature: HOT, edge: false, points: vec![(5e-8, 50.0), (1e-7, 80.0)] };
     for spreads in [vec![tt.clone(), hot.clone()], vec![hot, tt]] {
         let mut finger = finger_two_to_four();
         finger.spreads = spreads;
@@ -377,7 +377,7 @@ fn valid_finger_loads() {
     let finger = load("valid").unwrap_or_else(|error| panic!("valid loads: {error:#}"));
     assert_eq!((finger.name.as_str(), finger.width, finger.length, finger.ratio), ("unit", 2.0, 10.0, 1.0));
     assert_eq!((finger.low, finger.high, finger.inputs()), (5e-8, 2.5e-6, (2, 4)));
-    let expected = Spread { corner: "tt".into(), temperature: 27.0, points: vec![(5e-8, 10.0), (2e-7, 5.0)] };
+    let expected = Spread { corner: "tt".into(), temperature: 27.0, edge: false, points: vec![(5e-8, 10.0), (2e-7, 5.0)] };
     assert_eq!(finger.spreads, [expected]);
     assert_eq!(finger.corners.len(), 1);
     println!("check: A/A gives the sinks and INJCT beside unselected fingers, AB/AB those with every finger selected");
@@ -458,6 +458,10 @@ fn finger_holds_the_band_edges_of_its_design() {
     assert_eq!(finger.constant(22.0, 5e-8).expect("22 C sampled"), 8.0);
     assert_eq!(finger.constant(32.0, 5e-8).expect("32 C sampled"), 12.0);
     assert_eq!(finger.constant(27.0, 5e-8).expect("27 C sampled"), 10.0);
+
+    println!("check: the sigma bound takes c of 10 at tt, not the larger 12 of its band edge tt_upper");
+    assert_eq!(finger.largest_constant(5e-8), 10.0);
+    assert_eq!(finger.sigma_pct(4, 4), finger.sigma_at(10.0, 4, 4));
 
     println!("check: band_edge_missing has no table at tt_upper and is refused");
     let error = format!("{:#}", load_band("band_edge_missing").expect_err("no table at tt_upper"));
