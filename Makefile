@@ -56,7 +56,7 @@ crossings: views
 
 # Run the finger study, the leakage runs and the steps outside CI
 finger-study: tool
-	bash benches/finger/study.sh benches/finger/candidates $(BUILD)
+	bash benches/finger/study.sh benches/finger/candidates $(BUILD) $(DESIGN)
 	bash benches/finger/leak.sh $(BUILD)
 	bash benches/finger/step.sh $(BUILD)
 

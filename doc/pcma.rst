@@ -680,8 +680,10 @@ Finger study
 The finger study measures how far one Wilson mirror of unit fingers reaches over the
 nine corners with its branch circuit in place, tries the remedies for the hot corners,
 and writes the per-finger table that the sizer and the picker read. It runs outside CI.
-You start it with ``make finger-study``, which takes about 18 minutes with ``JOBS=6``, and
-copy its results into ``designs/finger/`` with ``make commit-finger``.
+You start it with ``make finger-study`` and copy its results into ``designs/finger/``
+with ``make commit-finger``. The chosen candidate also runs at the band edges of the
+design, so that its table and its mismatch constants hold every temperature that the
+sizer reads (section Band edges below).
 
 The bench
 ~~~~~~~~~
@@ -725,13 +727,17 @@ is not (design review, row 23).
 and length in um, and the ratio of Q3 to Q2 and of Q4 to Q1 fingers. The runner
 ``benches/finger/study.sh`` writes ``build/finger/points.csv``. ``dubiq finger`` reads
 it and writes ``ranges.csv``, ``floors.csv`` and the per-finger table of the candidate
-that the line ``chosen`` names. ``benches/finger/leak.sh`` runs
-``benches/finger/leak.sp``, which sweeps INJCT from 0 V to VDD - 0.1 V with every
-branch unselected, on 2 um by 5 um fingers at ratio 1, into ``build/finger/leak.csv``.
+that the line ``chosen`` names. The runner writes the chosen candidate's points at the
+band edges into ``build/finger/edge_points.csv``, and ``dubiq finger --edges`` puts them
+into the per-finger table after the nine corners. ``benches/finger/leak.sh`` runs
+``benches/finger/leak.sp``, which sweeps INJCT from 0 V to VDD - 0.1 V with every branch
+unselected, on 2 um by 5 um fingers at ratio 1, into ``build/finger/leak.csv``.
 
 The runner also simulates the chosen candidate in state A/A with 40 mismatch samples,
-seeds 1 to 40, at each of tt, ss_cold and ff_hot. Each corner takes the mismatch library
-of its process and its own temperature and supply, as the next table shows.
+seeds 1 to 40, at each of tt, ss_cold and ff_hot and at the two band edges of each.
+Each corner takes the mismatch library of its process and its own temperature and
+supply, as the next table shows. A band edge takes the library and supply of its
+corner at its own temperature.
 ``dubiq finger`` writes the spread to ``mismatch.csv``, one block of rows for each
 corner.
 
@@ -991,13 +997,13 @@ Chosen finger
 
 The chosen finger is ``regulated_gain_2x10_r1``, 2 um by 10 um at ratio 1. Ratio 2 spans
 more but doubles the Q3 gate area. Its per-finger table
-``designs/finger/regulated_gain_2x10_r1.csv`` gives, for every corner and both states,
-the current sunk per output finger and INJCT against the current per input finger
-from 1 pA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40 samples
-at each of tt, ss_cold and ff_hot.
-The sweep starts at 1 pA because the circuit under test injects picoamperes at
-ss_cold, and the sizer never extrapolates below the table. The points under 10 nA
-fall outside every range and leave the ranges as they were.
+``designs/finger/regulated_gain_2x10_r1.csv`` gives, for every corner and band edge and
+both states, the current sunk per output finger and INJCT against the current per input
+finger from 1 pA to 10 uA. ``designs/finger/mismatch.csv`` gives the spread of its 40
+samples at each of tt, ss_cold and ff_hot and at their band edges. The sweep starts at
+1 pA because the circuit under test injects picoamperes at ss_cold, and the sizer never
+extrapolates below the table. The points under 10 nA fall outside every range and leave
+the ranges as they were.
 
 .. list-table::
    :header-rows: 1
@@ -1098,6 +1104,174 @@ the smallest, so the gain sigma at ss_cold is 1.23 to 1.27 times the one that th
 samples give. At lower currents the floor outweighs the injection, with a mean error
 of +644 % or more at ff_hot up to 1 nA and of +23 % or more at tt up to 100 pA, so c
 there gives the spread of the floor and not of the gain.
+
+Band edges
+~~~~~~~~~~
+
+The sizer never extrapolates in temperature, and the picker judges every word over the
+band of its test temperature (*dubiq architecture*, section Gain window of a vector).
+The runner therefore runs the chosen candidate at the 18 band edges that
+``dubiq corners DESIGN --band-edges`` prints, 5 C either side of each corner, and its 40 mismatch
+samples at the band edges of tt, ss_cold and ff_hot. The band edges go into
+``edge_points.csv`` and not into ``points.csv``, so ``ranges.csv`` and ``floors.csv``
+stay judged on the nine corners of the specification, where the candidates are compared.
+``dubiq finger`` refuses an edge points file that holds another candidate, a candidate
+of other sizes, other states or currents than the points file sweeps, or a corner of the
+points file.
+
+You run it with
+
+.. code-block:: console
+
+   JOBS=3 bash benches/finger/study.sh benches/finger/candidates build/fingerband designs/demonstrator.toml
+
+which ran 1,458 decks in 47 minutes (2,824 s) on a machine that other simulations
+shared, one ngspice thread a run. The committed ranges, floors, per-finger table and
+mismatch spread come from this run. Its ranges and floors, and the rows of the table and
+of the mismatch spread at the nine corners, equal those of the run before it.
+``designs/finger/step.csv`` and ``designs/finger/leak.csv`` were not rerun. The next
+table gives the range at each band edge from the per-finger table, first for the gain of
+state A/A alone and then for both states with 100 mV of headroom, the rule of a range at
+a single corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band edge
+     - Temperature
+     - A/A within 5 %
+     - A/A and AB/AB within 5 %, 100 mV of headroom
+   * - tt_lower
+     - 22 C
+     - 866 pA to 3.65 uA, 4,220 to 1
+     - 866 pA to 2.37 uA, 2,740 to 1
+   * - tt_upper
+     - 32 C
+     - 1 nA to 3.65 uA, 3,650 to 1
+     - 1 nA to 2.37 uA, 2,370 to 1
+   * - tt_cold_lower
+     - -45 C
+     - 487 pA to 4.22 uA, 8,660 to 1
+     - 487 pA to 2.74 uA, 5,620 to 1
+   * - tt_cold_upper
+     - -35 C
+     - 562 pA to 4.22 uA, 7,500 to 1
+     - 562 pA to 2.74 uA, 4,870 to 1
+   * - tt_hot_lower
+     - 120 C
+     - 5.62 nA to 2.74 uA, 487 to 1
+     - 8.66 nA to 2.05 uA, 237 to 1
+   * - tt_hot_upper
+     - 130 C
+     - 6.49 nA to 2.74 uA, 422 to 1
+     - 11.5 nA to 2.05 uA, 178 to 1
+   * - ss_cold_lower
+     - -45 C
+     - 64.9 pA to 2.05 uA, 31,600 to 1
+     - 64.9 pA to 1.54 uA, 23,700 to 1
+   * - ss_cold_upper
+     - -35 C
+     - 75 pA to 2.05 uA, 27,400 to 1
+     - 75 pA to 1.54 uA, 20,500 to 1
+   * - ss_room_lower
+     - 22 C
+     - 133 pA to 2.37 uA, 17,800 to 1
+     - 133 pA to 1.54 uA, 11,500 to 1
+   * - ss_room_upper
+     - 32 C
+     - 154 pA to 2.37 uA, 15,400 to 1
+     - 154 pA to 1.54 uA, 10,000 to 1
+   * - ss_hot_lower
+     - 120 C
+     - 2.37 nA to 2.37 uA, 1,000 to 1
+     - 3.65 nA to 1.33 uA, 365 to 1
+   * - ss_hot_upper
+     - 130 C
+     - 5.62 nA to 2.37 uA, 422 to 1
+     - 5.62 nA to 1.33 uA, 237 to 1
+   * - ff_cold_lower
+     - -45 C
+     - 3.65 nA to 5.62 uA, 1,540 to 1
+     - 3.65 nA to 4.22 uA, 1,150 to 1
+   * - ff_cold_upper
+     - -35 C
+     - 3.65 nA to 5.62 uA, 1,540 to 1
+     - 3.65 nA to 4.22 uA, 1,150 to 1
+   * - ff_room_lower
+     - 22 C
+     - 6.49 nA to 4.22 uA, 649 to 1
+     - 6.49 nA to 3.65 uA, 562 to 1
+   * - ff_room_upper
+     - 32 C
+     - 6.49 nA to 4.22 uA, 649 to 1
+     - 6.49 nA to 3.16 uA, 487 to 1
+   * - ff_hot_lower
+     - 120 C
+     - 10 nA to 3.16 uA, 316 to 1
+     - 15.4 nA to 2.74 uA, 178 to 1
+   * - ff_hot_upper
+     - 130 C
+     - 13.3 nA to 3.16 uA, 237 to 1
+     - 20.5 nA to 2.74 uA, 133 to 1
+
+The hot band edges set the low end. At ff_hot the same rule gives 17.8 nA, so the upper
+edge at 130 C raises it to 20.5 nA and the lower edge at 120 C lowers it to 15.4 nA.
+Judged over all 18 band edges in the same way as the nine corners,
+``dubiq finger build/fingerband/finger/edge_points.csv`` with ``--out`` set to a scratch folder gives
+20.5 nA to 1.33 uA, 65 to 1 and 4 to 9 selected inputs within 5 %, with the low edge at
+ff_hot_upper in AB/AB (+5.92 % at 17.8 nA). The nine corners give 17.8 nA to 1.33 uA, 75
+to 1 and 4 to 11 selected inputs (section Chosen finger).
+
+The next table gives the gain sigma of the 40 samples in state A/A and c in %2 um2,
+with A_in and A_out of 80 um2, at 205 nA, the sweep point nearest to 200 nA per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or band edge
+     - Temperature
+     - Gain sigma
+     - c
+   * - tt_lower
+     - 22 C
+     - 1.267 %
+     - 64.2
+   * - tt
+     - 27 C
+     - 1.247 %
+     - 62.2
+   * - tt_upper
+     - 32 C
+     - 1.229 %
+     - 60.4
+   * - ss_cold_lower
+     - -45 C
+     - 1.559 %
+     - 97.3
+   * - ss_cold
+     - -40 C
+     - 1.534 %
+     - 94.1
+   * - ss_cold_upper
+     - -35 C
+     - 1.509 %
+     - 91.1
+   * - ff_hot_lower
+     - 120 C
+     - 0.967 %
+     - 37.4
+   * - ff_hot
+     - 125 C
+     - 0.958 %
+     - 36.7
+   * - ff_hot_upper
+     - 130 C
+     - 0.951 %
+     - 36.2
+
+c falls as the temperature rises within each band, by about 6 % from the lower edge to
+the upper edge at tt and ss_cold and by 3 % at ff_hot. The largest, 97.3 %2 um2 at ss_cold_lower,
+is 3 % above the 94.1 %2 um2 of ss_cold.
 
 Checks of the study
 ~~~~~~~~~~~~~~~~~~~

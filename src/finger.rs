@@ -115,6 +115,19 @@ pub struct Study {
     pub candidates: Vec<Candidate>,
 }
 
+/// Chosen candidate at the band edges, as read from an edge points file
+#[derive(Debug, Clone, PartialEq)]
+pub struct Edges {
+    /// Edge points file as named on the command line
+    pub file: String,
+    /// Number of measurement rows
+    pub rows: usize,
+    /// Band edges in order of first appearance
+    pub corners: Vec<String>,
+    /// Chosen candidate with its sweeps at the band edges
+    pub candidate: Candidate,
+}
+
 /// Refusal of a points or samples file, naming its line
 #[derive(Debug, Clone, PartialEq, thiserror::Error)]
 #[error("{file} line {line}: {message}")]
@@ -408,8 +421,209 @@ impl Samples {
 
     /// Check the text of a samples file, naming the file in refusals
     pub fn parse(file: &str, text: &str, study: &Study) -> Result<Samples, PointsError> {
-        SamplesReader { file, study }.read(text)
+        Samples::parse_with_edges(file, text, study, None)
     }
+
+    /// Read and check a samples file against a points file and the band edges of its chosen candidate
+    pub fn load_with_edges(
+        path: &Path,
+        study: &Study,
+        edges: Option<&Edges>,
+    ) -> anyhow::Result<Samples> {
+        let text = std::fs::read_to_string(path).map_err(|error| {
+            anyhow::anyhow!("cannot read samples file {}: {error}", path.display())
+        })?;
+        Ok(Samples::parse_with_edges(
+            &path.display().to_string(),
+            &text,
+            study,
+            edges,
+        )?)
+    }
+
+    /// Check the text of a samples file with the band edges, naming the file in refusals
+    pub fn parse_with_edges(
+        file: &str,
+        text: &str,
+        study: &Study,
+        edges: Option<&Edges>,
+    ) -> Result<Samples, PointsError> {
+        SamplesReader { file, study, edges }.read(text)
+    }
+}
+
+impl Edges {
+    /// Read and check an edge points file against the chosen candidate of a study
+    pub fn load(path: &Path, study: &Study, chosen: &str) -> anyhow::Result<Edges> {
+        let chosen = study.candidate(chosen)?;
+        let text = std::fs::read_to_string(path).map_err(|error| {
+            anyhow::anyhow!("cannot read edge points file {}: {error}", path.display())
+        })?;
+        Ok(Edges::parse(
+            &path.display().to_string(),
+            &text,
+            study,
+            chosen,
+        )?)
+    }
+
+    /// Check the text of an edge points file, naming the file in refusals
+    pub fn parse(
+        file: &str,
+        text: &str,
+        study: &Study,
+        chosen: &Candidate,
+    ) -> Result<Edges, PointsError> {
+        // Read it with every check of a points file
+        let edges = Study::parse(file, text)?;
+        let first_line = |matches: &dyn Fn(&[&str]) -> bool| -> usize {
+            text.lines()
+                .enumerate()
+                .skip(2)
+                .find(|(_, content)| matches(&content.split(',').collect::<Vec<&str>>()))
+                .map_or(3, |(index, _)| index + 1)
+        };
+
+        // Refuse another candidate than the chosen one
+        for candidate in &edges.candidates {
+            if candidate.name != chosen.name {
+                return Err(refusal(
+                    file,
+                    first_line(&|fields| fields[0] == candidate.name),
+                    format!(
+                        "candidate {} is not the chosen candidate {}, which alone runs at the band edges",
+                        candidate.name, chosen.name
+                    ),
+                ));
+            }
+        }
+        let candidate = edges
+            .candidates
+            .into_iter()
+            .next()
+            .expect("a points file holds a candidate");
+        let line = first_line(&|_| true);
+
+        // Refuse other sizes than the chosen candidate has in the points file
+        let differences = [
+            ("variant", chosen.variant.clone(), candidate.variant.clone()),
+            (
+                "width_um",
+                chosen.width.to_string(),
+                candidate.width.to_string(),
+            ),
+            (
+                "length_um",
+                chosen.length.to_string(),
+                candidate.length.to_string(),
+            ),
+            (
+                "ratio",
+                chosen.ratio.to_string(),
+                candidate.ratio.to_string(),
+            ),
+        ];
+        for (field, points, edge) in differences {
+            if points != edge {
+                return Err(refusal(
+                    file,
+                    line,
+                    format!(
+                        "candidate {} has {field} {edge}, but {points} in {}",
+                        candidate.name, study.file
+                    ),
+                ));
+            }
+        }
+
+        // Refuse a corner of the points file
+        for corner in &edges.corners {
+            if study.corners.contains(corner) {
+                return Err(refusal(
+                    file,
+                    first_line(&|fields| fields[5] == corner),
+                    format!(
+                        "corner {corner} is a corner of {}, not a band edge",
+                        study.file
+                    ),
+                ));
+            }
+        }
+
+        // Refuse other states than the points file sweeps
+        let swept = sweep_states(chosen);
+        let states = sweep_states(&candidate);
+        for state in &states {
+            if !swept.contains(state) {
+                return Err(refusal(
+                    file,
+                    first_line(&|fields| fields[7] == "point" && fields[8] == *state),
+                    format!(
+                        "candidate {} sweeps state {state}, which {} does not sweep",
+                        candidate.name, study.file
+                    ),
+                ));
+            }
+        }
+        if let Some(state) = swept.iter().find(|state| !states.contains(state)) {
+            return Err(refusal(
+                file,
+                line,
+                format!(
+                    "candidate {} does not sweep state {state}, which {} sweeps",
+                    candidate.name, study.file
+                ),
+            ));
+        }
+
+        // Refuse other currents than the points file sweeps
+        let currents = chosen.currents();
+        for current in candidate.currents() {
+            if !currents.contains(&current) {
+                return Err(refusal(
+                    file,
+                    first_line(&|fields| {
+                        fields[7] == "point" && fields[9].parse::<f64>() == Ok(current)
+                    }),
+                    format!(
+                        "candidate {} sweeps {current:e} A, which {} does not sweep",
+                        candidate.name, study.file
+                    ),
+                ));
+            }
+        }
+        if let Some(current) = currents
+            .iter()
+            .find(|current| !candidate.currents().contains(current))
+        {
+            return Err(refusal(
+                file,
+                line,
+                format!(
+                    "candidate {} lacks {current:e} A, which {} sweeps",
+                    candidate.name, study.file
+                ),
+            ));
+        }
+
+        Ok(Edges {
+            file: file.to_string(),
+            rows: edges.rows,
+            corners: edges.corners,
+            candidate,
+        })
+    }
+}
+
+/// States of the sweeps of a candidate, in order of first appearance
+fn sweep_states(candidate: &Candidate) -> Vec<&str> {
+    let mut states: Vec<&str> = Vec::new();
+    for sweep in &candidate.sweeps {
+        if !states.contains(&sweep.state.as_str()) {
+            states.push(&sweep.state);
+        }
+    }
+    states
 }
 
 impl SampledCandidate {
@@ -629,13 +843,18 @@ pub fn floors_csv(study: &Study) -> String {
     text
 }
 
-/// Text of the per-finger table of one candidate
-pub fn finger_csv(study: &Study, candidate: &Candidate) -> String {
+/// Text of the per-finger table of one candidate, its corners followed by its band edges
+pub fn finger_csv(study: &Study, candidate: &Candidate, edges: Option<&Edges>) -> String {
+    let source = match edges {
+        Some(edges) => format!("{} and {}", study.file, edges.file),
+        None => study.file.clone(),
+    };
     let mut text = format!(
-        "# dubiq finger wrote this table from {}, candidate {}\ncorner,state,vdd_v,current_a,sink_a,injct_v\n",
-        study.file, candidate.name
+        "# dubiq finger wrote this table from {source}, candidate {}\ncorner,state,vdd_v,current_a,sink_a,injct_v\n",
+        candidate.name
     );
-    for sweep in &candidate.sweeps {
+    let edge_sweeps = edges.map_or(&[][..], |edges| &edges.candidate.sweeps[..]);
+    for sweep in candidate.sweeps.iter().chain(edge_sweeps) {
         for point in &sweep.points {
             let _ = writeln!(
                 text,
@@ -717,14 +936,31 @@ pub fn mismatch_csv(samples: &Samples) -> String {
 ///
 /// The files are written into a folder beside out and then moved into place, so
 /// that out keeps its earlier files when any file of the set cannot be written.
+/// The band edges go into the table of the chosen candidate alone.
 pub fn write(
     study: &Study,
     out: &Path,
     chosen: Option<&str>,
     samples: Option<&Samples>,
+    edges: Option<&Edges>,
 ) -> anyhow::Result<Vec<PathBuf>> {
     // Find the chosen candidate before writing anything
     let chosen = chosen.map(|name| study.candidate(name)).transpose()?;
+    if let Some(edges) = edges {
+        match chosen {
+            Some(candidate) if candidate.name == edges.candidate.name => {}
+            Some(candidate) => anyhow::bail!(
+                "{} holds band edges of candidate {}, not of the chosen candidate {}",
+                edges.file,
+                edges.candidate.name,
+                candidate.name
+            ),
+            None => anyhow::bail!(
+                "{} holds band edges, which need a chosen candidate",
+                edges.file
+            ),
+        }
+    }
 
     // Gather the texts of the set
     let mut files = vec![
@@ -734,7 +970,7 @@ pub fn write(
     if let Some(candidate) = chosen {
         files.push((
             format!("{}.csv", candidate.name),
-            finger_csv(study, candidate),
+            finger_csv(study, candidate, edges),
         ));
     }
     if let Some(samples) = samples {
@@ -1416,6 +1652,7 @@ type SampleKey = (String, String, u64, u64);
 struct SamplesReader<'a> {
     file: &'a str,
     study: &'a Study,
+    edges: Option<&'a Edges>,
 }
 
 impl SamplesReader<'_> {
@@ -1450,15 +1687,37 @@ impl SamplesReader<'_> {
             seen.insert(key, line);
 
             // Refuse a corner that the study did not run
-            if !self.study.corners.iter().any(|name| name == corner) {
-                return Err(self.refuse(
-                    line,
-                    format!(
-                        "corner {corner} is not a corner of {}, which has {}",
-                        self.study.file,
-                        self.study.corners.join(", ")
-                    ),
-                ));
+            let edges = self
+                .edges
+                .filter(|edges| edges.corners.iter().any(|name| name == corner));
+            if edges.is_none() && !self.study.corners.iter().any(|name| name == corner) {
+                let mut message = format!(
+                    "corner {corner} is not a corner of {}, which has {}",
+                    self.study.file,
+                    self.study.corners.join(", ")
+                );
+                if let Some(edges) = self.edges {
+                    let _ = write!(
+                        message,
+                        ", nor a band edge of {}, which has {}",
+                        edges.file,
+                        edges.corners.join(", ")
+                    );
+                }
+                return Err(self.refuse(line, message));
+            }
+
+            // Refuse a band edge of another candidate than the one that ran there
+            if let Some(edges) = edges {
+                if candidate != edges.candidate.name {
+                    return Err(self.refuse(
+                        line,
+                        format!(
+                            "candidate {candidate} did not run at band edge {corner}, which {} holds for candidate {} alone",
+                            edges.file, edges.candidate.name
+                        ),
+                    ));
+                }
             }
 
             // Find the candidate in the points file

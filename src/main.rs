@@ -7,7 +7,7 @@ use clap::{Parser, Subcommand};
 
 use dubiq::currents::Currents;
 use dubiq::design::Design;
-use dubiq::finger::{Samples, Study};
+use dubiq::finger::{Edges, Samples, Study};
 
 /// Rules file searched for above the design file
 const RULES_FILE: &str = "rules/sg13g2.toml";
@@ -85,6 +85,9 @@ enum Command {
         /// Also write the mismatch spread of this samples file
         #[arg(long)]
         samples: Option<PathBuf>,
+        /// Also put the band edges of the chosen candidate from this points file into its table
+        #[arg(long, requires = "chosen")]
+        edges: Option<PathBuf>,
     },
     /// Size the mirror for the greatest coverage within the pcma's area budget
     Size(dubiq::size::run::Request),
@@ -143,13 +146,19 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             out,
             chosen,
             samples,
+            edges,
         } => {
             let study = Study::load(&points)?;
             if let Some(name) = &chosen {
                 study.candidate(name)?;
             }
+            let edges = match (edges, &chosen) {
+                (Some(path), Some(name)) => Some(Edges::load(&path, &study, name)?),
+                (Some(path), None) => anyhow::bail!("--edges {} needs --chosen", path.display()),
+                (None, _) => None,
+            };
             let samples = samples
-                .map(|path| Samples::load(&path, &study))
+                .map(|path| Samples::load_with_edges(&path, &study, edges.as_ref()))
                 .transpose()?;
             println!(
                 "finger: read {}, rows {}, candidates {}, corners {}",
@@ -158,6 +167,15 @@ fn run(cli: Cli) -> anyhow::Result<()> {
                 study.candidates.len(),
                 study.corners.len()
             );
+            if let Some(edges) = &edges {
+                println!(
+                    "finger: read {}, rows {}, candidate {}, band edges {}",
+                    edges.file,
+                    edges.rows,
+                    edges.candidate.name,
+                    edges.corners.len()
+                );
+            }
             if let Some(samples) = &samples {
                 println!(
                     "finger: read {}, rows {}, candidates {}",
@@ -171,7 +189,7 @@ fn run(cli: Cli) -> anyhow::Result<()> {
                 println!();
                 print!("{}", dubiq::finger::mismatch_report(samples));
             }
-            for path in dubiq::finger::write(&study, &out, chosen.as_deref(), samples.as_ref())? {
+            for path in dubiq::finger::write(&study, &out, chosen.as_deref(), samples.as_ref(), edges.as_ref())? {
                 println!("finger: wrote {}", path.display());
             }
         }

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use std::process::Output;
 
 use dubiq::finger::{
-    mismatch_csv, CurrentRange, Edge, PointsError, Samples, Spread, Study, GAIN_LIMIT_PCT,
+    mismatch_csv, CurrentRange, Edge, Edges, PointsError, Samples, Spread, Study, GAIN_LIMIT_PCT,
     HEADROOM_MV, MARGIN_LIMIT_PCT, MISMATCH_HEADER, SELECTED_FINGERS,
 };
 
@@ -1006,4 +1006,252 @@ fn every_state_must_pass() {
         assert_edge(above.as_ref(), 5e-8, "ss", 6.0, 580.0, -10.0);
         assert_eq!(above.expect("an edge").state, "A/AB");
     }
+}
+
+/// Load an edge points case of alpha against the clean points case
+fn load_edges(case: &str) -> Edges {
+    Edges::load(&case_path(case), &load("clean"), "alpha")
+        .unwrap_or_else(|error| panic!("{case} loads: {error:#}"))
+}
+
+/// Load an edge points case of alpha against the clean points case and return its refusal
+fn edges_refusal(case: &str) -> PointsError {
+    let error = Edges::load(&case_path(case), &load("clean"), "alpha")
+        .expect_err(&format!("{case} must be refused"));
+    error
+        .downcast::<PointsError>()
+        .unwrap_or_else(|error| panic!("{case} refused without a line: {error:#}"))
+}
+
+/// Load a samples case against the clean points case and the clean edge points of alpha
+fn samples_with_edges(case: &str) -> Result<Samples, PointsError> {
+    let edges = load_edges("edges_clean");
+    Samples::load_with_edges(&case_path(case), &load("clean"), Some(&edges)).map_err(|error| {
+        error
+            .downcast::<PointsError>()
+            .unwrap_or_else(|error| panic!("{case} refused without a line: {error:#}"))
+    })
+}
+
+/// Run dubiq finger and fail with its stderr unless it succeeds
+fn dubiq_succeeds(arguments: &[&str]) -> String {
+    let output = dubiq(arguments);
+    let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
+    println!("{stdout}");
+    assert!(
+        output.status.success(),
+        "{}",
+        String::from_utf8_lossy(&output.stderr)
+    );
+    stdout
+}
+
+#[test]
+fn clean_edges_follow_the_corners_in_the_table() {
+    let edges = load_edges("edges_clean");
+    println!("check: edges_clean reads 14 rows of alpha at band edges tt_lower and ss_upper");
+    assert_eq!(edges.rows, 14);
+    assert_eq!(edges.corners, ["tt_lower", "ss_upper"]);
+    assert_eq!(edges.candidate.name, "alpha");
+
+    println!("check: --edges puts the band-edge rows after the rows of tt and ss in alpha.csv");
+    let out = out_folder("clean_edges_follow_the_corners_in_the_table");
+    let points = case_path("clean").display().to_string();
+    let edge_points = case_path("edges_clean").display().to_string();
+    let stdout = dubiq_succeeds(&[
+        &points,
+        "--out",
+        &out.display().to_string(),
+        "--chosen",
+        "alpha",
+        "--edges",
+        &edge_points,
+    ]);
+    assert!(stdout.contains(&format!(
+        "finger: read {edge_points}, rows 14, candidate alpha, band edges 2"
+    )));
+    let table = std::fs::read_to_string(out.join("alpha.csv")).expect("alpha.csv");
+    let expected = format!(
+        "# dubiq finger wrote this table from {points} and {edge_points}, candidate alpha\n\
+         corner,state,vdd_v,current_a,sink_a,injct_v\n\
+         tt,A/A,1.2,1e-8,1.06e-8,0.3\n\
+         tt,A/A,1.2,2e-8,2.08e-8,0.4\n\
+         tt,A/A,1.2,5e-8,5.05e-8,0.5\n\
+         tt,A/A,1.2,1e-7,9.8e-8,0.6\n\
+         tt,A/A,1.2,2e-7,1.94e-7,0.7\n\
+         ss,A/A,1.08,1e-8,1.07e-8,0.28\n\
+         ss,A/A,1.08,2e-8,2.06e-8,0.38\n\
+         ss,A/A,1.08,5e-8,5.1e-8,0.48\n\
+         ss,A/A,1.08,1e-7,1.04e-7,0.78\n\
+         ss,A/A,1.08,2e-7,2.02e-7,1\n\
+         tt_lower,A/A,1.2,1e-8,1.06e-8,0.3\n\
+         tt_lower,A/A,1.2,2e-8,2.08e-8,0.4\n\
+         tt_lower,A/A,1.2,5e-8,5.05e-8,0.5\n\
+         tt_lower,A/A,1.2,1e-7,9.8e-8,0.6\n\
+         tt_lower,A/A,1.2,2e-7,1.94e-7,0.7\n\
+         ss_upper,A/A,1.08,1e-8,1.0807e-8,0.28\n\
+         ss_upper,A/A,1.08,2e-8,2.0806e-8,0.38\n\
+         ss_upper,A/A,1.08,5e-8,5.151e-8,0.48\n\
+         ss_upper,A/A,1.08,1e-7,1.0504e-7,0.78\n\
+         ss_upper,A/A,1.08,2e-7,2.0402e-7,1\n"
+    );
+    assert_eq!(table, expected);
+
+    // ss_upper errs +5.04 % at 1e-7 A and tt_lower has the greatest A/A floor, so a leak would show
+    println!("check: ranges.csv and floors.csv are the same with and without --edges");
+    let plain = out_folder("clean_edges_without_edges");
+    dubiq_succeeds(&[
+        &points,
+        "--out",
+        &plain.display().to_string(),
+        "--chosen",
+        "alpha",
+    ]);
+    for name in ["ranges.csv", "floors.csv"] {
+        let with = std::fs::read_to_string(out.join(name)).expect(name);
+        let without = std::fs::read_to_string(plain.join(name)).expect(name);
+        assert_eq!(with, without, "{name}");
+    }
+    let floors = std::fs::read_to_string(out.join("floors.csv")).expect("floors.csv");
+    assert!(floors.contains("alpha,A/A,2e-10,ss\n"), "{floors}");
+}
+
+#[test]
+fn edge_refusals_name_the_line() {
+    // Case, line and a piece of the reason
+    let cases = [
+        (
+            "edges_candidate_other",
+            10,
+            "candidate beta is not the chosen candidate alpha",
+        ),
+        (
+            "edges_candidate_width",
+            3,
+            "candidate alpha has width_um 2.5, but 2 in",
+        ),
+        ("edges_corner_repeated", 10, "corner ss is a corner of"),
+        (
+            "edges_currents_other",
+            9,
+            "candidate alpha sweeps 5e-7 A, which",
+        ),
+    ];
+    assert_refusals(&cases, edges_refusal);
+
+    println!("check: the refusals name the clean points file");
+    for case in ["edges_candidate_width", "edges_corner_repeated"] {
+        let error = edges_refusal(case);
+        assert!(
+            error.message.contains("clean.csv"),
+            "{case}: {}",
+            error.message
+        );
+    }
+}
+
+#[test]
+fn refused_edges_write_nothing() {
+    println!("check: dubiq finger with an edge file of another candidate exits non-zero and writes no folder");
+    let out = out_folder("refused_edges_write_nothing");
+    let points = case_path("clean").display().to_string();
+    let edge_points = case_path("edges_candidate_other").display().to_string();
+    let output = dubiq(&[
+        &points,
+        "--out",
+        &out.display().to_string(),
+        "--chosen",
+        "alpha",
+        "--edges",
+        &edge_points,
+    ]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    println!("  {}", message.trim());
+    assert!(!output.status.success());
+    assert!(message.contains("edges_candidate_other.csv line 10"));
+    assert!(!out.exists(), "{} was written", out.display());
+}
+
+#[test]
+fn samples_at_a_band_edge_need_the_edges() {
+    println!("check: samples_edge with --edges reads alpha at tt and tt_lower");
+    let samples = samples_with_edges("samples_edge").expect("samples_edge loads with the edges");
+    let alpha = &samples.candidates[0];
+    let corners: Vec<&str> = alpha
+        .corners
+        .iter()
+        .map(|corner| corner.corner.as_str())
+        .collect();
+    assert_eq!(corners, ["tt", "tt_lower"]);
+
+    // Errors at tt_lower and 1e-8 A are 1.01 times 1.01, 1.02, 1.06, so +2.01, +3.02, +7.06 %, mean 4.03
+    let spreads = alpha.spreads(alpha.corner("tt_lower").expect("corner tt_lower"));
+    println!("check: tt_lower at 1e-8 A has mean +4.03 % and worst +7.06 % at seed 3");
+    assert_close(spreads[0].mean_pct, 4.03, "mean");
+    assert_close(spreads[0].worst_pct, 7.06, "worst error");
+    assert_eq!(spreads[0].worst_seed, 3);
+
+    println!("check: samples_edge without --edges is refused at line 9, the first tt_lower row");
+    assert_refusals(
+        &[("samples_edge", 9, "corner tt_lower is not a corner of")],
+        samples_refusal,
+    );
+
+    println!("check: with --edges a corner of neither file is still refused, naming both");
+    let error = samples_with_edges("samples_corner_unknown").expect_err("ff_cold is refused");
+    println!("  dubiq: {error}");
+    assert_eq!(error.line, 7);
+    assert!(error.message.contains("corner ff_cold is not a corner of"));
+    assert!(error
+        .message
+        .contains("edges_clean.csv, which has tt_lower, ss_upper"));
+
+    println!("check: beta sampled at tt_lower, where only alpha ran, is refused at line 9");
+    let error = samples_with_edges("samples_edge_candidate").expect_err("beta is refused");
+    println!("  dubiq: {error}");
+    assert_eq!(error.line, 9);
+    assert!(error
+        .message
+        .contains("candidate beta did not run at band edge tt_lower"));
+
+    println!("check: dubiq finger writes the tt_lower block after the tt block of mismatch.csv");
+    let out = out_folder("samples_at_a_band_edge_need_the_edges");
+    dubiq_succeeds(&[
+        &case_path("clean").display().to_string(),
+        "--out",
+        &out.display().to_string(),
+        "--chosen",
+        "alpha",
+        "--edges",
+        &case_path("edges_clean").display().to_string(),
+        "--samples",
+        &case_path("samples_edge").display().to_string(),
+    ]);
+    let mismatch = std::fs::read_to_string(out.join("mismatch.csv")).expect("mismatch.csv");
+    let corners: Vec<&str> = mismatch
+        .lines()
+        .skip(2)
+        .map(|line| line.split(',').nth(1).expect("corner"))
+        .collect();
+    assert_eq!(corners, ["tt", "tt", "tt_lower", "tt_lower"]);
+}
+
+#[test]
+fn edges_need_chosen() {
+    println!(
+        "check: dubiq finger with --edges and no --chosen exits non-zero and writes no folder"
+    );
+    let out = out_folder("edges_need_chosen");
+    let output = dubiq(&[
+        &case_path("clean").display().to_string(),
+        "--out",
+        &out.display().to_string(),
+        "--edges",
+        &case_path("edges_clean").display().to_string(),
+    ]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    println!("  {}", message.trim());
+    assert!(!output.status.success());
+    assert!(message.contains("--chosen"), "{message}");
+    assert!(!out.exists(), "{} was written", out.display());
 }

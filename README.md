@@ -15,7 +15,7 @@ The first build fetches the crates that `Cargo.lock` names, at the versions it n
 
 `bash .ci/run` does both, then runs `signoff run signoff/core.toml` and prints the open items in `signoff/pending`.
 
-`make finger-study` runs the finger study outside CI, in about 18 minutes with `JOBS=6`. It simulates every candidate of `benches/finger/candidates` at the nine corners and the chosen candidate with mismatch samples at tt, ss_cold and ff_hot, writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
+`make finger-study` runs the finger study outside CI. Its runner `benches/finger/study.sh` alone took 47 minutes with `JOBS=3` on a machine that other simulations shared. It simulates every candidate of `benches/finger/candidates` at the nine corners, and the chosen candidate at the band edges of `DESIGN` and with mismatch samples at tt, ss_cold and ff_hot and at their band edges. It writes the ranges, floors, mismatch spread and per-finger table into `build/finger/`, the leakage of unselected branches into `build/finger/leak.csv`, and the settling of the chosen candidate after injection steps into `build/finger/step.csv`. The PCMA guide, section Finger study, holds its results.
 
 `make currents` runs the currents bench of the circuit under test outside CI, in about 20 minutes on 8 cores, and `make commit-currents` copies its file to `designs/currents/`. `make currents-crossings` runs it once at the crossing corners. `make cut-cost` times one operating point of one half for several gate counts. `make switches` runs the switches bench at the nine corners and the crossings, and `make bias-load` measures what an idle pcma and a stand-in comparator input draw from BIAS. The guide *Circuit under test and switches* holds their results. `make size` runs the sizer on the committed currents and keeps its report in `build/size/report.txt`, and fails when the sizer stops, as it does today on the demonstrator's currents. The guide *Sizer* describes it.
 
@@ -34,7 +34,7 @@ The first build fetches the crates that `Cargo.lock` names, at the versions it n
 | `dubiq tile DESIGN [--rules RULES] [--out build]` | design file, layout rules | `build/pcma/pcma.gds`, `build/pcma/pcma.lef` |
 | `dubiq floorplan DESIGN [--rules RULES]` | design file, layout rules | no file, it prints the box, gate share and branch centroids of the pcma that `tile` would draw, and the time it took |
 | `dubiq compile DESIGN [--rules RULES] [--out build]` | both | all of the above |
-| `dubiq finger POINTS [--out build/finger] [--chosen NAME] [--samples SAMPLES]` | the finger study's points and samples | `ranges.csv` and `floors.csv`, the per-finger table `NAME.csv` with `--chosen`, and `mismatch.csv` with `--samples` |
+| `dubiq finger POINTS [--out build/finger] [--chosen NAME] [--samples SAMPLES] [--edges EDGE_POINTS]` | the finger study's points, samples and the chosen candidate's points at the band edges | `ranges.csv` and `floors.csv` from the corners of POINTS alone, the per-finger table `NAME.csv` with `--chosen`, the band edges of EDGE_POINTS in that table after its corners with `--edges` (only with `--chosen`), and `mismatch.csv` with `--samples` |
 | `dubiq size CURRENTS DESIGN --finger TABLE --tolerance T [--rules RULES] [--most-fingers N] [--most-branch-fingers N] [--out build/size/sized.toml]` | currents, design file, the finger study's per-finger table with its ranges and mismatch, layout rules | the sized design file and its words file `sized.words.csv`, after printing the search's progress, the box from the tiler and the coverage of each corner for both word policies. When no usable design fits the area budget it writes nothing and names the least box |
 | `dubiq currents CURRENTS DESIGN` | a currents file and its design file | no file, it prints the currents of each half at VREF for every corner |
 
