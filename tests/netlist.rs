@@ -422,14 +422,16 @@ fn currents_decks() {
     let (design, out) = write_demonstrator("currents_decks");
     let folder = out.join("benches/currents");
 
-    println!("check: one deck for each half, role and corner, 54 in all");
+    println!("check: one deck for each half, role and corner or band edge, 162 in all");
     let mut names: Vec<String> = std::fs::read_dir(&folder)
         .expect("currents folder")
         .map(|entry| entry.expect("entry").file_name().to_string_lossy().into_owned())
         .collect();
     names.sort();
-    assert_eq!(names.len(), 2 * 3 * design.corners.len());
+    assert_eq!(names.len(), 2 * 3 * (design.corners.len() + design.edges.len()));
+    assert_eq!(names.len(), 162);
     assert!(names.contains(&"right_injecting_ss_cold.sp".to_string()));
+    assert!(names.contains(&"right_injecting_ss_cold_upper.sp".to_string()));
 
     println!("check: steps of 20 mV from 0 V to each corner's VDD");
     assert_eq!(dubiq::netlist::currents_steps(1.2), 60);
