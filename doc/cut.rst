@@ -284,14 +284,20 @@ loads are tracked by ``unbuilt:bench:currents``.
 Running the bench
 ~~~~~~~~~~~~~~~~~
 
-``make currents`` writes the views, then runs the 54 decks that ``dubiq netlist`` wrote
-into ``build/benches/currents/``, one for each half, role and corner. Each deck sweeps
+``make currents`` writes the views, then runs the 162 decks that ``dubiq netlist`` wrote
+into ``build/benches/currents/``, one for each half, role and corner or band edge. The
+band edges are the corners' processes and supplies at 5 C below and above each corner
+temperature, such as ``tt_lower`` at 22 C, because every word must hold over the band
+of its test temperature (guide *Sizer*, section Words and coverage). Each deck sweeps
 the half's virtual ground from 0 V to the corner's VDD in 20 mV steps, as one ``.dc``
 for each of the 16 combinations, with ``.option klu``. The runs share the cores with
 one ngspice thread each, each in its own folder under ``build/currents/runs/``, and
 print a line as each deck ends. The script collects the sweeps into
 ``build/currents/currents.csv`` and reads it back with ``dubiq currents``. The run that
-made the committed file took about 20 minutes on 8 cores, about 120 s for each deck.
+made the committed file, ``JOBS=5 make currents BUILD=build/bands``, took 3,054 s, about
+51 minutes, on 5 cores, about 90 s to 140 s for each deck. Its rows at the nine corners
+are the same as those of the run before the bands, which took about 20 minutes on
+8 cores for 54 decks.
 ``make commit-currents`` copies the file to ``designs/currents/demonstrator.csv``.
 
 The currents file starts with a comment line that names the command that wrote it,
@@ -309,24 +315,26 @@ then one row for each half, role, combination, corner and voltage.
    * - ``combination``
      - the half's inputs ABCD, such as ``0101``
    * - ``corner``
-     - a corner of the design file
+     - a corner of the design file or one of its band edges
    * - ``vgnd_v``
      - virtual-ground voltage in V
    * - ``current_a``
      - signed current in A, positive into the virtual ground from the half
 
-The committed file has 52,704 rows. The demonstrator's halves are one schematic, so
+The committed file has 158,112 rows. The demonstrator's halves are one schematic, so
 the left and the right half give the same currents.
 
 Reading the currents
 ~~~~~~~~~~~~~~~~~~~~
 
-``dubiq currents CURRENTS DESIGN`` reads a currents file against the corners of a
-design and prints a table at VREF. It writes no file. The reader accepts negative
+``dubiq currents CURRENTS DESIGN`` reads a currents file against the corners and band
+edges of a design and prints a table at VREF, one line for each. It writes no file. The reader accepts negative
 currents. It stops with the line number, and dubiq writes nothing, on a missing or
 repeated column, a number that does not parse or is not finite, a corner that the
 design file does not name, a duplicate row, a sweep that does not run from 0 V to the
-corner's VDD or has a step over 25 mV, and a combination that one half or both lack.
+corner's VDD or has a step over 25 mV, a combination that one half or both lack, and a
+corner or band edge without rows. For a band edge it names the line of its band in the
+design file.
 dubiq interpolates linearly between the two neighbouring voltages and stops with an
 error for a voltage outside the sweep instead of extrapolating.
 
@@ -427,6 +435,92 @@ or less.
      - 9.206e-2 to 1.103e1
      - 96
      - 78
+
+At the band edges the same command gives these currents, the tested half at VREF and the
+ratio as above. A band edge of 5 C moves the greatest tested current at tt by 22 % down
+and 28 % up, from 2.057e-8 A to 1.598e-8 A and 2.636e-8 A. The injecting half moves
+with it, so what a word must hold is the ratio of the two halves, which the sizer
+judges case by case at each band edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band edge
+     - Tested at VREF (A)
+     - Ratio
+     - No injection
+   * - tt_lower
+     - -1.296e-9 to 1.598e-8
+     - 6.542e-2 to 1.542e1
+     - 96
+   * - tt_upper
+     - -2.115e-9 to 2.636e-8
+     - 6.344e-2 to 1.593e1
+     - 96
+   * - tt_cold_lower
+     - -9.044e-11 to 4.777e-10
+     - 2.555e-1 to 3.916e0
+     - 192
+   * - tt_cold_upper
+     - -7.373e-11 to 7.597e-10
+     - 1.959e-2 to 5.153e1
+     - 160
+   * - tt_hot_lower
+     - -7.719e-8 to 1.130e-6
+     - 7.999e-2 to 1.271e1
+     - 96
+   * - tt_hot_upper
+     - -1.079e-7 to 1.646e-6
+     - 8.464e-2 to 1.201e1
+     - 96
+   * - ss_cold_lower
+     - -5.346e-11 to 2.644e-11
+     - 6.229e-2 to 1.608e1
+     - 224
+   * - ss_cold_upper
+     - -5.721e-11 to 3.425e-11
+     - 9.869e-2 to 1.015e1
+     - 224
+   * - ss_room_lower
+     - -8.120e-11 to 7.874e-10
+     - 6.710e-2 to 1.502e1
+     - 96
+   * - ss_room_upper
+     - -1.392e-10 to 1.439e-9
+     - 6.502e-2 to 1.552e1
+     - 96
+   * - ss_hot_lower
+     - -9.029e-9 to 1.651e-7
+     - 1.160e-1 to 8.689e0
+     - 96
+   * - ss_hot_upper
+     - -1.305e-8 to 2.715e-7
+     - 1.264e-1 to 7.973e0
+     - 96
+   * - ff_cold_lower
+     - -3.029e-10 to 8.530e-9
+     - 3.190e-2 to 3.154e1
+     - 64
+   * - ff_cold_upper
+     - -4.959e-10 to 1.367e-8
+     - 8.892e-3 to 1.156e2
+     - 64
+   * - ff_room_lower
+     - -7.883e-9 to 1.919e-7
+     - 9.185e-2 to 1.096e1
+     - 96
+   * - ff_room_upper
+     - -1.222e-8 to 2.922e-7
+     - 8.962e-2 to 1.125e1
+     - 96
+   * - ff_hot_lower
+     - -3.068e-7 to 6.886e-6
+     - 9.136e-2 to 1.111e1
+     - 96
+   * - ff_hot_upper
+     - -4.159e-7 to 9.401e-6
+     - 9.282e-2 to 1.095e1
+     - 96
 
 These are facts for the sizer, not misses of a row yet. The windows will need gains
 from about 0.02 to about 50, while the published states span 0.25 to 15. In the

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90), and of a review of that sizer by a reviewer who saw only the plan, the guide *Sizer*, its source and its report and ran it outside the repository (rows 91 to 97). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90), and of a review of that sizer by a reviewer who saw only the plan, the guide *Sizer*, its source and its report and ran it outside the repository (rows 91 to 97), and of the bands of the test temperatures (finding 21 of the review of the changed plan as row 98, and rows 99 and 100). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -470,8 +470,8 @@ This table holds the findings of the review of the plan made before any design w
    * - 92
      - The sizer judges no false flag at the corners of a test temperature only, while the plan asks for the edges of a band 5 C either side as well, and nothing reports that they are missing.
      - costs margin
-     - Open. The currents and the per-finger table hold no band-edge temperatures yet. The guide *Sizer* says so, and the bands of the test temperatures come in a later version (finding 21 of the review of the changed plan).
-     - Not covered yet.
+     - Fixed with row 98. The design file gives each test temperature a band, the currents file, the per-finger table and the mismatch constants hold its edges, and the sizer judges no false flag there and reports its coverage with and without them.
+     - The tests of row 98.
    * - 93
      - The lower bound of a total, taken with every output branch at one finger, exceeded the own bound of some designs of that total, 2,468.8 um2 against 2,441.3 um2 for inputs 1, 1, 1 and outputs 1, 1, 19 at 24 fingers, because Q1 and Q2 fingers are drawn differently. No design was wrongly pruned, since those designs draw 3,171.8 um2 or more.
      - costs margin
@@ -497,3 +497,18 @@ This table holds the findings of the review of the plan made before any design w
      - cosmetic
      - The report and the stop name the limit that set the fingers.
      - Test ``sized_design_fits_its_box_and_uses_only_its_words`` in ``tests/size_run.rs`` checks the stop that ``--most-fingers`` sets.
+   * - 98
+     - A word chosen at the edge of its window at exactly -40, 27 or 125 C has no margin for a die a few degrees off. The ratio of a tested half's current to its injection moves by a median 1.9 % and up to 7.4 % per degree between -40 and 27 C at tt, and a 27 C word would false flag at 125 C for most cases (finding 21 of the review of the changed plan).
+     - breaks a row
+     - Each test temperature has a band, 5 C either side unless the design file names another in a ``[[band]]`` table. The design derives two band edges of each corner, 18 for the demonstrator, and ``make currents`` and the finger study run there. The sizer keeps a word only when it is safe at every corner and band edge of its temperature, judges detection at the corners alone, and prints coverage and predicted false flags with and without the band edges. On the least usable design the bands cost 20 of 316 detected cases and corners and add 14 predicted false flags (``make size``, guide *Sizer*, section Result on the demonstrator). The datasheet that names the bands and the mid-band evaluation come with the sensor.
+     - Tests ``bands_just_apart_and_by_default_are_accepted`` and the band cases of ``refusals_name_field_and_line`` in ``tests/design.rs`` (bands that touch, a negative or infinite half-width, a band of no corner, a second band of one temperature, an edge named like a corner). Test ``missing_band_edge_is_refused_with_the_band_line`` in ``tests/currents.rs``. Test ``band_edge_current_matches_a_second_simulation`` in ``tests/currents_simulation.rs``, 1.0230e-8 A at tt_lower in both and 65 % away at tt_upper. Tests ``case_safe_at_the_centre_and_unsafe_at_a_band_edge_is_unsafe``, ``fallback_word_takes_the_least_margin_over_the_band_in_both_orders``, ``finger_holds_the_band_edges_of_its_design`` and ``coverage_at_tt_matches_an_independent_count`` in ``tests/size.rs``. The band-edge tests of ``tests/finger.rs``. The mid-band evaluation is tracked by ``unbuilt:bench:evaluate_all``.
+   * - 99
+     - With the band-edge samples in the mismatch file, the sigma bound took the largest c of every sampled temperature, so the larger c at ss_cold_lower (-45 C) set which states are usable. A run of ``dubiq size`` before this was fixed, on the tables of the finger study run at the band edges that are now committed, asked for 44 outputs with 11 inputs instead of 37, made 9 inputs unusable, and named a least box of 5,551 um2 instead of 4,833 um2.
+     - costs margin
+     - The bound keeps the Monte Carlo gain row, which is judged at the nine corners, so it takes c from the sampled corners alone. The band-edge constants give the error e below 200 nA at the band edges.
+     - Test ``finger_holds_the_band_edges_of_its_design`` in ``tests/size.rs``, whose band edge tt_upper has c of 12 against 10 at tt.
+   * - 100
+     - Inside 200 nA to 5 uA the sizer takes the gain error e as the specification's 0.05 at a band edge too. Judged over the 18 band edges, the chosen finger keeps 5 % from 20.5 nA per finger, not from the 17.8 nA of the nine corners, so states of 10 and 11 selected inputs run outside it at 200 nA at ff_hot_upper, where state AB/AB sinks 5.92 % too much at 17.8 nA (PCMA guide, section Band edges).
+     - costs margin
+     - None. The error there is positive, so the mirror sinks more than the sizer's least sink, which is the side that keeps no false flag, and detection is not judged at a band edge. The range that decides usable states stays judged at the nine corners.
+     - The band-edge table of the PCMA guide, section Band edges, from the finger study run.

@@ -112,7 +112,8 @@ draws the half's background alone at 0 V and falls linearly to zero at VDD. Insi
 gain range e is the specification's 0.05. Below 200 nA e is the larger of 0.05 and
 three times the gain sigma of the state at its current per finger, with c from the
 samples of the corner of the same temperature (tt for 27 C, ss_cold for -40 C, ff_hot
-for 125 C).
+for 125 C), and at a band edge from the samples of the sampled corner's band edge at
+that temperature, such as tt_lower for 22 C.
 
 Usable states
 -------------
@@ -120,7 +121,10 @@ Usable states
 A state may be used only when its k keeps 200 nA / k to 5 uA / k per finger inside the
 finger's range and its gain sigma, the square root of c (1 / A_in + 1 / A_out), is
 1.2 % or less. For this bound c is the largest of the three sampled corners at
-200 nA / k, because the gain rows start at 200 nA. A state with k inputs in a design of
+200 nA / k, because the gain rows start at 200 nA. Their band edges are left out,
+because the bound keeps the Monte Carlo gain row, which is judged at the corners. With
+them, the larger c of ss_cold_lower at -45 C would set the bound (design review,
+row 99). A state with k inputs in a design of
 N fingers has at most N - k outputs.
 
 Words and coverage
@@ -217,8 +221,8 @@ Its words are those that hold over the bands.
 Result on the demonstrator
 --------------------------
 
-``make size`` with tolerance 0.1 took 29 s on 8 cores. Its report is
-``designs/size/demonstrator.txt``.
+``make size`` with tolerance 0.1 took 30 s on 8 cores, with the words judged at nine
+corners and 18 band edges. Its report is ``designs/size/demonstrator.txt``.
 
 .. list-table::
    :header-rows: 1
@@ -268,51 +272,92 @@ The 96 unit fingers of Q1 to Q4 hold 1,920 um2 of gate, so they fit 3,300 um2 on
 at a gate share of 58 % or more, against 41.2 % at best here and the 45 % target of the
 denser array. With this finger and this bound the area budget is out of reach.
 
-What the least usable design would cover, from the same report:
+What the least usable design would cover, from the same report. The first two columns
+hold the words safe over the bands, which the sizer keeps. The last two judge the
+same policies at the corners alone, as the sizer did before the bands.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - A word per test temperature
-     - One word
+     - A word per test temperature, over the bands
+     - One word, over the bands
+     - A word per test temperature, corners alone
+     - One word, corners alone
    * - tt
+     - 2
+     - 0
      - 8
      - 0
    * - tt_cold
      - 42
      - 34
+     - 42
+     - 34
    * - tt_hot
+     - 32
+     - 32
      - 32
      - 32
    * - ss_cold
      - 12
      - 8
+     - 12
+     - 8
    * - ss_room
+     - 0
+     - 0
      - 0
      - 0
    * - ss_hot
      - 0
      - 0
+     - 0
+     - 0
    * - ff_cold
      - 74
      - 50
+     - 74
+     - 50
    * - ff_room
+     - 48
+     - 32
      - 56
      - 32
    * - ff_hot
+     - 86
+     - 76
      - 92
      - 76
    * - nine corners, of 4,608
+     - 296
+     - 232
      - 316
      - 232
    * - predicted false flags
+     - 230 cases and temperatures
+     - 100 cases
      - 216 cases and temperatures
      - 100 cases
 
+The bands cost this design 20 of 316 detected cases and corners with a word per test
+temperature, all at 27 C and 125 C (tt, ff_room and ff_hot), and 14 more predicted
+false flags. The report gives 14 misses the reason "band", 6 at tt and 8 at ff_room,
+where a state safe at every corner of the temperature detects but false flags at a
+band edge. One word for every corner costs nothing, because a word safe at all nine
+corners already spans the temperatures, and the corners-alone figures are those of
+the run before the bands. The ceiling of every usable state within the same 48
+fingers is the same here, since the design has one usable state. On the stand-in of
+``tests/size_run.rs`` below, with three usable states of 22 fingers, the run
+``cargo test --release --test size_run sized_design_fits_its_box_and_uses_only_its_words -- --nocapture``
+prints that the bands cost 20
+of 714 with a word per temperature and 22 of 332 with one word, and the ceiling of
+every usable state within 22 fingers loses 24 of 1,420 and 36 of 948.
+
 Most misses are "gain". Its one usable state has a gain of 3.4, while most windows at
 27 C lie under 1. The detection gap against the specification's detection row, which
-asks for every case and corner, is 4,292 of 4,608 cases and corners for this design.
+asks for every case and corner, is 4,312 of 4,608 cases and corners for this design
+with the words safe over the bands.
 
 Before the model repairs of this version the sizer's model gave, with states of up to
 46 outputs and no box, one word: tt 92, ss_cold 144, ff_hot 250 and 1,380 over nine
@@ -323,11 +368,11 @@ not kept. The same counts follow from the words of that model at the same states
 the figures above differ by the repairs, not by the counting.
 
 When a design fits, the sizer writes it. ``tests/size_run.rs`` shows this with the
-tt constants standing for all three sampled corners, a mismatch file that the test
-writes from the committed one. With ``--most-fingers 22`` the sizer then scores 4,653
+tt constants standing for all three sampled corners and their band edges, a mismatch
+file that the test writes from the committed one. With ``--most-fingers 22`` the sizer then scores 4,653
 designs and chooses inputs 1, 1, 6 and outputs 1, 1, 12 in a box of 2,885 um2 within a
-second. The same stand-in without the limit, run once outside the repository's
-targets, scored 192,955 designs, drew 53,437 in 4 minutes on 8 cores, and chose inputs
+second, both before and with the bands. The same stand-in without the limit, run once
+outside the repository's targets before the bands, scored 192,955 designs, drew 53,437 in 4 minutes on 8 cores, and chose inputs
 1, 1, 4 and outputs 4, 4, 12 in a box of 3,072 um2, with 276 predicted false flags and
 328 cases and corners detected. That stand-in is not the committed input, so neither
 design is signed off.
@@ -351,7 +396,13 @@ one corner against a second count of the same model. Two tests draw every design
 to 12 fingers and a sample up to 42 fingers and hold both lower bounds under the box. A run on the demonstrator's
 currents checks the written design, its box, its used states and its words file, and
 a second run that stops removes them. A mismatch file with two sampled corners at one
-temperature is refused.
+temperature is refused. For the bands they check a case safe at its corner and unsafe
+at its band edge, which both policies count as a predicted false flag with the reason
+"band" and count safe at the corners alone, a band edge that never counts a detection,
+the fallback word's least margin over the band with the least value at the edge and at
+the corner and the states in both orders, a finger with tables and samples at the band
+edges, one without a band edge's table and one without its samples, both refused, and
+a sigma bound that takes tt's constant and not the larger one of its band edge.
 
 Two cases are listed misses. The box that the stop names is the least of the
 usable designs of the fewest fingers, not of every usable design. The lower bound of
