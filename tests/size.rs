@@ -318,7 +318,7 @@ fn injection_below_at_and_above_the_table() {
     let rising = Curve::new(vec![(0.0, 0.0), (VDD, 12e-6)]);
     let [neighbours, selected] = injections(&rising, &split, 1, VDD);
     println!("  A/A settles at {neighbours:?}, AB/AB at {selected:?}");
-    // Solve I = 1e-5 (0.1 + 8e4 I) by hand for A/A, which gives 5 uA
+    // Solve I = 1e-5 (0.1 + 8e4 I) in closed form for A/A, which gives 5 uA
     match neighbours {
         Injection::Solved(current) => assert!((current / 5e-6 - 1.0).abs() < 1e-8, "{current}"),
         other => panic!("A/A: {other:?}"),
