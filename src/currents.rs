@@ -711,17 +711,12 @@ impl Reader<'_> {
             // Refuse a corner or band edge without rows, naming the band of an edge
             let name = corner.name.as_str();
             if !curves.keys().any(|key| key.3 == name) {
-                let what = match &corner.centre {
-                    None => format!("corner {name}"),
-                    Some(centre) => {
-                        let band = self.design.band(self.design.corner(centre).map_or(f64::NAN, |centre| centre.temperature));
-                        format!(
-                            "band edge {name} at {} C, of the band of {} C on line {} of the design file,",
-                            corner.temperature,
-                            band.map_or(f64::NAN, |band| band.temperature),
-                            band.map_or(0, |band| band.line)
-                        )
-                    }
+                let what = match (&corner.centre, self.design.band_of(corner)) {
+                    (Some(_), Some(band)) => format!(
+                        "band edge {name} at {} C, of the band of {} C on line {} of the design file,",
+                        corner.temperature, band.temperature, band.line
+                    ),
+                    _ => format!("corner {name}"),
                 };
                 return Err(self.refuse(last_line, format!("{what} of design {} has no rows", self.design.name)));
             }

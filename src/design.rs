@@ -226,6 +226,15 @@ impl Design {
         self.bands.iter().find(|band| band.temperature == temperature)
     }
 
+    /// Band that holds a corner or band edge, found by the temperature of the corner at its centre
+    pub fn band_of(&self, corner: &Corner) -> Option<&Band> {
+        let centre = match &corner.centre {
+            Some(name) => self.corners.iter().find(|other| other.name == *name)?,
+            None => corner,
+        };
+        self.band(centre.temperature)
+    }
+
     /// Check the text of a design file, naming the design and the file in refusals
     pub fn parse(name: &str, file: &str, text: &str) -> Result<Design, DesignError> {
         let reader = Reader { file, text };

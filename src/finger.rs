@@ -413,10 +413,7 @@ impl Candidate {
 impl Samples {
     /// Read and check a samples file against the study of its points file
     pub fn load(path: &Path, study: &Study) -> anyhow::Result<Samples> {
-        let text = std::fs::read_to_string(path).map_err(|error| {
-            anyhow::anyhow!("cannot read samples file {}: {error}", path.display())
-        })?;
-        Ok(Samples::parse(&path.display().to_string(), &text, study)?)
+        Samples::load_with_edges(path, study, None)
     }
 
     /// Check the text of a samples file, naming the file in refusals

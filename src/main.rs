@@ -152,11 +152,11 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             if let Some(name) = &chosen {
                 study.candidate(name)?;
             }
-            let edges = match (edges, &chosen) {
-                (Some(path), Some(name)) => Some(Edges::load(&path, &study, name)?),
-                (Some(path), None) => anyhow::bail!("--edges {} needs --chosen", path.display()),
-                (None, _) => None,
-            };
+            // Take --chosen as given, since clap refuses --edges without it
+            let edges = edges
+                .zip(chosen.as_deref())
+                .map(|(path, name)| Edges::load(&path, &study, name))
+                .transpose()?;
             let samples = samples
                 .map(|path| Samples::load_with_edges(&path, &study, edges.as_ref()))
                 .transpose()?;

@@ -378,10 +378,10 @@ pub fn cases(currents: &Currents, design: &Design) -> anyhow::Result<Vec<Case>> 
                 };
                 let mut corners = Vec::new();
                 for corner in design.characterised() {
-                    let band = match &corner.centre {
-                        Some(centre) => design.corner(centre).map_or(corner.temperature, |centre| centre.temperature),
-                        None => corner.temperature,
-                    };
+                    let band = design
+                        .band_of(corner)
+                        .with_context(|| format!("corner {} lies in no band of design {}", corner.name, design.name))?
+                        .temperature;
                     let background = currents.current(tested, Role::Alone, tested_combination, &corner.name, 0.0)?;
                     let injecting = currents
                         .curve(tested.other(), Role::Injecting, injecting_combination, &corner.name)
