@@ -1108,8 +1108,8 @@ there gives the spread of the floor and not of the gain.
 Band edges
 ~~~~~~~~~~
 
-The sizer never extrapolates in temperature, and the picker judges every word over the
-band of its test temperature (*dubiq architecture*, section Gain window of a vector).
+The sizer never extrapolates in temperature, and it judges every word over the band of
+its test temperature, as the picker will (*dubiq architecture*, section Gain window of a vector).
 The runner therefore runs the chosen candidate at the 18 band edges that
 ``dubiq corners DESIGN --band-edges`` prints, 5 C either side of each corner, and its 40 mismatch
 samples at the band edges of tt, ss_cold and ff_hot. The band edges go into
