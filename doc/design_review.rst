@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90), and of a review of that sizer by a reviewer who saw only the plan, the guide *Sizer*, its source and its report and ran it outside the repository (rows 91 to 97), and of the bands of the test temperatures (finding 21 of the review of the changed plan as row 98, and rows 99 and 100). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
+This table holds the findings of the review of the plan made before any design work (*Design review of the plan*, rows 1 to 12), of a second review of the plan (issue *Cases from a second review of the plan*, rows 13 to 17), of the runs of the first PCMA (rows 18 to 20), of the review of the changed plan (*Design review of the plan*, section *Review of the changed plan: mirror at every corner*, findings 15 and 17 as rows 21 and 22), of the finger study (rows 23 to 27), and of a review of the circuit that the study proposes, by a reviewer who saw only the specification, the plan and the proposal (rows 28 to 37), of drawing that circuit in the netlister and the tiler (rows 38 to 40), of a review of the drawn demonstrator by a second reviewer who saw only the specification, the plan, the PCMA guide and the netlist (rows 41 to 50), of the circuit under test, its switches and the currents bench (finding 16 of the review of the changed plan as row 51, and rows 52 to 54), of a review of that work by a reviewer who saw only the specification, the plan, the guide *Circuit under test and switches*, the design file, the netlists, the currents decks and the committed currents (rows 55 to 63), of the first runs of the sizer (rows 64 and 65), of a review of the sizer by a reviewer who saw only the specification, the plan, the guide *Sizer*, its source, its inputs and its report (rows 66 to 72), and of the denser array of the tiler (rows 73 to 80) and of a review of it by a reviewer who saw only the specification, the plan, the issue and the guide's section Layout and ran the tiler, DRC, LVS and Magic outside the repository (rows 81 to 86), and of the sizer that maximises coverage within the drawn box (findings 18, 19 and 22 of the review of the changed plan, section *Review of the changed plan: coverage*, as rows 87 to 89, and row 90), and of a review of that sizer by a reviewer who saw only the plan, the guide *Sizer*, its source and its report and ran it outside the repository (rows 91 to 97), and of the bands of the test temperatures (finding 21 of the review of the changed plan as row 98, and rows 99 and 100), and of the VREF remark of the design file (row 101). That reviewer's scripts and runs are not kept. That reviewer rebuilt the sizer's model in Python outside the repository and matched its counts, so the rows give the reviewer's figures and the project's own run that covers each. Findings 13, 14, 15 and 17 of the review of the changed plan are rows 64, 10, 21 and 22 here, with the area side of finding 14 under row 9. That reviewer's decks ran outside the repository and are not kept, and the rows say where a figure rests on a stand-in circuit of the reviewer's. Its decks too ran outside the repository on the extracted netlist and are not kept. That reviewer's decks ran outside the repository and are not kept, so the rows give their figures and the study's own run that covers each one where there is one. For each failing case you find its severity, the fix or the reason for none, and the test or sign-off row that covers it, and where a part is not built yet you find the open item in ``signoff/pending`` that tracks it.
 
 .. list-table::
    :header-rows: 1
@@ -512,3 +512,8 @@ This table holds the findings of the review of the plan made before any design w
      - costs margin
      - None. The error there is positive, so the mirror sinks more than the sizer's least sink, which is the side that keeps no false flag, and detection is not judged at a band edge. The range that decides usable states stays judged at the nine corners.
      - The band-edge table of the PCMA guide, section Band edges, from the finger study run.
+   * - 101
+     - The design file's VREF remark, kept from its first version, put state ``100011`` 0.5 % low at ss_cold, 5 uA and 0.55 V.
+     - cosmetic
+     - The remark gives the guide's basis.
+     - PCMA guide, section Choice of VREF.

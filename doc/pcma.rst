@@ -622,7 +622,9 @@ study's 2 um by 10 um finger at ratio 1.
      - down to -9.95 %, state ``100001`` at 5 uA
      - -5 % to 5 %
    * - gain error at the other seven corners
-     - -3.03 % to +4.83 %, the greatest at ff_hot in state ``001100`` at 200 nA
+     - -3.03 % to +4.83 %, the greatest at ff_hot in state ``001100`` at 200 nA, with
+       an ideal source, but at tt_hot and ss_room states ``100001`` and ``100011`` reach
+       5 uA only with INJCT above VDD (``core:spec:injct_headroom``)
      - -5 % to 5 %
    * - gain error, 40 mismatch samples at tt
      - -3.55 % to +2.91 %, none of 1200 values outside
