@@ -12,9 +12,7 @@
 kit = "ihp-sg13g2"
 vdd = 1.2
 
-# Comparator reference and BIAS level of the gain bench. VREF is the
-# demonstrator's, about 0.1 V above the knee of its state 100011 at 2.66 uA at
-# ss, -40 C and 1.08 V (PCMA guide, section Choice of VREF).
+# Comparator reference and BIAS level of the gain bench, the demonstrator's
 vref = 0.6
 
 # Unit finger of Q1, Q2, Q3 and Q4, in um
